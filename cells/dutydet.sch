@@ -1,0 +1,313 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=ref}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=chop}
+C {opin.sym} -400 120 0 0 {name=p4 lab=duty_hi}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+C {res.sym} 0 0 0 0 {name=Ra value=\{50k*rscale\}}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=va}
+T {50k, 300 fF: 15 ns, 1.5 mV ripple at 8 GHz} 70 -50 0 0 0.2 0.2 {}
+C {cap.sym} 260 0 0 0 {name=Ca value=\{300f*cscale\}}
+C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=va}
+C {lab_pin.sym} 260 30 0 0 {name=l4 lab=vss}
+C {res.sym} 520 0 0 0 {name=Rt value=\{100k*rscale\}}
+C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vm}
+T {2 x 100k: half supply with the same 50k source resistance, 3.5 uA} 590 -50 0 0 0.2 0.2 {}
+C {res.sym} 780 0 0 0 {name=Rb value=\{100k*rscale\}}
+C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vm}
+C {lab_pin.sym} 780 30 0 0 {name=l8 lab=vss}
+C {cap.sym} 1040 0 0 0 {name=Cm value=\{300f*cscale\}}
+C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vm}
+C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=vss}
+C {pfet.sym} 1300 0 0 0 {name=Mcp model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1320 30 0 1 {name=l11 lab=chopb}
+C {lab_pin.sym} 1320 -30 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l13 lab=chop}
+C {lab_pin.sym} 1320 0 0 1 {name=l14 lab=vdd}
+T {1 fin: chop complement} 1370 -50 0 0 0.2 0.2 {}
+C {nfet.sym} 0 160 0 0 {name=Mcn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 130 0 1 {name=l15 lab=chopb}
+C {lab_pin.sym} 20 190 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} -20 160 0 0 {name=l17 lab=chop}
+C {lab_pin.sym} 20 160 0 1 {name=l18 lab=vss}
+C {nfet.sym} 260 160 0 0 {name=Ms1n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 280 130 0 1 {name=l19 lab=inp}
+C {lab_pin.sym} 280 190 0 1 {name=l20 lab=va}
+C {lab_pin.sym} 240 160 0 0 {name=l21 lab=chopb}
+C {lab_pin.sym} 280 160 0 1 {name=l22 lab=vss}
+T {2-fin pass gates: swap the inputs while chop = 1} 330 110 0 0 0.2 0.2 {}
+C {pfet.sym} 520 160 0 0 {name=Ms1p model=pmos_lvt nfin=2}
+C {lab_pin.sym} 540 190 0 1 {name=l23 lab=inp}
+C {lab_pin.sym} 540 130 0 1 {name=l24 lab=va}
+C {lab_pin.sym} 500 160 0 0 {name=l25 lab=chop}
+C {lab_pin.sym} 540 160 0 1 {name=l26 lab=vdd}
+C {nfet.sym} 780 160 0 0 {name=Ms2n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 800 130 0 1 {name=l27 lab=inn}
+C {lab_pin.sym} 800 190 0 1 {name=l28 lab=vm}
+C {lab_pin.sym} 760 160 0 0 {name=l29 lab=chopb}
+C {lab_pin.sym} 800 160 0 1 {name=l30 lab=vss}
+C {pfet.sym} 1040 160 0 0 {name=Ms2p model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1060 190 0 1 {name=l31 lab=inn}
+C {lab_pin.sym} 1060 130 0 1 {name=l32 lab=vm}
+C {lab_pin.sym} 1020 160 0 0 {name=l33 lab=chop}
+C {lab_pin.sym} 1060 160 0 1 {name=l34 lab=vdd}
+C {nfet.sym} 1300 160 0 0 {name=Ms3n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1320 130 0 1 {name=l35 lab=inp}
+C {lab_pin.sym} 1320 190 0 1 {name=l36 lab=vm}
+C {lab_pin.sym} 1280 160 0 0 {name=l37 lab=chop}
+C {lab_pin.sym} 1320 160 0 1 {name=l38 lab=vss}
+C {pfet.sym} 0 320 0 0 {name=Ms3p model=pmos_lvt nfin=2}
+C {lab_pin.sym} 20 350 0 1 {name=l39 lab=inp}
+C {lab_pin.sym} 20 290 0 1 {name=l40 lab=vm}
+C {lab_pin.sym} -20 320 0 0 {name=l41 lab=chopb}
+C {lab_pin.sym} 20 320 0 1 {name=l42 lab=vdd}
+C {nfet.sym} 260 320 0 0 {name=Ms4n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 280 290 0 1 {name=l43 lab=inn}
+C {lab_pin.sym} 280 350 0 1 {name=l44 lab=va}
+C {lab_pin.sym} 240 320 0 0 {name=l45 lab=chop}
+C {lab_pin.sym} 280 320 0 1 {name=l46 lab=vss}
+C {pfet.sym} 520 320 0 0 {name=Ms4p model=pmos_lvt nfin=2}
+C {lab_pin.sym} 540 350 0 1 {name=l47 lab=inn}
+C {lab_pin.sym} 540 290 0 1 {name=l48 lab=va}
+C {lab_pin.sym} 500 320 0 0 {name=l49 lab=chopb}
+C {lab_pin.sym} 540 320 0 1 {name=l50 lab=vdd}
+C {pfet.sym} 780 320 0 0 {name=Mr1p model=pmos_lvt nfin=3}
+C {lab_pin.sym} 800 350 0 1 {name=l51 lab=refb}
+C {lab_pin.sym} 800 290 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 760 320 0 0 {name=l53 lab=ref}
+C {lab_pin.sym} 800 320 0 1 {name=l54 lab=vdd}
+T {2/3 then 4/5 fins: sharp comparator clock from the slow ref edge} 850 270 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 320 0 0 {name=Mr1n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1060 290 0 1 {name=l55 lab=refb}
+C {lab_pin.sym} 1060 350 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1020 320 0 0 {name=l57 lab=ref}
+C {lab_pin.sym} 1060 320 0 1 {name=l58 lab=vss}
+C {pfet.sym} 1300 320 0 0 {name=Mr2p model=pmos_lvt nfin=5}
+C {lab_pin.sym} 1320 350 0 1 {name=l59 lab=ck}
+C {lab_pin.sym} 1320 290 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 1280 320 0 0 {name=l61 lab=refb}
+C {lab_pin.sym} 1320 320 0 1 {name=l62 lab=vdd}
+C {nfet.sym} 0 480 0 0 {name=Mr2n model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 450 0 1 {name=l63 lab=ck}
+C {lab_pin.sym} 20 510 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} -20 480 0 0 {name=l65 lab=refb}
+C {lab_pin.sym} 20 480 0 1 {name=l66 lab=vss}
+C {nfet.sym} 260 480 0 0 {name=Mt model=nmos_lvt nfin=8}
+C {lab_pin.sym} 280 450 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 280 510 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 240 480 0 0 {name=l69 lab=ck}
+C {lab_pin.sym} 280 480 0 1 {name=l70 lab=vss}
+T {8 fins: tail, on while ref is high} 330 430 0 0 0.2 0.2 {}
+C {nfet.sym} 520 480 0 0 {name=M1 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 540 450 0 1 {name=l71 lab=p1}
+C {lab_pin.sym} 540 510 0 1 {name=l72 lab=tail}
+C {lab_pin.sym} 500 480 0 0 {name=l73 lab=inp}
+C {lab_pin.sym} 540 480 0 1 {name=l74 lab=vss}
+T {8 fins slvt: 3.5 mV sigma each, works at a 0.33 V common mode} 590 430 0 0 0.2 0.2 {}
+C {nfet.sym} 780 480 0 0 {name=M2 model=nmos_slvt nfin=8}
+C {lab_pin.sym} 800 450 0 1 {name=l75 lab=p2}
+C {lab_pin.sym} 800 510 0 1 {name=l76 lab=tail}
+C {lab_pin.sym} 760 480 0 0 {name=l77 lab=inn}
+C {lab_pin.sym} 800 480 0 1 {name=l78 lab=vss}
+C {nfet.sym} 1040 480 0 0 {name=M3 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1060 450 0 1 {name=l79 lab=outa}
+C {lab_pin.sym} 1060 510 0 1 {name=l80 lab=p1}
+C {lab_pin.sym} 1020 480 0 0 {name=l81 lab=outb}
+C {lab_pin.sym} 1060 480 0 1 {name=l82 lab=vss}
+T {4 fins: regeneration in under 50 ps} 1110 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 480 0 0 {name=M4 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1320 450 0 1 {name=l83 lab=outb}
+C {lab_pin.sym} 1320 510 0 1 {name=l84 lab=p2}
+C {lab_pin.sym} 1280 480 0 0 {name=l85 lab=outa}
+C {lab_pin.sym} 1320 480 0 1 {name=l86 lab=vss}
+C {pfet.sym} 0 640 0 0 {name=M5 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 20 670 0 1 {name=l87 lab=outa}
+C {lab_pin.sym} 20 610 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} -20 640 0 0 {name=l89 lab=outb}
+C {lab_pin.sym} 20 640 0 1 {name=l90 lab=vdd}
+C {pfet.sym} 260 640 0 0 {name=M6 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 280 670 0 1 {name=l91 lab=outb}
+C {lab_pin.sym} 280 610 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 240 640 0 0 {name=l93 lab=outa}
+C {lab_pin.sym} 280 640 0 1 {name=l94 lab=vdd}
+C {pfet.sym} 520 640 0 0 {name=M7 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 540 670 0 1 {name=l95 lab=outa}
+C {lab_pin.sym} 540 610 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 500 640 0 0 {name=l97 lab=ck}
+C {lab_pin.sym} 540 640 0 1 {name=l98 lab=vdd}
+T {2 fins: precharge while ref is low} 590 590 0 0 0.2 0.2 {}
+C {pfet.sym} 780 640 0 0 {name=M8 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 800 670 0 1 {name=l99 lab=outb}
+C {lab_pin.sym} 800 610 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 760 640 0 0 {name=l101 lab=ck}
+C {lab_pin.sym} 800 640 0 1 {name=l102 lab=vdd}
+C {pfet.sym} 1040 640 0 0 {name=M9 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1060 670 0 1 {name=l103 lab=p1}
+C {lab_pin.sym} 1060 610 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 1020 640 0 0 {name=l105 lab=ck}
+C {lab_pin.sym} 1060 640 0 1 {name=l106 lab=vdd}
+C {pfet.sym} 1300 640 0 0 {name=M10 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1320 670 0 1 {name=l107 lab=p2}
+C {lab_pin.sym} 1320 610 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 1280 640 0 0 {name=l109 lab=ck}
+C {lab_pin.sym} 1320 640 0 1 {name=l110 lab=vdd}
+C {pfet.sym} 0 800 0 0 {name=Mkap model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 830 0 1 {name=l111 lab=seta}
+C {lab_pin.sym} 20 770 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l113 lab=outa}
+C {lab_pin.sym} 20 800 0 1 {name=l114 lab=vdd}
+T {1 fin: equal loads on outa and outb, because a latch hung on them loads the two sides by its state and adds hysteresis} 70 750 0 0 0.2 0.2 {}
+C {nfet.sym} 260 800 0 0 {name=Mkan model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 770 0 1 {name=l115 lab=seta}
+C {lab_pin.sym} 280 830 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 240 800 0 0 {name=l117 lab=outa}
+C {lab_pin.sym} 280 800 0 1 {name=l118 lab=vss}
+C {pfet.sym} 520 800 0 0 {name=Mkbp model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 830 0 1 {name=l119 lab=setb}
+C {lab_pin.sym} 540 770 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 500 800 0 0 {name=l121 lab=outb}
+C {lab_pin.sym} 540 800 0 1 {name=l122 lab=vdd}
+C {nfet.sym} 780 800 0 0 {name=Mkbn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 770 0 1 {name=l123 lab=setb}
+C {lab_pin.sym} 800 830 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 760 800 0 0 {name=l125 lab=outb}
+C {lab_pin.sym} 800 800 0 1 {name=l126 lab=vss}
+C {pfet.sym} 1040 800 0 0 {name=Mqpa model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1060 830 0 1 {name=l127 lab=qs}
+C {lab_pin.sym} 1060 770 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 1020 800 0 0 {name=l129 lab=setb}
+C {lab_pin.sym} 1060 800 0 1 {name=l130 lab=vdd}
+T {NOR latch, holds duty_hi for the reference cycle} 1110 750 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 800 0 0 {name=Mqpb model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1320 830 0 1 {name=l131 lab=q}
+C {lab_pin.sym} 1320 770 0 1 {name=l132 lab=qs}
+C {lab_pin.sym} 1280 800 0 0 {name=l133 lab=qb}
+C {lab_pin.sym} 1320 800 0 1 {name=l134 lab=vdd}
+C {nfet.sym} 0 960 0 0 {name=Mqna model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 930 0 1 {name=l135 lab=q}
+C {lab_pin.sym} 20 990 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} -20 960 0 0 {name=l137 lab=setb}
+C {lab_pin.sym} 20 960 0 1 {name=l138 lab=vss}
+C {nfet.sym} 260 960 0 0 {name=Mqnb model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 930 0 1 {name=l139 lab=q}
+C {lab_pin.sym} 280 990 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 240 960 0 0 {name=l141 lab=qb}
+C {lab_pin.sym} 280 960 0 1 {name=l142 lab=vss}
+C {pfet.sym} 520 960 0 0 {name=Mqbpa model=pmos_lvt nfin=2}
+C {lab_pin.sym} 540 990 0 1 {name=l143 lab=qbs}
+C {lab_pin.sym} 540 930 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 500 960 0 0 {name=l145 lab=seta}
+C {lab_pin.sym} 540 960 0 1 {name=l146 lab=vdd}
+C {pfet.sym} 780 960 0 0 {name=Mqbpb model=pmos_lvt nfin=2}
+C {lab_pin.sym} 800 990 0 1 {name=l147 lab=qb}
+C {lab_pin.sym} 800 930 0 1 {name=l148 lab=qbs}
+C {lab_pin.sym} 760 960 0 0 {name=l149 lab=q}
+C {lab_pin.sym} 800 960 0 1 {name=l150 lab=vdd}
+C {nfet.sym} 1040 960 0 0 {name=Mqbna model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1060 930 0 1 {name=l151 lab=qb}
+C {lab_pin.sym} 1060 990 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1020 960 0 0 {name=l153 lab=seta}
+C {lab_pin.sym} 1060 960 0 1 {name=l154 lab=vss}
+C {nfet.sym} 1300 960 0 0 {name=Mqbnb model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1320 930 0 1 {name=l155 lab=qb}
+C {lab_pin.sym} 1320 990 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 1280 960 0 0 {name=l157 lab=q}
+C {lab_pin.sym} 1320 960 0 1 {name=l158 lab=vss}
+C {nfet.sym} 0 1120 0 0 {name=Mo1n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 20 1090 0 1 {name=l159 lab=sel}
+C {lab_pin.sym} 20 1150 0 1 {name=l160 lab=qb}
+C {lab_pin.sym} -20 1120 0 0 {name=l161 lab=chopb}
+C {lab_pin.sym} 20 1120 0 1 {name=l162 lab=vss}
+T {2-fin pass gates: undo the swap at the output} 70 1070 0 0 0.2 0.2 {}
+C {pfet.sym} 260 1120 0 0 {name=Mo1p model=pmos_lvt nfin=2}
+C {lab_pin.sym} 280 1150 0 1 {name=l163 lab=sel}
+C {lab_pin.sym} 280 1090 0 1 {name=l164 lab=qb}
+C {lab_pin.sym} 240 1120 0 0 {name=l165 lab=chop}
+C {lab_pin.sym} 280 1120 0 1 {name=l166 lab=vdd}
+C {nfet.sym} 520 1120 0 0 {name=Mo2n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 540 1090 0 1 {name=l167 lab=sel}
+C {lab_pin.sym} 540 1150 0 1 {name=l168 lab=q}
+C {lab_pin.sym} 500 1120 0 0 {name=l169 lab=chop}
+C {lab_pin.sym} 540 1120 0 1 {name=l170 lab=vss}
+C {pfet.sym} 780 1120 0 0 {name=Mo2p model=pmos_lvt nfin=2}
+C {lab_pin.sym} 800 1150 0 1 {name=l171 lab=sel}
+C {lab_pin.sym} 800 1090 0 1 {name=l172 lab=q}
+C {lab_pin.sym} 760 1120 0 0 {name=l173 lab=chopb}
+C {lab_pin.sym} 800 1120 0 1 {name=l174 lab=vdd}
+C {pfet.sym} 1040 1120 0 0 {name=Mop model=pmos_lvt nfin=3}
+C {lab_pin.sym} 1060 1150 0 1 {name=l175 lab=duty_hi}
+C {lab_pin.sym} 1060 1090 0 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 1020 1120 0 0 {name=l177 lab=sel}
+C {lab_pin.sym} 1060 1120 0 1 {name=l178 lab=vdd}
+T {2/3 fins: static output} 1110 1070 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 1120 0 0 {name=Mon model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1320 1090 0 1 {name=l179 lab=duty_hi}
+C {lab_pin.sym} 1320 1150 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 1280 1120 0 0 {name=l181 lab=sel}
+C {lab_pin.sym} 1320 1120 0 1 {name=l182 lab=vss}
+C {cap.sym} 0 1600 0 0 {name=Cw1 value=\{cwire\}}
+C {lab_pin.sym} 0 1570 0 0 {name=l183 lab=va}
+C {lab_pin.sym} 0 1630 0 0 {name=l184 lab=vss}
+C {cap.sym} 120 1600 0 0 {name=Cw2 value=\{cwire\}}
+C {lab_pin.sym} 120 1570 0 0 {name=l185 lab=vm}
+C {lab_pin.sym} 120 1630 0 0 {name=l186 lab=vss}
+C {cap.sym} 240 1600 0 0 {name=Cw3 value=\{cwire\}}
+C {lab_pin.sym} 240 1570 0 0 {name=l187 lab=chopb}
+C {lab_pin.sym} 240 1630 0 0 {name=l188 lab=vss}
+C {cap.sym} 360 1600 0 0 {name=Cw4 value=\{cwire\}}
+C {lab_pin.sym} 360 1570 0 0 {name=l189 lab=inp}
+C {lab_pin.sym} 360 1630 0 0 {name=l190 lab=vss}
+C {cap.sym} 480 1600 0 0 {name=Cw5 value=\{cwire\}}
+C {lab_pin.sym} 480 1570 0 0 {name=l191 lab=inn}
+C {lab_pin.sym} 480 1630 0 0 {name=l192 lab=vss}
+C {cap.sym} 600 1600 0 0 {name=Cw6 value=\{cwire\}}
+C {lab_pin.sym} 600 1570 0 0 {name=l193 lab=refb}
+C {lab_pin.sym} 600 1630 0 0 {name=l194 lab=vss}
+C {cap.sym} 720 1600 0 0 {name=Cw7 value=\{cwire\}}
+C {lab_pin.sym} 720 1570 0 0 {name=l195 lab=ck}
+C {lab_pin.sym} 720 1630 0 0 {name=l196 lab=vss}
+C {cap.sym} 840 1600 0 0 {name=Cw8 value=\{cwire\}}
+C {lab_pin.sym} 840 1570 0 0 {name=l197 lab=tail}
+C {lab_pin.sym} 840 1630 0 0 {name=l198 lab=vss}
+C {cap.sym} 960 1600 0 0 {name=Cw9 value=\{cwire\}}
+C {lab_pin.sym} 960 1570 0 0 {name=l199 lab=p1}
+C {lab_pin.sym} 960 1630 0 0 {name=l200 lab=vss}
+C {cap.sym} 1080 1600 0 0 {name=Cw10 value=\{cwire\}}
+C {lab_pin.sym} 1080 1570 0 0 {name=l201 lab=p2}
+C {lab_pin.sym} 1080 1630 0 0 {name=l202 lab=vss}
+C {cap.sym} 1200 1600 0 0 {name=Cw11 value=\{cwire\}}
+C {lab_pin.sym} 1200 1570 0 0 {name=l203 lab=outa}
+C {lab_pin.sym} 1200 1630 0 0 {name=l204 lab=vss}
+C {cap.sym} 1320 1600 0 0 {name=Cw12 value=\{cwire\}}
+C {lab_pin.sym} 1320 1570 0 0 {name=l205 lab=outb}
+C {lab_pin.sym} 1320 1630 0 0 {name=l206 lab=vss}
+C {cap.sym} 0 1720 0 0 {name=Cw13 value=\{cwire\}}
+C {lab_pin.sym} 0 1690 0 0 {name=l207 lab=seta}
+C {lab_pin.sym} 0 1750 0 0 {name=l208 lab=vss}
+C {cap.sym} 120 1720 0 0 {name=Cw14 value=\{cwire\}}
+C {lab_pin.sym} 120 1690 0 0 {name=l209 lab=setb}
+C {lab_pin.sym} 120 1750 0 0 {name=l210 lab=vss}
+C {cap.sym} 240 1720 0 0 {name=Cw15 value=\{cwire\}}
+C {lab_pin.sym} 240 1690 0 0 {name=l211 lab=qs}
+C {lab_pin.sym} 240 1750 0 0 {name=l212 lab=vss}
+C {cap.sym} 360 1720 0 0 {name=Cw16 value=\{cwire\}}
+C {lab_pin.sym} 360 1690 0 0 {name=l213 lab=q}
+C {lab_pin.sym} 360 1750 0 0 {name=l214 lab=vss}
+C {cap.sym} 480 1720 0 0 {name=Cw17 value=\{cwire\}}
+C {lab_pin.sym} 480 1690 0 0 {name=l215 lab=qb}
+C {lab_pin.sym} 480 1750 0 0 {name=l216 lab=vss}
+C {cap.sym} 600 1720 0 0 {name=Cw18 value=\{cwire\}}
+C {lab_pin.sym} 600 1690 0 0 {name=l217 lab=qbs}
+C {lab_pin.sym} 600 1750 0 0 {name=l218 lab=vss}
+C {cap.sym} 720 1720 0 0 {name=Cw19 value=\{cwire\}}
+C {lab_pin.sym} 720 1690 0 0 {name=l219 lab=sel}
+C {lab_pin.sym} 720 1750 0 0 {name=l220 lab=vss}
+T {wire load on every internal net} 0 1520 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+"""Lecuro PLL: benches and waveform measurement."""

@@ -1,0 +1,369 @@
+"""Figures from ngspice transient waveforms."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform file or a measurement that cannot give a figure."""
+
+
+# Reading wrdata files
+
+def _canonical(name):
+    # ngspice writes a vector as it was asked for, so v(a) and a, or i(vdd) and
+    # vdd#branch, name the same data. We compare both forms as one key.
+    key = name.strip().lower()
+    match = re.fullmatch(r"v\(([^,()]+)\)", key)
+    if match:
+        return match.group(1).strip()
+    match = re.fullmatch(r"i\(([^,()]+)\)", key)
+    if match:
+        return match.group(1).strip() + "#branch"
+    return key
+
+
+def read_wrdata(path, names=None):
+    """Read a file from `wrdata` with wr_singlescale and wr_vecnames set.
+
+    Returns the time vector and a dict of columns keyed by the header names.
+    With `names`, only those columns are returned, keyed as requested.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    header_line, header = lines[0]
+    if header[0].lower() != "time":
+        raise MeasureError(
+            f"{path}: line {header_line} should start with 'time', found '{header[0]}' "
+            "(set wr_singlescale and wr_vecnames before wrdata)")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: header but no data rows")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(
+                f"{path}: line {number} has {len(fields)} values, the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} has a non-numeric value") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        number = lines[1 + int(np.nonzero(~np.isfinite(data).all(axis=1))[0][0])][0]
+        raise MeasureError(f"{path}: line {number} has a value that is not finite")
+
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        number = lines[2 + int(np.nonzero(steps <= 0)[0][0])][0]
+        raise MeasureError(f"{path}: time does not increase at line {number}")
+
+    columns = {name: data[:, index] for index, name in enumerate(header) if index > 0}
+    if names is None:
+        return time, columns
+
+    by_key = {_canonical(name): name for name in columns}
+    selected = {}
+    for name in names:
+        key = _canonical(name)
+        if key not in by_key:
+            raise MeasureError(
+                f"{path}: no column '{name}', the file has {', '.join(header[1:]) or 'none'}")
+        selected[name] = columns[by_key[key]]
+    return time, selected
+
+
+# Windows
+
+def _check_window(time, start, stop):
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not stop > start:
+        raise MeasureError(f"window stop {stop:g} s is not after start {start:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s is outside the waveform, "
+            f"which runs from {time[0]:g} to {time[-1]:g} s")
+    return start, stop
+
+
+def _cut(time, values, start, stop):
+    # Interpolate both window ends in, so a window between samples is weighted exactly.
+    inside = (time > start) & (time < stop)
+    cut_time = np.concatenate(([start], time[inside], [stop]))
+    cut_values = np.interp(cut_time, time, values)
+    return cut_time, cut_values
+
+
+def _as_arrays(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError(f"time has shape {time.shape} but the signal has {signal.shape}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two samples")
+    return time, signal
+
+
+# Edges
+
+def edge_times(time, signal, threshold=None, rising=True, start=None, stop=None):
+    """Times at which the signal crosses the threshold, linearly interpolated.
+
+    Without a threshold the middle of the signal range in the window is used.
+    """
+    time, signal = _as_arrays(time, signal)
+    start, stop = _check_window(time, start, stop)
+
+    inside = (time >= start) & (time <= stop)
+    low, high = signal[inside].min(), signal[inside].max()
+    if not low < high:
+        raise MeasureError(f"signal is flat at {low:g} from {start:g} to {stop:g} s, so it has no edges")
+    if threshold is None:
+        threshold = 0.5 * (low + high)
+    elif not low < threshold < high:
+        raise MeasureError(
+            f"threshold {threshold:g} is not inside the signal range {low:g} to {high:g}")
+
+    # A sample exactly at the threshold counts as low, so no crossing is found twice.
+    above = signal > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    crossings = t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
+    return crossings[(crossings >= start) & (crossings <= stop)]
+
+
+def counts_per_cycle(reference_edges, output_edges):
+    """Output edges in each reference cycle, from one reference edge up to the next.
+
+    An output edge that falls exactly on a reference edge belongs to the cycle it starts.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if reference_edges.size < 2:
+        return np.zeros(0, dtype=int)
+    first = np.searchsorted(output_edges, reference_edges[:-1], side="left")
+    last = np.searchsorted(output_edges, reference_edges[1:], side="left")
+    return last - first
+
+
+def feedback_delays(reference_edges, feedback_edges, period=None):
+    """Delay from each reference edge to the next feedback edge, and that delay as a
+    share of the reference period (mean of the reference edges unless given).
+
+    Entry k belongs to reference edge k. Trailing reference edges with no feedback
+    edge after them are left out.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if period is None:
+        if reference_edges.size < 2:
+            raise MeasureError("the reference period needs at least two reference edges")
+        period = (reference_edges[-1] - reference_edges[0]) / (reference_edges.size - 1)
+    if not period > 0:
+        raise MeasureError(f"reference period {period:g} s is not positive")
+
+    following = np.searchsorted(feedback_edges, reference_edges, side="left")
+    found = following < feedback_edges.size
+    delays = feedback_edges[following[found]] - reference_edges[found]
+    return delays, delays / period
+
+
+# Lock
+
+@dataclass
+class Lock:
+    locked: int
+    delay: float
+    worst_step: float
+    reason: str
+
+
+def lock_decision(counts, delays, expected_count, cycles=10, max_step=2e-12):
+    """Locked (1) when each of the last `cycles` reference cycles holds exactly
+    `expected_count` output edges and the delay moves by less than `max_step`
+    from one reference edge to the next over those cycles.
+
+    The settled delay is the mean of the last cycles + 1 delays. Figures that cannot
+    be formed for lack of cycles are NaN.
+    """
+    counts = np.asarray(counts)
+    delays = np.asarray(delays, dtype=float)
+
+    window = delays[-(cycles + 1):]
+    delay = float(window.mean()) if window.size else math.nan
+    worst_step = float(np.abs(np.diff(window)).max()) if window.size > 1 else math.nan
+
+    if counts.size < cycles:
+        return Lock(0, delay, worst_step, f"only {counts.size} reference cycles, {cycles} needed")
+    if delays.size < cycles + 1:
+        return Lock(0, delay, worst_step, f"only {delays.size} delays, {cycles + 1} needed")
+
+    tail = counts[-cycles:]
+    wrong = np.nonzero(tail != expected_count)[0]
+    if wrong.size:
+        return Lock(0, delay, worst_step,
+                    f"{wrong.size} of the last {cycles} cycles hold other than "
+                    f"{expected_count} output edges (first: {tail[wrong[0]]})")
+    if not worst_step < max_step:
+        return Lock(0, delay, worst_step,
+                    f"delay moves by {worst_step * 1e12:.3g} ps in a cycle, "
+                    f"limit {max_step * 1e12:.3g} ps")
+    return Lock(1, delay, worst_step, "")
+
+
+# Duty cycle and period
+
+@dataclass
+class Duty:
+    cycles_pct: np.ndarray
+    mean_pct: float
+    error_max_pct: float
+
+
+def duty_cycle(rising_edges, falling_edges):
+    """High time over period in percent, for each cycle between successive rising edges."""
+    rising_edges = np.asarray(rising_edges, dtype=float)
+    falling_edges = np.asarray(falling_edges, dtype=float)
+    if rising_edges.size < 2:
+        raise MeasureError("a duty cycle needs at least two rising edges")
+
+    starts, ends = rising_edges[:-1], rising_edges[1:]
+    following = np.searchsorted(falling_edges, starts, side="right")
+    fall = np.append(falling_edges, np.inf)[following]
+    missing = ~(fall < ends)
+    if np.any(missing):
+        cycle = int(np.nonzero(missing)[0][0])
+        raise MeasureError(
+            f"no falling edge in the cycle from {starts[cycle]:g} to {ends[cycle]:g} s")
+
+    percent = 100.0 * (fall - starts) / (ends - starts)
+    return Duty(percent, float(percent.mean()), float(np.abs(percent - 50.0).max()))
+
+
+@dataclass
+class Period:
+    mean: float
+    frequency: float
+    cycles: int
+
+
+def period_stats(edges, start=None, stop=None):
+    """Mean period and frequency from the edges that lie in the window."""
+    edges = np.asarray(edges, dtype=float)
+    inside = np.ones(edges.size, dtype=bool)
+    if start is not None:
+        inside &= edges >= start
+    if stop is not None:
+        inside &= edges <= stop
+    edges = edges[inside]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} edges in the window, a period needs at least two")
+    mean = (edges[-1] - edges[0]) / (edges.size - 1)
+    return Period(float(mean), float(1.0 / mean), int(edges.size - 1))
+
+
+# Spur
+
+def tone_amplitude(time, signal, frequency, reference_frequency, start=None, stop=None):
+    """Peak amplitude of the signal component at `frequency`.
+
+    The window is shortened to a whole number of reference periods from its start and
+    resampled on a uniform grid before the Fourier sum, because ngspice steps are uneven.
+    """
+    time, signal = _as_arrays(time, signal)
+    start, stop = _check_window(time, start, stop)
+    if not frequency > 0 or not reference_frequency > 0:
+        raise MeasureError(
+            f"frequencies must be positive, got {frequency:g} Hz and {reference_frequency:g} Hz")
+
+    # Round down, but keep a window that is a whole number of periods within rounding.
+    periods = math.floor((stop - start) * reference_frequency * (1 + 1e-9))
+    length = periods / reference_frequency
+    if periods < 1 or length * frequency < 1 - 1e-9:
+        raise MeasureError(
+            f"window of {(stop - start) * 1e9:.4g} ns holds {periods} whole reference periods, "
+            f"less than one period of {frequency / 1e6:.4g} MHz")
+    stop = min(start + length, time[-1])
+
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    points = max(inside, int(math.ceil(64 * length * frequency)), 64)
+    grid = start + np.arange(points) * (length / points)
+    samples = np.interp(grid, time, signal)
+
+    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
+    return float(2.0 * abs(np.dot(samples, phasor)) / points)
+
+
+def spur_dbc(time, control, reference_frequency, offset_frequency, gain, start=None, stop=None):
+    """Spur level in dBc at `offset_frequency` from the ripple on a control node, whose
+    gain to the oscillator is `gain` in Hz/V. Narrowband FM gives each sideband
+    K*A/(2*f_m) of the carrier.
+    """
+    if not gain > 0:
+        raise MeasureError(f"oscillator gain {gain:g} Hz/V is not positive")
+    amplitude = tone_amplitude(time, control, offset_frequency, reference_frequency, start, stop)
+    if amplitude == 0:
+        return -math.inf
+    return 20.0 * math.log10(gain * amplitude / (2.0 * offset_frequency))
+
+
+# Power
+
+def supply_power_mw(time, current, voltage, start=None, stop=None):
+    """Mean power delivered by a supply over the window, in mW.
+
+    ngspice counts current into the positive node of a voltage source as positive, so a
+    supply that delivers power shows a negative current. We negate the product, so the
+    delivered power comes out positive. The mean is weighted by time, because the steps
+    are uneven. `voltage` can be a number or a waveform.
+    """
+    time, current = _as_arrays(time, current)
+    start, stop = _check_window(time, start, stop)
+    product = -current * np.broadcast_to(np.asarray(voltage, dtype=float), time.shape)
+    cut_time, cut_power = _cut(time, product, start, stop)
+    energy = np.sum(0.5 * (cut_power[1:] + cut_power[:-1]) * np.diff(cut_time))
+    return float(1e3 * energy / (stop - start))
+
+
+# Worst case
+
+def _check_values(values):
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise MeasureError("no values to pick the worst case from")
+    if np.any(np.isnan(values)):
+        raise MeasureError(f"value {int(np.nonzero(np.isnan(values))[0][0])} is NaN")
+    return values
+
+
+def worst_value(values, larger_is_worse=True):
+    """Worst of several results and its index."""
+    values = _check_values(values)
+    index = int(np.argmax(values) if larger_is_worse else np.argmin(values))
+    return float(values[index]), index
+
+
+def worst_distance(values, target):
+    """Largest distance of several results from a target, and its index."""
+    values = _check_values(values)
+    distances = np.abs(values - target)
+    index = int(np.argmax(distances))
+    return float(distances[index]), index

@@ -1,0 +1,383 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lecuro import measure
+from lecuro.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+
+
+def uneven_grid(stop, step, seed=1):
+    # Steps between 0.5 and 1.5 times the nominal one, like ngspice output
+    rng = np.random.default_rng(seed)
+    steps = step * (0.5 + rng.random(int(stop / step) + 10))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time < stop]
+
+
+def clock(time, period, duty, delay=0.0, ramp=20e-12, high=VDD):
+    """A trapezoid clock whose mid-level crossings are at delay + k*period (rising)
+    and a share `duty` of a period later (falling)."""
+    cycles = int(math.ceil((time[-1] - delay) / period)) + 2
+    corners = []
+    levels = []
+    for k in range(-1, cycles):
+        rise = delay + k * period
+        fall = rise + duty * period
+        corners += [rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, corners, levels)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# Reader
+
+def test_reads_ngspice_file():
+    time, columns = measure.read_wrdata(CASES / "supply_700ohm.txt")
+    assert list(columns) == ["v(vdd)", "i(vdd)"]
+    assert time[0] == 0.0 and time[-1] == pytest.approx(100e-12)
+    assert np.all(columns["v(vdd)"] == 0.7)
+    assert np.allclose(columns["i(vdd)"], -1e-3)
+
+
+def test_reader_names_and_aliases(tmp_path):
+    path = write(tmp_path / "a.txt", " time v(ref) i(vdd) fb\n 0 0 -1 2\n 1e-12 0.7 -2 3\n")
+    time, columns = measure.read_wrdata(path, ["ref", "vdd#branch", "V(FB)"])
+    assert list(columns) == ["ref", "vdd#branch", "V(FB)"]
+    assert list(columns["ref"]) == [0.0, 0.7]
+    assert list(columns["vdd#branch"]) == [-1.0, -2.0]
+    assert list(columns["V(FB)"]) == [2.0, 3.0]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("\n  \n", "empty"),
+    (" v(a) v(b)\n 0 1\n", "should start with 'time'"),
+    (" time v(a)\n", "no data rows"),
+    (" time v(a)\n 0 1\n 1e-12\n", "line 3 has 1 values, the header has 2"),
+    (" time v(a)\n 0 1\n 1e-12 0.5 0.2\n", "line 3 has 3 values"),
+    (" time v(a)\n 0 1\n 1e-12 abc\n", "line 3 has a non-numeric value"),
+    (" time v(a)\n 0 1\n 1e-12 nan\n", "line 3 has a value that is not finite"),
+    (" time v(a)\n 0 1\n 2e-12 1\n 1e-12 1\n", "time does not increase at line 4"),
+    (" time v(a)\n 0 1\n 1e-12 1\n 1e-12 1\n", "time does not increase at line 4"),
+])
+def test_reader_rejects_garbled_file(tmp_path, text, words):
+    path = write(tmp_path / "garbled.txt", text)
+    with pytest.raises(MeasureError, match="garbled.txt") as error:
+        measure.read_wrdata(path)
+    assert words in str(error.value)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="nothere.txt: no such waveform file"):
+        measure.read_wrdata(tmp_path / "nothere.txt")
+
+
+def test_reader_rejects_absent_name(tmp_path):
+    path = write(tmp_path / "b.txt", " time v(a)\n 0 1\n 1e-12 1\n")
+    with pytest.raises(MeasureError, match=r"b.txt: no column 'v\(fb\)', the file has v\(a\)"):
+        measure.read_wrdata(path, ["v(a)", "v(fb)"])
+
+
+# Edges
+
+def test_edges_rising_and_falling():
+    time = uneven_grid(10e-9, 1e-12)
+    signal = clock(time, 1e-9, 0.4, delay=0.1e-9)
+
+    rising = measure.edge_times(time, signal, VDD / 2)
+    falling = measure.edge_times(time, signal, VDD / 2, rising=False)
+
+    assert rising == pytest.approx(0.1e-9 + 1e-9 * np.arange(10), abs=1e-15)
+    assert falling == pytest.approx(0.5e-9 + 1e-9 * np.arange(10), abs=1e-15)
+
+
+def test_edges_window_and_default_threshold():
+    time = uneven_grid(10e-9, 1e-12)
+    signal = clock(time, 1e-9, 0.4, delay=0.1e-9)
+    edges = measure.edge_times(time, signal, start=2.05e-9, stop=5.1e-9)
+    assert edges == pytest.approx([2.1e-9, 3.1e-9, 4.1e-9, 5.1e-9], abs=1e-15)
+
+
+def test_edges_off_threshold_and_inverted_signal():
+    time = uneven_grid(4e-9, 1e-12)
+    signal = VDD - clock(time, 1e-9, 0.25, delay=0.2e-9)
+
+    # A quarter-height threshold is a quarter of the way up the rising ramp
+    # and three quarters of the way down the falling one
+    rising = measure.edge_times(time, signal, VDD / 4)
+    falling = measure.edge_times(time, signal, VDD / 4, rising=False)
+    assert rising[0] == pytest.approx(0.44e-9 + 5e-12, abs=1e-15)
+    assert falling[0] == pytest.approx(0.19e-9 + 15e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("threshold", [0.9, -0.1, 0.7, 0.0])
+def test_edges_reject_threshold_outside_range(threshold):
+    time = uneven_grid(2e-9, 1e-12)
+    signal = clock(time, 1e-9, 0.5)
+    with pytest.raises(MeasureError, match="is not inside the signal range 0 to 0.7"):
+        measure.edge_times(time, signal, threshold)
+
+
+def test_edges_reject_flat_signal():
+    time = uneven_grid(2e-9, 1e-12)
+    with pytest.raises(MeasureError, match="signal is flat at 0.7"):
+        measure.edge_times(time, np.full(time.size, VDD))
+
+
+def test_edges_reject_window_outside_waveform():
+    time = uneven_grid(2e-9, 1e-12)
+    signal = clock(time, 1e-9, 0.5)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        measure.edge_times(time, signal, 0.35, start=1e-9, stop=3e-9)
+    with pytest.raises(MeasureError, match="is not after start"):
+        measure.edge_times(time, signal, 0.35, start=1e-9, stop=0.5e-9)
+
+
+# Counts and delays
+
+def test_counts_per_cycle():
+    reference = 4e-9 * np.arange(6) + 1e-12
+    output = 125e-12 * np.arange(6 * 32)
+    assert list(measure.counts_per_cycle(reference, output)) == [32] * 5
+
+    slipped = np.delete(output, 70)
+    assert list(measure.counts_per_cycle(reference, slipped)) == [32, 32, 31, 32, 32]
+
+
+def test_counts_edge_on_reference_edge_counts_once():
+    reference = np.array([0.0, 1.0, 2.0])
+    output = np.array([0.0, 0.5, 1.0, 1.5])
+    assert list(measure.counts_per_cycle(reference, output)) == [2, 2]
+    assert list(measure.counts_per_cycle(reference[:1], output)) == []
+
+
+def test_delay_feedback_lagging():
+    reference = 1e-9 + 4e-9 * np.arange(8)
+    feedback = reference + 0.3e-9
+    delays, phases = measure.feedback_delays(reference, feedback)
+    assert delays == pytest.approx([0.3e-9] * 8, abs=1e-15)
+    assert phases == pytest.approx([0.075] * 8)
+
+
+def test_delay_feedback_leading():
+    reference = 1e-9 + 4e-9 * np.arange(8)
+    feedback = reference - 0.3e-9
+    delays, phases = measure.feedback_delays(reference, feedback)
+
+    # The last reference edge has no feedback edge after it
+    assert delays == pytest.approx([3.7e-9] * 7, abs=1e-15)
+    assert phases == pytest.approx([0.925] * 7)
+
+
+def test_delay_given_period():
+    delays, phases = measure.feedback_delays([0.0], [1e-9], period=4e-9)
+    assert list(delays) == [1e-9]
+    assert list(phases) == [0.25]
+    with pytest.raises(MeasureError, match="at least two reference edges"):
+        measure.feedback_delays([0.0], [1e-9])
+
+
+# Lock
+
+def test_lock_settled():
+    counts = [30, 33] + [32] * 10
+    delays = 1e-9 + 1e-12 * np.array([50, 20] + [0.5, -0.5] * 5 + [0.5])
+    result = measure.lock_decision(counts, delays, 32)
+    assert result.locked == 1
+    assert result.delay == pytest.approx(1e-9 + 0.5e-12 / 11, abs=1e-18)
+    assert result.worst_step == pytest.approx(1e-12)
+    assert result.reason == ""
+
+
+def test_lock_wrong_count_in_window():
+    counts = [32] * 9 + [31] + [32] * 1
+    result = measure.lock_decision(counts, np.full(12, 1e-9), 32)
+    assert result.locked == 0
+    assert "1 of the last 10 cycles" in result.reason
+
+
+def test_lock_count_of_half_rate():
+    result = measure.lock_decision([16] * 12, np.full(13, 1e-9), 32)
+    assert result.locked == 0
+
+
+def test_lock_drifting_delay():
+    delays = 1e-9 + 3e-12 * np.arange(12)
+    result = measure.lock_decision([32] * 11, delays, 32)
+    assert result.locked == 0
+    assert result.worst_step == pytest.approx(3e-12)
+
+    drift = measure.lock_decision([32] * 11, 1e-9 + 1.5e-12 * np.arange(12), 32)
+    assert drift.locked == 1
+    assert drift.worst_step == pytest.approx(1.5e-12)
+
+
+def test_lock_worst_step_either_direction():
+    steady = np.full(11, 1e-9)
+    for sign in (1, -1):
+        delays = steady.copy()
+        delays[5] += sign * 2.5e-12
+        result = measure.lock_decision([32] * 10, delays, 32)
+        assert result.locked == 0
+        assert result.worst_step == pytest.approx(2.5e-12)
+
+
+def test_lock_too_few_cycles():
+    result = measure.lock_decision([32] * 9, np.full(10, 1e-9), 32)
+    assert result.locked == 0
+    assert "only 9 reference cycles" in result.reason
+
+    empty = measure.lock_decision([], [], 32)
+    assert empty.locked == 0
+    assert math.isnan(empty.delay) and math.isnan(empty.worst_step)
+
+
+# Duty cycle and period
+
+def test_duty_forty_percent():
+    time = uneven_grid(10e-9, 1e-12)
+    signal = clock(time, 125e-12 * 4, 0.4, delay=30e-12, ramp=10e-12)
+    rising = measure.edge_times(time, signal, VDD / 2)
+    falling = measure.edge_times(time, signal, VDD / 2, rising=False)
+
+    duty = measure.duty_cycle(rising, falling)
+    assert duty.cycles_pct == pytest.approx([40.0] * (rising.size - 1), abs=1e-6)
+    assert duty.mean_pct == pytest.approx(40.0, abs=1e-6)
+    assert duty.error_max_pct == pytest.approx(10.0, abs=1e-6)
+
+
+def test_duty_worst_cycle_both_orders():
+    rising = np.arange(4.0)
+    for highs, mean, worst in [([0.49, 0.52, 0.5], 50.333333, 2.0), ([0.52, 0.49, 0.5], 50.333333, 2.0),
+                               ([0.485, 0.51, 0.5], 49.833333, 1.5), ([0.51, 0.485, 0.5], 49.833333, 1.5)]:
+        duty = measure.duty_cycle(rising, rising[:-1] + highs)
+        assert duty.cycles_pct == pytest.approx(np.array(highs) * 100)
+        assert duty.mean_pct == pytest.approx(mean, abs=1e-5)
+        assert duty.error_max_pct == pytest.approx(worst)
+
+
+def test_duty_missing_falling_edge():
+    with pytest.raises(MeasureError, match="no falling edge in the cycle from 1 to 2 s"):
+        measure.duty_cycle([0.0, 1.0, 2.0], [0.5])
+    with pytest.raises(MeasureError, match="at least two rising edges"):
+        measure.duty_cycle([0.0], [0.5])
+
+
+def test_period_stats():
+    time = uneven_grid(5e-9, 0.5e-12)
+    signal = clock(time, 125e-12, 0.5, delay=10e-12, ramp=8e-12)
+    edges = measure.edge_times(time, signal, VDD / 2)
+
+    period = measure.period_stats(edges, start=1e-9, stop=4e-9)
+    assert period.mean == pytest.approx(125e-12, rel=1e-9)
+    assert period.frequency == pytest.approx(8e9, rel=1e-9)
+    assert period.cycles == 23
+
+    with pytest.raises(MeasureError, match="1 edges in the window"):
+        measure.period_stats(edges, start=1e-9, stop=1.1e-9)
+
+
+# Spur
+
+F_REF = 250e6
+
+
+def ripple(time, amplitude_250, amplitude_500):
+    return (0.35 + amplitude_250 * np.sin(2 * np.pi * F_REF * time + 0.4)
+            + amplitude_500 * np.cos(2 * np.pi * 2 * F_REF * time - 1.1)
+            + 0.3e-3 * np.sin(2 * np.pi * 8e9 * time))
+
+
+def test_tone_amplitude_picks_each_tone():
+    time = uneven_grid(45e-9, 2e-12)
+    control = ripple(time, 2e-3, 1e-3)
+    assert measure.tone_amplitude(time, control, 250e6, F_REF, 1.3e-9, 43.7e-9) == pytest.approx(2e-3, rel=1e-4)
+    assert measure.tone_amplitude(time, control, 500e6, F_REF, 1.3e-9, 43.7e-9) == pytest.approx(1e-3, rel=1e-4)
+
+
+def test_spur_levels():
+    time = uneven_grid(45e-9, 2e-12)
+    control = ripple(time, 2e-3, 1e-3)
+    gain = 1e9
+
+    # 1 GHz/V and 1 mV at 500 MHz is a deviation of 1 MHz, so each sideband is 1e-3 (-60 dBc)
+    spur_500 = measure.spur_dbc(time, control, F_REF, 500e6, gain, 1.3e-9, 43.7e-9)
+    assert spur_500 == pytest.approx(-60.0, abs=0.01)
+
+    spur_250 = measure.spur_dbc(time, control, F_REF, 250e6, gain, 1.3e-9, 43.7e-9)
+    assert spur_250 == pytest.approx(20 * math.log10(2e6 / 5e8), abs=0.01)
+
+    whole = measure.spur_dbc(time, control, F_REF, 500e6, 4 * gain)
+    assert whole == pytest.approx(-60.0 + 20 * math.log10(4), abs=0.01)
+
+
+def test_spur_rejects_short_window_and_bad_gain():
+    time = uneven_grid(20e-9, 2e-12)
+    control = ripple(time, 2e-3, 1e-3)
+    with pytest.raises(MeasureError, match="holds 0 whole reference periods"):
+        measure.spur_dbc(time, control, F_REF, 500e6, 1e9, 1e-9, 4.5e-9)
+    with pytest.raises(MeasureError, match="less than one period of 125 MHz"):
+        measure.spur_dbc(time, control, F_REF, 125e6, 1e9, 1e-9, 8.5e-9)
+    for gain in (0.0, -1e9):
+        with pytest.raises(MeasureError, match="gain .* is not positive"):
+            measure.spur_dbc(time, control, F_REF, 500e6, gain)
+
+
+# Power
+
+def test_power_sign_from_ngspice_file():
+    time, columns = measure.read_wrdata(CASES / "supply_700ohm.txt")
+    power = measure.supply_power_mw(time, columns["i(vdd)"], columns["v(vdd)"])
+    assert power == pytest.approx(0.7, rel=1e-9)
+
+
+def test_power_sign_convention():
+    time = np.linspace(0, 1e-9, 11)
+    delivering = measure.supply_power_mw(time, np.full(11, -2e-3), VDD)
+    absorbing = measure.supply_power_mw(time, np.full(11, 2e-3), VDD)
+    assert delivering == pytest.approx(1.4)
+    assert absorbing == pytest.approx(-1.4)
+
+
+def test_power_weighted_by_time():
+    # Dense samples at 1 mA, then sparse ones at 3 mA. A plain sample mean would read about 1 mA.
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.001e-9, 2e-9, 10)))
+    current = np.where(time <= 1e-9, -1e-3, -3e-3)
+
+    assert measure.supply_power_mw(time, current, VDD) == pytest.approx(VDD * 1.9995, rel=1e-9)
+    windowed = measure.supply_power_mw(time, current, VDD, 0.5e-9, 1.5e-9)
+    assert windowed == pytest.approx(VDD * 1.999, rel=1e-9)
+
+
+# Worst case
+
+def test_worst_distance_from_quadrature_both_orders():
+    quadrature = 1e-9
+    phases = [0.95e-9, 1.2e-9, 0.7e-9]
+    assert measure.worst_distance(phases, quadrature) == pytest.approx((0.3e-9, 2))
+    assert measure.worst_distance(phases[::-1], quadrature) == pytest.approx((0.3e-9, 0))
+
+
+def test_worst_value_both_orders():
+    spurs = [-41.0, -28.5, -35.0]
+    assert measure.worst_value(spurs) == (-28.5, 1)
+    assert measure.worst_value(spurs[::-1]) == (-28.5, 1)
+    assert measure.worst_value([3.0, 1.0, 2.0], larger_is_worse=False) == (1.0, 1)
+    assert measure.worst_value([1.0, 3.0, 2.0], larger_is_worse=False) == (1.0, 0)
+    assert measure.worst_value([2.0, 3.0, 1.0], larger_is_worse=False) == (1.0, 2)
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(MeasureError, match="no values"):
+        measure.worst_value([])
+    with pytest.raises(MeasureError, match="value 1 is NaN"):
+        measure.worst_distance([1.0, math.nan], 0.0)
