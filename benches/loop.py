@@ -38,7 +38,7 @@ LOOP_STOP = float(os.environ.get("LECURO_LOOP_NS", "120")) * 1e-9
 # 2 ps is 62 steps of the 8 GHz cycle. At 4 ps the 200 ohm reference node stops the run.
 STEP = 2e-12
 
-SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(xcore.ictl)", "v(xcore.vfilt)", "v(xcore.vrep)", "i(vdd)"]
+SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(xcore.ictl)", "v(xcore.vfilt)", "v(xcore.vrep)", "v(xcore.wa)", "v(xcore.wb)", "i(vdd)"]
 
 
 def bits(value, width, prefix):
@@ -102,13 +102,16 @@ def simulate(name, text):
     return time, columns, seconds
 
 
+def window_mean(time, signal, start):
+    window = time >= start
+    return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
+
+
 def ring_point(time, columns):
     """Mean output frequency and mean ictl voltage over the gain window."""
     edges = measure.edge_times(time, columns["v(clk_out)"], VDD / 2, start=GAIN_FROM)
     period = measure.period_stats(edges)
-    window = time >= GAIN_FROM
-    ictl = np.trapezoid(columns["v(xcore.ictl)"][window], time[window]) / (time[window][-1] - time[window][0])
-    return period.frequency, ictl, edges
+    return period.frequency, window_mean(time, columns["v(xcore.ictl)"], GAIN_FROM), edges
 
 
 def main():
@@ -124,11 +127,17 @@ def main():
         points.append(ring_point(time, columns))
         if step == 0:
             fb_edges = measure.edge_times(time, columns["v(fb)"], VDD / 2)
+            # With search set, the fine share must sit at the replica level (wa = wb in wincmp's
+            # equal input diodes) whatever the main filter does.
+            filter_offset = window_mean(time, columns["v(xcore.vfilt)"] - columns["v(xcore.vrep)"], GAIN_FROM)
+            share_offset = window_mean(time, columns["v(xcore.wa)"] - columns["v(xcore.wb)"], GAIN_FROM)
     (f0, v0, _), (f1, v1, _) = points
     gain = (f1 - f0) / (v1 - v0)
     print(f"open_loop_f_ghz = {f0 / 1e9:.4f}")
     print(f"open_loop_next_f_ghz = {f1 / 1e9:.4f}")
     print(f"ictl_v = {v0:.4f}")
+    print(f"search_vfilt_minus_vrep_mv = {filter_offset * 1e3:.2f}")
+    print(f"search_wa_minus_wb_mv = {share_offset * 1e3:.3f}")
     print(f"ring_gain_ghz_per_v = {gain / 1e9:.3f}")
     if not gain > 0:
         raise SystemExit(f"the ring gain at ictl came out {gain:.3e} Hz/V, so no spur can be computed")
@@ -145,7 +154,7 @@ def main():
     fb = measure.edge_times(time, columns["v(fb)"], threshold)
     out = measure.edge_times(time, columns["v(clk_out)"], threshold)
     delays, _ = measure.feedback_delays(ref, fb, REF_PERIOD)
-    counts = measure.counts_per_cycle(ref, out)
+    counts = measure.counts_per_cycle(ref, out, measure.count_offset(ref[-11:], out))
     lock = measure.lock_decision(counts, delays, RATIO, cycles=10, max_step=2e-12)
     np.savetxt(FOLDER / "delays.txt", np.column_stack([ref[: len(delays)], delays]), header="ref_edge_s delay_s")
 

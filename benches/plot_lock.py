@@ -22,13 +22,15 @@ def main(folder, output):
     top.plot(delays[:, 0] * 1e9, delays[:, 1] * 1e9, ".-", markersize=3)
     top.axhline(1.0, color="gray", linestyle=":", linewidth=1)
     top.set_ylabel("ref to fb delay (ns)")
-    top.set_title(f"Lock from a 20 degree phase error, transistors ({folder.name})")
+    top.set_title(f"Lock from a 20 degree phase error at {folder.name}")
     bottom.plot(time * 1e9, columns["v(xcore.vfilt)"] * 1e3, linewidth=0.6, label="vfilt")
     bottom.plot(time * 1e9, columns["v(xcore.vrep)"] * 1e3, linewidth=0.8, label="vrep")
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("filter (mV)")
     bottom.legend(loc="upper right")
-    figure.tight_layout()
+    figure.text(0.01, 0.005, "Made by benches/plot_lock.py from a run of bench loop (whole loop on transistors, schematic)",
+                fontsize=7, color="gray")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output)
 
 

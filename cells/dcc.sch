@@ -14,16 +14,30 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=dcc0}
 C {opin.sym} -400 280 0 0 {name=p8 lab=out}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {pfet.sym} 0 -300 0 0 {name=M0p model=pmos_lvt nfin=3}
+C {lab_pin.sym} 20 -270 0 1 {name=l0a lab=a0}
+C {lab_pin.sym} 20 -330 0 1 {name=l0b lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l0c lab=in}
+C {lab_pin.sym} 20 -300 0 1 {name=l0d lab=vdd}
+T {2/3 fins: light load (0.3 fF) on the ring tap. It inverts the tap, whose 57 to 62 % duty becomes 38 to 43 %, where the bank has range} 70 -350 0 0 0.2 0.2 {}
+C {nfet.sym} 260 -300 0 0 {name=M0n model=nmos_lvt nfin=2}
+C {lab_pin.sym} 280 -330 0 1 {name=l0e lab=a0}
+C {lab_pin.sym} 280 -270 0 1 {name=l0f lab=vss}
+C {lab_pin.sym} 240 -300 0 0 {name=l0g lab=in}
+C {lab_pin.sym} 280 -300 0 1 {name=l0h lab=vss}
+C {cap.sym} 520 -300 0 0 {name=Cw0 value=\{cwire\}}
+C {lab_pin.sym} 520 -330 0 1 {name=l0i lab=a0}
+C {lab_pin.sym} 520 -270 0 1 {name=l0j lab=vss}
 C {pfet.sym} 0 0 0 0 {name=M1p model=pmos_lvt nfin=3}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=a1}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=in}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=a0}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {2/3 fins: light load (0.3 fF) on the ring tap} 70 -50 0 0 0.2 0.2 {}
+T {2/3 fins: second input inverter} 70 -50 0 0 0.2 0.2 {}
 C {nfet.sym} 260 0 0 0 {name=M1n model=nmos_lvt nfin=2}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=a1}
 C {lab_pin.sym} 280 30 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 240 0 0 0 {name=l7 lab=a0}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
 C {pfet.sym} 520 0 0 0 {name=M2p model=pmos_lvt nfin=10}
 C {lab_pin.sym} 540 30 0 1 {name=l9 lab=a2}

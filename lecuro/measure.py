@@ -150,18 +150,44 @@ def edge_times(time, signal, threshold=None, rising=True, start=None, stop=None)
     return crossings[(crossings >= start) & (crossings <= stop)]
 
 
-def counts_per_cycle(reference_edges, output_edges):
-    """Output edges in each reference cycle, from one reference edge up to the next.
+def counts_per_cycle(reference_edges, output_edges, offset=0.0):
+    """Output edges in each reference cycle, from one reference edge (plus offset) up to the next.
 
-    An output edge that falls exactly on a reference edge belongs to the cycle it starts.
+    An output edge that falls exactly on a window edge belongs to the window it starts.
     """
-    reference_edges = np.asarray(reference_edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float) + offset
     output_edges = np.asarray(output_edges, dtype=float)
     if reference_edges.size < 2:
         return np.zeros(0, dtype=int)
     first = np.searchsorted(output_edges, reference_edges[:-1], side="left")
     last = np.searchsorted(output_edges, reference_edges[1:], side="left")
     return last - first
+
+
+def count_offset(reference_edges, output_edges):
+    """A shift of the counting windows that puts their edges halfway between output edges.
+
+    In lock an output edge can sit within a picosecond of a reference edge, and a tiny drift then
+    moves it from one window to the next, which reads as 33 and 31. Windows shifted by half an
+    output period from the mean position of the output edges can't be crossed that way, and a
+    wrong ratio still changes the count.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if reference_edges.size < 2 or output_edges.size < 2:
+        raise MeasureError("count_offset needs at least two reference edges and two output edges")
+    inside = output_edges[(output_edges >= reference_edges[0]) & (output_edges <= reference_edges[-1])]
+    if inside.size < 2:
+        raise MeasureError("count_offset needs output edges between the first and last reference edges")
+    period = float(np.median(np.diff(inside)))
+    nearest = np.searchsorted(output_edges, reference_edges).clip(1, output_edges.size - 1)
+    before = output_edges[nearest - 1]
+    after = output_edges[nearest]
+    closest = np.where(reference_edges - before < after - reference_edges, before, after)
+    # Mean position on the circle of one output period, so a spread across the wrap does not average to the middle
+    angle = 2 * np.pi * (closest - reference_edges) / period
+    mean = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period
+    return float(mean + period / 2)
 
 
 def feedback_delays(reference_edges, feedback_edges, period=None):

@@ -160,6 +160,42 @@ def test_counts_edge_on_reference_edge_counts_once():
     assert list(measure.counts_per_cycle(reference[:1], output)) == []
 
 
+def test_count_offset_moves_windows_off_output_edges():
+    # Output edges straddle the reference edges by +-0.2 ps, as in a settled loop
+    reference = 4e-9 * np.arange(12)
+    output = np.concatenate([reference[k] + 125e-12 * np.arange(32) + (0.2e-12 if k % 2 else -0.2e-12)
+                             for k in range(12)])
+    output.sort()
+    plain = measure.counts_per_cycle(reference, output)
+    assert 31 in plain and 33 in plain
+
+    offset = measure.count_offset(reference, output)
+    assert abs(offset - 62.5e-12) < 1e-12
+    assert list(measure.counts_per_cycle(reference, output, offset)) == [32] * 11
+
+
+def test_count_offset_keeps_a_wrong_ratio():
+    reference = 4e-9 * np.arange(8)
+    output = 4e-9 / 33 * np.arange(7 * 33) + 10e-12
+    offset = measure.count_offset(reference, output)
+    assert list(measure.counts_per_cycle(reference, output, offset)[:6]) == [33] * 6
+
+
+def test_count_offset_with_edges_just_before_reference():
+    # Output edges 1 ps early: the shift must land half a period after them, not before
+    reference = 1e-9 + 4e-9 * np.arange(6)
+    output = 125e-12 * np.arange(6 * 32 + 8) + 1e-9 - 1e-12
+    offset = measure.count_offset(reference, output)
+    assert abs(offset - (62.5e-12 - 1e-12)) < 0.5e-12
+
+
+def test_count_offset_rejects_missing_edges():
+    with pytest.raises(MeasureError, match="two reference edges"):
+        measure.count_offset(np.array([0.0]), np.arange(10.0))
+    with pytest.raises(MeasureError, match="between the first and last"):
+        measure.count_offset(np.array([0.0, 1.0]), np.array([5.0, 6.0]))
+
+
 def test_delay_feedback_lagging():
     reference = 1e-9 + 4e-9 * np.arange(8)
     feedback = reference + 0.3e-9

@@ -8,8 +8,8 @@ vdrv vdd_drv 0 {vdd}
 vdet vdd_det 0 {vdd}
 vss vss 0 0
 
-* ring tap stand-in (42 % at the half-supply crossings)
-vtap tap_src vss pulse(0 {vdd} 20p 25p 10p 35p 125p)
+* ring tap stand-in (58 % at the half-supply crossings, as the ring's taps)
+vtap tap_src vss pulse(0 {vdd} 20p 25p 10p 55p 125p)
 rtap tap_src tap 200
 
 * static code bits and chop

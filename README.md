@@ -36,7 +36,40 @@ The core netlist that wires them is `spice/core.sp`. The design review of the pl
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification and the project's own rows, with the figure at typical. The loop and divider figures come from one `signoff run signoff/lecuro.toml` on this tree (benches `loop` and `divider`), on schematics: no block has a layout yet. "Not built" rows stand on `signoff/pending` with their reason.
+
+| Row | Limit | Figure at tt_0p70v_25c | Other corners (ss_0p665v_125c, ff_0p735v_m40c) | Run |
+|---|---|---|---|---|
+| band_bottom | at most 5.8 GHz | not built | | bench bands |
+| band_top | at least 8.0 GHz | not built | | bench bands |
+| band_width | at most 4.0 % | not built | | bench bands |
+| band_overlap | at least 30 % | not built | | bench bands |
+| lock_phase | at most 0.6 ns | not built | | bench detector |
+| lock_typical | 1 | 1 | | bench loop, schematic |
+| lock | 1 at every corner | 1 | 1, 1 | bench loop, schematic |
+| spur_250 | at most -28 dBc | -41.4 dBc | -53.2, -31.7 dBc | bench loop, schematic, control ripple on ictl times the measured ring gain |
+| spur_500 | at most -28 dBc | -48.7 dBc | -64.9, -39.9 dBc | bench loop, schematic, as above |
+| power | under 14 mW | 1.57 mW | | bench loop, schematic, locked at 8 GHz |
+| agree_phase_step | at most 20 % | not built | | bench loop with the model |
+| agree_band_step | at most 20 % | not built | | bench loop with the model |
+| duty | 50 ± 1.5 % | not built | | bench duty |
+| duty_stretch (stretch) | 50 ± 0.75 % | not built | | bench duty |
+| duty_uncorrected (reported) | | not built | | bench duty |
+| jitter | at most 5 ps, estimate | not built | | bench model |
+| jitter_stretch (stretch) | at most 3.5 ps | not built | | bench model |
+| cold_start | under 5 us | not built | | bench model |
+| ramp_slips | 0 | not built | | bench model |
+| ramp_step_period | at most 7 ps | not built | | bench model |
+| logic_bench | 0 failures | not built | | bench logic |
+| logic_reset | 0 unknowns | not built | | bench logic |
+| flow_violations | 0 | not built | | bench flow |
+| flow_slack_slow | at least 0 ns | not built | | bench flow |
+| flow_slack_fast | at least 0 ns | not built | | bench flow |
+| divide_24, divide_28, divide_32 | 24, 28, 32 ring cycles per fb cycle | 24, 28, 32 | the same | bench divider, schematic, from an illegal start state |
+| divide_32_fastest | 32 at a 14 GHz ring | 32 | 32, 32 | bench divider, schematic |
+| divide_after_ratio_change | 24 after ratio 1 to 0 | 24 | 24, 24 | bench divider, schematic |
+
+The loop bench starts at code 42 (tt), 48 (ss) and 39 (ff) with both filter nodes at the replica level and fb 20° late of quadrature, and runs 120 ns with a 2 ps step. It locks 1.008 ns after the reference edge at typical, 0.008 ns from quadrature (1.410 ns at ss and 1.221 ns at ff, where the preset band is further from 8 GHz and the fine gain is lower). Each corner took 1,010 to 1,090 CPU seconds, so the whole transistor loop stays inside the 30 minutes that a corner may take. The port ran at 48.7 % duty at typical with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical.
 
 ## Running it
 
