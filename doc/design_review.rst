@@ -42,8 +42,9 @@ is named as such, and the part stands on ``signoff/pending``.
      - The analog core has the ``search`` input, which holds the fine amplifier at the replica level with
        the loop open. The search logic (32 to 64 cycle counts of both fb edges, a checking count) comes
        with the controller.
-     - Bench ``loop`` runs its open-loop gain points with ``search`` set and prints the ictl level there.
-       The logic bench and row ``cold_start`` are not built yet.
+     - Bench ``loop`` runs its open-loop gain points with ``search`` set and prints
+       ``search_wa_minus_wb_mv`` (0.010 mV at typical in `signoff run` on schematics, so the fine share sits at the replica level while
+       the main filter is 28 mV away). The logic bench and row ``cold_start`` are not built yet.
    * - 4
      - In a type-I loop, low-frequency noise of the control current becomes static phase with a flat gain,
        so bias and cdac flicker noise alone can exceed the 5 ps row.
@@ -93,9 +94,11 @@ is named as such, and the part stands on ``signoff/pending``.
        the search and the lock detector see only fb.
      - serious
      - Bench ``loop`` counts output cycles per reference cycle at the port (32 exactly) as part of
-       ``locked``. The counter is self-starting. A divider bench over every ratio, start state and live
-       ratio change is still to come.
-     - Bench ``loop`` (``locked`` requires the count); the divider bench is not built yet.
+       ``locked``. The counter is self-starting, and bench ``divider`` holds every ratio, a 14 GHz ring,
+       a live ratio change and a start from unused states at every corner.
+     - Bench ``loop`` (``locked`` requires the count) and bench ``divider`` (rows ``divide_24``,
+       ``divide_28``, ``divide_32``, ``divide_32_fastest``, ``divide_after_ratio_change``). Every start
+       state is not covered yet, and stands on ``signoff/pending``.
    * - 12
      - The lock-phase budget leaves no room for mismatch at the lowest gain, and the detector bench
        applies none.
