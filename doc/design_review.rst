@@ -43,7 +43,7 @@ is named as such, and the part stands on ``signoff/pending``.
        the loop open. The search logic (32 to 64 cycle counts of both fb edges, a checking count) comes
        with the controller.
      - Bench ``loop`` runs its open-loop gain points with ``search`` set and prints
-       ``search_wa_minus_wb_mv`` (0.010 mV at typical in `signoff run` on schematics, so the fine share sits at the replica level while
+       ``search_wa_minus_wb_mv`` (0.010 mV at typical in ``signoff run`` on schematics, so the fine share sits at the replica level while
        the main filter is 28 mV away). The logic bench and row ``cold_start`` are not built yet.
    * - 4
      - In a type-I loop, low-frequency noise of the control current becomes static phase with a flat gain,
