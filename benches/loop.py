@@ -102,16 +102,11 @@ def simulate(name, text):
     return time, columns, seconds
 
 
-def window_mean(time, signal, start):
-    window = time >= start
-    return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
-
-
 def ring_point(time, columns):
     """Mean output frequency and mean ictl voltage over the gain window."""
     edges = measure.edge_times(time, columns["v(clk_out)"], VDD / 2, start=GAIN_FROM)
     period = measure.period_stats(edges)
-    return period.frequency, window_mean(time, columns["v(xcore.ictl)"], GAIN_FROM), edges
+    return period.frequency, measure.mean_value(time, columns["v(xcore.ictl)"], GAIN_FROM), edges
 
 
 def main():
@@ -129,8 +124,8 @@ def main():
             fb_edges = measure.edge_times(time, columns["v(fb)"], VDD / 2)
             # With search set, the fine share must sit at the replica level (wa = wb in wincmp's
             # equal input diodes) whatever the main filter does.
-            filter_offset = window_mean(time, columns["v(xcore.vfilt)"] - columns["v(xcore.vrep)"], GAIN_FROM)
-            share_offset = window_mean(time, columns["v(xcore.wa)"] - columns["v(xcore.wb)"], GAIN_FROM)
+            filter_offset = measure.mean_value(time, columns["v(xcore.vfilt)"] - columns["v(xcore.vrep)"], GAIN_FROM)
+            share_offset = measure.mean_value(time, columns["v(xcore.wa)"] - columns["v(xcore.wb)"], GAIN_FROM)
     (f0, v0, _), (f1, v1, _) = points
     gain = (f1 - f0) / (v1 - v0)
     print(f"open_loop_f_ghz = {f0 / 1e9:.4f}")

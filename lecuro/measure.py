@@ -362,11 +362,17 @@ def supply_power_mw(time, current, voltage, start=None, stop=None):
     are uneven. `voltage` can be a number or a waveform.
     """
     time, current = _as_arrays(time, current)
-    start, stop = _check_window(time, start, stop)
     product = -current * np.broadcast_to(np.asarray(voltage, dtype=float), time.shape)
-    cut_time, cut_power = _cut(time, product, start, stop)
-    energy = np.sum(0.5 * (cut_power[1:] + cut_power[:-1]) * np.diff(cut_time))
-    return float(1e3 * energy / (stop - start))
+    return 1e3 * mean_value(time, product, start, stop)
+
+
+def mean_value(time, signal, start=None, stop=None):
+    """Time-weighted mean of a waveform over the window, with both window ends interpolated in."""
+    time, signal = _as_arrays(time, signal)
+    start, stop = _check_window(time, start, stop)
+    cut_time, cut_values = _cut(time, signal, start, stop)
+    area = np.sum(0.5 * (cut_values[1:] + cut_values[:-1]) * np.diff(cut_time))
+    return float(area / (stop - start))
 
 
 # Worst case

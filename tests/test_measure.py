@@ -196,6 +196,22 @@ def test_count_offset_rejects_missing_edges():
         measure.count_offset(np.array([0.0, 1.0]), np.array([5.0, 6.0]))
 
 
+def test_mean_value_weights_uneven_steps():
+    # 1 V for the first 1 ns in one coarse step, 3 V for the next 3 ns in many fine steps
+    time = np.concatenate(([0.0, 0.999e-9], np.linspace(1.001e-9, 4e-9, 300)))
+    signal = np.where(time < 1e-9, 1.0, 3.0)
+    assert measure.mean_value(time, signal) == pytest.approx(2.5, rel=2e-3)
+    assert measure.mean_value(time, -signal, 2e-9, 4e-9) == pytest.approx(-3.0, rel=1e-9)
+
+
+def test_mean_value_rejects_bad_windows():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        measure.mean_value(time, np.ones(11), 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError, match="shape"):
+        measure.mean_value(time, np.ones(10))
+
+
 def test_delay_feedback_lagging():
     reference = 1e-9 + 4e-9 * np.arange(8)
     feedback = reference + 0.3e-9
