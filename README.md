@@ -69,7 +69,7 @@ Every row of the specification and the project's own rows, with the figure at ty
 | divide_32_fastest | 32 at a 14 GHz ring | 32 | 32, 32 | bench divider, schematic |
 | divide_after_ratio_change | 24 after ratio 1 to 0 | 24 | 24, 24 | bench divider, schematic |
 
-The loop bench starts at code 42 (tt), 48 (ss) and 39 (ff) with both filter nodes at the replica level and fb 20° late of quadrature, and runs 120 ns with a 2 ps step. It locks 1.008 ns after the reference edge at typical, 0.008 ns from quadrature (1.410 ns at ss and 1.221 ns at ff, where the preset band is further from 8 GHz and the fine gain is lower). Each corner took 920 to 1,090 CPU seconds in the runs so far, so the whole transistor loop stays inside the 30 minutes that a corner may take. The port ran at 48.7 % duty at typical with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical.
+The loop bench starts at code 42 (tt), 48 (ss) and 39 (ff) with both filter nodes at the replica level and fb 20° late of quadrature, and runs 120 ns with a 2 ps step. It locks 1.008 ns after the reference edge at typical, 0.008 ns from quadrature (1.410 ns at ss and 1.221 ns at ff, where the preset band is further from 8 GHz and the fine gain is lower). Each corner took 590 to 1,090 CPU seconds in the runs so far (it varies with the load on the machine), so the whole transistor loop stays inside the 30 minutes that a corner may take. The port ran at 48.7 % duty at typical with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical.
 
 ## Running it
 
