@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Whole-loop transistor run at 8 GHz: open-loop gain runs, then lock from a 20 degree phase error."""
+"""Whole-loop transistor run at 8 GHz: open-loop band search and gain, then lock from a 20 degree phase error."""
 
+import math
 import os
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,28 +26,40 @@ REF_EDGE = 40e-12
 QUADRATURE = REF_PERIOD / 4
 START_ERROR_DEG = 20.0
 
-# Preset band and control voltages at each corner: the code whose band holds 8 GHz with the
-# fine amplifier at its replica level, and the filter levels near the replica level.
-PRESETS = {
-    "tt_0p70v_25c": {"code": 42, "vfilt": 0.0815, "vrep": 0.0815},
-    "ss_0p665v_125c": {"code": 48, "vfilt": 0.0759, "vrep": 0.0759},
-    "ff_0p735v_m40c": {"code": 39, "vfilt": 0.0904, "vrep": 0.0904},
-}
+TARGET = 8e9
+CODES = 64
 
-GAIN_STOP = 8e-9
-GAIN_FROM = 4e-9
+# Band search, open loop with search set: two probes for a first guess, then the guess and its
+# neighbours until the band nearest 8 GHz has both neighbours measured
+PROBE_CODES = (16, 48)
+PROBE_STOP = 4.5e-9
+PROBE_FROM = 2e-9
+BAND_STOP = 9e-9
+BAND_FROM = 4e-9
+MAX_BAND_RUNS = 12
+
+# The replica filter settles over about 80 ns, far longer than a band run. The first two band
+# runs start it at these shares of the supply, on either side of its level, and later runs at the
+# level fitted to the drift of every run so far. The lock run starts both filters there.
+FIRST_LEVELS = (0.10, 0.14)
+PROBE_LEVEL = 0.12
+
 LOOP_STOP = float(os.environ.get("LECURO_LOOP_NS", "120")) * 1e-9
 # 2 ps is 62 steps of the 8 GHz cycle. At 4 ps the 200 ohm reference node stops the run.
 STEP = 2e-12
 
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(xcore.ictl)", "v(xcore.vfilt)", "v(xcore.vrep)", "v(xcore.wa)", "v(xcore.wb)", "i(vdd)"]
+LOCK_SAVED = SAVED + ["v(fine_hi)", "v(fine_lo)"]
+
+# Tracking steps the code when a window flag holds this many reference cycles
+TRACKING_HOLD = 8
 
 
 def bits(value, width, prefix):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def deck(name, code, search, ref_delay, stop, preset):
+def deck(name, code, search, ref_delay, stop, level, saved=SAVED):
     """One run of the core: supplies, controls as static levels, ref behind 200 ohm, port load."""
     levels = {"en": 1, "bias_fast": 0, "search": search, "ratio1": 1, "ratio0": 0, "chop": 0}
     levels |= bits(code, 6, "code") | bits(32, 6, "dcc")
@@ -68,8 +82,8 @@ xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
 
-* preset control voltages, and one ring node held low to start the ring
-.ic v(xcore.vfilt)={preset['vfilt']} v(xcore.vrep)={preset['vrep']} v(xcore.xring.stage1)=0
+* both filters at one level, and one ring node held low to start the ring
+.ic v(xcore.vfilt)={level:.6f} v(xcore.vrep)={level:.6f} v(xcore.xring.stage1)=0
 
 .options method=trap
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
@@ -78,14 +92,14 @@ cport clk_out 0 150f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.data {' '.join(SAVED)}
+wrdata {name}.data {' '.join(saved)}
 echo analysis done
 .endc
 .end
 """
 
 
-def simulate(name, text):
+def simulate(name, text, saved=SAVED):
     """Run ngspice on one deck, and return the waveforms and the CPU seconds it took."""
     path = FOLDER / f"{name}.sp"
     path.write_text(text)
@@ -98,51 +112,144 @@ def simulate(name, text):
     if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
         raise SystemExit(f"ngspice failed on {name}; see {FOLDER / (name + '.log')}")
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    time, columns = measure.read_wrdata(FOLDER / f"{name}.data", SAVED)
+    time, columns = measure.read_wrdata(FOLDER / f"{name}.data", saved)
     return time, columns, seconds
 
 
-def ring_point(time, columns):
-    """Mean output frequency and mean ictl voltage over the gain window."""
-    edges = measure.edge_times(time, columns["v(clk_out)"], VDD / 2, start=GAIN_FROM)
-    period = measure.period_stats(edges)
-    return period.frequency, measure.mean_value(time, columns["v(xcore.ictl)"], GAIN_FROM), edges
+def check_start(name, columns, level):
+    """Both filters must start at the stated level. ngspice reaches the core's operating point by
+    source stepping after gmin stepping fails, and a wrong operating point would not stop it."""
+    for node in ("v(xcore.vfilt)", "v(xcore.vrep)"):
+        if abs(columns[node][0] - level) > 0.5e-3:
+            raise SystemExit(f"{name}: {node} starts at {columns[node][0] * 1e3:.2f} mV, not at the stated {level * 1e3:.2f} mV")
+
+
+@dataclass
+class Band:
+    code: int
+    level: float
+    frequency: float
+    ictl: float
+    fb_edges: np.ndarray
+    drift: measure.Drift | None
+    filter_offset: float
+    share_offset: float
+
+
+def open_loop(name, code, level, stop, start, probe=False):
+    """One open-loop run with search set: band centre and ictl from `start` on, and (except in a
+    probe, too short for fb) the drift of vrep over whole fb cycles where the run holds two of them."""
+    time, columns, seconds = simulate(name, deck(name, code, 1, 0.0, stop, level))
+    check_start(name, columns, level)
+    out = measure.edge_times(time, columns["v(clk_out)"], VDD / 2, start=start)
+    frequency = measure.period_stats(out).frequency
+    ictl = measure.mean_value(time, columns["v(xcore.ictl)"], start)
+
+    if probe:
+        return Band(code, level, frequency, ictl, np.zeros(0), None, math.nan, math.nan), seconds
+
+    # Whole fb cycles from the first full count on, between rising and between falling edges
+    rising = measure.edge_times(time, columns["v(fb)"], VDD / 2)
+    falling = measure.edge_times(time, columns["v(fb)"], VDD / 2, rising=False)
+    rising = rising[rising > 2e-9]
+    falling = falling[falling > rising[0]] if rising.size else falling[:0]
+    windows = list(zip(rising[:-1], rising[1:])) + list(zip(falling[:-1], falling[1:]))
+    drift = measure.drift(time, columns["v(xcore.vrep)"], windows) if len(windows) >= 2 else None
+
+    # With search set, the fine share must sit at the replica level (wa = wb in wincmp's
+    # equal input diodes) whatever the main filter does.
+    filter_offset = measure.mean_value(time, columns["v(xcore.vfilt)"] - columns["v(xcore.vrep)"], start)
+    share_offset = measure.mean_value(time, columns["v(xcore.wa)"] - columns["v(xcore.wb)"], start)
+    band = Band(code, level, frequency, ictl, rising, drift, filter_offset, share_offset)
+    return band, seconds
+
+
+def filter_levels(bands):
+    """From every band run that measured the drift of vrep: the level vrep settles at and its time
+    constant, and the start level at which it holds still over the first fb cycles.
+
+    The two differ by the step vrep takes while fb is still before its first edge, and the lock run
+    starts the same way, so it starts from the second.
+    """
+    measured = [band for band in bands.values() if band.drift is not None]
+    rates = [band.drift.rate for band in measured]
+    level, tau = measure.settling_level([band.drift.level for band in measured], rates)
+    preset, _ = measure.settling_level([band.level for band in measured], rates)
+    return level, tau, preset
+
+
+def search(cpu):
+    """Band centres around the code nearest 8 GHz, and the level the replica filter settles at."""
+    probes = {}
+    for code in PROBE_CODES:
+        band, seconds = open_loop(f"probe{code}", code, PROBE_LEVEL * VDD, PROBE_STOP, PROBE_FROM, probe=True)
+        cpu += seconds
+        probes[code] = band.frequency
+        print(f"probe at code {code}: {band.frequency / 1e9:.4f} GHz")
+    guess = measure.geometric_code(list(probes), list(probes.values()), TARGET, 0, CODES - 1)
+    print(f"first guess: code {guess}")
+
+    bands = {}
+    queue = [code for code in (guess, guess - 1, guess + 1) if 0 <= code < CODES]
+    while queue:
+        for code in queue:
+            if len(bands) >= MAX_BAND_RUNS:
+                raise SystemExit(f"no band near {TARGET / 1e9:g} GHz settled after {MAX_BAND_RUNS} band runs")
+            if len(bands) < len(FIRST_LEVELS):
+                level = FIRST_LEVELS[len(bands)] * VDD
+            else:
+                level = filter_levels(bands)[2]
+            band, seconds = open_loop(f"band{code}", code, level, BAND_STOP, BAND_FROM)
+            cpu += seconds
+            bands[code] = band
+            rate = f", vrep moving {band.drift.rate * 1e-6:+.3f} mV/ns at {band.drift.level * 1e3:.2f} mV" if band.drift else ""
+            print(f"band centre at code {code}: {band.frequency / 1e9:.4f} GHz (ictl {band.ictl:.4f} V, "
+                  f"filters started at {level * 1e3:.2f} mV{rate})")
+        chosen, queue = measure.nearest_band({code: band.frequency for code, band in bands.items()}, TARGET, 0, CODES - 1)
+    return chosen, bands, cpu
 
 
 def main():
-    preset = PRESETS[CORNER]
-    code = preset["code"]
     cpu = 0.0
 
-    # Open loop (search set) at the preset code and the next one: the ring gain at ictl
-    points = []
-    for step in (0, 1):
-        time, columns, seconds = simulate(f"gain{step}", deck(f"gain{step}", code + step, 1, 0.0, GAIN_STOP, preset))
-        cpu += seconds
-        points.append(ring_point(time, columns))
-        if step == 0:
-            fb_edges = measure.edge_times(time, columns["v(fb)"], VDD / 2)
-            # With search set, the fine share must sit at the replica level (wa = wb in wincmp's
-            # equal input diodes) whatever the main filter does.
-            filter_offset = measure.mean_value(time, columns["v(xcore.vfilt)"] - columns["v(xcore.vrep)"], GAIN_FROM)
-            share_offset = measure.mean_value(time, columns["v(xcore.wa)"] - columns["v(xcore.wb)"], GAIN_FROM)
-    (f0, v0, _), (f1, v1, _) = points
-    gain = (f1 - f0) / (v1 - v0)
-    print(f"open_loop_f_ghz = {f0 / 1e9:.4f}")
-    print(f"open_loop_next_f_ghz = {f1 / 1e9:.4f}")
-    print(f"ictl_v = {v0:.4f}")
-    print(f"search_vfilt_minus_vrep_mv = {filter_offset * 1e3:.2f}")
-    print(f"search_wa_minus_wb_mv = {share_offset * 1e3:.3f}")
+    # Band search and replica level, open loop with search set
+    code, bands, cpu = search(cpu)
+    replica, tau, level = filter_levels(bands)
+    start_band = bands[code]
+    print(f"start_code = {code}")
+    print(f"start_code_f_ghz = {start_band.frequency / 1e9:.4f}")
+    if code - 1 in bands:
+        print(f"code_below_f_ghz = {bands[code - 1].frequency / 1e9:.4f}")
+    if code + 1 in bands:
+        print(f"code_above_f_ghz = {bands[code + 1].frequency / 1e9:.4f}")
+    print(f"band_runs = {len(bands)}")
+    print(f"replica_level_mv = {replica * 1e3:.3f}")
+    print(f"replica_tau_ns = {tau * 1e9:.1f}")
+    print(f"preset_level_mv = {level * 1e3:.3f}")
+
+    # Ring gain at ictl from the start code and the next one up (or down, at the top code)
+    low, high = (bands[code], bands[code + 1]) if code + 1 in bands else (bands[code - 1], bands[code])
+    gain = (high.frequency - low.frequency) / (high.ictl - low.ictl)
+    print(f"open_loop_f_ghz = {start_band.frequency / 1e9:.4f}")
+    if code + 1 in bands:
+        print(f"open_loop_next_f_ghz = {bands[code + 1].frequency / 1e9:.4f}")
+    print(f"ictl_v = {start_band.ictl:.4f}")
+    print(f"search_vfilt_minus_vrep_mv = {start_band.filter_offset * 1e3:.2f}")
+    print(f"search_wa_minus_wb_mv = {start_band.share_offset * 1e3:.3f}")
     print(f"ring_gain_ghz_per_v = {gain / 1e9:.3f}")
     if not gain > 0:
         raise SystemExit(f"the ring gain at ictl came out {gain:.3e} Hz/V, so no spur can be computed")
+    open_loop_cpu = cpu
 
     # Place the reference so that fb starts 20 degrees late of quadrature
     late = START_ERROR_DEG / 360 * REF_PERIOD
-    first_fb = fb_edges[fb_edges > 2e-9][0]
+    if not start_band.fb_edges.size:
+        raise SystemExit(f"no fb edge after 2 ns in the open-loop run at code {code}")
+    first_fb = start_band.fb_edges[0]
     ref_delay = (first_fb - QUADRATURE - late) % REF_PERIOD
 
-    time, columns, seconds = simulate("lock", deck("lock", code, 0, ref_delay, LOOP_STOP, preset))
+    time, columns, seconds = simulate("lock", deck("lock", code, 0, ref_delay, LOOP_STOP, level, LOCK_SAVED), LOCK_SAVED)
+    check_start("lock", columns, level)
     cpu += seconds
     threshold = VDD / 2
     ref = measure.edge_times(time, columns["v(ref)"], threshold)
@@ -173,7 +280,23 @@ def main():
     print(f"power_mw = {power:.4f}")
     print(f"spur_250_dbc = {spur_250:.2f}")
     print(f"spur_500_dbc = {spur_500:.2f}")
+
+    # Window flags at every reference edge but the first, which reads the operating point
+    runs = {}
+    for flag in ("fine_hi", "fine_lo"):
+        held = measure.longest_run(measure.logic_levels(time, columns[f"v({flag})"], ref[1:], VDD))
+        runs[flag] = held
+        when = f" from {ref[1 + held.first] * 1e9:.1f} ns" if held.length else ""
+        print(f"longest_{flag}_cycles = {held.length}{when}")
+    longest = max(runs.values(), key=lambda held: held.length).length
+    print(f"longest_window_flag_cycles = {longest}")
+    print(f"code_step_due = {int(longest >= TRACKING_HOLD)}")
+    if longest >= TRACKING_HOLD:
+        print(f"a window flag held for {longest} reference cycles, so the controller would have stepped the code")
+
     print(f"simulated_ns = {LOOP_STOP * 1e9:.0f}")
+    print(f"open_loop_cpu_s = {open_loop_cpu:.1f}")
+    print(f"lock_cpu_s = {cpu - open_loop_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

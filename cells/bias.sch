@@ -69,23 +69,24 @@ C {lab_pin.sym} 420 170 0 1 {name=l39 lab=vbn_mid}
 C {lab_pin.sym} 380 200 0 0 {name=l40 lab=vbn_raw}
 C {lab_pin.sym} 420 230 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l42 lab=vss}
-C {nfet.sym} 600 200 0 0 {name=M7a model=nmos_lvt nfin=8}
+T {1 fin: a flat trickle of about 2 uA that starts the cdac branch and sets nothing} 630 240 0 0 0.15 0.15 {}
+C {nfet.sym} 600 200 0 0 {name=M7a model=nmos_lvt nfin=1}
 C {lab_pin.sym} 620 170 0 1 {name=l43 lab=vbp_raw}
 C {lab_pin.sym} 580 200 0 0 {name=l44 lab=vbn_raw}
 C {lab_pin.sym} 620 230 0 1 {name=l45 lab=vbp_mid}
 C {lab_pin.sym} 620 200 0 1 {name=l46 lab=vss}
-C {nfet.sym} 800 200 0 0 {name=M7b model=nmos_lvt nfin=8}
+C {nfet.sym} 800 200 0 0 {name=M7b model=nmos_lvt nfin=1}
 C {lab_pin.sym} 820 170 0 1 {name=l47 lab=vbp_mid}
 C {lab_pin.sym} 780 200 0 0 {name=l48 lab=vbn_raw}
 C {lab_pin.sym} 820 230 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l50 lab=vss}
-C {pfet.sym} 1000 200 0 0 {name=M8a model=pmos_lvt nfin=8}
+C {pfet.sym} 1000 200 0 0 {name=M8a model=pmos_lvt nfin=160}
 C {lab_pin.sym} 1020 230 0 1 {name=l51 lab=vbp_diode_mid}
 C {lab_pin.sym} 980 200 0 0 {name=l52 lab=vbp_raw}
 C {lab_pin.sym} 1020 170 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1020 200 0 1 {name=l54 lab=vdd}
-T {4 reference units at 20 uA, so a unit gives 5 uA} 1030 240 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 200 0 0 {name=M8b model=pmos_lvt nfin=8}
+T {160 fins: the cdac legs run near 0.2 uA a fin, and the low drop leaves MF its drain voltage} 1030 240 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 200 0 0 {name=M8b model=pmos_lvt nfin=160}
 C {lab_pin.sym} 1220 230 0 1 {name=l55 lab=vbp_raw}
 C {lab_pin.sym} 1180 200 0 0 {name=l56 lab=vbp_raw}
 C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=vbp_diode_mid}
@@ -102,7 +103,7 @@ C {lab_pin.sym} 220 370 0 1 {name=l63 lab=vbp_raw}
 C {lab_pin.sym} 180 400 0 0 {name=l64 lab=bias_fast}
 C {lab_pin.sym} 220 430 0 1 {name=l65 lab=vbp}
 C {lab_pin.sym} 220 400 0 1 {name=l66 lab=vss}
-T {2 fins each: with the bypass on, the 20 uA diode current slews the 5 pF} 230 440 0 0 0.15 0.15 {}
+T {2 fins each: with the bypass on, the 30 uA diode current slews the 5 pF} 230 440 0 0 0.15 0.15 {}
 C {pfet.sym} 400 400 0 0 {name=M10 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 420 430 0 1 {name=l67 lab=vbp_raw}
 C {lab_pin.sym} 380 400 0 0 {name=l68 lab=fast_b}
@@ -264,3 +265,53 @@ C {lab_pin.sym} 1400 1230 0 0 {name=l182 lab=vss}
 C {cap.sym} 0 1400 0 0 {name=CW21 value=\{cwire\}}
 C {lab_pin.sym} 0 1370 0 0 {name=l183 lab=enb}
 C {lab_pin.sym} 0 1430 0 0 {name=l184 lab=vss}
+C {pfet.sym} 0 1600 0 0 {name=M27a model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 1630 0 1 {name=l185 lab=dio_p1}
+C {lab_pin.sym} -20 1600 0 0 {name=l186 lab=pgate}
+C {lab_pin.sym} 20 1570 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l188 lab=vdd}
+T {cdac branch: a few uA from the core into two stacked diodes} 30 1640 0 0 0.15 0.15 {}
+C {pfet.sym} 200 1600 0 0 {name=M27b model=pmos_lvt nfin=1}
+C {lab_pin.sym} 220 1630 0 1 {name=l189 lab=vd}
+C {lab_pin.sym} 180 1600 0 0 {name=l190 lab=pgate}
+C {lab_pin.sym} 220 1570 0 1 {name=l191 lab=dio_p1}
+C {lab_pin.sym} 220 1600 0 1 {name=l192 lab=vdd}
+C {nfet.sym} 400 1600 0 0 {name=M28a model=nmos_lvt nfin=8}
+C {lab_pin.sym} 420 1570 0 1 {name=l193 lab=vd}
+C {lab_pin.sym} 380 1600 0 0 {name=l194 lab=vd}
+C {lab_pin.sym} 420 1630 0 1 {name=l195 lab=vdm}
+C {lab_pin.sym} 420 1600 0 1 {name=l196 lab=vss}
+T {two lvt diodes: vd is about two thresholds and falls with temperature} 430 1640 0 0 0.15 0.15 {}
+C {nfet.sym} 600 1600 0 0 {name=M28b model=nmos_lvt nfin=8}
+C {lab_pin.sym} 620 1570 0 1 {name=l197 lab=vdm}
+C {lab_pin.sym} 580 1600 0 0 {name=l198 lab=vdm}
+C {lab_pin.sym} 620 1630 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 620 1600 0 1 {name=l200 lab=vss}
+C {nfet.sym} 800 1600 0 0 {name=MF model=nmos_slvt nfin=6}
+C {lab_pin.sym} 820 1570 0 1 {name=l201 lab=vbp_raw}
+C {lab_pin.sym} 780 1600 0 0 {name=l202 lab=vd}
+C {lab_pin.sym} 820 1630 0 1 {name=l203 lab=ctat_s}
+C {lab_pin.sym} 820 1600 0 1 {name=l204 lab=vss}
+T {slvt follower: ctat_s = vd less one threshold, about 0.2 V, falling 0.3 mV/K} 830 1640 0 0 0.15 0.15 {}
+C {res.sym} 1000 1600 0 0 {name=RC value=\{6.5k*rscale\}}
+C {lab_pin.sym} 1000 1570 0 0 {name=l205 lab=ctat_s}
+C {lab_pin.sym} 1000 1630 0 0 {name=l206 lab=vss}
+T {6.5k: 30 uA into the vbp diode at typical, 23 % less at 125 C than at -40 C, which offsets most of the ring's speed-up} 1030 1640 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 1600 0 0 {name=M29 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1220 1570 0 1 {name=l207 lab=vd}
+C {lab_pin.sym} 1180 1600 0 0 {name=l208 lab=enb}
+C {lab_pin.sym} 1220 1630 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 1220 1600 0 1 {name=l210 lab=vss}
+T {off clamp for en = 0} 1230 1640 0 0 0.15 0.15 {}
+C {cap.sym} 0 1800 0 0 {name=CW22 value=\{cwire\}}
+C {lab_pin.sym} 0 1770 0 0 {name=l211 lab=dio_p1}
+C {lab_pin.sym} 0 1830 0 0 {name=l212 lab=vss}
+C {cap.sym} 200 1800 0 0 {name=CW23 value=\{cwire\}}
+C {lab_pin.sym} 200 1770 0 0 {name=l213 lab=vd}
+C {lab_pin.sym} 200 1830 0 0 {name=l214 lab=vss}
+C {cap.sym} 400 1800 0 0 {name=CW24 value=\{cwire\}}
+C {lab_pin.sym} 400 1770 0 0 {name=l215 lab=vdm}
+C {lab_pin.sym} 400 1830 0 0 {name=l216 lab=vss}
+C {cap.sym} 600 1800 0 0 {name=CW25 value=\{cwire\}}
+C {lab_pin.sym} 600 1770 0 0 {name=l217 lab=ctat_s}
+C {lab_pin.sym} 600 1830 0 0 {name=l218 lab=vss}

@@ -10,71 +10,83 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=chop}
 C {opin.sym} -400 120 0 0 {name=p4 lab=duty_hi}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {res.sym} 0 0 0 0 {name=Ra value=\{50k*rscale\}}
+C {res.sym} 0 0 0 0 {name=Ra1 value=\{25k*rscale\}}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=va}
-T {50k, 300 fF: 15 ns, 1.5 mV ripple at 8 GHz} 70 -50 0 0 0.2 0.2 {}
-C {cap.sym} 260 0 0 0 {name=Ca value=\{300f*cscale\}}
-C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=va}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=va_mid}
+T {two sections of 25k, 150 fF: 8 GHz ripple below 0.05 mV, so the sampling phase does not matter} 70 -50 0 0 0.2 0.2 {}
+C {cap.sym} 260 0 0 0 {name=Ca1 value=\{150f*cscale\}}
+C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=va_mid}
 C {lab_pin.sym} 260 30 0 0 {name=l4 lab=vss}
-C {res.sym} 520 0 0 0 {name=Rt value=\{100k*rscale\}}
+C {res.sym} 0 -200 0 0 {name=Ra2 value=\{25k*rscale\}}
+C {lab_pin.sym} 0 -230 0 0 {name=l221 lab=va_mid}
+C {lab_pin.sym} 0 -170 0 0 {name=l222 lab=va}
+C {cap.sym} 260 -200 0 0 {name=Ca2 value=\{150f*cscale\}}
+C {lab_pin.sym} 260 -230 0 0 {name=l223 lab=va}
+C {lab_pin.sym} 260 -170 0 0 {name=l224 lab=vss}
+C {res.sym} 520 0 0 0 {name=Rt value=\{50k*rscale\}}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vm}
-T {2 x 100k: half supply with the same 50k source resistance, 3.5 uA} 590 -50 0 0 0.2 0.2 {}
-C {res.sym} 780 0 0 0 {name=Rb value=\{100k*rscale\}}
-C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vm}
+C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vm_mid}
+T {2 x 50k: half supply with the same 25k source resistance and the same two sections, 7 uA} 590 -50 0 0 0.2 0.2 {}
+C {res.sym} 780 0 0 0 {name=Rb value=\{50k*rscale\}}
+C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vm_mid}
 C {lab_pin.sym} 780 30 0 0 {name=l8 lab=vss}
-C {cap.sym} 1040 0 0 0 {name=Cm value=\{300f*cscale\}}
-C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vm}
+C {cap.sym} 1040 0 0 0 {name=Cm1 value=\{150f*cscale\}}
+C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vm_mid}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=vss}
-C {pfet.sym} 1300 0 0 0 {name=Mcp model=pmos_lvt nfin=1}
+C {res.sym} 520 -200 0 0 {name=Rm2 value=\{25k*rscale\}}
+C {lab_pin.sym} 520 -230 0 0 {name=l225 lab=vm_mid}
+C {lab_pin.sym} 520 -170 0 0 {name=l226 lab=vm}
+C {cap.sym} 1040 -200 0 0 {name=Cm2 value=\{150f*cscale\}}
+C {lab_pin.sym} 1040 -230 0 0 {name=l227 lab=vm}
+C {lab_pin.sym} 1040 -170 0 0 {name=l228 lab=vss}
+C {pfet.sym} 1300 0 0 0 {name=Mcp model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1320 30 0 1 {name=l11 lab=chopb}
 C {lab_pin.sym} 1320 -30 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l13 lab=chop}
 C {lab_pin.sym} 1320 0 0 1 {name=l14 lab=vdd}
-T {1 fin: chop complement} 1370 -50 0 0 0.2 0.2 {}
-C {nfet.sym} 0 160 0 0 {name=Mcn model=nmos_lvt nfin=1}
+T {2 fins: chop complement for the eight input switch gates} 1370 -50 0 0 0.2 0.2 {}
+C {nfet.sym} 0 160 0 0 {name=Mcn model=nmos_lvt nfin=2}
 C {lab_pin.sym} 20 130 0 1 {name=l15 lab=chopb}
 C {lab_pin.sym} 20 190 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} -20 160 0 0 {name=l17 lab=chop}
 C {lab_pin.sym} 20 160 0 1 {name=l18 lab=vss}
-C {nfet.sym} 260 160 0 0 {name=Ms1n model=nmos_lvt nfin=2}
+C {nfet.sym} 260 160 0 0 {name=Ms1n model=nmos_slvt nfin=16}
 C {lab_pin.sym} 280 130 0 1 {name=l19 lab=inp}
 C {lab_pin.sym} 280 190 0 1 {name=l20 lab=va}
 C {lab_pin.sym} 240 160 0 0 {name=l21 lab=chopb}
 C {lab_pin.sym} 280 160 0 1 {name=l22 lab=vss}
-T {2-fin pass gates: swap the inputs while chop = 1} 330 110 0 0 0.2 0.2 {}
-C {pfet.sym} 520 160 0 0 {name=Ms1p model=pmos_lvt nfin=2}
+T {16-fin slvt pass gates: swap the inputs while chop = 1. They hold the comparator gates to the averages through the decision, so their own mismatch does not set how far kickback moves each gate} 330 110 0 0 0.2 0.2 {}
+C {pfet.sym} 520 160 0 0 {name=Ms1p model=pmos_slvt nfin=16}
 C {lab_pin.sym} 540 190 0 1 {name=l23 lab=inp}
 C {lab_pin.sym} 540 130 0 1 {name=l24 lab=va}
 C {lab_pin.sym} 500 160 0 0 {name=l25 lab=chop}
 C {lab_pin.sym} 540 160 0 1 {name=l26 lab=vdd}
-C {nfet.sym} 780 160 0 0 {name=Ms2n model=nmos_lvt nfin=2}
+C {nfet.sym} 780 160 0 0 {name=Ms2n model=nmos_slvt nfin=16}
 C {lab_pin.sym} 800 130 0 1 {name=l27 lab=inn}
 C {lab_pin.sym} 800 190 0 1 {name=l28 lab=vm}
 C {lab_pin.sym} 760 160 0 0 {name=l29 lab=chopb}
 C {lab_pin.sym} 800 160 0 1 {name=l30 lab=vss}
-C {pfet.sym} 1040 160 0 0 {name=Ms2p model=pmos_lvt nfin=2}
+C {pfet.sym} 1040 160 0 0 {name=Ms2p model=pmos_slvt nfin=16}
 C {lab_pin.sym} 1060 190 0 1 {name=l31 lab=inn}
 C {lab_pin.sym} 1060 130 0 1 {name=l32 lab=vm}
 C {lab_pin.sym} 1020 160 0 0 {name=l33 lab=chop}
 C {lab_pin.sym} 1060 160 0 1 {name=l34 lab=vdd}
-C {nfet.sym} 1300 160 0 0 {name=Ms3n model=nmos_lvt nfin=2}
+C {nfet.sym} 1300 160 0 0 {name=Ms3n model=nmos_slvt nfin=16}
 C {lab_pin.sym} 1320 130 0 1 {name=l35 lab=inp}
 C {lab_pin.sym} 1320 190 0 1 {name=l36 lab=vm}
 C {lab_pin.sym} 1280 160 0 0 {name=l37 lab=chop}
 C {lab_pin.sym} 1320 160 0 1 {name=l38 lab=vss}
-C {pfet.sym} 0 320 0 0 {name=Ms3p model=pmos_lvt nfin=2}
+C {pfet.sym} 0 320 0 0 {name=Ms3p model=pmos_slvt nfin=16}
 C {lab_pin.sym} 20 350 0 1 {name=l39 lab=inp}
 C {lab_pin.sym} 20 290 0 1 {name=l40 lab=vm}
 C {lab_pin.sym} -20 320 0 0 {name=l41 lab=chopb}
 C {lab_pin.sym} 20 320 0 1 {name=l42 lab=vdd}
-C {nfet.sym} 260 320 0 0 {name=Ms4n model=nmos_lvt nfin=2}
+C {nfet.sym} 260 320 0 0 {name=Ms4n model=nmos_slvt nfin=16}
 C {lab_pin.sym} 280 290 0 1 {name=l43 lab=inn}
 C {lab_pin.sym} 280 350 0 1 {name=l44 lab=va}
 C {lab_pin.sym} 240 320 0 0 {name=l45 lab=chop}
 C {lab_pin.sym} 280 320 0 1 {name=l46 lab=vss}
-C {pfet.sym} 520 320 0 0 {name=Ms4p model=pmos_lvt nfin=2}
+C {pfet.sym} 520 320 0 0 {name=Ms4p model=pmos_slvt nfin=16}
 C {lab_pin.sym} 540 350 0 1 {name=l47 lab=inn}
 C {lab_pin.sym} 540 290 0 1 {name=l48 lab=va}
 C {lab_pin.sym} 500 320 0 0 {name=l49 lab=chopb}
@@ -84,77 +96,78 @@ C {lab_pin.sym} 800 350 0 1 {name=l51 lab=refb}
 C {lab_pin.sym} 800 290 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 760 320 0 0 {name=l53 lab=ref}
 C {lab_pin.sym} 800 320 0 1 {name=l54 lab=vdd}
-T {2/3 then 4/5 fins: sharp comparator clock from the slow ref edge} 850 270 0 0 0.2 0.2 {}
+T {2/3 then 6/8 fins: sharp comparator clock from the slow ref edge} 850 270 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 320 0 0 {name=Mr1n model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1060 290 0 1 {name=l55 lab=refb}
 C {lab_pin.sym} 1060 350 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1020 320 0 0 {name=l57 lab=ref}
 C {lab_pin.sym} 1060 320 0 1 {name=l58 lab=vss}
-C {pfet.sym} 1300 320 0 0 {name=Mr2p model=pmos_lvt nfin=5}
+C {pfet.sym} 1300 320 0 0 {name=Mr2p model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1320 350 0 1 {name=l59 lab=ck}
 C {lab_pin.sym} 1320 290 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 1280 320 0 0 {name=l61 lab=refb}
 C {lab_pin.sym} 1320 320 0 1 {name=l62 lab=vdd}
-C {nfet.sym} 0 480 0 0 {name=Mr2n model=nmos_lvt nfin=4}
+C {nfet.sym} 0 480 0 0 {name=Mr2n model=nmos_lvt nfin=6}
 C {lab_pin.sym} 20 450 0 1 {name=l63 lab=ck}
 C {lab_pin.sym} 20 510 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} -20 480 0 0 {name=l65 lab=refb}
 C {lab_pin.sym} 20 480 0 1 {name=l66 lab=vss}
-C {nfet.sym} 260 480 0 0 {name=Mt model=nmos_lvt nfin=8}
+C {nfet.sym} 260 480 0 0 {name=Mt model=nmos_lvt nfin=16}
 C {lab_pin.sym} 280 450 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 280 510 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 240 480 0 0 {name=l69 lab=ck}
 C {lab_pin.sym} 280 480 0 1 {name=l70 lab=vss}
-T {8 fins: tail, on while ref is high} 330 430 0 0 0.2 0.2 {}
-C {nfet.sym} 520 480 0 0 {name=M1 model=nmos_slvt nfin=8}
+T {16 fins: tail, on while ref is high} 330 430 0 0 0.2 0.2 {}
+C {nfet.sym} 520 480 0 0 {name=M1 model=nmos_slvt nfin=256}
 C {lab_pin.sym} 540 450 0 1 {name=l71 lab=p1}
 C {lab_pin.sym} 540 510 0 1 {name=l72 lab=tail}
 C {lab_pin.sym} 500 480 0 0 {name=l73 lab=inp}
 C {lab_pin.sym} 540 480 0 1 {name=l74 lab=vss}
-T {8 fins slvt: 3.5 mV sigma each, works at a 0.33 V common mode} 590 430 0 0 0.2 0.2 {}
-C {nfet.sym} 780 480 0 0 {name=M2 model=nmos_slvt nfin=8}
+T {256 fins slvt: 0.6 mV sigma each, the largest share of the offset; works at a 0.33 V common mode} 590 430 0 0 0.2 0.2 {}
+C {nfet.sym} 780 480 0 0 {name=M2 model=nmos_slvt nfin=256}
 C {lab_pin.sym} 800 450 0 1 {name=l75 lab=p2}
 C {lab_pin.sym} 800 510 0 1 {name=l76 lab=tail}
 C {lab_pin.sym} 760 480 0 0 {name=l77 lab=inn}
 C {lab_pin.sym} 800 480 0 1 {name=l78 lab=vss}
-C {nfet.sym} 1040 480 0 0 {name=M3 model=nmos_lvt nfin=4}
+C {nfet.sym} 1040 480 0 0 {name=M3 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 1060 450 0 1 {name=l79 lab=outa}
 C {lab_pin.sym} 1060 510 0 1 {name=l80 lab=p1}
 C {lab_pin.sym} 1020 480 0 0 {name=l81 lab=outb}
 C {lab_pin.sym} 1060 480 0 1 {name=l82 lab=vss}
-T {4 fins: regeneration in under 50 ps} 1110 430 0 0 0.2 0.2 {}
-C {nfet.sym} 1300 480 0 0 {name=M4 model=nmos_lvt nfin=4}
+T {64 fins: 1.25 mV sigma, reaching the input at 0.35 of its value} 1110 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 480 0 0 {name=M4 model=nmos_lvt nfin=64}
 C {lab_pin.sym} 1320 450 0 1 {name=l83 lab=outb}
 C {lab_pin.sym} 1320 510 0 1 {name=l84 lab=p2}
 C {lab_pin.sym} 1280 480 0 0 {name=l85 lab=outa}
 C {lab_pin.sym} 1320 480 0 1 {name=l86 lab=vss}
-C {pfet.sym} 0 640 0 0 {name=M5 model=pmos_lvt nfin=4}
+T {64 fins: cross-coupled loads, 1.25 mV sigma, reaching the input at 0.15 of its value} 70 570 0 0 0.2 0.2 {}
+C {pfet.sym} 0 640 0 0 {name=M5 model=pmos_lvt nfin=64}
 C {lab_pin.sym} 20 670 0 1 {name=l87 lab=outa}
 C {lab_pin.sym} 20 610 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} -20 640 0 0 {name=l89 lab=outb}
 C {lab_pin.sym} 20 640 0 1 {name=l90 lab=vdd}
-C {pfet.sym} 260 640 0 0 {name=M6 model=pmos_lvt nfin=4}
+C {pfet.sym} 260 640 0 0 {name=M6 model=pmos_lvt nfin=64}
 C {lab_pin.sym} 280 670 0 1 {name=l91 lab=outb}
 C {lab_pin.sym} 280 610 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 240 640 0 0 {name=l93 lab=outa}
 C {lab_pin.sym} 280 640 0 1 {name=l94 lab=vdd}
-C {pfet.sym} 520 640 0 0 {name=M7 model=pmos_lvt nfin=2}
+C {pfet.sym} 520 640 0 0 {name=M7 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 540 670 0 1 {name=l95 lab=outa}
 C {lab_pin.sym} 540 610 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 500 640 0 0 {name=l97 lab=ck}
 C {lab_pin.sym} 540 640 0 1 {name=l98 lab=vdd}
-T {2 fins: precharge while ref is low} 590 590 0 0 0.2 0.2 {}
-C {pfet.sym} 780 640 0 0 {name=M8 model=pmos_lvt nfin=2}
+T {4 fins: precharge the larger latch while ref is low} 590 590 0 0 0.2 0.2 {}
+C {pfet.sym} 780 640 0 0 {name=M8 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 800 670 0 1 {name=l99 lab=outb}
 C {lab_pin.sym} 800 610 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} 760 640 0 0 {name=l101 lab=ck}
 C {lab_pin.sym} 800 640 0 1 {name=l102 lab=vdd}
-C {pfet.sym} 1040 640 0 0 {name=M9 model=pmos_lvt nfin=2}
+C {pfet.sym} 1040 640 0 0 {name=M9 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1060 670 0 1 {name=l103 lab=p1}
 C {lab_pin.sym} 1060 610 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 1020 640 0 0 {name=l105 lab=ck}
 C {lab_pin.sym} 1060 640 0 1 {name=l106 lab=vdd}
-C {pfet.sym} 1300 640 0 0 {name=M10 model=pmos_lvt nfin=2}
+C {pfet.sym} 1300 640 0 0 {name=M10 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1320 670 0 1 {name=l107 lab=p2}
 C {lab_pin.sym} 1320 610 0 1 {name=l108 lab=vdd}
 C {lab_pin.sym} 1280 640 0 0 {name=l109 lab=ck}
@@ -310,4 +323,10 @@ C {lab_pin.sym} 600 1750 0 0 {name=l218 lab=vss}
 C {cap.sym} 720 1720 0 0 {name=Cw19 value=\{cwire\}}
 C {lab_pin.sym} 720 1690 0 0 {name=l219 lab=sel}
 C {lab_pin.sym} 720 1750 0 0 {name=l220 lab=vss}
+C {cap.sym} 840 1720 0 0 {name=Cw20 value=\{cwire\}}
+C {lab_pin.sym} 840 1690 0 0 {name=l229 lab=va_mid}
+C {lab_pin.sym} 840 1750 0 0 {name=l230 lab=vss}
+C {cap.sym} 960 1720 0 0 {name=Cw21 value=\{cwire\}}
+C {lab_pin.sym} 960 1690 0 0 {name=l231 lab=vm_mid}
+C {lab_pin.sym} 960 1750 0 0 {name=l232 lab=vss}
 T {wire load on every internal net} 0 1520 0 0 0.2 0.2 {}

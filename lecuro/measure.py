@@ -399,3 +399,156 @@ def worst_distance(values, target):
     distances = np.abs(values - target)
     index = int(np.argmax(distances))
     return float(distances[index]), index
+
+
+# Band search
+
+def geometric_code(codes, frequencies, target, lowest=0, highest=63):
+    """Code at which the band centre reaches `target`, from centres measured at a few codes.
+
+    The cdac steps are near-geometric, so log frequency is interpolated linearly against code
+    between the two measured codes around the target, or extrapolated from the nearest two.
+    The result is rounded and kept within lowest to highest.
+    """
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape:
+        raise MeasureError(f"{codes.size} codes but {frequencies.size} frequencies")
+    if codes.size < 2:
+        raise MeasureError(f"{codes.size} measured codes, an interpolation needs two")
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("a code or a band centre is not finite")
+    if not np.all(frequencies > 0) or not target > 0:
+        raise MeasureError("band centres and the target must be positive")
+
+    order = np.argsort(codes)
+    codes, logs = codes[order], np.log(frequencies[order])
+    if np.any(np.diff(codes) == 0):
+        raise MeasureError(f"code {int(codes[np.nonzero(np.diff(codes) == 0)[0][0]])} is measured twice")
+    if np.any(np.diff(logs) <= 0):
+        index = int(np.nonzero(np.diff(logs) <= 0)[0][0])
+        raise MeasureError(
+            f"the band centre does not rise from code {int(codes[index])} to code {int(codes[index + 1])} "
+            f"({frequencies[order][index] / 1e9:.4g} to {frequencies[order][index + 1] / 1e9:.4g} GHz)")
+
+    upper = int(np.clip(np.searchsorted(logs, math.log(target)), 1, codes.size - 1))
+    low, high = upper - 1, upper
+    code = codes[low] + (math.log(target) - logs[low]) * (codes[high] - codes[low]) / (logs[high] - logs[low])
+    return int(np.clip(round(code), lowest, highest))
+
+
+def nearest_band(centres, target, lowest=0, highest=63):
+    """The code whose measured band centre is nearest `target`, from a dict of code to centre,
+    and the codes next to it (within lowest to highest) that are not measured yet.
+
+    The choice stands once that list is empty, because a nearer band would have to lie
+    beyond a neighbour that is further off.
+    """
+    if not centres:
+        raise MeasureError("no band centres to choose from")
+    for code, centre in centres.items():
+        if not math.isfinite(centre) or not centre > 0:
+            raise MeasureError(f"band centre {centre:g} Hz at code {code} is not a positive number")
+    code = min(sorted(centres), key=lambda key: abs(centres[key] - target))
+    missing = [neighbour for neighbour in (code - 1, code + 1)
+               if lowest <= neighbour <= highest and neighbour not in centres]
+    return code, missing
+
+
+# Slow levels under ripple
+
+@dataclass
+class Drift:
+    level: float
+    rate: float
+
+
+def drift(time, signal, windows):
+    """Level and slope of a slowly moving node that carries a periodic ripple.
+
+    Each (start, stop) window should span whole ripple periods, so its mean holds no ripple.
+    A straight line through the window means against the window centres gives the slope
+    (V/s) and the level at the mean centre.
+    """
+    windows = [(float(start), float(stop)) for start, stop in windows]
+    if len(windows) < 2:
+        raise MeasureError(f"{len(windows)} windows, a slope needs two")
+    centres = np.array([(start + stop) / 2 for start, stop in windows])
+    if np.ptp(centres) == 0:
+        raise MeasureError("every window has the same centre, so there is no slope")
+    means = np.array([mean_value(time, signal, start, stop) for start, stop in windows])
+    rate, level = np.polyfit(centres - centres.mean(), means, 1)
+    return Drift(float(level), float(rate))
+
+
+def settling_level(levels, rates):
+    """Where a node that settles at a rate proportional to its distance from one level comes to
+    rest, and its time constant, from (level, rate) pairs of runs started at different levels.
+
+    A straight line is fitted to rate against level. It must fall, or the node is not settling.
+    """
+    levels = np.asarray(levels, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if levels.ndim != 1 or levels.shape != rates.shape:
+        raise MeasureError(f"{levels.size} levels but {rates.size} rates")
+    if levels.size < 2:
+        raise MeasureError(f"{levels.size} runs, a settling level needs two")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(rates)):
+        raise MeasureError("a level or a rate is not finite")
+    if np.ptp(levels) == 0:
+        raise MeasureError("every run sits at the same level, so the settling level can't be found")
+    slope, offset = np.polyfit(levels, rates, 1)
+    if not slope < 0:
+        raise MeasureError(f"the rate rises with level ({slope:.3g} per second), so the node does not settle")
+    return float(-offset / slope), float(-1 / slope)
+
+
+# Window flags
+
+def logic_levels(time, signal, sample_times, supply, margin=0.2):
+    """Level of a rail-to-rail logic signal at each sample time (True for high).
+
+    A sample further than `margin` of the supply from both rails is neither level and fails.
+    """
+    time, signal = _as_arrays(time, signal)
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size == 0:
+        raise MeasureError("no sample times")
+    if not np.all(np.isfinite(sample_times)):
+        raise MeasureError("a sample time is not finite")
+    if sample_times.min() < time[0] or sample_times.max() > time[-1]:
+        raise MeasureError(
+            f"samples from {sample_times.min():g} to {sample_times.max():g} s fall outside the waveform, "
+            f"which runs from {time[0]:g} to {time[-1]:g} s")
+    values = np.interp(sample_times, time, signal)
+    between = (values > margin * supply) & (values < (1 - margin) * supply)
+    if np.any(between):
+        index = int(np.nonzero(between)[0][0])
+        raise MeasureError(
+            f"sample at {sample_times[index]:g} s reads {values[index]:.3g} V, "
+            f"neither low nor high on a {supply:g} V supply")
+    return values >= (1 - margin) * supply
+
+
+@dataclass
+class Run:
+    length: int
+    first: int
+
+
+def longest_run(flags):
+    """Longest run of consecutive true samples and the index of its first sample (the earliest
+    such run on a tie). A run of length 0 starts at index -1."""
+    flags = np.asarray(flags)
+    if flags.ndim != 1 or flags.size == 0:
+        raise MeasureError("no samples to find a run in")
+    if flags.dtype != bool:
+        raise MeasureError(f"flags must be booleans, not {flags.dtype}")
+    padded = np.concatenate(([False], flags, [False])).astype(int)
+    starts = np.nonzero(np.diff(padded) == 1)[0]
+    stops = np.nonzero(np.diff(padded) == -1)[0]
+    if starts.size == 0:
+        return Run(0, -1)
+    lengths = stops - starts
+    index = int(np.argmax(lengths))
+    return Run(int(lengths[index]), int(starts[index]))

@@ -433,3 +433,182 @@ def test_worst_rejects_empty_and_nan():
         measure.worst_value([])
     with pytest.raises(MeasureError, match="value 1 is NaN"):
         measure.worst_distance([1.0, math.nan], 0.0)
+
+
+# Band search
+
+def geometric_centres(codes, bottom=4.2e9, step=1.019):
+    return [bottom * step ** code for code in codes]
+
+
+def test_geometric_code_interpolates_log_frequency():
+    # 4.2 GHz times 1.019 per code reaches 8 GHz at code 34.2
+    codes = [16, 48]
+    assert measure.geometric_code(codes, geometric_centres(codes), 8e9) == 34
+    assert measure.geometric_code(codes, geometric_centres(codes), 8.2e9) == 36
+
+    # Interpolating frequency rather than its log would land at code 25 here
+    assert measure.geometric_code([0, 63], geometric_centres([0, 63]), 8e9) == 34
+
+
+def test_geometric_code_both_orders_and_extrapolation():
+    codes = [48, 16, 32]
+    centres = geometric_centres(codes)
+    assert measure.geometric_code(codes, centres, 8e9) == 34
+    assert measure.geometric_code(codes[::-1], centres[::-1], 8e9) == 34
+
+    # A bend at code 32: below it the steps are 1.5 %, above 2.5 %, so each side uses its own segment
+    bent = {16: 5e9, 32: 5e9 * 1.015 ** 16, 48: 5e9 * 1.015 ** 16 * 1.025 ** 16}
+    low = 5e9 * 1.015 ** 10
+    high = bent[32] * 1.025 ** 5
+    assert measure.geometric_code(list(bent), list(bent.values()), low) == 26
+    assert measure.geometric_code(list(bent)[::-1], list(bent.values())[::-1], high) == 37
+
+    # Beyond the measured codes, the end segment is extended, and the result stays within the range
+    assert measure.geometric_code([16, 32], geometric_centres([16, 32]), 8e9) == 34
+    assert measure.geometric_code([16, 48], geometric_centres([16, 48]), 20e9) == 63
+    assert measure.geometric_code([16, 48], geometric_centres([16, 48]), 1e9) == 0
+
+
+@pytest.mark.parametrize("codes, centres, words", [
+    ([16], [6e9], "an interpolation needs two"),
+    ([16, 48], [6e9], "2 codes but 1 frequencies"),
+    ([16, 48], [6e9, math.nan], "not finite"),
+    ([16, 48], [6e9, 0.0], "must be positive"),
+    ([16, 16], [6e9, 7e9], "code 16 is measured twice"),
+    ([16, 48], [9e9, 7e9], "does not rise from code 16 to code 48"),
+    ([48, 16], [7e9, 9e9], "does not rise from code 16 to code 48"),
+])
+def test_geometric_code_rejects_bad_input(codes, centres, words):
+    with pytest.raises(MeasureError, match=words):
+        measure.geometric_code(codes, centres, 8e9)
+
+
+def test_nearest_band_both_orders():
+    # 7.9 GHz is 0.1 GHz off and 8.15 GHz is 0.15 GHz off, then the other way round
+    for centres, chosen, missing in [({33: 7.9e9, 34: 8.15e9}, 33, [32]), ({33: 7.85e9, 34: 8.1e9}, 34, [35])]:
+        for order in (list(centres), list(centres)[::-1]):
+            assert measure.nearest_band({key: centres[key] for key in order}, 8e9) == (chosen, missing)
+
+
+def test_nearest_band_neighbours():
+    centres = {32: 7.75e9, 33: 7.9e9, 34: 8.05e9}
+    assert measure.nearest_band(centres, 8e9) == (34, [35])
+    assert measure.nearest_band(centres | {35: 8.2e9}, 8e9) == (34, [])
+    assert measure.nearest_band({63: 7.9e9}, 8e9) == (63, [62])
+    assert measure.nearest_band({0: 8.3e9, 1: 8.4e9}, 8e9) == (0, [])
+
+
+def test_nearest_band_rejects_bad_input():
+    with pytest.raises(MeasureError, match="no band centres"):
+        measure.nearest_band({}, 8e9)
+    with pytest.raises(MeasureError, match="at code 34 is not a positive number"):
+        measure.nearest_band({33: 7.9e9, 34: math.nan}, 8e9)
+    with pytest.raises(MeasureError, match="at code 33 is not a positive number"):
+        measure.nearest_band({33: -7.9e9}, 8e9)
+
+
+# Slow levels under ripple
+
+def settling(time, start, level=0.08, tau=80e-9, period=4e-9, phase=0.3):
+    # First-order settling plus a large ripple at the period; whole-period means see the settling alone
+    return level + (start - level) * np.exp(-time / tau) + 2e-3 * np.sin(2 * np.pi * time / period + phase)
+
+
+def test_drift_of_settling_node():
+    time = uneven_grid(12e-9, 2e-12)
+    windows = [(2.1e-9, 6.1e-9), (4.1e-9, 8.1e-9), (6.1e-9, 10.1e-9)]
+    for start in (0.05, 0.11):
+        result = measure.drift(time, settling(time, start), windows)
+        at_centre = 0.08 + (start - 0.08) * math.exp(-6.1e-9 / 80e-9)
+        assert result.level == pytest.approx(at_centre, abs=2e-5)
+        assert result.rate == pytest.approx((0.08 - at_centre) / 80e-9, rel=0.02)
+
+    steady = measure.drift(time, settling(time, 0.08), windows[::-1])
+    assert steady.level == pytest.approx(0.08, abs=1e-6)
+    assert abs(steady.rate) < 1.0
+
+
+def test_drift_rejects_bad_windows():
+    time = uneven_grid(12e-9, 2e-12)
+    signal = settling(time, 0.05)
+    with pytest.raises(MeasureError, match="1 windows, a slope needs two"):
+        measure.drift(time, signal, [(2e-9, 6e-9)])
+    with pytest.raises(MeasureError, match="same centre"):
+        measure.drift(time, signal, [(2e-9, 6e-9), (3e-9, 5e-9)])
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        measure.drift(time, signal, [(2e-9, 6e-9), (10e-9, 14e-9)])
+
+
+def test_settling_level_from_runs_both_sides():
+    # Rate proportional to the distance from 81.6 mV with an 80 ns time constant
+    level, tau = 81.6e-3, 80e-9
+    starts = np.array([70e-3, 98e-3, 81e-3])
+    rates = (level - starts) / tau
+    assert measure.settling_level(starts, rates) == pytest.approx((level, tau), rel=1e-9)
+    assert measure.settling_level(starts[::-1], rates[::-1]) == pytest.approx((level, tau), rel=1e-9)
+    assert measure.settling_level(starts[:2], rates[:2]) == pytest.approx((level, tau), rel=1e-9)
+
+    # Two runs below the level extrapolate to it as well
+    assert measure.settling_level([50e-3, 60e-3], (level - np.array([50e-3, 60e-3])) / tau)[0] == pytest.approx(level)
+
+
+def test_settling_level_rejects_bad_input():
+    with pytest.raises(MeasureError, match="1 runs"):
+        measure.settling_level([0.08], [1.0])
+    with pytest.raises(MeasureError, match="2 levels but 1 rates"):
+        measure.settling_level([0.07, 0.09], [1.0])
+    with pytest.raises(MeasureError, match="same level"):
+        measure.settling_level([0.08, 0.08], [1e5, -1e5])
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.settling_level([0.07, 0.09], [-1e5, 1e5])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.settling_level([0.07, 0.09], [1e5, math.nan])
+
+
+# Window flags
+
+def flag_waveform(states, period=4e-9, delay=50e-12):
+    """A flag that takes states[k] 50 ps after reference edge k (at k times the period)."""
+    time = uneven_grid(len(states) * period, 2e-12)
+    corners, levels = [0.0], [VDD * states[0]]
+    for k, state in enumerate(states[1:], 1):
+        corners += [k * period + delay - 10e-12, k * period + delay + 10e-12]
+        levels += [VDD * states[k - 1], VDD * state]
+    return time, np.interp(time, corners, levels)
+
+
+def test_longest_flag_run_at_reference_edges():
+    states = [0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0, 0, 1]
+    time, flag = flag_waveform(states)
+
+    # At reference edge k the flag still shows the decision of edge k - 1
+    edges = 4e-9 * np.arange(1, len(states))
+    levels = measure.logic_levels(time, flag, edges, VDD)
+    assert list(levels) == [bool(state) for state in states[:-1]]
+    assert measure.longest_run(levels) == measure.Run(5, 5)
+
+    # Just after the edges the new decisions show, one cycle earlier
+    assert list(measure.logic_levels(time, flag, edges + 100e-12, VDD)) == [bool(state) for state in states[1:]]
+
+
+def test_longest_run_both_orders():
+    assert measure.longest_run(np.array([True, True, False, True, True, True, False])) == measure.Run(3, 3)
+    assert measure.longest_run(np.array([False, True, True, True, False, True, True])) == measure.Run(3, 1)
+    assert measure.longest_run(np.array([True] * 8)) == measure.Run(8, 0)
+    assert measure.longest_run(np.array([False, True, True, False, True, True])) == measure.Run(2, 1)
+    assert measure.longest_run(np.zeros(5, dtype=bool)) == measure.Run(0, -1)
+
+
+def test_flag_samples_reject_bad_input():
+    time, flag = flag_waveform([0, 1, 0, 1])
+    with pytest.raises(MeasureError, match="neither low nor high"):
+        measure.logic_levels(time, flag, [4.05e-9], VDD)
+    with pytest.raises(MeasureError, match="outside the waveform"):
+        measure.logic_levels(time, flag, [4e-9, 20e-9], VDD)
+    with pytest.raises(MeasureError, match="no sample times"):
+        measure.logic_levels(time, flag, [], VDD)
+    with pytest.raises(MeasureError, match="no samples"):
+        measure.longest_run(np.array([], dtype=bool))
+    with pytest.raises(MeasureError, match="must be booleans"):
+        measure.longest_run(np.array([0.0, 0.7, 0.7]))
