@@ -112,3 +112,142 @@ is named as such, and the part stands on ``signoff/pending``.
      - serious
      - The replica filter has a pole near 2 MHz, ten times lower than the main filter.
      - Filter schematic; bench ``loop`` row ``spur_250``.
+
+Review of the first loop and of the plan change
+-----------------------------------------------
+
+The first transistor loop was read as netlists and waveforms, and short open-loop runs were added at
+the temperature ends (cases L1 to L7). The change that answers L2 was then reviewed on its own (cases C1
+to C7). Each case names the run that covers it. A run named ``centres``, ``opcheck``, ``gain``,
+``dutydet`` or ``divider`` is ``signoff sim signoff/lecuro.toml BENCH --corner NAME`` (with
+``--at temp=...`` where given), on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - With search set, the core had no transient operating point at tt and ss at -40 °C (code 0, and
+       codes 40 and 48 at ss).
+     - serious
+     - @L1_FIX@
+     - Bench ``opcheck`` at -40 °C at every corner (``make opcheck``): @L1_RUN@
+   * - L2
+     - The bands missed the temperature ends. Code 0 ran at 6.61 GHz at ff, 125 °C and code 63 at
+       7.73 GHz at ss, -40 °C, and a fixed code moved +23 % from 25 to 125 °C at tt.
+     - serious
+     - The cdac's reference branch now falls 19 to 24 % from -40 to 125 °C (a follower sets about 0.2 V
+       across a resistor, see ``doc/failures/bias-vgs-loop-headroom.md``), and the range at tt, 25 °C is
+       3.17 in eight segments of eight codes. A fixed code now drifts +3.5 to +9.7 % at code 0 and -3.4
+       to -7.5 % at code 63 over the range.
+     - Bench ``centres`` at every corner at -40, 25 and 125 °C (``make centres``), table below
+   * - L3
+     - The fine gain g was 0.48 at ss for lack of headroom at ifine.
+     - serious
+     - The fineamp was redesigned: flipped followers set x - 0.5 as a resistor ratio times
+       (vrep - vfilt)/vrep, both tail drains sit on low diodes and the ifine side is mirrored out to
+       ictl. g runs from 0.89 to 1.29 over every corner, -40 to 125 °C and tails of 5 to 40 µA.
+     - Bench ``gain``, rows ``fine_gain_least`` and ``fine_gain_most`` at -40 and 125 °C at every
+       corner
+   * - L4
+     - At tt the loop settles 1.008 ns after ref at 45 % duty and 1.213 ns at 55 %.
+     - serious
+     - The detector bench runs at 45 and 55 % and takes the worst.
+     - Bench ``detector``, not built yet (on ``signoff/pending``). The gain bench shows the window share
+       at quadrature already at 0.52 to 0.61 at 45 % duty, which the detector bench must budget.
+   * - L5
+     - The loop bench's start codes were typed in per corner, and at ff the typed code locked 0.22 ns
+       from quadrature.
+     - minor
+     - The loop bench finds its own start code, the band centre nearest 8 GHz, from open-loop runs with
+       search set (probes at codes 16 and 48, a log-frequency guess, then neighbours until the nearest
+       code is bracketed), and its filter preset from the level at which vrep holds still.
+     - Bench ``loop`` prints ``start_code`` and the neighbours' centres: @L5_RUN@
+   * - L6
+     - spur_250 had 3.7 dB of margin at ff.
+     - minor
+     - None yet; watched. With the searched code it is -30.4 to -30.5 dBc at ff (2.4 dB of margin).
+     - Bench ``loop`` at every corner; the wire-load study is not built yet
+   * - L7
+     - Nothing showed whether the controller would step the code during the transistor lock run.
+     - minor
+     - The loop bench prints the longest run of fine_hi or fine_lo sampled on ref, and
+       ``code_step_due`` when one reaches 8 cycles.
+     - Bench ``loop``, ``longest_window_flag_cycles``: @L7_RUN@
+   * - C1
+     - A bias coefficient alone can't open the room at 125 °C between ff code 0 and ss code 63.
+     - serious
+     - Both measures of L2: the compensated cdac branch and the wider range.
+     - Bench ``centres``, table below
+   * - C2
+     - A code-63 band edge just at 8.0 GHz raises cal_fail at cold start and loses lock in the ramp at ss.
+     - serious
+     - The slowest code-63 centre is 9.68 GHz (ss, 125 °C). cal_fail is raised only when a window flag
+       holds for 64 cycles at code 0 or 63 with the loop closed.
+     - Bench ``centres``; bench ``logic`` case where calibration can't succeed; model rows
+       ``cold_start`` and ``ramp_slips`` at ss: @C2_RUN@
+   * - C3
+     - At g = 0.6 the window edge with ripple and reference duty leaves nothing for offsets.
+     - serious
+     - g is now 0.89 to 1.29, and the compensated current feeds only the cdac and the fineamp tail.
+     - Bench ``gain``; the model prints g at each corner and temperature end
+   * - C4
+     - The duty loop applies each chop phase's flip code to the live port, 1.6 to 1.9 % from 50 % with
+       8-fin comparator inputs.
+     - serious
+     - The detector has 256-fin slvt inputs, 64-fin latch devices, 16-fin input switches and a two-section
+       average. The worst flip over 12 seeds is 0.89 % at tt and 0.58 % at ff, but 1.31 % at ss, where
+       the port clock's unequal edges make the average read low (``doc/failures/dutydet-average-reads-low.md``).
+       A varactor trim on the comparator's integration nodes brought it to 0.75 % at ss in runs by hand
+       and is not in the cell yet. The duty loop moves the live code one step at a time.
+     - Bench ``dutydet``, row ``dutydet_flip`` (unmet at ss, on ``signoff/pending``); bench ``duty`` is
+       not built yet
+   * - C5
+     - Code 63 ran at 14.95 GHz at ff, 125 °C, beyond what tspc2 was sized for.
+     - minor
+     - The widest code 63 now runs at 14.31 GHz (ff, -40 °C). tspc2 needed no change; the bench drives
+       the divider from a copy of the ring's tap buffer at 18 GHz, and the counter got keepers for its
+       operating point at cold.
+     - Bench ``divider``, rows ``divide_32_top`` and ``divide_after_ratio_change_top`` at ff, 125 °C
+   * - C6
+     - A mean step hides the largest, which may sit at a segment boundary.
+     - minor
+     - Printed. The largest step is 2.00 to 2.34 % (code 9 to 10, a fin-rounding step), against b/1.3
+       (about 2.5 %). Steps across segment boundaries are 1.4 to 1.9 %.
+     - Bench ``centres`` (``largest_step_pct``); the bands bench is not built yet
+   * - C7
+     - Temperature fitted at the two ends alone misses any bow after compensation.
+     - minor
+     - The model fits through -40, 25 and 125 °C.
+     - Bench ``model``: @C7_RUN@
+
+Band centres with search set, code 0 and code 63, in GHz (bench ``centres``, schematic). A starred
+figure comes from the oscillator path alone (bias, cdac, fineamp, ring, dcc, driver), because the whole
+core had no operating point there at the time of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C
+     - 25 °C
+     - 125 °C
+   * - tt
+     - 3.723 / 12.319*
+     - 3.817 / 12.094
+     - 3.968 / 11.589
+   * - ss
+     - 3.174 / 10.469*
+     - 3.205 / 10.135
+     - 3.287 / 9.680
+   * - ff
+     - 4.384 / 14.306*
+     - 4.561* / 14.257*
+     - 4.810 / 13.825
+
+The fastest code-0 centre is 4.81 GHz (limit 5.8) and the slowest code-63 centre is 9.68 GHz (limit 8.0).
