@@ -190,3 +190,67 @@ C {cap.sym} 320 1450 0 0 {name=CW13 value=\{cwire\}}
 C {lab_pin.sym} 320 1420 0 1 {name=l133 lab=xd}
 C {lab_pin.sym} 320 1480 0 1 {name=l134 lab=vss}
 T {Dummy XNOR(a, high) gives a the load that the replica puts on b} 0 1100 0 0 0.2 0.2 {}
+T {keepers, 1 fin lvt: with both devices of a stack off, the node between them has only leakage, and at -40 C the core had no operating point} 0 1950 0 0 0.2 0.2 {}
+T {Each keeper is on only while the device between its node and the output is off, so it never reaches x or fights a driver} 0 2200 0 0 0.2 0.2 {}
+T {an1 and an2 to vdd while b or a is low. ap1 and ap2 to vss while a or b is high, when x is low or cut off from them} 0 2450 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2550 0 0 {name=MA10 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2580 0 1 {name=lk1 lab=an1}
+C {lab_pin.sym} 20 2520 0 1 {name=lk2 lab=vdd}
+C {lab_pin.sym} 20 2550 0 1 {name=lk3 lab=vdd}
+C {lab_pin.sym} -20 2550 0 0 {name=lk4 lab=b}
+C {pfet.sym} 300 2550 0 0 {name=MA11 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 320 2580 0 1 {name=lk5 lab=an2}
+C {lab_pin.sym} 320 2520 0 1 {name=lk6 lab=vdd}
+C {lab_pin.sym} 320 2550 0 1 {name=lk7 lab=vdd}
+C {lab_pin.sym} 280 2550 0 0 {name=lk8 lab=a}
+C {nfet.sym} 600 2550 0 0 {name=MA12 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 620 2520 0 1 {name=lk9 lab=ap1}
+C {lab_pin.sym} 620 2580 0 1 {name=lk10 lab=vss}
+C {lab_pin.sym} 620 2550 0 1 {name=lk11 lab=vss}
+C {lab_pin.sym} 580 2550 0 0 {name=lk12 lab=a}
+C {nfet.sym} 900 2550 0 0 {name=MA13 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 920 2520 0 1 {name=lk13 lab=ap2}
+C {lab_pin.sym} 920 2580 0 1 {name=lk14 lab=vss}
+C {lab_pin.sym} 920 2550 0 1 {name=lk15 lab=vss}
+C {lab_pin.sym} 880 2550 0 0 {name=lk16 lab=b}
+T {the same keepers in the replica and the dummy, with the high input tied to vdd, so a and b still see equal loads} 0 2700 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2800 0 0 {name=MR10 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2830 0 1 {name=lk17 lab=rn1}
+C {lab_pin.sym} 20 2770 0 1 {name=lk18 lab=vdd}
+C {lab_pin.sym} 20 2800 0 1 {name=lk19 lab=vdd}
+C {lab_pin.sym} -20 2800 0 0 {name=lk20 lab=b}
+C {pfet.sym} 300 2800 0 0 {name=MR11 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 320 2830 0 1 {name=lk21 lab=rn2}
+C {lab_pin.sym} 320 2770 0 1 {name=lk22 lab=vdd}
+C {lab_pin.sym} 320 2800 0 1 {name=lk23 lab=vdd}
+C {lab_pin.sym} 280 2800 0 0 {name=lk24 lab=vdd}
+C {nfet.sym} 600 2800 0 0 {name=MR12 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 620 2770 0 1 {name=lk25 lab=rp1}
+C {lab_pin.sym} 620 2830 0 1 {name=lk26 lab=vss}
+C {lab_pin.sym} 620 2800 0 1 {name=lk27 lab=vss}
+C {lab_pin.sym} 580 2800 0 0 {name=lk28 lab=vdd}
+C {nfet.sym} 900 2800 0 0 {name=MR13 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 920 2770 0 1 {name=lk29 lab=rp2}
+C {lab_pin.sym} 920 2830 0 1 {name=lk30 lab=vss}
+C {lab_pin.sym} 920 2800 0 1 {name=lk31 lab=vss}
+C {lab_pin.sym} 880 2800 0 0 {name=lk32 lab=b}
+C {pfet.sym} 1200 2800 0 0 {name=MD10 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1220 2830 0 1 {name=lk33 lab=dn1}
+C {lab_pin.sym} 1220 2770 0 1 {name=lk34 lab=vdd}
+C {lab_pin.sym} 1220 2800 0 1 {name=lk35 lab=vdd}
+C {lab_pin.sym} 1180 2800 0 0 {name=lk36 lab=vdd}
+C {pfet.sym} 1500 2800 0 0 {name=MD11 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1520 2830 0 1 {name=lk37 lab=dn2}
+C {lab_pin.sym} 1520 2770 0 1 {name=lk38 lab=vdd}
+C {lab_pin.sym} 1520 2800 0 1 {name=lk39 lab=vdd}
+C {lab_pin.sym} 1480 2800 0 0 {name=lk40 lab=a}
+C {nfet.sym} 1800 2800 0 0 {name=MD12 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1820 2770 0 1 {name=lk41 lab=dp1}
+C {lab_pin.sym} 1820 2830 0 1 {name=lk42 lab=vss}
+C {lab_pin.sym} 1820 2800 0 1 {name=lk43 lab=vss}
+C {lab_pin.sym} 1780 2800 0 0 {name=lk44 lab=a}
+C {nfet.sym} 2100 2800 0 0 {name=MD13 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2120 2770 0 1 {name=lk45 lab=dp2}
+C {lab_pin.sym} 2120 2830 0 1 {name=lk46 lab=vss}
+C {lab_pin.sym} 2120 2800 0 1 {name=lk47 lab=vss}
+C {lab_pin.sym} 2080 2800 0 0 {name=lk48 lab=vdd}

@@ -389,3 +389,24 @@ C {lab_pin.sym} 1600 1230 0 1 {name=l282 lab=vss}
 C {cap.sym} 1700 1200 0 0 {name=C26 value=\{cwire\}}
 C {lab_pin.sym} 1700 1170 0 1 {name=l283 lab=nor_b_lo}
 C {lab_pin.sym} 1700 1230 0 1 {name=l284 lab=vss}
+T {keepers, 1 fin lvt: while reset or set is high, the node between the two PMOS of its NOR has only leakage, and at -40 C the core had no operating point. Each holds the node at vss, the level the NOR output already has then} 0 1650 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1750 0 0 {name=M59 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 1720 0 1 {name=lk1 lab=nor_a_hi}
+C {lab_pin.sym} 20 1780 0 1 {name=lk2 lab=vss}
+C {lab_pin.sym} 20 1750 0 1 {name=lk3 lab=vss}
+C {lab_pin.sym} -20 1750 0 0 {name=lk4 lab=reset_hi}
+C {nfet.sym} 300 1750 0 0 {name=M60 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 320 1720 0 1 {name=lk5 lab=nor_b_hi}
+C {lab_pin.sym} 320 1780 0 1 {name=lk6 lab=vss}
+C {lab_pin.sym} 320 1750 0 1 {name=lk7 lab=vss}
+C {lab_pin.sym} 280 1750 0 0 {name=lk8 lab=set_hi}
+C {nfet.sym} 600 1750 0 0 {name=M61 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 620 1720 0 1 {name=lk9 lab=nor_a_lo}
+C {lab_pin.sym} 620 1780 0 1 {name=lk10 lab=vss}
+C {lab_pin.sym} 620 1750 0 1 {name=lk11 lab=vss}
+C {lab_pin.sym} 580 1750 0 0 {name=lk12 lab=reset_lo}
+C {nfet.sym} 900 1750 0 0 {name=M62 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 920 1720 0 1 {name=lk13 lab=nor_b_lo}
+C {lab_pin.sym} 920 1780 0 1 {name=lk14 lab=vss}
+C {lab_pin.sym} 920 1750 0 1 {name=lk15 lab=vss}
+C {lab_pin.sym} 880 1750 0 0 {name=lk16 lab=set_lo}
