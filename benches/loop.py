@@ -44,9 +44,10 @@ MAX_BAND_RUNS = 12
 FIRST_LEVELS = (0.10, 0.14)
 PROBE_LEVEL = 0.12
 
-LOOP_STOP = float(os.environ.get("LECURO_LOOP_NS", "120")) * 1e-9
-# 2 ps is 62 steps of the 8 GHz cycle. At 4 ps the 200 ohm reference node stops the run.
-STEP = 2e-12
+# At ss the loop's slow mode is near 40 ns, so 120 ns from a 20 degree error did not settle and 180 ns
+# does. 2.4 ps is 52 steps of the 8 GHz cycle; at 4 ps the 200 ohm reference node stops the run.
+LOOP_STOP = float(os.environ.get("LECURO_LOOP_NS", "180")) * 1e-9
+STEP = float(os.environ.get("LECURO_LOOP_STEP_PS", "2.4")) * 1e-12
 
 SAVED = ["v(ref)", "v(fb)", "v(clk_out)", "v(xcore.ictl)", "v(xcore.vfilt)", "v(xcore.vrep)", "v(xcore.wa)", "v(xcore.wb)", "i(vdd)"]
 LOCK_SAVED = SAVED + ["v(fine_hi)", "v(fine_lo)"]

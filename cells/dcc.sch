@@ -248,3 +248,147 @@ C {cap.sym} 240 1240 0 0 {name=Cw15 value=\{cwire\}}
 C {lab_pin.sym} 240 1210 0 0 {name=l159 lab=pd0}
 C {lab_pin.sym} 240 1270 0 0 {name=l160 lab=vss}
 T {wire load on every internal net} 0 1040 0 0 0.2 0.2 {}
+T {1-fin keepers for the legs the code turns off: dcc5_b holds pu5 at vdd while dcc5 is high and pd5 at vss while it is low, the levels Mu5 and Md5 leave them at, so the keepers never switch and never reach x. A DC path for both nodes at -40 C} 70 1390 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1440 0 0 {name=Mkip5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 1470 0 1 {name=l161 lab=dcc5_b}
+C {lab_pin.sym} 20 1410 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} -20 1440 0 0 {name=l163 lab=dcc5}
+C {lab_pin.sym} 20 1440 0 1 {name=l164 lab=vdd}
+C {nfet.sym} 260 1440 0 0 {name=Mkin5 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 1410 0 1 {name=l165 lab=dcc5_b}
+C {lab_pin.sym} 280 1470 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 240 1440 0 0 {name=l167 lab=dcc5}
+C {lab_pin.sym} 280 1440 0 1 {name=l168 lab=vss}
+C {pfet.sym} 520 1440 0 0 {name=Mku5 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 1470 0 1 {name=l169 lab=pu5}
+C {lab_pin.sym} 540 1410 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 500 1440 0 0 {name=l171 lab=dcc5_b}
+C {lab_pin.sym} 540 1440 0 1 {name=l172 lab=vdd}
+C {nfet.sym} 780 1440 0 0 {name=Mkd5 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 1410 0 1 {name=l173 lab=pd5}
+C {lab_pin.sym} 800 1470 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 760 1440 0 0 {name=l175 lab=dcc5_b}
+C {lab_pin.sym} 800 1440 0 1 {name=l176 lab=vss}
+C {cap.sym} 1040 1440 0 0 {name=Cw16 value=\{cwire\}}
+C {lab_pin.sym} 1040 1410 0 0 {name=l177 lab=dcc5_b}
+C {lab_pin.sym} 1040 1470 0 0 {name=l178 lab=vss}
+T {bit 4 keepers} 70 1590 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1640 0 0 {name=Mkip4 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 1670 0 1 {name=l179 lab=dcc4_b}
+C {lab_pin.sym} 20 1610 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} -20 1640 0 0 {name=l181 lab=dcc4}
+C {lab_pin.sym} 20 1640 0 1 {name=l182 lab=vdd}
+C {nfet.sym} 260 1640 0 0 {name=Mkin4 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 1610 0 1 {name=l183 lab=dcc4_b}
+C {lab_pin.sym} 280 1670 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 240 1640 0 0 {name=l185 lab=dcc4}
+C {lab_pin.sym} 280 1640 0 1 {name=l186 lab=vss}
+C {pfet.sym} 520 1640 0 0 {name=Mku4 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 1670 0 1 {name=l187 lab=pu4}
+C {lab_pin.sym} 540 1610 0 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 500 1640 0 0 {name=l189 lab=dcc4_b}
+C {lab_pin.sym} 540 1640 0 1 {name=l190 lab=vdd}
+C {nfet.sym} 780 1640 0 0 {name=Mkd4 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 1610 0 1 {name=l191 lab=pd4}
+C {lab_pin.sym} 800 1670 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 760 1640 0 0 {name=l193 lab=dcc4_b}
+C {lab_pin.sym} 800 1640 0 1 {name=l194 lab=vss}
+C {cap.sym} 1040 1640 0 0 {name=Cw17 value=\{cwire\}}
+C {lab_pin.sym} 1040 1610 0 0 {name=l195 lab=dcc4_b}
+C {lab_pin.sym} 1040 1670 0 0 {name=l196 lab=vss}
+T {bit 3 keepers} 70 1790 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1840 0 0 {name=Mkip3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 1870 0 1 {name=l197 lab=dcc3_b}
+C {lab_pin.sym} 20 1810 0 1 {name=l198 lab=vdd}
+C {lab_pin.sym} -20 1840 0 0 {name=l199 lab=dcc3}
+C {lab_pin.sym} 20 1840 0 1 {name=l200 lab=vdd}
+C {nfet.sym} 260 1840 0 0 {name=Mkin3 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 1810 0 1 {name=l201 lab=dcc3_b}
+C {lab_pin.sym} 280 1870 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 240 1840 0 0 {name=l203 lab=dcc3}
+C {lab_pin.sym} 280 1840 0 1 {name=l204 lab=vss}
+C {pfet.sym} 520 1840 0 0 {name=Mku3 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 1870 0 1 {name=l205 lab=pu3}
+C {lab_pin.sym} 540 1810 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 500 1840 0 0 {name=l207 lab=dcc3_b}
+C {lab_pin.sym} 540 1840 0 1 {name=l208 lab=vdd}
+C {nfet.sym} 780 1840 0 0 {name=Mkd3 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 1810 0 1 {name=l209 lab=pd3}
+C {lab_pin.sym} 800 1870 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 760 1840 0 0 {name=l211 lab=dcc3_b}
+C {lab_pin.sym} 800 1840 0 1 {name=l212 lab=vss}
+C {cap.sym} 1040 1840 0 0 {name=Cw18 value=\{cwire\}}
+C {lab_pin.sym} 1040 1810 0 0 {name=l213 lab=dcc3_b}
+C {lab_pin.sym} 1040 1870 0 0 {name=l214 lab=vss}
+T {bit 2 keepers} 70 1990 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2040 0 0 {name=Mkip2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2070 0 1 {name=l215 lab=dcc2_b}
+C {lab_pin.sym} 20 2010 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} -20 2040 0 0 {name=l217 lab=dcc2}
+C {lab_pin.sym} 20 2040 0 1 {name=l218 lab=vdd}
+C {nfet.sym} 260 2040 0 0 {name=Mkin2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 2010 0 1 {name=l219 lab=dcc2_b}
+C {lab_pin.sym} 280 2070 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 240 2040 0 0 {name=l221 lab=dcc2}
+C {lab_pin.sym} 280 2040 0 1 {name=l222 lab=vss}
+C {pfet.sym} 520 2040 0 0 {name=Mku2 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 2070 0 1 {name=l223 lab=pu2}
+C {lab_pin.sym} 540 2010 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 500 2040 0 0 {name=l225 lab=dcc2_b}
+C {lab_pin.sym} 540 2040 0 1 {name=l226 lab=vdd}
+C {nfet.sym} 780 2040 0 0 {name=Mkd2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 2010 0 1 {name=l227 lab=pd2}
+C {lab_pin.sym} 800 2070 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 760 2040 0 0 {name=l229 lab=dcc2_b}
+C {lab_pin.sym} 800 2040 0 1 {name=l230 lab=vss}
+C {cap.sym} 1040 2040 0 0 {name=Cw19 value=\{cwire\}}
+C {lab_pin.sym} 1040 2010 0 0 {name=l231 lab=dcc2_b}
+C {lab_pin.sym} 1040 2070 0 0 {name=l232 lab=vss}
+T {bit 1 keepers} 70 2190 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2240 0 0 {name=Mkip1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2270 0 1 {name=l233 lab=dcc1_b}
+C {lab_pin.sym} 20 2210 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} -20 2240 0 0 {name=l235 lab=dcc1}
+C {lab_pin.sym} 20 2240 0 1 {name=l236 lab=vdd}
+C {nfet.sym} 260 2240 0 0 {name=Mkin1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 2210 0 1 {name=l237 lab=dcc1_b}
+C {lab_pin.sym} 280 2270 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 240 2240 0 0 {name=l239 lab=dcc1}
+C {lab_pin.sym} 280 2240 0 1 {name=l240 lab=vss}
+C {pfet.sym} 520 2240 0 0 {name=Mku1 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 2270 0 1 {name=l241 lab=pu1}
+C {lab_pin.sym} 540 2210 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 500 2240 0 0 {name=l243 lab=dcc1_b}
+C {lab_pin.sym} 540 2240 0 1 {name=l244 lab=vdd}
+C {nfet.sym} 780 2240 0 0 {name=Mkd1 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 2210 0 1 {name=l245 lab=pd1}
+C {lab_pin.sym} 800 2270 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 760 2240 0 0 {name=l247 lab=dcc1_b}
+C {lab_pin.sym} 800 2240 0 1 {name=l248 lab=vss}
+C {cap.sym} 1040 2240 0 0 {name=Cw20 value=\{cwire\}}
+C {lab_pin.sym} 1040 2210 0 0 {name=l249 lab=dcc1_b}
+C {lab_pin.sym} 1040 2270 0 0 {name=l250 lab=vss}
+T {bit 0 keepers} 70 2390 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2440 0 0 {name=Mkip0 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2470 0 1 {name=l251 lab=dcc0_b}
+C {lab_pin.sym} 20 2410 0 1 {name=l252 lab=vdd}
+C {lab_pin.sym} -20 2440 0 0 {name=l253 lab=dcc0}
+C {lab_pin.sym} 20 2440 0 1 {name=l254 lab=vdd}
+C {nfet.sym} 260 2440 0 0 {name=Mkin0 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 280 2410 0 1 {name=l255 lab=dcc0_b}
+C {lab_pin.sym} 280 2470 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 240 2440 0 0 {name=l257 lab=dcc0}
+C {lab_pin.sym} 280 2440 0 1 {name=l258 lab=vss}
+C {pfet.sym} 520 2440 0 0 {name=Mku0 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 2470 0 1 {name=l259 lab=pu0}
+C {lab_pin.sym} 540 2410 0 1 {name=l260 lab=vdd}
+C {lab_pin.sym} 500 2440 0 0 {name=l261 lab=dcc0_b}
+C {lab_pin.sym} 540 2440 0 1 {name=l262 lab=vdd}
+C {nfet.sym} 780 2440 0 0 {name=Mkd0 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 800 2410 0 1 {name=l263 lab=pd0}
+C {lab_pin.sym} 800 2470 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 760 2440 0 0 {name=l265 lab=dcc0_b}
+C {lab_pin.sym} 800 2440 0 1 {name=l266 lab=vss}
+C {cap.sym} 1040 2440 0 0 {name=Cw21 value=\{cwire\}}
+C {lab_pin.sym} 1040 2410 0 0 {name=l267 lab=dcc0_b}
+C {lab_pin.sym} 1040 2470 0 0 {name=l268 lab=vss}

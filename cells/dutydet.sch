@@ -330,3 +330,9 @@ C {cap.sym} 960 1720 0 0 {name=Cw21 value=\{cwire\}}
 C {lab_pin.sym} 960 1690 0 0 {name=l231 lab=vm_mid}
 C {lab_pin.sym} 960 1750 0 0 {name=l232 lab=vss}
 T {wire load on every internal net} 0 1520 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 1440 0 0 {name=Mkt model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1060 1470 0 1 {name=l233 lab=tail}
+C {lab_pin.sym} 1060 1410 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 1020 1440 0 0 {name=l235 lab=ck}
+C {lab_pin.sym} 1060 1440 0 1 {name=l236 lab=vdd}
+T {1 fin: holds tail at vdd while ck is low and Mt is off. p1 and p2 are precharged to vdd then, so the pair carries no current, and tail has a DC path at -40 C} 1110 1390 0 0 0.2 0.2 {}
