@@ -315,3 +315,9 @@ C {lab_pin.sym} 400 1830 0 0 {name=l216 lab=vss}
 C {cap.sym} 600 1800 0 0 {name=CW25 value=\{cwire\}}
 C {lab_pin.sym} 600 1770 0 0 {name=l217 lab=ctat_s}
 C {lab_pin.sym} 600 1830 0 0 {name=l218 lab=vss}
+C {pfet.sym} 0 2000 0 0 {name=M30 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2030 0 1 {name=l219 lab=core_p1}
+C {lab_pin.sym} -20 2000 0 0 {name=l220 lab=en}
+C {lab_pin.sym} 20 1970 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 20 2000 0 1 {name=l222 lab=vdd}
+T {ties core_p1 to vdd while en is low, because M1a and M1b are both off then and leave it without a DC path} 30 2040 0 0 0.15 0.15 {}

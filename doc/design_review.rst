@@ -42,9 +42,10 @@ is named as such, and the part stands on ``signoff/pending``.
      - The analog core has the ``search`` input, which holds the fine amplifier at the replica level with
        the loop open. The search logic (32 to 64 cycle counts of both fb edges, a checking count) comes
        with the controller.
-     - Bench ``loop`` runs its open-loop gain points with ``search`` set and prints
-       ``search_wa_minus_wb_mv`` (0.010 mV at typical in ``signoff run`` on schematics, so the fine share sits at the replica level while
-       the main filter is 28 mV away). The logic bench and row ``cold_start`` are not built yet.
+     - Bench ``logic`` (RTL through d_cosim around the model at typical fits): cases ``cold_start`` at
+       each ratio (lock 2.69 µs after the enable write), ``search_far`` (CODE_SET at the far end of the
+       range), ``cal_fail`` and the unit case ``top_code_locks``. Model row ``cold_start`` at every corner
+       (bench ``model``). Bench ``loop`` prints ``search_wa_minus_wb_mv`` with search set.
    * - 4
      - In a type-I loop, low-frequency noise of the control current becomes static phase with a flat gain,
        so bias and cdac flicker noise alone can exceed the 5 ps row.
@@ -58,7 +59,9 @@ is named as such, and the part stands on ``signoff/pending``.
      - serious
      - The duty loop settles on the midpoint of the flip codes of the two chop phases. The detector's
        inputs have 8 fins or more.
-     - dutydet schematic (chop input, 8-fin inputs). The duty logic and bench ``duty`` are not built yet.
+     - Bench ``logic``, case ``duty_loop_offset`` (a 0.9 % detector offset in the model; the loop settles
+       at dcc 34 with the port at 50.00 %) and the Icarus unit case ``duty_loop``. Bench ``dutydet`` gives
+       the detector's own flip over 12 seeds. Bench ``duty`` is not built yet.
    * - 6
      - A duty bench that closes the loop in time costs many CPU-hours, and a 50 % source into the dcc is
        not what the chip has (the ring tap runs at 39 to 55 % and moves with code).
@@ -88,7 +91,11 @@ is named as such, and the part stands on ``signoff/pending``.
      - serious
      - Trim the comparator offset with both inputs at one level, move the live code one step at a time,
        and count every code visited in the duty figure.
-     - Duty logic and bench ``duty``, not built yet; the rule is on ``signoff/pending``.
+     - The controller's duty loop moves the live code one step at a time from the present code (never a
+       binary search), with 32 ref cycles of settling each step: Icarus unit case ``duty_loop`` checks
+       that every live code is within one step of the last. Bench ``dutydet`` (row ``dutydet_flip``)
+       bounds how far from 50 % a flip code lies: 0.89 % at tt and 0.58 % at ff, but 1.31 % at ss (see
+       C4). Bench ``duty``, which counts every live code in the duty figure, is not built yet.
    * - 11
      - A counter that divides by the wrong ratio, or sticks after power-up, still reports lock, because
        the search and the lock detector see only fb.
@@ -135,8 +142,15 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - With search set, the core had no transient operating point at tt and ss at -40 °C (code 0, and
        codes 40 and 48 at ss).
      - serious
-     - @L1_FIX@
-     - Bench ``opcheck`` at -40 °C at every corner (``make opcheck``): @L1_RUN@
+     - Keepers give the leakage-only nodes a DC path: one-fin devices that hold a stack node at the level
+       its gate already drives whenever the stack is off, so none fights a driver. They are in the counter
+       (18), the mixer and its replica and dummy (12), tspc2 (14), wincmp (4), the dcc (bit inverters and
+       12 keepers) and the dutydet tail (1), and the cdac's segment decode pulls every output up or down.
+       Still open: ss, -40 °C, code 63 with search set and clear, where a nodeset on vbp alone converges,
+       so ngspice's search for the bias level fails rather than a node lacking a path (on
+       ``signoff/pending``).
+     - Bench ``opcheck`` at -40 °C at every corner (``make opcheck``): 0 of 10 cases fail at tt (run ``l1b_tt``) and ff (``l1b_ff``), 2 of 10
+       at ss (``l1b_ss``), against 7 of 30 before the keepers (``l1_base_*``); ``doc/runs/opcheck.md``
    * - L2
      - The bands missed the temperature ends. Code 0 ran at 6.61 GHz at ff, 125 °C and code 63 at
        7.73 GHz at ss, -40 °C, and a fixed code moved +23 % from 25 to 125 °C at tt.
@@ -167,7 +181,8 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - The loop bench finds its own start code, the band centre nearest 8 GHz, from open-loop runs with
        search set (probes at codes 16 and 48, a log-frequency guess, then neighbours until the nearest
        code is bracketed), and its filter preset from the level at which vrep holds still.
-     - Bench ``loop`` prints ``start_code`` and the neighbours' centres: @L5_RUN@
+     - Bench ``loop`` prints ``start_code`` and the neighbours' centres: code 39 at tt, 51 at ss and 31 at ff in the runs of ``signoff run``
+       (README, Results)
    * - L6
      - spur_250 had 3.7 dB of margin at ff.
      - minor
@@ -178,7 +193,8 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - minor
      - The loop bench prints the longest run of fine_hi or fine_lo sampled on ref, and
        ``code_step_due`` when one reaches 8 cycles.
-     - Bench ``loop``, ``longest_window_flag_cycles``: @L7_RUN@
+     - Bench ``loop``, ``longest_window_flag_cycles``: at most 4 cycles in any run so far, so no tracking step falls in the
+       lock run
    * - C1
      - A bias coefficient alone can't open the room at 125 °C between ff code 0 and ss code 63.
      - serious
@@ -190,7 +206,10 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - The slowest code-63 centre is 9.68 GHz (ss, 125 °C). cal_fail is raised only when a window flag
        holds for 64 cycles at code 0 or 63 with the loop closed.
      - Bench ``centres``; bench ``logic`` case where calibration can't succeed; model rows
-       ``cold_start`` and ``ramp_slips`` at ss: @C2_RUN@
+       ``cold_start`` and ``ramp_slips`` at ss: logic bench case ``cal_fail`` (raised at code 63 with no lock) and
+       case ``top_code_locks``; cold_start 2.68 µs at ss (run ``h10_model_ss_0p665v_125c``, model). The
+       ramp at ss has no finished run yet, and bench ``model`` runs only by ``make model`` (on
+       ``signoff/pending``)
    * - C3
      - At g = 0.6 the window edge with ripple and reference duty leaves nothing for offsets.
      - serious
@@ -224,7 +243,9 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - Temperature fitted at the two ends alone misses any bow after compensation.
      - minor
      - The model fits through -40, 25 and 125 °C.
-     - Bench ``model``: @C7_RUN@
+     - Bench ``model``: every temperature-dependent parameter is fitted at -40, 25 and 125 °C and
+       printed (runs ``h10_model_tt_0p70v_25c`` and ``h10_model_ss_0p665v_125c``: alpha at the 8 GHz code
+       0.101, 0.096 and 0.090 at tt, and the loop bandwidth at the window centre 10.4, 9.9 and 7.4 MHz)
 
 Band centres with search set, code 0 and code 63, in GHz (bench ``centres``, schematic). A starred
 figure comes from the oscillator path alone (bias, cdac, fineamp, ring, dcc, driver), because the whole

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Loop model at one corner: block fits through the cell netlists, then cold starts and the heating ramp."""
+
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from lecuro import fit, measure  # noqa: E402
+
+REF_PERIOD = 4e-9
+REF_HIGH = fit.REF_DUTY * REF_PERIOD - fit.REF_EDGE
+RATIOS = {0: 24, 1: 28, 2: 32}
+START_PHASES = (0.125, 0.375, 0.625, 0.875)
+ENABLE_CYCLE = 8
+COLD_STOP = 7e-6
+RAMP_FROM = 8e-6
+RAMP_TIME = 200e-6
+RAMP_COLD, RAMP_HOT = -40.0, 125.0
+# A run that never locks reports this lock time, so the row fails and the figure shows it.
+NEVER = 999.0
+VERILOG_A = ("lecuro_vco", "lecuro_filter", "lecuro_fineamp", "lecuro_bias")
+SAVED = ["v(en)", "v(lock)", "v(fout)", "v(xmodel.phase)", "v(xmodel.x)", "v(search)",
+         "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+
+def run_tool(command, folder, what):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"{what} failed:\n{done.stdout}{done.stderr}")
+
+
+def prepare(folder):
+    """Compile the Verilog-A models and the controller into the run folder."""
+    for name in VERILOG_A:
+        run_tool(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", f"{name}.osdi"], folder, f"openvaf {name}")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources.append(str(ROOT / "rtl" / "cosim" / "lecuro_cosim.sv"))
+    run_tool(["iverilog", "-g2012", "-o", "lecuro_cosim.vvp"] + sources, folder, "iverilog")
+
+
+def model_deck(folder, name, fits_file, ratio, phase, stop, temperature):
+    """The model and the controller driven by the reference, with tdie as given (a number or a pwl)."""
+    osdi = "\n".join(f"pre_osdi {folder / (module + '.osdi')}" for module in VERILOG_A)
+    tdie = f"dc {temperature}" if isinstance(temperature, (int, float)) else temperature
+    ports = ("ref fb en bias_fast search ratio1 ratio0 code5 code4 code3 code2 code1 code0 "
+             "dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop")
+    return f"""* lecuro model {name}: ratio {RATIOS[ratio]}, start phase {phase}
+.include {fits_file}
+.param vco_phase0={phase}
+.include {ROOT / 'model' / 'pll.sp'}
+.include {ROOT / 'model' / 'controller.sp'}
+
+vdd vdd 0 {{vdd}}
+vref ref 0 pulse(0 {{vdd}} 0 {fit.REF_EDGE:.3e} {fit.REF_EDGE:.3e} {REF_HIGH:.6e} {REF_PERIOD:.6e})
+vtdie tdie 0 {tdie}
+
+xmodel {ports} fine_hi fine_lo duty_hi fout tdie vdd 0 lecuro_model
+xctrl ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
++ code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
++ lock lol cal_fail searching vdd 0 lecuro_ctrl_xspice
+
+.options method=trap
+.save {' '.join(SAVED)}
+.control
+set num_threads=1
+{osdi}
+tran 1n {stop:.6e}
+echo analysis done
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.data {' '.join(SAVED)}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text, writes):
+    """Run one model deck in its own folder, beside the controller image and its register writes."""
+    where = folder / name
+    where.mkdir(exist_ok=True)
+    shutil.copy(folder / "lecuro_cosim.vvp", where / "lecuro_cosim.vvp")
+    (where / "writes.txt").write_text(writes)
+    (where / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
+        raise SystemExit(f"ngspice failed on {name}; see {where / (name + '.log')}")
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    time, columns = measure.read_wrdata(where / f"{name}.data", SAVED)
+    return time, columns, seconds
+
+
+def enable_writes(ratio):
+    return f"# cycle, address and data (hex)\n{ENABLE_CYCLE} 0 {1 | (ratio << 1):x}\n"
+
+
+def main():
+    corner = fit.Corner.from_environment()
+    folder = corner.folder
+
+    fits = fit.measure_and_fit(corner)
+    fits_file = folder / "fits.sp"
+    fit.write_params(fits_file, fits, f"lecuro model fits, {os.environ.get('SIGNOFF_CORNER', '')}, "
+                                      f"bench model in {folder}")
+    for name, value in fits.figures.items():
+        print(f"{name} = {value:.6g}")
+    for name in ("filter_up_25", "filter_down_25", "replica_offset", "fine_centre_25", "fine_width_25",
+                 "coarse_m40", "coarse_125", "tail_m40", "tail_125", "duty_open", "duty_step"):
+        print(f"fit_{name} = {fits.params[name]:.6g}")
+    for name, seconds in corner.runs:
+        print(f"cpu_s_{name.replace('-', 'm')} = {seconds:.1f}")
+    print(f"fit_cpu_s = {corner.cpu:.1f}")
+    cpu = run_model(folder, fits_file, corner.vdd, corner.temperature)
+    print(f"cpu_s = {corner.cpu + cpu:.1f}")
+
+
+def run_model(folder, fits_file, vdd, temperature):
+    """Cold starts and the heating ramp on the fitted model; prints their figures and returns the
+    CPU seconds they took."""
+    prepare(folder)
+    cpu = 0.0
+
+    # Cold starts at each ratio from four start phases
+    worst = 0.0
+    for ratio, divide in RATIOS.items():
+        for number, phase in enumerate(START_PHASES):
+            name = f"cold_{divide}_{number}"
+            text = model_deck(folder, name, fits_file, ratio, phase, COLD_STOP, temperature)
+            time, columns, seconds = simulate(folder, name, text, enable_writes(ratio))
+            cpu += seconds
+            locked = fit.lock_time(time, columns, vdd)
+            code = fit.code_of(columns, vdd)
+            figure = NEVER if math.isnan(locked) else locked * 1e6
+            worst = max(worst, figure)
+            print(f"lock_us_{divide}_{number} = {figure:.4g}")
+            print(f"final_code_{divide}_{number} = {int(code[-1])}")
+            print(f"final_fout_ghz_{divide}_{number} = {columns['v(fout)'][-1]:.5g}")
+    print(f"lock_time_us = {worst:.4g}")
+
+    # Heating ramp at ratio 32, started locked after a cold start at -40 C
+    tdie = (f"pwl(0 {RAMP_COLD} {RAMP_FROM:.6e} {RAMP_COLD} {RAMP_FROM + RAMP_TIME:.6e} {RAMP_HOT})")
+    stop = RAMP_FROM + RAMP_TIME + 1e-6
+    text = model_deck(folder, "ramp", fits_file, 2, START_PHASES[0], stop, tdie)
+    time, columns, seconds = simulate(folder, "ramp", text, enable_writes(2))
+    cpu += seconds
+    locked = fit.lock_time(time, columns, vdd)
+    if math.isnan(locked) or locked > RAMP_FROM - 2e-6:
+        raise SystemExit("the cold start at -40 C did not lock a microsecond before the ramp, so the "
+                         "ramp has no lock point to count slips from")
+    print(f"ramp_lock_us = {locked * 1e6:.4g}")
+    count, point = fit.slips(time, columns["v(xmodel.phase)"], RAMP_FROM, RAMP_FROM + RAMP_TIME)
+    code = fit.code_of(columns, vdd)
+    steps = fit.step_periods(time, code, columns["v(fout)"], RAMP_FROM, RAMP_FROM + RAMP_TIME)
+    with open(folder / "ramp_steps.txt", "w") as table:
+        table.write("# time_s from_code to_code period_change_ps\n")
+        for row in steps:
+            table.write(f"{row[0]:.6e} {row[1]} {row[2]} {row[3]:.4f}\n")
+    phase = columns["v(xmodel.phase)"]
+    ramp = (time >= RAMP_FROM) & (time <= RAMP_FROM + RAMP_TIME)
+    print(f"ramp_lock_point_cycles = {point:.4f}")
+    print(f"ramp_phase_excursion_cycles = {np.abs(phase[ramp] - point).max():.4f}")
+    print(f"ramp_code_steps = {len(steps)}")
+    print(f"ramp_first_code = {int(code[np.searchsorted(time, RAMP_FROM)])}")
+    print(f"ramp_last_code = {int(code[-1])}")
+    print(f"ramp_slips = {count}")
+    if not steps:
+        raise SystemExit("the code never changed during the ramp, so no step period can be measured")
+    print(f"step_period_ps = {max(row[3] for row in steps):.4g}")
+    print(f"model_cpu_s = {cpu:.1f}")
+    return cpu
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,906 @@
+"""Block measurements through the cell netlists at one corner, and the fits of the loop model."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lecuro import measure
+
+TEMPERATURES = (-40.0, 25.0, 125.0)
+CODES = 64
+REF_PERIOD = 4e-9
+REF_DUTY = 0.45
+REF_EDGE = 40e-12
+WINDOW = (0.37, 0.63)
+# Fine share and current of the ring fit are referred to 100 uA.
+RING_UNIT = 100e-6
+
+
+class FitError(ValueError):
+    """A measurement that cannot give a fitted parameter."""
+
+
+# Fits on measured points
+
+def xnor_share(delay, ref_duty=REF_DUTY, fb_duty=0.5, period=REF_PERIOD, points=4000):
+    """Share of a period in which an ideal reference and feedback clock are equal, with the feedback
+    rising `delay` after the reference."""
+    if not 0 < ref_duty < 1 or not 0 < fb_duty < 1:
+        raise FitError(f"duties {ref_duty:g} and {fb_duty:g} must lie between 0 and 1")
+    time = (np.arange(points) + 0.5) / points
+    ref = time < ref_duty
+    fb = ((time - delay / period) % 1.0) < fb_duty
+    return float(np.mean(ref == fb))
+
+
+def fit_ring(currents, frequencies):
+    """Cubic of ln(f) against ln(i / 100 uA), from the ring's frequency at several input currents."""
+    currents = np.asarray(currents, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if currents.size != frequencies.size or currents.size < 5:
+        raise FitError(f"the ring fit needs five or more current and frequency pairs, got {currents.size}")
+    if np.any(currents <= 0) or np.any(frequencies <= 0):
+        raise FitError("ring currents and frequencies must be positive")
+    order = np.argsort(currents)
+    if np.any(np.diff(frequencies[order]) <= 0):
+        raise FitError("the ring frequency does not rise with its input current")
+    u = np.log(currents / RING_UNIT)
+    return np.polyfit(u, np.log(frequencies), 3)[::-1]
+
+
+def ring_frequency(coefficients, current):
+    u = np.log(np.asarray(current, dtype=float) / RING_UNIT)
+    return np.exp(np.polyval(np.asarray(coefficients)[::-1], u))
+
+
+def fit_levels(shares, levels):
+    """Fit the filter's settled level against the mixer's share d with one triode device charging
+    towards a high level for a share d and towards a low level for the rest:
+
+        v = (d * high + (1 - d) * ratio * low) / (d + (1 - d) * ratio),
+
+    where ratio is the discharge rate over the charge rate. Returns high, low and ratio.
+    """
+    d = np.asarray(shares, dtype=float)
+    v = np.asarray(levels, dtype=float)
+    if d.size != v.size or d.size < 4:
+        raise FitError(f"the filter fit needs four or more points, got {d.size}")
+    if np.ptp(d) < 0.2:
+        raise FitError(f"the filter points span a share of only {np.ptp(d):.3f}")
+    # Linear in high, q = ratio * low and ratio
+    matrix = np.column_stack([d, 1 - d, -v * (1 - d)])
+    (high, q, ratio), *_ = np.linalg.lstsq(matrix, v * d, rcond=None)
+    if not ratio > 0:
+        raise FitError(f"the filter curve gives a rate ratio of {ratio:.3g}, which has no meaning")
+    return float(high), float(q / ratio), float(ratio)
+
+
+def filter_level(high, low, ratio, share):
+    share = np.asarray(share, dtype=float)
+    return (share * high + (1 - share) * ratio * low) / (share + (1 - share) * ratio)
+
+
+def filter_slope(high, low, ratio, share):
+    """dv/dd of the fitted curve."""
+    denominator = share + (1 - share) * ratio
+    return ratio * (high - low) / denominator**2
+
+
+def settle(first, second, third):
+    """Settled value and the step ratio from three equally spaced averages of a first-order settling."""
+    step_a = second - first
+    step_b = third - second
+    if step_a == 0 or step_b == 0 or step_b / step_a <= 0 or step_b / step_a >= 1:
+        raise FitError(
+            f"averages {first:.6g}, {second:.6g}, {third:.6g} do not settle like one pole")
+    ratio = step_b / step_a
+    return third + step_b * ratio / (1 - ratio), ratio
+
+
+def pole_hz(ratio, spacing):
+    return -math.log(ratio) / (2 * math.pi * spacing)
+
+
+def fit_share(differences, shares):
+    """Fit x = low + (high - low) (0.5 + 0.5 tanh((difference - centre) / width)) to the fine
+    amplifier's share against vrep - vfilt. The limits are the share at both ends of the sweep, and
+    centre and width come from the points between 10 and 90 % of the span. Returns centre, width,
+    low, high and the worst error of x over those points."""
+    differences = np.asarray(differences, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if differences.size != shares.size or differences.size < 6:
+        raise FitError(f"the fine share fit needs six or more points, got {differences.size}")
+    order = np.argsort(differences)
+    differences, shares = differences[order], shares[order]
+    low, high = shares[0], shares[-1]
+    if not high - low > 0.3:
+        raise FitError(f"the fine share spans {low:.3f} to {high:.3f} over the sweep, so it does not "
+                       "rise with vrep - vfilt across the window")
+    normal = (shares - low) / (high - low)
+    inside = (normal > 0.1) & (normal < 0.9)
+    if np.count_nonzero(inside) < 4:
+        raise FitError(f"only {np.count_nonzero(inside)} fine-share points lie inside the span")
+    slope, intercept = np.polyfit(differences[inside], np.arctanh(2 * normal[inside] - 1), 1)
+    if not slope > 0:
+        raise FitError("the fine share does not rise with vrep - vfilt")
+    width = 1 / slope
+    centre = -intercept * width
+    fitted = share_curve(differences[inside], centre, width, low, high)
+    error = np.abs(fitted - shares[inside]).max()
+    return float(centre), float(width), float(low), float(high), float(error)
+
+
+def share_curve(difference, centre, width, low, high):
+    return low + (high - low) * (0.5 + 0.5 * np.tanh((np.asarray(difference) - centre) / width))
+
+
+def share_slope(share, width, low, high):
+    """dx/d(vrep - vfilt) of the fitted curve at share x."""
+    level = 2 * (share - low) / (high - low) - 1
+    return (high - low) / (2 * width) * (1 - level ** 2)
+
+
+def share_difference(share, centre, width, low, high):
+    """vrep - vfilt at which the fitted curve gives share x."""
+    return centre + width * math.atanh(2 * (share - low) / (high - low) - 1)
+
+
+def lagrange(values, temperature, temperatures=TEMPERATURES):
+    """Quadratic through three (temperature, value) points."""
+    t1, t2, t3 = temperatures
+    v1, v2, v3 = values
+    t = temperature
+    return (v1 * (t - t2) * (t - t3) / ((t1 - t2) * (t1 - t3))
+            + v2 * (t - t1) * (t - t3) / ((t2 - t1) * (t2 - t3))
+            + v3 * (t - t1) * (t - t2) / ((t3 - t1) * (t3 - t2)))
+
+
+def corner_ratios(rows, reference):
+    """Common ratio of each row of currents to the row at index `reference`, taken as the median over
+    the codes, and the worst relative error of those common ratios."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] != 3 or np.any(rows <= 0):
+        raise FitError("temperature ratios need three rows of positive currents")
+    ratios = []
+    error = 0.0
+    for row in rows:
+        each = row / rows[reference]
+        ratios.append(float(np.median(each)))
+        error = max(error, float(np.abs(each / ratios[-1] - 1).max()))
+    return ratios, error
+
+
+def bandwidth(alpha, gain, reference=1 / REF_PERIOD):
+    """Type-I loop bandwidth f_c = alpha g f_ref / pi."""
+    return alpha * gain * reference / math.pi
+
+
+def rise_time_constant(time, level, start):
+    """Time after `start` at which a level rising from 0 towards 1 first reaches 1 - 1/e."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    after = time >= start
+    above = np.nonzero(after & (level >= 1 - math.exp(-1)))[0]
+    if above.size == 0:
+        raise FitError("the level never reaches 63 % of its final value")
+    index = above[0]
+    if index == 0 or not after[index - 1]:
+        return float(time[index] - start)
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = level[index - 1], level[index]
+    return float(t0 + (1 - math.exp(-1) - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
+# Runs
+
+@dataclass
+class Corner:
+    """Where and how the block decks run: the run folder, the signoff header and netlist."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temperature: float
+    cpu: float = 0.0
+    runs: list = field(default_factory=list)
+
+    @classmethod
+    def from_environment(cls):
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            if name not in os.environ:
+                raise FitError(f"{name} is not set; run this through signoff")
+        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]))
+
+    def header_at(self, temperature):
+        """A copy of the corner's header with its .temp line set to `temperature`."""
+        text = self.header.read_text()
+        lines, found = [], False
+        for line in text.splitlines():
+            if line.lower().startswith(".temp"):
+                line, found = f".temp {temperature:g}", True
+            lines.append(line)
+        if not found:
+            raise FitError(f"{self.header} has no .temp line")
+        path = self.folder / f"header_{temperature:g}.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def run(self, name, text):
+        """Run one deck in the run folder. The deck must echo 'analysis done' after its analyses."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.cpu += seconds
+        self.runs.append((name, seconds))
+        # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
+        if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
+            raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
+        return log
+
+
+def printed(log, names):
+    """Values that ngspice printed as 'name = value', for every name asked for."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([\w().#\[\]:-]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key not in found:
+            raise FitError(f"ngspice printed no value for {name}")
+        try:
+            values[name] = float(found[key])
+        except ValueError:
+            raise FitError(f"ngspice printed '{found[key]}' for {name}") from None
+    return values
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
+
+
+def bit_nodes(code):
+    return " ".join("high" if bit else "0" for bit in code_bits(code))
+
+
+def deck_head(corner, title, temperature):
+    return f"""* {title}
+.include {corner.header_at(temperature)}
+.include {corner.netlist}
+
+vdd vdd 0 {{vdd}}
+vhigh high 0 {{vdd}}
+"""
+
+
+CONTROL_HEAD = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+CONTROL_TAIL = """echo analysis done
+.endc
+.end
+"""
+
+
+# Coarse and tail currents at every code
+
+def measure_currents(corner, temperature, vrep, step=1, last=CODES - 1):
+    """DC currents of the cdac at every `step`-th code into the fine amplifier (search set, so it sits
+    at the replica level) and the ring's input. Returns the coarse current, the tail's steered part
+    and the fine share at the replica level, one entry a code."""
+    codes = np.arange(0, last + 1, step)
+    saved = ["i(vcoarse)", "i(vtail)", "i(vfine)", "i(vwa)", "i(vwb)"]
+    rows = []
+    # Each code gets its own deck. The first holds the bias and gives vbp, and the others hold vbp at
+    # that level with a source, because the cdac loads vbp with its gates only. A DC sweep over the
+    # code, a fresh start at each code and a start from the last code's bias nodes all lose the bias
+    # core (node core_p1) at some codes (see the failure note on the cdac operating points).
+    vbp = None
+    for code in codes:
+        lines = [deck_head(corner, f"cdac currents at code {code}, {temperature:g} C", temperature)]
+        bias = "xbias en 0 vbp vbn vdd 0 bias" if vbp is None else f"vvbp vbp 0 {vbp:.9f}"
+        lines.append(f"""ven en 0 {{vdd}}
+vsearch search 0 {{vdd}}
+vrep vrep 0 {vrep:.6f}
+vfilt vfilt 0 {vrep:.6f}
+{bias}
+xcdac {bit_nodes(code)} vbp coarse tail vdd 0 cdac
+vcoarse coarse ictl 0
+vtail tail fa 0
+xfine vfilt vrep search fa fine wa wb vdd 0 fineamp
+vfine fine ictl 0
+vwa wa wal 0
+vwb wb wbl 0
+xwin wal wbl 0 fh fl vdd 0 wincmp
+xring ictl 0 ra rb rc vdd 0 ring
+""")
+        name = f"currents_{temperature:g}_{code}"
+        control = [CONTROL_HEAD, "op\n"]
+        control += [f"print {column}\n" for column in saved + ["v(vbp)"]]
+        log = corner.run(name, "".join(lines) + "".join(control) + CONTROL_TAIL)
+        values = printed(log, saved + ["v(vbp)"])
+        vbp = values["v(vbp)"] if vbp is None else vbp
+        rows.append([values[column] for column in saved])
+    columns = dict(zip(saved, np.array(rows).T))
+    coarse = columns["i(vcoarse)"]
+    tail = columns["i(vtail)"] - columns["i(vwa)"] - columns["i(vwb)"]
+    if np.any(coarse <= 0) or np.any(tail <= 0):
+        raise FitError(f"a cdac current at {temperature:g} C is not positive")
+    return coarse, tail, columns["i(vfine)"] / tail
+
+
+# Ring frequency against input current, and direct checks through the whole chain
+
+RING_STOP = 3e-9
+RING_FROM = 0.9e-9
+
+
+def ring_loads(suffix, out1, out2):
+    """Next stages of the ring taps as in the core: tspc2 on out1, dcc on out2."""
+    return f"""xtspc{suffix} {out1} half{suffix} vdd 0 tspc2
+xdcc{suffix} {out2} 0 high 0 0 0 0 trim{suffix} vdd 0 dcc
+"""
+
+
+def measure_ring(corner, temperature, currents, check_codes, vrep):
+    """Transients of the ring driven by fixed input currents, and of bias, cdac, fine amplifier
+    (search set) and ring at a few codes. Returns the ring's frequency at each current and the
+    frequency of each checked code."""
+    lines = [deck_head(corner, f"ring frequency against input current, {temperature:g} C", temperature)]
+    lines.append(f"""vrun run 0 pwl 0 0 20p 0 50p {{vdd}}
+ven en 0 {{vdd}}
+vsearch search 0 {{vdd}}
+vrep vrep 0 {vrep:.6f}
+vfilt vfilt 0 {vrep:.6f}
+""")
+    saved = []
+    for index, current in enumerate(currents):
+        lines.append(f"iring{index} vdd ictl{index} {current:.6e}\n")
+        lines.append(f"xring{index} ictl{index} run out1_{index} out2_{index} out3_{index} vdd 0 ring\n")
+        lines.append(ring_loads(f"_{index}", f"out1_{index}", f"out2_{index}"))
+        saved.append(f"v(out1_{index})")
+    for code in check_codes:
+        lines.append(f"""xbias_c{code} en 0 vbp_c{code} vbn_c{code} vdd 0 bias
+xcdac_c{code} {bit_nodes(code)} vbp_c{code} ictl_c{code} tail_c{code} vdd 0 cdac
+xfine_c{code} vfilt vrep search tail_c{code} ictl_c{code} wa_c{code} wb_c{code} vdd 0 fineamp
+nwa_c{code} wa_c{code} wa_c{code} 0 0 nmos_slvt l=20n nfin=4
+nwb_c{code} wb_c{code} wb_c{code} 0 0 nmos_slvt l=20n nfin=4
+xring_c{code} ictl_c{code} run out1_c{code} out2_c{code} out3_c{code} vdd 0 ring
+""")
+        lines.append(ring_loads(f"_c{code}", f"out1_c{code}", f"out2_c{code}"))
+        saved.append(f"v(out1_c{code})")
+    name = f"ring_{temperature:g}"
+    # The rings alone start from zero (uic), which also serves where their operating point is hard
+    # to find at cold. The checked codes need the bias at its operating point.
+    start = "" if check_codes else " uic"
+    control = [CONTROL_HEAD, f"tran 1p {RING_STOP:.3e} 0 1p{start}\n", f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
+    lines.append(".options method=trap\n")
+    corner.run(name, "".join(lines) + "".join(control))
+    time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
+    frequencies = []
+    for column in saved:
+        edges = measure.edge_times(time, columns[column], corner.vdd / 2, start=RING_FROM)
+        frequencies.append(measure.period_stats(edges).frequency)
+    frequencies = np.array(frequencies)
+    return frequencies[:len(currents)], frequencies[len(currents):]
+
+
+# Detector: refbuf, mixer and filter against the reference-to-feedback delay
+
+DETECTOR_DELAYS = (0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9, 1.6e-9)
+DETECTOR_WINDOW = 4e-9
+DETECTOR_STOP = 20e-9
+# Each filter starts this far above its guessed level, so that its settling is always measurable.
+DETECTOR_KICK = 0.03
+
+
+def measure_detector(corner, temperature, guess_level, guess_slope):
+    """Settled filter level at each delay, with the filter and replica poles. Each filter starts off
+    its answer, and three equally spaced whole-cycle averages give the settled level and the pole.
+    The fine amplifier loads both filter nodes, with its outputs into diodes."""
+    lines = [deck_head(corner, f"detector curve, {temperature:g} C", temperature)]
+    high = REF_DUTY * REF_PERIOD - REF_EDGE
+    fb_high = 0.5 * REF_PERIOD - REF_EDGE
+    for index, delay in enumerate(DETECTOR_DELAYS):
+        start = guess_level - guess_slope * (delay - 1e-9) + DETECTOR_KICK
+        lines.append(f"""vref{index} refsrc{index} 0 pulse(0 {{vdd}} 0 {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} {REF_PERIOD:.6e})
+rref{index} refsrc{index} ref{index} 200
+vfb{index} fbsrc{index} 0 pulse(0 {{vdd}} {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {fb_high:.6e} {REF_PERIOD:.6e})
+rfb{index} fbsrc{index} fbin{index} 200
+xrefbuf{index} ref{index} a{index} vdd 0 refbuf
+xfbbuf{index} fbin{index} b{index} vdd 0 refbuf
+xmixer{index} a{index} b{index} x{index} xr{index} vdd 0 mixer
+xfilter{index} x{index} xr{index} vfilt{index} vrep{index} vdd 0 filter
+xfine{index} vfilt{index} vrep{index} 0 tail{index} ifine{index} wa{index} wb{index} vdd 0 fineamp
+itail{index} vdd tail{index} 20u
+ndiode{index} ifine{index} ifine{index} 0 0 nmos_slvt l=20n nfin=16
+nwa{index} wa{index} wa{index} 0 0 nmos_slvt l=20n nfin=4
+nwb{index} wb{index} wb{index} 0 0 nmos_slvt l=20n nfin=4
+.ic v(vfilt{index})={start:.5f} v(vrep{index})={guess_level - DETECTOR_KICK:.5f}
+""")
+    middle = DETECTOR_DELAYS.index(1.0e-9)
+    saved = [f"v(vfilt{index})" for index in range(len(DETECTOR_DELAYS))] + [f"v(vrep{middle})"]
+    name = f"detector_{temperature:g}"
+    lines.append(".options method=trap\n")
+    control = [CONTROL_HEAD, f"tran 2p {DETECTOR_STOP:.3e} 0 2p uic\n",
+               f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
+    corner.run(name, "".join(lines) + "".join(control))
+    time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
+
+    def settled(column):
+        averages = [measure.mean_value(time, columns[column], DETECTOR_STOP - (3 - k) * DETECTOR_WINDOW,
+                                       DETECTOR_STOP - (2 - k) * DETECTOR_WINDOW) for k in range(3)]
+        return settle(*averages)
+
+    results = [settled(f"v(vfilt{index})") for index in range(len(DETECTOR_DELAYS))]
+    levels = np.array([level for level, _ in results])
+    replica, replica_ratio = settled(f"v(vrep{middle})")
+    return (levels, replica, pole_hz(results[middle][1], DETECTOR_WINDOW),
+            pole_hz(replica_ratio, DETECTOR_WINDOW))
+
+
+# Fine amplifier: share against vrep - vfilt, and its pole
+
+SHARE_SPAN = 0.12
+
+
+def measure_share(corner, temperature, codes, vrep):
+    """DC sweep of vfilt about vrep with the tail from the cdac at each code; returns the differences
+    vrep - vfilt and the share x at each code."""
+    lines = [deck_head(corner, f"fine share against vrep - vfilt, {temperature:g} C", temperature)]
+    lines.append(f"""ven en 0 {{vdd}}
+vrep vrep 0 {vrep:.6f}
+vfilt vfilt 0 {vrep:.6f}
+xbias en 0 vbp vbn vdd 0 bias
+""")
+    for code in codes:
+        lines.append(f"""xcdac{code} {bit_nodes(code)} vbp coarse{code} tail{code} vdd 0 cdac
+vcoarse{code} coarse{code} ictl{code} 0
+vtail{code} tail{code} fa{code} 0
+xfine{code} vfilt vrep 0 fa{code} fine{code} wa{code} wb{code} vdd 0 fineamp
+vfine{code} fine{code} ictl{code} 0
+vwa{code} wa{code} wal{code} 0
+vwb{code} wb{code} wbl{code} 0
+xwin{code} wal{code} wbl{code} 0 fh{code} fl{code} vdd 0 wincmp
+xring{code} ictl{code} 0 ra{code} rb{code} rc{code} vdd 0 ring
+""")
+    name = f"share_{temperature:g}"
+    saved = []
+    control = [CONTROL_HEAD, f"dc vfilt {vrep - SHARE_SPAN:.6f} {vrep + SHARE_SPAN:.6f} 0.002\n"]
+    for code in codes:
+        control.append(f"let share{code} = i(vfine{code}) / (i(vtail{code}) - i(vwa{code}) - i(vwb{code}))\n")
+        saved.append(f"share{code}")
+    control += [f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
+    corner.run(name, "".join(lines) + "".join(control))
+    sweep, columns = read_sweep(corner.folder / f"{name}.data", saved)
+    return vrep - sweep, [columns[column] for column in saved]
+
+
+def read_sweep(path, names):
+    """A wrdata file of a DC sweep: the first column is the swept source, not time."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such sweep file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise FitError(f"{path}: fewer than two sweep points")
+    header = [name.lower() for name in rows[0]]
+    try:
+        data = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError:
+        raise FitError(f"{path}: a value is not numeric") from None
+    if data.shape[1] != len(header):
+        raise FitError(f"{path}: rows and header differ in length")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise FitError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name.lower())]
+    return data[:, 0], columns
+
+
+def measure_amplifier_pole(corner, vrep, code):
+    """Small-signal pole from vfilt to the fine current, with the tail from the cdac at one code."""
+    lines = [deck_head(corner, "fine amplifier pole", corner.temperature)]
+    lines.append(f"""ven en 0 {{vdd}}
+vrep vrep 0 {vrep:.6f}
+vfilt vfilt 0 dc {vrep:.6f} ac 1m
+xbias en 0 vbp vbn vdd 0 bias
+xcdac {bit_nodes(code)} vbp coarse tail vdd 0 cdac
+xfine vfilt vrep 0 tail fine wa wb vdd 0 fineamp
+vfine fine ictl 0
+xwin wa wb 0 fh fl vdd 0 wincmp
+xring ictl 0 ra rb rc vdd 0 ring
+""")
+    control = [CONTROL_HEAD, "ac dec 40 1meg 20g\n", "let mag = abs(i(vfine))\n",
+               "meas ac low find mag at=1meg\n", "let corner_level = low / sqrt(2)\n",
+               "meas ac pole when mag=corner_level\n", "print pole\n", CONTROL_TAIL]
+    log = corner.run("amplifier_pole", "".join(lines) + "".join(control))
+    return printed(log, ["pole"])["pole"]
+
+
+# Bias settling with and without bias_fast
+
+BIAS_STOP = 10e-6
+BIAS_EN = 10e-9
+BIAS_FAST = 320e-9
+BIAS_EDGE = 1e-9
+# With a 2 ns step, Newton loses the core (node core_p1) just after en rises and after bias_fast
+# falls, so each source holds a corner every 10 ps for 30 ns after its edge to keep the step short
+# there (see the failure note on the bias start-up).
+BIAS_GRID = 10e-12
+BIAS_GRID_SPAN = 30e-9
+
+
+def held_edge(start, low, high, rising=True):
+    """pwl points of a linear edge from `start` that then holds its level, with a corner every
+    BIAS_GRID through the edge and for BIAS_GRID_SPAN after it."""
+    first, last = (low, high) if rising else (high, low)
+    ramp = int(round(BIAS_EDGE / BIAS_GRID))
+    steps = ramp + int(round(BIAS_GRID_SPAN / BIAS_GRID))
+    points = []
+    for k in range(steps + 1):
+        share = min(k, ramp) / ramp
+        points.append((start + k * BIAS_GRID, first + (last - first) * share))
+    pairs = [f"{time:.5e} {level:.5f}" for time, level in points]
+    return "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+
+
+def measure_bias(corner, code):
+    """Coarse current after en rises, with bias_fast set for 80 reference cycles and without it."""
+    lines = [deck_head(corner, "bias settling", corner.temperature)]
+    release = BIAS_EN + BIAS_FAST
+    vdd = corner.vdd
+    lines.append(f"""ven en 0 pwl 0 0 {held_edge(BIAS_EN, 0, vdd)}
+vfast fast 0 pwl 0 0 {held_edge(BIAS_EN, 0, vdd)}
++ {held_edge(release, 0, vdd, rising=False)}
+""")
+    saved = []
+    for kind, fast in (("fast", "fast"), ("slow", "0")):
+        lines.append(f"""xbias_{kind} en {fast} vbp_{kind} vbn_{kind} vdd 0 bias
+xcdac_{kind} {bit_nodes(code)} vbp_{kind} coarse_{kind} tail_{kind} vdd 0 cdac
+vcoarse_{kind} coarse_{kind} ictl_{kind} 0
+xring_{kind} ictl_{kind} 0 ra_{kind} rb_{kind} rc_{kind} vdd 0 ring
+ndump_{kind} tail_{kind} tail_{kind} 0 0 nmos_slvt l=20n nfin=8
+""")
+        saved.append(f"i(vcoarse_{kind})")
+    lines.append(".options method=trap\n")
+    control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 2n\n", f"wrdata bias.data {' '.join(saved)}\n", CONTROL_TAIL]
+    corner.run("bias", "".join(lines) + "".join(control))
+    time, columns = measure.read_wrdata(corner.folder / "bias.data", saved)
+    result = {}
+    # Both copies are scaled by the settled current of the fast one, which the slow one may not
+    # have reached by the end of the run.
+    final = measure.mean_value(time, columns["i(vcoarse_fast)"], BIAS_STOP - 0.2e-6, BIAS_STOP)
+    for kind in ("fast", "slow"):
+        level = columns[f"i(vcoarse_{kind})"] / final
+        result[kind] = rise_time_constant(time, level, BIAS_EN)
+        result[f"{kind}_at_release"] = float(np.interp(release, time, level))
+        result[f"{kind}_at_2us"] = float(np.interp(release + 2e-6, time, level))
+    return result
+
+
+# Port duty against the dcc code
+
+DUTY_CODES = (0, 32, 63)
+DUTY_STOP = 3e-9
+DUTY_FROM = 1.2e-9
+
+
+def measure_duty(corner, current):
+    """Port duty through dcc and driver into 150 fF, with the ring fed at one current."""
+    lines = [deck_head(corner, "port duty against the dcc code", corner.temperature)]
+    lines.append("vrun run 0 pwl 0 0 20p 0 50p {vdd}\n")
+    saved = []
+    for code in DUTY_CODES:
+        lines.append(f"""iring{code} vdd ictl{code} {current:.6e}
+xring{code} ictl{code} run out1_{code} out2_{code} out3_{code} vdd 0 ring
+xtspc{code} out1_{code} half{code} vdd 0 tspc2
+xdcc{code} out2_{code} {bit_nodes(code)} trim{code} vdd 0 dcc
+xdriver{code} trim{code} port{code} vdd 0 driver
+cport{code} port{code} 0 150f
+""")
+        saved.append(f"v(port{code})")
+    lines.append(".options method=trap\n")
+    control = [CONTROL_HEAD, f"tran 1p {DUTY_STOP:.3e} 0 1p uic\n", f"wrdata duty.data {' '.join(saved)}\n", CONTROL_TAIL]
+    corner.run("duty", "".join(lines) + "".join(control))
+    time, columns = measure.read_wrdata(corner.folder / "duty.data", saved)
+    duties = []
+    for column in saved:
+        rising = measure.edge_times(time, columns[column], corner.vdd / 2, start=DUTY_FROM)
+        falling = measure.edge_times(time, columns[column], corner.vdd / 2, rising=False, start=rising[0])
+        duties.append(measure.duty_cycle(rising, falling).mean_pct)
+    return np.array(duties)
+
+
+# Whole fit at one corner
+
+LABELS = {-40.0: "m40", 25.0: "25", 125.0: "125"}
+RING_POINTS = 6
+TEMPERATURE_STEP = 21
+TEMPERATURE_LAST = CODES - 1
+TARGETS = {24: 6.0e9, 28: 7.0e9, 32: 8.0e9}
+
+
+@dataclass
+class Fits:
+    params: dict
+    figures: dict
+    notes: list
+
+
+def share_for_level(high, low, ratio, level):
+    """Mixer share d at which the fitted filter settles at `level`."""
+    return ratio * (level - low) / ((high - level) + ratio * (level - low))
+
+
+def code_frequency(coefficients, coarse, tail, share):
+    return ring_frequency(coefficients, coarse + share * tail)
+
+
+def nearest_code(frequencies, target):
+    """Code whose band centre is closest to the target frequency."""
+    return int(np.argmin(np.abs(np.asarray(frequencies) - target)))
+
+
+def measure_and_fit(corner, say=print):
+    """Measure every block at -40, 25 and 125 C at the corner and fit the loop model's parameters."""
+    params = {"vdd": corner.vdd, "vco_phase0": 0.125, "vco_sharp": 20, "duty_offset": 0.0}
+    figures = {}
+    notes = []
+
+    # Detector curve, filter and replica poles
+    detector = {}
+    for temperature in TEMPERATURES:
+        levels, replica, pole, replica_pole = measure_detector(corner, temperature, 0.08, 0.088e9)
+        shares = np.array([xnor_share(delay) for delay in DETECTOR_DELAYS])
+        high, low, ratio = fit_levels(shares, levels)
+        error = np.abs(filter_level(high, low, ratio, shares) - levels).max()
+        quadrature = xnor_share(1e-9)
+        up = 2 * math.pi * pole / (quadrature + (1 - quadrature) * ratio)
+        replica_up = 2 * math.pi * replica_pole / (0.5 + 0.5 * ratio)
+        label = LABELS[temperature]
+        params |= {f"filter_high_{label}": high, f"filter_low_{label}": low,
+                   f"filter_up_{label}": up, f"filter_down_{label}": up * ratio,
+                   f"replica_high_{label}": high, f"replica_low_{label}": low,
+                   f"replica_up_{label}": replica_up, f"replica_down_{label}": replica_up * ratio}
+        detector[temperature] = (high, low, ratio, replica)
+        figures[f"filter_pole_mhz_{label}"] = pole / 1e6
+        figures[f"replica_pole_mhz_{label}"] = replica_pole / 1e6
+        figures[f"vrep_mv_{label}"] = replica * 1e3
+        figures[f"filter_fit_error_mv_{label}"] = error * 1e3
+        for delay, level in zip(DETECTOR_DELAYS, levels):
+            figures[f"vfilt_mv_{label}_{delay * 1e12:.0f}ps"] = level * 1e3
+    # The model's replica settles at the main curve's d = 0.5 level plus this offset. One offset
+    # serves every temperature, so the temperature shift of the difference is carried by the fine
+    # amplifier's centre below.
+    offsets = [detector[t][3] - filter_level(*detector[t][:3], 0.5) for t in TEMPERATURES]
+    params["filter_offset"] = 0.0
+    params["replica_offset"] = offsets[1]
+
+    # Coarse and tail currents at every code at the corner's temperature, and at every 21st code at
+    # the other two, because the temperature dependence is one common ratio and each code costs an
+    # operating point (see the failure note on the cdac operating points).
+    key = corner_key(corner)
+    coarse, tail, replica_share = {}, {}, {}
+    for temperature in TEMPERATURES:
+        step, last = (1, CODES - 1) if temperature == key else (TEMPERATURE_STEP, TEMPERATURE_LAST)
+        coarse[temperature], tail[temperature], replica_share[temperature] = measure_currents(
+            corner, temperature, detector[temperature][3], step, last)
+    sampled = np.arange(0, TEMPERATURE_LAST + 1, TEMPERATURE_STEP)
+    for kind, table in (("coarse", coarse), ("tail", tail)):
+        rows = [table[t] if t != key else table[t][sampled] for t in TEMPERATURES]
+        ratios, error = corner_ratios(rows, TEMPERATURES.index(key))
+        # The model holds the 25 C table and the ratios to it at -40 and 125 C.
+        params[f"{kind}_m40"] = ratios[0] / ratios[1]
+        params[f"{kind}_125"] = ratios[2] / ratios[1]
+        for code in range(CODES):
+            params[f"{kind}_{code}"] = table[key][code] * ratios[1]
+        figures[f"{kind}_temperature_fit_error_pct"] = 100 * error
+    figures["coarse_0_ua"] = coarse[key][0] * 1e6
+    figures["coarse_63_ua"] = coarse[key][63] * 1e6
+    figures["tail_over_coarse_0"] = tail[key][0] / coarse[key][0]
+    figures["tail_over_coarse_63"] = tail[key][63] / coarse[key][63]
+    # Every code at every temperature, as the model sees them
+    for temperature in TEMPERATURES:
+        label = LABELS[temperature]
+        scale = {kind: lagrange((params[f"{kind}_m40"], 1.0, params[f"{kind}_125"]), temperature)
+                 for kind in ("coarse", "tail")}
+        coarse[temperature] = np.array([params[f"coarse_{code}"] for code in range(CODES)]) * scale["coarse"]
+        tail[temperature] = np.array([params[f"tail_{code}"] for code in range(CODES)]) * scale["tail"]
+
+    # Ring against input current, and direct checks at three codes
+    lowest = 0.85 * min(coarse[t].min() for t in TEMPERATURES)
+    highest = 1.15 * max((coarse[t] + tail[t]).max() for t in TEMPERATURES)
+    currents = np.geomspace(lowest, highest, RING_POINTS)
+    params["ring_imin"], params["ring_imax"] = lowest, highest
+    check_codes = (0, 32, 63)
+    ring = {}
+    worst_check = 0.0
+    for temperature in TEMPERATURES:
+        codes_here = check_codes if temperature == corner_key(corner) else ()
+        frequencies, checked = measure_ring(corner, temperature, currents, codes_here, detector[temperature][3])
+        coefficients = fit_ring(currents, frequencies)
+        ring[temperature] = coefficients
+        label = LABELS[temperature]
+        for k in range(4):
+            params[f"ring_{label}_{k}"] = coefficients[k]
+        fit_error = np.abs(ring_frequency(coefficients, currents) / frequencies - 1).max()
+        figures[f"ring_fit_error_pct_{label}"] = 100 * fit_error
+        for code, measured in zip(codes_here, checked):
+            model = code_frequency(coefficients, coarse[temperature][code], tail[temperature][code],
+                                   replica_share[key][code])
+            error = 100 * (model / measured - 1)
+            figures[f"check_code{code}_ghz_{label}"] = measured / 1e9
+            figures[f"check_code{code}_error_pct_{label}"] = error
+            worst_check = max(worst_check, abs(error))
+    figures["check_worst_error_pct"] = worst_check
+
+    # Band centres and steps
+    for temperature in TEMPERATURES:
+        label = LABELS[temperature]
+        centres = code_frequency(ring[temperature], coarse[temperature], tail[temperature], 0.5)
+        figures[f"centre_code0_ghz_{label}"] = centres[0] / 1e9
+        figures[f"centre_code63_ghz_{label}"] = centres[63] / 1e9
+        figures[f"largest_step_pct_{label}"] = 100 * np.max(centres[1:] / centres[:-1] - 1)
+        figures[f"smallest_step_pct_{label}"] = 100 * np.min(centres[1:] / centres[:-1] - 1)
+
+    # Fine share against vrep - vfilt at the codes of the three ratios
+    centres_now = code_frequency(ring[corner_key(corner)], coarse[corner_key(corner)], tail[corner_key(corner)], 0.5)
+    band_codes = {ratio: nearest_code(centres_now, target) for ratio, target in TARGETS.items()}
+    for ratio, code in band_codes.items():
+        figures[f"band_code_{ratio}"] = code
+    share_fit = {}
+    for temperature in TEMPERATURES:
+        differences, shares = measure_share(corner, temperature, sorted(set(band_codes.values())), detector[temperature][3])
+        fitted = {code: fit_share(differences, share) for code, share in zip(sorted(set(band_codes.values())), shares)}
+        centre, width, low, high, error = fitted[band_codes[32]]
+        label = LABELS[temperature]
+        params[f"fine_low_{label}"] = low
+        params[f"fine_high_{label}"] = high
+        # The centre also carries the replica's own offset at this temperature, against the one
+        # offset that the model's replica filter holds.
+        params[f"fine_centre_{label}"] = centre - (offsets[TEMPERATURES.index(temperature)] - offsets[1])
+        params[f"fine_width_{label}"] = width
+        figures[f"share_fit_error_{label}"] = error
+        share_fit[temperature] = (centre, width, low, high)
+
+    # Gain, alpha and bandwidth at the window centre and edges, 8 GHz code
+    for temperature in TEMPERATURES:
+        label = LABELS[temperature]
+        high, low, ratio, replica = detector[temperature]
+        centre, width, share_low, share_high = share_fit[temperature]
+        code = band_codes[32]
+        for name, share in (("lo", WINDOW[0]), ("mid", 0.5), ("hi", WINDOW[1])):
+            level = replica - share_difference(share, centre, width, share_low, share_high)
+            d = share_for_level(high, low, ratio, level)
+            gain = share_slope(share, width, share_low, share_high) * filter_slope(high, low, ratio, d)
+            step = 1e-3
+            f_plus = code_frequency(ring[temperature], coarse[temperature][code], tail[temperature][code], share + step)
+            f_minus = code_frequency(ring[temperature], coarse[temperature][code], tail[temperature][code], share - step)
+            f_here = code_frequency(ring[temperature], coarse[temperature][code], tail[temperature][code], share)
+            alpha_local = (f_plus - f_minus) / (2 * step) / f_here
+            figures[f"g_{name}_{label}"] = gain
+            figures[f"bandwidth_mhz_{name}_{label}"] = bandwidth(alpha_local, gain) / 1e6
+            figures[f"lock_delay_ns_{name}_{label}"] = delay_for_share(d) * 1e9
+        for ratio_value, code_here in band_codes.items():
+            f0 = code_frequency(ring[temperature], coarse[temperature][code_here], tail[temperature][code_here], 0.0)
+            f1 = code_frequency(ring[temperature], coarse[temperature][code_here], tail[temperature][code_here], 1.0)
+            fm = code_frequency(ring[temperature], coarse[temperature][code_here], tail[temperature][code_here], 0.5)
+            figures[f"alpha_{ratio_value}_{label}"] = (f1 - f0) / fm
+
+    # Fine amplifier pole, bias settling and port duty at the corner temperature
+    params["fine_pole"] = measure_amplifier_pole(corner, detector[corner_key(corner)][3], band_codes[32])
+    figures["fineamp_pole_mhz"] = params["fine_pole"] / 1e6
+    bias = measure_bias(corner, band_codes[32])
+    params["bias_tau_fast"] = bias["fast"]
+    params["bias_tau_slow"] = bias["slow"]
+    figures["bias_tau_fast_ns"] = bias["fast"] * 1e9
+    figures["bias_tau_slow_ns"] = bias["slow"] * 1e9
+    figures["bias_level_at_release_fast"] = bias["fast_at_release"]
+    figures["bias_level_at_release_slow"] = bias["slow_at_release"]
+    key = corner_key(corner)
+    current = coarse[key][band_codes[32]] + 0.5 * tail[key][band_codes[32]]
+    duties = measure_duty(corner, current)
+    params["duty_open"] = duties[1]
+    params["duty_step"] = (duties[2] - duties[0]) / 63
+    params["duty_tau"] = 15e-9
+    for code, duty in zip(DUTY_CODES, duties):
+        figures[f"port_duty_pct_dcc{code}"] = duty
+    notes.append("duty_tau is the dutydet RC (50 kohm, 300 fF) as drawn, not a measurement")
+    figures["fit_cpu_s"] = corner.cpu
+    return Fits(params, figures, notes)
+
+
+def corner_key(corner):
+    """The fitted temperature nearest the corner's own."""
+    return min(TEMPERATURES, key=lambda t: abs(t - corner.temperature))
+
+
+def delay_for_share(share, ref_duty=REF_DUTY):
+    """Reference-to-feedback delay, between 0 and half a period, at which the XNOR share is `share`."""
+    delays = np.linspace(0, REF_PERIOD / 2, 401)
+    shares = np.array([xnor_share(delay, ref_duty) for delay in delays])
+    order = np.argsort(shares)
+    return float(np.interp(share, shares[order], delays[order]))
+
+
+def write_params(path, fits, title):
+    """The fitted parameters as a .param file for the model deck."""
+    lines = [f"* {title}"]
+    lines += [f"* {note}" for note in fits.notes]
+    for name, value in fits.params.items():
+        lines.append(f".param {name}={value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Figures of the model runs
+
+def code_of(columns, vdd):
+    """Coarse code at each sample from the six code-bit voltages."""
+    bits = [columns[f"v(code{bit})"] > vdd / 2 for bit in range(6)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def first_rise(time, signal, level, start=0.0):
+    above = np.nonzero((signal > level) & (time >= start))[0]
+    return float(time[above[0]]) if above.size else math.nan
+
+
+def lock_time(time, columns, vdd):
+    """Time from en rising to lock rising, in seconds, or NaN when lock never comes."""
+    enabled = first_rise(time, columns["v(en)"], vdd / 2)
+    if math.isnan(enabled):
+        raise FitError("the controller never raised en")
+    return first_rise(time, columns["v(lock)"], vdd / 2, enabled) - enabled
+
+
+def slips(time, phase, start, stop, settle=1e-6):
+    """Reference cycles in which the unwrapped reference-to-feedback phase (in reference periods) lies
+    more than half a period from its lock point, the mean over the microsecond before `start`."""
+    before = (time >= start - settle) & (time < start)
+    if np.count_nonzero(before) < 2:
+        raise FitError("no phase samples before the ramp to set the lock point")
+    point = float(np.mean(phase[before]))
+    cycles = np.arange(start, stop, REF_PERIOD)
+    sampled = np.interp(cycles, time, phase)
+    return int(np.count_nonzero(np.abs(sampled - point) > 0.5)), point
+
+
+def step_periods(time, code, fout, start, stop, gap=1e-9, hold=3):
+    """Change of the output period at each code change: fout `gap` before the old code ends and
+    `gap` after the new one starts. A code that holds for fewer than `hold` samples is taken as the
+    bits changing one after another, not as a band of its own."""
+    time = np.asarray(time, dtype=float)
+    code = np.asarray(code)
+    edges = np.nonzero(code[1:] != code[:-1])[0] + 1
+    bounds = np.concatenate(([0], edges, [code.size]))
+    runs = [(bounds[k], bounds[k + 1]) for k in range(bounds.size - 1) if bounds[k + 1] - bounds[k] >= hold]
+    steps = []
+    for (first, last), (following, _) in zip(runs[:-1], runs[1:]):
+        if code[first] == code[following] or not start <= time[following] <= stop:
+            continue
+        before = np.interp(time[last - 1] - gap, time, fout)
+        after = np.interp(time[following] + gap, time, fout)
+        steps.append((float(time[following]), int(code[first]), int(code[following]),
+                      abs(1 / before - 1 / after) * 1e3))
+    return steps

@@ -1,0 +1,304 @@
+import math
+
+import numpy as np
+import pytest
+
+from lecuro import fit
+from lecuro.fit import FitError
+
+
+# XNOR share
+
+def test_xnor_share_at_quadrature_and_ends():
+    assert fit.xnor_share(1e-9, ref_duty=0.5) == pytest.approx(0.5, abs=1e-3)
+    assert fit.xnor_share(0.0, ref_duty=0.5) == pytest.approx(1.0, abs=1e-3)
+    assert fit.xnor_share(2e-9, ref_duty=0.5) == pytest.approx(0.0, abs=1e-3)
+    # A 45 % reference takes 0.05 off the share near quadrature
+    assert fit.xnor_share(1e-9) == pytest.approx(0.45, abs=1e-3)
+
+
+def test_xnor_share_falls_with_delay():
+    shares = [fit.xnor_share(delay) for delay in (0.4e-9, 0.8e-9, 1.2e-9, 1.6e-9)]
+    assert np.all(np.diff(shares) < 0)
+    assert shares[0] - shares[1] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_delay_for_share_inverts_the_share():
+    assert fit.delay_for_share(0.5, ref_duty=0.5) == pytest.approx(1e-9, abs=5e-12)
+    assert fit.delay_for_share(0.5) == pytest.approx(0.9e-9, abs=5e-12)
+    assert fit.delay_for_share(0.3) == pytest.approx(1.3e-9, abs=5e-12)
+
+
+def test_xnor_share_rejects_a_bad_duty():
+    with pytest.raises(FitError):
+        fit.xnor_share(1e-9, ref_duty=1.2)
+
+
+# Ring
+
+def test_ring_fit_recovers_a_power_law():
+    currents = np.geomspace(40e-6, 400e-6, 8)
+    frequencies = 7e9 * (currents / 100e-6) ** 0.6
+    coefficients = fit.fit_ring(currents, frequencies)
+    assert coefficients[0] == pytest.approx(math.log(7e9), abs=1e-9)
+    assert coefficients[1] == pytest.approx(0.6, abs=1e-9)
+    assert fit.ring_frequency(coefficients, 200e-6) == pytest.approx(7e9 * 2 ** 0.6, rel=1e-9)
+
+
+def test_ring_fit_order_of_points_does_not_matter():
+    currents = np.geomspace(40e-6, 400e-6, 6)
+    frequencies = 3e9 + 2e13 * currents
+    forward = fit.fit_ring(currents, frequencies)
+    backward = fit.fit_ring(currents[::-1], frequencies[::-1])
+    assert np.allclose(forward, backward)
+
+
+@pytest.mark.parametrize("currents, frequencies", [
+    ([1e-4, 2e-4, 3e-4], [1e9, 2e9, 3e9]),
+    ([1e-4, 2e-4, 3e-4, 4e-4, 5e-4], [5e9, 4e9, 3e9, 2e9, 1e9]),
+    ([1e-4, 2e-4, 3e-4, 4e-4, -5e-4], [1e9, 2e9, 3e9, 4e9, 5e9]),
+    ([1e-4, 2e-4, 3e-4, 4e-4], [1e9, 2e9, 3e9, 4e9, 5e9]),
+])
+def test_ring_fit_rejects_bad_points(currents, frequencies):
+    with pytest.raises(FitError):
+        fit.fit_ring(currents, frequencies)
+
+
+# Filter curve
+
+def test_filter_fit_recovers_the_levels():
+    shares = np.linspace(0.1, 0.9, 7)
+    levels = fit.filter_level(0.16, 0.01, 1.8, shares)
+    high, low, ratio = fit.fit_levels(shares, levels)
+    assert (high, low, ratio) == pytest.approx((0.16, 0.01, 1.8), rel=1e-6)
+
+
+def test_filter_fit_is_not_a_straight_line():
+    # With unequal rates the curve bends, and a straight line through its ends misses its middle
+    shares = np.linspace(0.1, 0.9, 7)
+    levels = fit.filter_level(0.2, 0.0, 3.0, shares)
+    line = np.interp(0.5, [0.1, 0.9], [levels[0], levels[-1]])
+    assert abs(fit.filter_level(0.2, 0.0, 3.0, 0.5) - line) > 0.01
+    assert fit.filter_slope(0.2, 0.0, 3.0, 0.5) == pytest.approx(
+        (fit.filter_level(0.2, 0.0, 3.0, 0.501) - fit.filter_level(0.2, 0.0, 3.0, 0.499)) / 0.002, rel=1e-4)
+
+
+def test_share_for_level_inverts_the_curve():
+    level = fit.filter_level(0.16, 0.01, 1.8, 0.37)
+    assert fit.share_for_level(0.16, 0.01, 1.8, level) == pytest.approx(0.37, rel=1e-9)
+
+
+@pytest.mark.parametrize("shares, levels", [
+    ([0.3, 0.5, 0.7], [0.1, 0.08, 0.06]),
+    ([0.49, 0.5, 0.51, 0.52], [0.1, 0.09, 0.08, 0.07]),
+])
+def test_filter_fit_rejects_too_few_or_narrow_points(shares, levels):
+    with pytest.raises(FitError):
+        fit.fit_levels(shares, levels)
+
+
+# Settling and poles
+
+def test_settle_finds_the_final_value_and_pole():
+    tau, spacing = 8e-9, 4e-9
+    averages = [0.07 + 0.03 * math.exp(-k * spacing / tau) for k in range(3)]
+    final, ratio = fit.settle(*averages)
+    assert final == pytest.approx(0.07, abs=1e-12)
+    assert fit.pole_hz(ratio, spacing) == pytest.approx(1 / (2 * math.pi * tau), rel=1e-9)
+
+
+@pytest.mark.parametrize("averages", [(0.1, 0.1, 0.1), (0.1, 0.09, 0.1), (0.1, 0.09, 0.07)])
+def test_settle_rejects_what_is_not_one_pole(averages):
+    with pytest.raises(FitError):
+        fit.settle(*averages)
+
+
+def test_rise_time_constant():
+    time = np.linspace(0, 10e-6, 10001)
+    level = np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / 1.6e-6), 0.0)
+    assert fit.rise_time_constant(time, level, 1e-6) == pytest.approx(1.6e-6, rel=1e-3)
+    with pytest.raises(FitError):
+        fit.rise_time_constant(time, 0.5 * level, 1e-6)
+
+
+# Fine share
+
+def test_share_fit_recovers_centre_width_and_limits():
+    differences = np.linspace(-0.12, 0.12, 121)
+    shares = fit.share_curve(differences, 0.004, 0.025, 0.22, 0.83)
+    centre, width, low, high, error = fit.fit_share(differences, shares)
+    assert (centre, width) == pytest.approx((0.004, 0.025), rel=1e-3)
+    assert (low, high) == pytest.approx((0.22, 0.83), abs=1e-3)
+    assert error < 2e-3
+    # Points in falling order give the same fit
+    assert fit.fit_share(differences[::-1], shares[::-1])[:2] == pytest.approx((centre, width))
+
+
+def test_share_slope_and_difference():
+    slope = fit.share_slope(0.525, 0.025, 0.22, 0.83)
+    assert slope == pytest.approx(0.61 / 0.05, rel=1e-6)
+    difference = fit.share_difference(0.63, 0.004, 0.025, 0.22, 0.83)
+    assert fit.share_curve(difference, 0.004, 0.025, 0.22, 0.83) == pytest.approx(0.63)
+
+
+def test_share_fit_rejects_a_falling_share_or_a_flat_one():
+    differences = np.linspace(-0.1, 0.1, 101)
+    with pytest.raises(FitError):
+        fit.fit_share(differences, 0.5 - 0.5 * np.tanh(differences / 0.025))
+    with pytest.raises(FitError):
+        fit.fit_share(differences, np.where(differences > 0, 1.0, 0.0))
+    with pytest.raises(FitError):
+        fit.fit_share(differences[:3], np.array([0.2, 0.5, 0.8]))
+
+
+# Temperature
+
+def test_lagrange_goes_through_its_points():
+    values = (0.8, 1.0, 1.3)
+    for temperature, value in zip(fit.TEMPERATURES, values):
+        assert fit.lagrange(values, temperature) == pytest.approx(value)
+    # A bow between the ends is kept, not lost to a straight line
+    assert fit.lagrange((1.0, 1.2, 1.0), 42.5) > 1.2
+
+
+def test_corner_ratios_and_their_error():
+    base = np.geomspace(50e-6, 170e-6, 4)
+    rows = [0.9 * base, base, 1.2 * base]
+    ratios, error = fit.corner_ratios(rows, 1)
+    assert ratios == pytest.approx([0.9, 1.0, 1.2])
+    assert error == pytest.approx(0.0, abs=1e-12)
+    # Against the hot row, as at a hot corner
+    ratios, _ = fit.corner_ratios(rows, 2)
+    assert ratios == pytest.approx([0.75, 1 / 1.2, 1.0])
+    rows[2] = rows[2].copy()
+    rows[2][1] *= 1.05
+    assert fit.corner_ratios(rows, 1)[1] > 0.03
+
+
+def test_corner_ratios_reject_missing_or_negative_rows():
+    with pytest.raises(FitError):
+        fit.corner_ratios([np.ones(4), np.ones(4)], 1)
+    with pytest.raises(FitError):
+        fit.corner_ratios([np.ones(4), -np.ones(4), np.ones(4)], 1)
+
+
+# Loop
+
+def test_bandwidth_matches_the_plan():
+    assert fit.bandwidth(0.126, 1.0) == pytest.approx(10.03e6, rel=1e-3)
+    assert fit.bandwidth(0.126, 2.0) == pytest.approx(2 * fit.bandwidth(0.126, 1.0))
+
+
+def test_nearest_code():
+    centres = np.geomspace(3.7e9, 12.2e9, 64)
+    code = fit.nearest_code(centres, 8e9)
+    assert abs(centres[code] - 8e9) <= abs(centres[code - 1] - 8e9)
+    assert abs(centres[code] - 8e9) <= abs(centres[code + 1] - 8e9)
+
+
+# ngspice output
+
+def test_printed_values():
+    log = "Circuit: x\ni(vcoarse0) = 1.234e-05\npole  =  1.5e+08\n"
+    assert fit.printed(log, ["i(vcoarse0)", "pole"]) == {"i(vcoarse0)": 1.234e-05, "pole": 1.5e8}
+    with pytest.raises(FitError):
+        fit.printed(log, ["i(vtail0)"])
+
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "share.data"
+    path.write_text(" v-sweep share0 share1\n 0.0 0.9 0.8\n 0.1 0.5 0.4\n 0.2 0.1 0.05\n")
+    sweep, columns = fit.read_sweep(path, ["share1"])
+    assert list(sweep) == [0.0, 0.1, 0.2]
+    assert list(columns["share1"]) == [0.8, 0.4, 0.05]
+    with pytest.raises(FitError):
+        fit.read_sweep(path, ["share7"])
+    with pytest.raises(FitError):
+        fit.read_sweep(tmp_path / "missing.data", ["share0"])
+    path.write_text(" v-sweep share0\n 0.0 oops\n 0.1 0.5\n")
+    with pytest.raises(FitError):
+        fit.read_sweep(path, ["share0"])
+
+
+# Model run figures
+
+def pwl_points(text):
+    values = [float(word) for word in text.replace("+", " ").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_held_edge_rises_then_holds_on_a_grid():
+    time, level = pwl_points(fit.held_edge(10e-9, 0.0, 0.7))
+    assert time[0] == pytest.approx(10e-9) and level[0] == 0.0
+    assert np.interp(10.5e-9, time, level) == pytest.approx(0.35, abs=1e-4)
+    assert time[-1] == pytest.approx(10e-9 + fit.BIAS_EDGE + fit.BIAS_GRID_SPAN)
+    assert np.all(level[time >= 11e-9 - 1e-15] == pytest.approx(0.7))
+    assert np.diff(time).max() == pytest.approx(fit.BIAS_GRID, rel=1e-3)
+    assert np.all(np.diff(time) > 0)
+
+
+def test_held_edge_falls():
+    time, level = pwl_points(fit.held_edge(330e-9, 0.0, 0.7, rising=False))
+    assert level[0] == pytest.approx(0.7) and level[-1] == 0.0
+    assert np.all(np.diff(level) <= 0)
+
+
+def test_code_of_reads_the_bits_msb_first():
+    columns = {f"v(code{bit})": np.array([0.0, 0.7 * ((44 >> bit) & 1)]) for bit in range(6)}
+    assert list(fit.code_of(columns, 0.7)) == [0, 44]
+
+
+def test_lock_time_from_en_to_lock():
+    time = np.arange(0, 5e-6, 1e-9)
+    columns = {"v(en)": np.where(time > 40e-9, 0.7, 0.0), "v(lock)": np.where(time > 2.54e-6, 0.7, 0.0)}
+    assert fit.lock_time(time, columns, 0.7) == pytest.approx(2.5e-6, abs=2e-9)
+    columns["v(lock)"] = np.zeros_like(time)
+    assert math.isnan(fit.lock_time(time, columns, 0.7))
+    columns["v(en)"] = np.zeros_like(time)
+    with pytest.raises(FitError):
+        fit.lock_time(time, columns, 0.7)
+
+
+def test_lock_time_ignores_lock_before_en():
+    time = np.arange(0, 5e-6, 1e-9)
+    columns = {"v(en)": np.where(time > 1e-6, 0.7, 0.0),
+               "v(lock)": np.where((time < 0.5e-6) | (time > 3e-6), 0.7, 0.0)}
+    assert fit.lock_time(time, columns, 0.7) == pytest.approx(2e-6, abs=2e-9)
+
+
+def test_slips_count_cycles_beyond_half_a_period():
+    time = np.arange(0, 20e-6, 1e-9)
+    phase = np.full_like(time, 0.1)
+    assert fit.slips(time, phase, 5e-6, 15e-6) == (0, pytest.approx(0.1))
+    # One slip: the phase leaves the lock point by a whole cycle for 100 reference cycles
+    slipped = np.where((time > 8e-6) & (time <= 8.4e-6), 1.1, 0.1)
+    assert fit.slips(time, slipped, 5e-6, 15e-6)[0] == 100
+    # A wander of 0.4 period either way is no slip
+    wander = 0.1 + 0.4 * np.sin(2 * np.pi * time / 3e-6)
+    wander[time < 5e-6] = 0.1
+    assert fit.slips(time, wander, 5e-6, 15e-6)[0] == 0
+    assert fit.slips(time, -slipped + 0.2, 5e-6, 15e-6)[0] == 100
+    with pytest.raises(FitError):
+        fit.slips(time, phase, 0.0, 15e-6)
+
+
+def test_step_periods_in_both_directions():
+    time = np.arange(0, 10e-6, 1e-9)
+    code = np.where(time < 4e-6, 40, np.where(time < 7e-6, 41, 40))
+    fout = np.where(code == 40, 8.0, 8.16)
+    steps = fit.step_periods(time, code, fout, 1e-6, 9e-6)
+    assert [(row[1], row[2]) for row in steps] == [(40, 41), (41, 40)]
+    expected = (1 / 8.0 - 1 / 8.16) * 1e3
+    assert steps[0][3] == pytest.approx(expected, rel=1e-6)
+    assert steps[1][3] == pytest.approx(expected, rel=1e-6)
+    assert fit.step_periods(time, code, fout, 1e-6, 3e-6) == []
+
+
+def test_step_periods_ignore_bits_that_change_one_after_another():
+    time = np.arange(0, 10e-6, 1e-9)
+    code = np.where(time < 4e-6, 48, 47)
+    code[4000] = 32
+    fout = np.where(code == 48, 8.16, 8.0)
+    steps = fit.step_periods(time, code, fout, 1e-6, 9e-6)
+    assert [(row[1], row[2]) for row in steps] == [(48, 47)]
+    assert steps[0][3] == pytest.approx((1 / 8.0 - 1 / 8.16) * 1e3, rel=1e-6)
