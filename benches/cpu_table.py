@@ -5,12 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-COMMAND_CPU = re.compile(r"^\s*cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
+COMMAND_CPU = re.compile(r"^\s*cpu_s(?:econds)?\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
 ANALYSIS_CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def run_cpu(folder):
-    """CPU seconds of one run folder: a command bench's printed cpu_s, else ngspice's analysis times."""
+    """CPU seconds of one run folder: a command bench's printed cpu_s, else ngspice's total analysis time."""
     for name in ("command.log", "run.log"):
         path = folder / name
         if not path.is_file():
@@ -18,10 +18,10 @@ def run_cpu(folder):
         text = path.read_text(errors="replace")
         printed = COMMAND_CPU.findall(text)
         if printed:
-            return float(printed[-1]), "cpu_s printed by the bench"
+            return float(printed[-1]), "CPU seconds printed by the bench"
         analyses = ANALYSIS_CPU.findall(text)
         if analyses:
-            return sum(float(value) for value in analyses), "sum of ngspice analysis times"
+            return float(analyses[-1]), "ngspice total analysis time (it accumulates over the analyses of a run)"
     return None, "no CPU figure in its log"
 
 

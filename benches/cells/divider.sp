@@ -53,6 +53,7 @@ cload fb_load 0 {cwire}
 
 * 8 GHz, ratio 2
 tran 1p 9.5n
+rusage time
 meas tran vdd_level find v(vdd_count) at=1p
 let level = vdd_level / 2
 set level = "$&level"
@@ -99,6 +100,7 @@ alterparam ratio1b=0
 alterparam ratio0b=1
 reset
 tran 1p 9.5n
+rusage time
 meas tran rise_b when v(fb)=$level rise=2
 meas tran fall_b when v(fb)=$level fall=1 td=$&rise_b
 meas tran next_b when v(fb)=$level rise=1 td=$&fall_b
@@ -113,6 +115,7 @@ alterparam ratio0a=0
 alterparam ratio0b=0
 reset
 tran 1p 9.5n
+rusage time
 meas tran rise_c when v(fb)=$level rise=2
 meas tran fall_c when v(fb)=$level fall=1 td=$&rise_c
 meas tran next_c when v(fb)=$level rise=1 td=$&fall_c
@@ -128,6 +131,7 @@ alterparam ratio1a=1
 alterparam ratio1b=1
 reset
 tran 1p 6n
+rusage time
 meas tran rise_d when v(fb)=$level rise=2
 meas tran fall_d when v(fb)=$level fall=1 td=$&rise_d
 meas tran next_d when v(fb)=$level rise=1 td=$&fall_d
@@ -150,6 +154,7 @@ alterparam ratio0b=0
 alterparam tswitch=4n
 reset
 tran 1p 14n
+rusage time
 meas tran rise_e when v(fb)=$level rise=1 td=8n
 meas tran fall_e when v(fb)=$level fall=1 td=$&rise_e
 meas tran next_e when v(fb)=$level rise=1 td=$&fall_e
@@ -168,6 +173,7 @@ alterparam ratio0b=0
 alterparam tswitch=1u
 reset
 tran 0.5p 6n
+rusage time
 meas tran rise_f when v(fb)=$level rise=2
 meas tran fall_f when v(fb)=$level fall=1 td=$&rise_f
 meas tran next_f when v(fb)=$level rise=1 td=$&fall_f
@@ -197,6 +203,7 @@ alterparam ratio0b=0
 alterparam tswitch=2n
 reset
 tran 0.5p 6n
+rusage time
 meas tran rise_g when v(fb)=$level rise=1 td=3.2n
 meas tran fall_g when v(fb)=$level fall=1 td=$&rise_g
 meas tran next_g when v(fb)=$level rise=1 td=$&fall_g
