@@ -36,50 +36,50 @@ The core netlist that wires them is `spice/core.sp`. The controller is SystemVer
 
 ## Results
 
-Every row of the specification and the project's own rows, with the figure at typical. The loop and divider figures come from one `signoff run signoff/lecuro.toml` on this tree (benches `loop` and `divider`), on schematics: no block has a layout yet. "Not built" rows stand on `signoff/pending` with their reason.
+Every row of the specification and the project's own rows. Unless a row names another run, the figures come from `signoff run signoff/lecuro.toml` in the CI run of this tree on a clean clone (see the end of this section), on schematics: no block has a layout. Rows that are not met or not built stand on `signoff/pending` with their reason.
 
-| Row | Limit | Figure at tt_0p70v_25c | Other corners (ss_0p665v_125c, ff_0p735v_m40c) | Run |
-|---|---|---|---|---|
-| band_bottom | at most 5.8 GHz | not built | | bench bands |
-| band_top | at least 8.0 GHz | not built | | bench bands |
-| band_width | at most 4.0 % | not built | | bench bands |
-| band_overlap | at least 30 % | not built | | bench bands |
-| lock_phase | at most 0.6 ns | not built | | bench detector |
-| lock_typical | 1 | 1 | | bench loop, schematic |
-| lock | 1 at every corner | 1 | 1, 1 | bench loop, schematic |
-| spur_250 | at most -28 dBc | -41.4 dBc | -53.2, -31.7 dBc | bench loop, schematic, control ripple on ictl times the measured ring gain |
-| spur_500 | at most -28 dBc | -48.7 dBc | -64.9, -39.9 dBc | bench loop, schematic, as above |
-| power | under 14 mW | 1.57 mW | | bench loop, schematic, locked at 8 GHz |
-| agree_phase_step | at most 20 % | not built | | bench loop with the model |
-| agree_band_step | at most 20 % | not built | | bench loop with the model |
-| duty | 50 ± 1.5 % | not built | | bench duty |
-| duty_stretch (stretch) | 50 ± 0.75 % | not built | | bench duty |
-| duty_uncorrected (reported) | | not built | | bench duty |
-| jitter | at most 5 ps, estimate | not built | | bench model |
-| jitter_stretch (stretch) | at most 3.5 ps | not built | | bench model |
-| cold_start | under 5 us | not built | | bench model |
-| ramp_slips | 0 | not built | | bench model |
-| ramp_step_period | at most 7 ps | not built | | bench model |
-| logic_bench | 0 failures | not built | | bench logic |
-| logic_reset | 0 unknowns | not built | | bench logic |
-| flow_violations | 0 | not built | | bench flow |
-| flow_slack_slow | at least 0 ns | not built | | bench flow |
-| flow_slack_fast | at least 0 ns | not built | | bench flow |
-| divide_24, divide_28, divide_32 | 24, 28, 32 ring cycles per fb cycle | 24, 28, 32 | the same | bench divider, schematic, from an illegal start state |
-| divide_32_fastest | 32 at a 14 GHz ring | 32 | 32, 32 | bench divider, schematic |
-| divide_after_ratio_change | 24 after ratio 1 to 0 | 24 | 24, 24 | bench divider, schematic |
+| Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Run |
+|---|---|---|---|---|---|
+| band_bottom | at most 5.8 GHz | not built | | | bench bands. Bench `centres` gives the fastest code-0 centre as 4.81 GHz (ff, 125 °C), schematic, runs in `doc/design_review.rst` |
+| band_top | at least 8.0 GHz | not built | | | bench bands. Bench `centres` gives the slowest code-63 centre as 9.68 GHz (ss, 125 °C) |
+| band_width | at most 4.0 % | not built | | | bench bands |
+| band_overlap | at least 30 % | not built | | | bench bands |
+| lock_phase | at most 0.6 ns | not built | | | bench detector |
+| lock_typical, lock | 1 | 1 | 1 | 1 | bench loop, schematic |
+| spur_250 | at most -28 dBc | -37.83 dBc | -46.64 dBc | -30.47 dBc | bench loop, schematic, control ripple on ictl times the measured ring gain |
+| spur_500 | at most -28 dBc | -44.65 dBc | -53.87 dBc | -36.90 dBc | bench loop, schematic, as above |
+| power | under 14 mW | 1.638 mW | | | bench loop, schematic, locked at 8 GHz |
+| agree_phase_step, agree_band_step | at most 20 % | not built | | | bench loop with the model |
+| duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
+| jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
+| cold_start | under 5 µs | 2.68 µs | 2.68 µs | not run | bench model, run by `make model` (not in CI, see `signoff/pending`), model fitted from schematic block runs at the corner, runs `h10_model_tt_0p70v_25c` and `h10_model_ss_0p665v_125c` |
+| ramp_slips, ramp_step_period | 0, at most 7 ps | no finished run | | | bench model, as above. A development run at tt with the first loop's bias and cdac gave 0 slips and 2.95 ps |
+| logic_bench | 0 failures | 0 | | | bench logic, RTL through d_cosim around the model at the typical fits in `tests/cases` |
+| logic_reset | 0 unknowns | 0 | | | bench logic, Icarus reset test |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | | bench flow |
+| divide_24, divide_28, divide_32 | 24, 28, 32 ring cycles per fb cycle | 24, 28, 32 | the same | the same | bench divider, schematic, from an illegal start state |
+| divide_32_fastest | 32 with a 14 GHz tap at about 40 % high | 32 | 32 | 32 | bench divider, schematic |
+| divide_after_ratio_change | 24 after ratio 1 to 0 | 24 | 24 | 24 | bench divider, schematic |
+| divide_32_top, divide_after_ratio_change_top | 32 and 24 with an 18 GHz tap, ff at 125 °C | | | 32, 24 | bench divider at ff with temp = 125, schematic |
+| fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.041 to 1.240 (-40 °C), 0.923 to 1.075 (125 °C) | 0.999 to 1.204, 0.887 to 1.038 | 1.083 to 1.286, 0.964 to 1.124 | bench gain, schematic, tails of 5, 14 and 40 µA |
+| dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
-The loop bench starts at code 42 (tt), 48 (ss) and 39 (ff) with both filter nodes at the replica level and fb 20° late of quadrature, and runs 120 ns with a 2 ps step. It locks 1.008 ns after the reference edge at typical, 0.008 ns from quadrature (1.410 ns at ss and 1.221 ns at ff, where the preset band is further from 8 GHz and the fine gain is lower). Each corner took 590 to 1,090 CPU seconds in the runs so far (it varies with the load on the machine), so the whole transistor loop stays inside the 30 minutes that a corner may take. The port ran at 48.7 % duty at typical with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical.
+The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 2,040 to 2,160 CPU seconds, past the 30 minutes that a corner should take, which stands on `signoff/pending`. The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
+
+The CI run of this tree on a clean clone with an empty HOME exited 0 in 2,237 s on 8 cores: 171 tests passed, and `signoff run` ended SIGNOFF OPEN with 16 of 32 spec items passed, the logic fault caught, and every failure on `signoff/pending`. Its bench CPU times, from its log: loop 2,037 to 2,162 s a corner, dutydet 209 to 282 s, gain 139 to 157 s, logic 49 s.
 
 ## Running it
 
-The project needs the tools of the chip machine image: ngspice 45 with OSDI, xschem, the ASAP7 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on `signoff/pending`.
+The project needs the tools of the chip machine image: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys, the ASAP7 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
 | `make loop` | Netlists every cell, runs the whole transistor loop at typical (bench `loop`) and writes `doc/plots/lock_transient.png` |
-| `make test` | Netlists every cell and runs the tests of the Python measurements |
+| `make test` | Netlists every cell and runs the tests of the Python measurements, fits and generators |
+| `make model` | Runs bench `model` at the three corners (fits, cold starts, the 200 µs ramp) and records it in `doc/runs/model.md` |
+| `make centres` | Band centres at codes 0 and 63 at every corner and at -40, 25 and 125 °C, recorded in `doc/runs/centres.md` |
+| `make opcheck` | The core's operating point at -40 °C with search set and clear, recorded in `doc/runs/opcheck.md` |
 
 `make signoff` runs `signoff run signoff/lecuro.toml`, and `.ci/run` does everything CI does. While designing, one bench runs at one corner with `signoff sim signoff/lecuro.toml BENCH --corner NAME`.
