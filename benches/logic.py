@@ -42,6 +42,9 @@ REF_EDGE = 40e-12
 # The model's own step control resolves the fb edges. A print step of 10 ps also capped the
 # step at 10 ps, which ran about 30 times slower and once stalled for minutes.
 STEP = 1e-9
+# Steps of up to 1 ns left the model loop ringing at about 20 MHz (numerical), so the step is
+# capped at 100 ps.
+MAX_STEP = 100e-12
 DIVIDE = {0: 24, 1: 28, 2: 32}
 ENABLE_CYCLE = 20
 COLD_START_LIMIT = 5e-6
@@ -368,7 +371,7 @@ xctrl ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
 .control
 set num_threads=1
 {osdi}
-tran {step} {stop}
+tran {step} {stop} 0 {max_step}
 set wr_singlescale
 set wr_vecnames
 linearize v(fout) v(xpll.duty) v(xpll.x)
@@ -402,7 +405,7 @@ def simulate(model_run, shared):
     (folder / "run.sp").write_text(DECK.format(
         name=model_run.name, fits=folder / "fits.sp", model=MODEL, controller=CONTROLLER,
         tdie=model_run.tdie, edge=f"{REF_EDGE:.3e}", high=f"{REF_DUTY * REF_PERIOD - REF_EDGE:.4e}",
-        period=f"{REF_PERIOD:.3e}", osdi=osdi, step=f"{STEP:.3e}", stop=f"{stop:.4e}"))
+        period=f"{REF_PERIOD:.3e}", osdi=osdi, step=f"{STEP:.3e}", max_step=f"{MAX_STEP:.1e}", stop=f"{stop:.4e}"))
     # A hang guard only: each run takes seconds.
     code = run(["ngspice", "-b", "run.sp"], folder, folder / "run.log", timeout=600)
     log = (folder / "run.log").read_text(errors="replace")

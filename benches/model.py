@@ -16,11 +16,16 @@ sys.path.insert(0, str(ROOT))
 from lecuro import fit, measure  # noqa: E402
 
 REF_PERIOD = 4e-9
-REF_HIGH = fit.REF_DUTY * REF_PERIOD - fit.REF_EDGE
+# The reference has tanh edges like the model's fb. A pulse source stalled the ramp at 50 us
+# with steps of 0.1 fs just after a falling edge (see the failure note on the model ramp).
+REF_SHARP = 20
+REF_LEVEL = math.sin(math.pi * (0.5 - fit.REF_DUTY))
+# Steps of up to 1 ns left the loop ringing at about 20 MHz with x swinging by 0.45 (numerical).
+MAX_STEP = 100e-12
 RATIOS = {0: 24, 1: 28, 2: 32}
 START_PHASES = (0.125, 0.375, 0.625, 0.875)
 ENABLE_CYCLE = 8
-COLD_STOP = 7e-6
+COLD_STOP = 6e-6
 RAMP_FROM = 8e-6
 RAMP_TIME = 200e-6
 RAMP_COLD, RAMP_HOT = -40.0, 125.0
@@ -59,7 +64,7 @@ def model_deck(folder, name, fits_file, ratio, phase, stop, temperature):
 .include {ROOT / 'model' / 'controller.sp'}
 
 vdd vdd 0 {{vdd}}
-vref ref 0 pulse(0 {{vdd}} 0 {fit.REF_EDGE:.3e} {fit.REF_EDGE:.3e} {REF_HIGH:.6e} {REF_PERIOD:.6e})
+bref ref 0 v = {{vdd}} / 2 * (1 + tanh({REF_SHARP} * (sin(2 * pi * {1 / REF_PERIOD:.6e} * time + {math.asin(REF_LEVEL):.9f}) - {REF_LEVEL:.9f})))
 vtdie tdie 0 {tdie}
 
 xmodel {ports} fine_hi fine_lo duty_hi fout tdie vdd 0 lecuro_model
@@ -72,7 +77,7 @@ xctrl ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
 .control
 set num_threads=1
 {osdi}
-tran 1n {stop:.6e}
+tran 1n {stop:.6e} 0 {MAX_STEP:.1e}
 echo analysis done
 linearize
 set wr_singlescale
@@ -122,11 +127,11 @@ def main():
     for name, seconds in corner.runs:
         print(f"cpu_s_{name.replace('-', 'm')} = {seconds:.1f}")
     print(f"fit_cpu_s = {corner.cpu:.1f}")
-    cpu = run_model(folder, fits_file, corner.vdd, corner.temperature)
+    cpu = run_model(folder, fits_file, fits.params, corner.vdd, corner.temperature)
     print(f"cpu_s = {corner.cpu + cpu:.1f}")
 
 
-def run_model(folder, fits_file, vdd, temperature):
+def run_model(folder, fits_file, params, vdd, temperature):
     """Cold starts and the heating ramp on the fitted model; prints their figures and returns the
     CPU seconds they took."""
     prepare(folder)
@@ -156,10 +161,13 @@ def run_model(folder, fits_file, vdd, temperature):
     time, columns, seconds = simulate(folder, "ramp", text, enable_writes(2))
     cpu += seconds
     locked = fit.lock_time(time, columns, vdd)
-    if math.isnan(locked) or locked > RAMP_FROM - 2e-6:
-        raise SystemExit("the cold start at -40 C did not lock a microsecond before the ramp, so the "
-                         "ramp has no lock point to count slips from")
-    print(f"ramp_lock_us = {locked * 1e6:.4g}")
+    # Without lock a microsecond before the ramp the phase keeps drifting, so every cycle of the
+    # ramp counts as a slip against the phase before it.
+    if math.isnan(locked) or locked > RAMP_FROM - 1e-6:
+        print("ramp_locked = 0")
+    else:
+        print("ramp_locked = 1")
+        print(f"ramp_lock_us = {locked * 1e6:.4g}")
     count, point = fit.slips(time, columns["v(xmodel.phase)"], RAMP_FROM, RAMP_FROM + RAMP_TIME)
     code = fit.code_of(columns, vdd)
     steps = fit.step_periods(time, code, columns["v(fout)"], RAMP_FROM, RAMP_FROM + RAMP_TIME)
@@ -175,9 +183,18 @@ def run_model(folder, fits_file, vdd, temperature):
     print(f"ramp_first_code = {int(code[np.searchsorted(time, RAMP_FROM)])}")
     print(f"ramp_last_code = {int(code[-1])}")
     print(f"ramp_slips = {count}")
-    if not steps:
-        raise SystemExit("the code never changed during the ramp, so no step period can be measured")
-    print(f"step_period_ps = {max(row[3] for row in steps):.4g}")
+    # The ramp may hold one code throughout, so the row also takes the step from each code the ramp
+    # held to its neighbour at the window edge that calls for it, anywhere in the ramp's range.
+    held = sorted(set(int(value) for value in code[ramp]))
+    edge, where = fit.window_edge_steps(params, held, np.linspace(RAMP_COLD, RAMP_HOT, 12))
+    print(f"step_period_window_edge_ps = {edge * 1e12:.4g}")
+    print(f"step_period_window_edge_step = {where[0]}")
+    print(f"step_period_window_edge_to = {where[1]}")
+    print(f"step_period_window_edge_temp = {where[2]:.4g}")
+    taken = max((row[3] for row in steps), default=0.0)
+    if steps:
+        print(f"step_period_taken_ps = {taken:.4g}")
+    print(f"step_period_ps = {max(taken, edge * 1e12):.4g}")
     print(f"model_cpu_s = {cpu:.1f}")
     return cpu
 

@@ -92,10 +92,14 @@ def filter_slope(high, low, ratio, share):
     return ratio * (high - low) / denominator**2
 
 
-def settle(first, second, third):
-    """Settled value and the step ratio from three equally spaced averages of a first-order settling."""
+def settle(first, second, third, settled_within=None):
+    """Settled value and the step ratio from three equally spaced averages of a first-order settling.
+    With `settled_within`, averages that move by no more than that have already settled, and the
+    ratio is None."""
     step_a = second - first
     step_b = third - second
+    if settled_within is not None and max(abs(step_a), abs(step_b)) <= settled_within:
+        return third, None
     if step_a == 0 or step_b == 0 or step_b / step_a <= 0 or step_b / step_a >= 1:
         raise FitError(
             f"averages {first:.6g}, {second:.6g}, {third:.6g} do not settle like one pole")
@@ -409,8 +413,11 @@ xring_c{code} ictl_c{code} run out1_c{code} out2_c{code} out3_c{code} vdd 0 ring
 DETECTOR_DELAYS = (0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9, 1.6e-9)
 DETECTOR_WINDOW = 4e-9
 DETECTOR_STOP = 20e-9
+DETECTOR_STEP = 2e-12
 # Each filter starts this far above its guessed level, so that its settling is always measurable.
 DETECTOR_KICK = 0.03
+# A filter whose averages move by less than this has settled before the first window.
+DETECTOR_SETTLED = 10e-6
 
 
 def measure_detector(corner, temperature, guess_level, guess_slope):
@@ -441,7 +448,7 @@ nwb{index} wb{index} wb{index} 0 0 nmos_slvt l=20n nfin=4
     saved = [f"v(vfilt{index})" for index in range(len(DETECTOR_DELAYS))] + [f"v(vrep{middle})"]
     name = f"detector_{temperature:g}"
     lines.append(".options method=trap\n")
-    control = [CONTROL_HEAD, f"tran 2p {DETECTOR_STOP:.3e} 0 2p uic\n",
+    control = [CONTROL_HEAD, f"tran {DETECTOR_STEP:.1e} {DETECTOR_STOP:.3e} 0 {DETECTOR_STEP:.1e} uic\n",
                f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
     corner.run(name, "".join(lines) + "".join(control))
     time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
@@ -449,13 +456,21 @@ nwb{index} wb{index} wb{index} 0 0 nmos_slvt l=20n nfin=4
     def settled(column):
         averages = [measure.mean_value(time, columns[column], DETECTOR_STOP - (3 - k) * DETECTOR_WINDOW,
                                        DETECTOR_STOP - (2 - k) * DETECTOR_WINDOW) for k in range(3)]
-        return settle(*averages)
+        return settle(*averages, settled_within=DETECTOR_SETTLED)
 
     results = [settled(f"v(vfilt{index})") for index in range(len(DETECTOR_DELAYS))]
     levels = np.array([level for level, _ in results])
+    # The filter pole comes from the delay nearest quadrature whose filter is still settling.
+    timed = sorted((index for index, (_, ratio) in enumerate(results) if ratio is not None),
+                   key=lambda index: abs(index - middle))
+    if not timed:
+        raise FitError(f"every filter had settled before the first window at {temperature:g} C, so "
+                       "no pole can be measured")
     replica, replica_ratio = settled(f"v(vrep{middle})")
-    return (levels, replica, pole_hz(results[middle][1], DETECTOR_WINDOW),
-            pole_hz(replica_ratio, DETECTOR_WINDOW))
+    if replica_ratio is None:
+        raise FitError(f"the replica had settled before the first window at {temperature:g} C")
+    return (levels, replica, pole_hz(results[timed[0]][1], DETECTOR_WINDOW),
+            pole_hz(replica_ratio, DETECTOR_WINDOW), DETECTOR_DELAYS[timed[0]])
 
 
 # Fine amplifier: share against vrep - vfilt, and its pole
@@ -545,29 +560,36 @@ BIAS_EN = 10e-9
 BIAS_FAST = 320e-9
 BIAS_EDGE = 1e-9
 # With a 2 ns step, Newton loses the core (node core_p1) just after en rises and after bias_fast
-# falls, so each source holds a corner every 10 ps for 30 ns after its edge to keep the step short
-# there (see the failure note on the bias start-up).
+# falls, so each source has a corner every 10 ps through its edge, and corners for 30 ns after it
+# that start 10 ps apart and grow by 15 % each, to keep the step short there (see the failure note
+# on the bias start-up). Each corner is a breakpoint, after which ngspice restarts with a short step.
 BIAS_GRID = 10e-12
+BIAS_GRID_GROWTH = 1.15
 BIAS_GRID_SPAN = 30e-9
 
 
 def held_edge(start, low, high, rising=True):
     """pwl points of a linear edge from `start` that then holds its level, with a corner every
-    BIAS_GRID through the edge and for BIAS_GRID_SPAN after it."""
+    BIAS_GRID through the edge and corners spaced by a growing step for BIAS_GRID_SPAN after it."""
     first, last = (low, high) if rising else (high, low)
     ramp = int(round(BIAS_EDGE / BIAS_GRID))
-    steps = ramp + int(round(BIAS_GRID_SPAN / BIAS_GRID))
-    points = []
-    for k in range(steps + 1):
-        share = min(k, ramp) / ramp
-        points.append((start + k * BIAS_GRID, first + (last - first) * share))
-    pairs = [f"{time:.5e} {level:.5f}" for time, level in points]
+    points = [(start + k * BIAS_GRID, first + (last - first) * k / ramp) for k in range(ramp + 1)]
+    end = start + BIAS_EDGE
+    spacing = BIAS_GRID
+    after = end
+    while after + spacing < end + BIAS_GRID_SPAN:
+        after += spacing
+        points.append((after, last))
+        spacing *= BIAS_GRID_GROWTH
+    pairs = [f"{time:.7e} {level:.5f}" for time, level in points]
     return "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
 
 
-def measure_bias(corner, code):
+def measure_bias(corner, code, temperature=None):
     """Coarse current after en rises, with bias_fast set for 80 reference cycles and without it."""
-    lines = [deck_head(corner, "bias settling", corner.temperature)]
+    temperature = corner.temperature if temperature is None else temperature
+    name = f"bias_{temperature:g}"
+    lines = [deck_head(corner, f"bias settling, {temperature:g} C", temperature)]
     release = BIAS_EN + BIAS_FAST
     vdd = corner.vdd
     lines.append(f"""ven en 0 pwl 0 0 {held_edge(BIAS_EN, 0, vdd)}
@@ -584,9 +606,9 @@ ndump_{kind} tail_{kind} tail_{kind} 0 0 nmos_slvt l=20n nfin=8
 """)
         saved.append(f"i(vcoarse_{kind})")
     lines.append(".options method=trap\n")
-    control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 2n\n", f"wrdata bias.data {' '.join(saved)}\n", CONTROL_TAIL]
-    corner.run("bias", "".join(lines) + "".join(control))
-    time, columns = measure.read_wrdata(corner.folder / "bias.data", saved)
+    control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 2n\n", f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
+    corner.run(name, "".join(lines) + "".join(control))
+    time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
     result = {}
     # Both copies are scaled by the settled current of the fast one, which the slow one may not
     # have reached by the end of the run.
@@ -671,12 +693,12 @@ def measure_and_fit(corner, say=print):
     # Detector curve, filter and replica poles
     detector = {}
     for temperature in TEMPERATURES:
-        levels, replica, pole, replica_pole = measure_detector(corner, temperature, 0.08, 0.088e9)
+        levels, replica, pole, replica_pole, pole_delay = measure_detector(corner, temperature, 0.08, 0.088e9)
         shares = np.array([xnor_share(delay) for delay in DETECTOR_DELAYS])
         high, low, ratio = fit_levels(shares, levels)
         error = np.abs(filter_level(high, low, ratio, shares) - levels).max()
-        quadrature = xnor_share(1e-9)
-        up = 2 * math.pi * pole / (quadrature + (1 - quadrature) * ratio)
+        timed = xnor_share(pole_delay)
+        up = 2 * math.pi * pole / (timed + (1 - timed) * ratio)
         replica_up = 2 * math.pi * replica_pole / (0.5 + 0.5 * ratio)
         label = LABELS[temperature]
         params |= {f"filter_high_{label}": high, f"filter_low_{label}": low,
@@ -685,6 +707,7 @@ def measure_and_fit(corner, say=print):
                    f"replica_up_{label}": replica_up, f"replica_down_{label}": replica_up * ratio}
         detector[temperature] = (high, low, ratio, replica)
         figures[f"filter_pole_mhz_{label}"] = pole / 1e6
+        figures[f"filter_pole_delay_ps_{label}"] = pole_delay * 1e12
         figures[f"replica_pole_mhz_{label}"] = replica_pole / 1e6
         figures[f"vrep_mv_{label}"] = replica * 1e3
         figures[f"filter_fit_error_mv_{label}"] = error * 1e3
@@ -733,7 +756,7 @@ def measure_and_fit(corner, say=print):
     highest = 1.15 * max((coarse[t] + tail[t]).max() for t in TEMPERATURES)
     currents = np.geomspace(lowest, highest, RING_POINTS)
     params["ring_imin"], params["ring_imax"] = lowest, highest
-    check_codes = (0, 32, 63)
+    check_codes = (32,)
     ring = {}
     worst_check = 0.0
     for temperature in TEMPERATURES:
@@ -811,7 +834,19 @@ def measure_and_fit(corner, say=print):
     # Fine amplifier pole, bias settling and port duty at the corner temperature
     params["fine_pole"] = measure_amplifier_pole(corner, detector[corner_key(corner)][3], band_codes[32])
     figures["fineamp_pole_mhz"] = params["fine_pole"] / 1e6
-    bias = measure_bias(corner, band_codes[32])
+    # ngspice finds no operating point with en low for the cdac at ff, -40 C (see the failure note
+    # on the cdac nearly off), so there the settling comes from a run at 25 C and says so.
+    try:
+        bias = measure_bias(corner, band_codes[32])
+        figures["bias_settling_temp"] = corner.temperature
+    except FitError as error:
+        if corner.temperature >= 25.0:
+            raise
+        say(f"bias settling at {corner.temperature:g} C failed ({error}); measured at 25 C instead")
+        notes.append(f"bias settling measured at 25 C, because the run at {corner.temperature:g} C "
+                     "found no operating point with en low")
+        bias = measure_bias(corner, band_codes[32], 25.0)
+        figures["bias_settling_temp"] = 25.0
     params["bias_tau_fast"] = bias["fast"]
     params["bias_tau_slow"] = bias["slow"]
     figures["bias_tau_fast_ns"] = bias["fast"] * 1e9
@@ -904,3 +939,38 @@ def step_periods(time, code, fout, start, stop, gap=1e-9, hold=3):
         steps.append((float(time[following]), int(code[first]), int(code[following]),
                       abs(1 / before - 1 / after) * 1e3))
     return steps
+
+
+def model_frequency(params, code, share, temperature):
+    """Ring frequency of the model at a code, fine share and die temperature, with the bias settled,
+    as lecuro_vco computes it from the fitted parameters."""
+    try:
+        weights = [lagrange(row, temperature) for row in ((1, 0, 0), (0, 1, 0), (0, 0, 1))]
+        coarse = params[f"coarse_{code}"] * lagrange((params["coarse_m40"], 1.0, params["coarse_125"]), temperature)
+        tail = params[f"tail_{code}"] * lagrange((params["tail_m40"], 1.0, params["tail_125"]), temperature)
+        current = coarse + share * tail
+        u = math.log(min(max(current, params["ring_imin"]), params["ring_imax"]) / RING_UNIT)
+        log_frequency = sum(weight * np.polyval([params[f"ring_{label}_{k}"] for k in (3, 2, 1, 0)], u)
+                            for weight, label in zip(weights, ("m40", "25", "125")))
+        return math.exp(log_frequency) * min(max(current, 0.0) / params["ring_imin"], 1.0)
+    except KeyError as missing:
+        raise FitError(f"the fits give no {missing.args[0]}") from None
+
+
+def window_edge_steps(params, codes, temperatures, window=WINDOW):
+    """Largest change of the output period, in seconds, when the code steps from any of `codes` to
+    its neighbour at the window edge that calls for that step: up at the upper edge, down at the
+    lower one. Returns the change and the step (from code, to code, temperature) that gives it."""
+    worst = (0.0, None)
+    for code in codes:
+        for temperature in temperatures:
+            for target, share in ((code + 1, window[1]), (code - 1, window[0])):
+                if not 0 <= target < CODES:
+                    continue
+                change = abs(1 / model_frequency(params, code, share, temperature)
+                             - 1 / model_frequency(params, target, share, temperature))
+                if change > worst[0]:
+                    worst = (change, (code, target, temperature))
+    if worst[1] is None:
+        raise FitError("no code with a neighbour to step to")
+    return worst

@@ -15,8 +15,12 @@ aout [en_d bias_fast_d search_d ratio1_d ratio0_d code5_d code4_d code3_d code2_
 + [en bias_fast search ratio1 ratio0 code5 code4 code3 code2 code1 code0
 + dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop lock lol cal_fail searching] ctrl_out
 
-* XSPICE defaults to 1 ns delays, a quarter of a ref cycle: every delay here is 1 ps.
+* XSPICE defaults to 1 ns delays, a quarter of a ref cycle, so the bridges get 1 ps. The controller's
+* outputs follow their clock by 200 ps, longer than the benches' largest step of 100 ps: Icarus
+* reports an output at its own whole-ps time, and with a shorter delay an output that lands behind
+* ngspice's time made d_cosim cut the step to a thousandth of the gap, over and over, until the run
+* stalled (see the failure note on the model ramp).
 .model ctrl_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["lecuro_cosim.vvp"] delay=1e-12
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["lecuro_cosim.vvp"] delay=200e-12
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1e-12 t_fall=1e-12
 .ends lecuro_ctrl_xspice

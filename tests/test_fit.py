@@ -227,13 +227,16 @@ def pwl_points(text):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def test_held_edge_rises_then_holds_on_a_grid():
+def test_held_edge_rises_on_a_grid_then_holds_with_growing_steps():
     time, level = pwl_points(fit.held_edge(10e-9, 0.0, 0.7))
     assert time[0] == pytest.approx(10e-9) and level[0] == 0.0
     assert np.interp(10.5e-9, time, level) == pytest.approx(0.35, abs=1e-4)
-    assert time[-1] == pytest.approx(10e-9 + fit.BIAS_EDGE + fit.BIAS_GRID_SPAN)
-    assert np.all(level[time >= 11e-9 - 1e-15] == pytest.approx(0.7))
-    assert np.diff(time).max() == pytest.approx(fit.BIAS_GRID, rel=1e-3)
+    edge = time <= 10e-9 + fit.BIAS_EDGE + 1e-15
+    assert np.diff(time[edge]) == pytest.approx(fit.BIAS_GRID, rel=1e-3)
+    assert np.all(level[~edge] == pytest.approx(0.7))
+    after = np.diff(time[~edge])
+    assert np.all(after[1:] / after[:-1] == pytest.approx(fit.BIAS_GRID_GROWTH, rel=1e-2))
+    assert 10e-9 + fit.BIAS_EDGE + 0.5 * fit.BIAS_GRID_SPAN < time[-1] <= 10e-9 + fit.BIAS_EDGE + fit.BIAS_GRID_SPAN
     assert np.all(np.diff(time) > 0)
 
 
@@ -302,3 +305,68 @@ def test_step_periods_ignore_bits_that_change_one_after_another():
     steps = fit.step_periods(time, code, fout, 1e-6, 9e-6)
     assert [(row[1], row[2]) for row in steps] == [(48, 47)]
     assert steps[0][3] == pytest.approx((1 / 8.0 - 1 / 8.16) * 1e3, rel=1e-6)
+
+
+def linear_ring_params(step_ratio=1.02, tail_share=0.1, frequency_at_100u=8e9):
+    """A model whose ring frequency is proportional to its current, with geometric coarse currents."""
+    params = {"coarse_m40": 1.0, "coarse_125": 1.0, "tail_m40": 1.0, "tail_125": 1.0,
+              "ring_imin": 1e-6, "ring_imax": 1e-3}
+    for label in ("m40", "25", "125"):
+        params |= {f"ring_{label}_0": math.log(frequency_at_100u), f"ring_{label}_1": 1.0,
+                   f"ring_{label}_2": 0.0, f"ring_{label}_3": 0.0}
+    for code in range(fit.CODES):
+        params[f"coarse_{code}"] = 50e-6 * step_ratio ** code
+        params[f"tail_{code}"] = tail_share * params[f"coarse_{code}"]
+    return params
+
+
+def test_model_frequency_follows_the_current():
+    params = linear_ring_params()
+    assert fit.model_frequency(params, 0, 0.0, 25.0) == pytest.approx(4e9, rel=1e-9)
+    assert fit.model_frequency(params, 0, 1.0, 25.0) == pytest.approx(4.4e9, rel=1e-9)
+    params["coarse_125"] = 1.2
+    assert fit.model_frequency(params, 0, 0.0, 125.0) == pytest.approx(4.8e9, rel=1e-9)
+    assert fit.model_frequency(params, 0, 0.0, 25.0) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_window_edge_steps_known_answer():
+    params = linear_ring_params(step_ratio=1.02)
+    code = 20
+    up = 1 / fit.model_frequency(params, code, 0.63, 25.0) - 1 / fit.model_frequency(params, code + 1, 0.63, 25.0)
+    change, where = fit.window_edge_steps(params, [code], [25.0])
+    # the down step at the lower edge ends on a slower code, so its change is the larger one
+    down = 1 / fit.model_frequency(params, code - 1, 0.37, 25.0) - 1 / fit.model_frequency(params, code, 0.37, 25.0)
+    assert down > up > 0
+    assert change == pytest.approx(down, rel=1e-12) and where == (code, code - 1, 25.0)
+    # about 2 % of a period of some 130 ps
+    assert 2e-12 < change < 4e-12
+
+
+def test_window_edge_steps_takes_the_larger_gap_in_either_order():
+    params = linear_ring_params(step_ratio=1.02)
+    params["coarse_31"] = params["coarse_30"] * 1.06
+    for codes in ([30, 40], [40, 30]):
+        change, where = fit.window_edge_steps(params, codes, [-40.0, 125.0])
+        assert where[:2] == (30, 31)
+    wide, _ = fit.window_edge_steps(params, [30], [25.0])
+    narrow, _ = fit.window_edge_steps(linear_ring_params(step_ratio=1.02), [30], [25.0])
+    assert wide > 2 * narrow
+
+
+def test_window_edge_steps_needs_every_fit():
+    params = linear_ring_params()
+    del params["tail_12"]
+    with pytest.raises(fit.FitError, match="tail_12"):
+        fit.window_edge_steps(params, [12], [25.0])
+    with pytest.raises(fit.FitError):
+        fit.window_edge_steps(linear_ring_params(), [], [25.0])
+
+
+def test_settle_within_a_tolerance_has_no_pole():
+    assert fit.settle(0.0826117, 0.0826094, 0.0826069, settled_within=10e-6) == (0.0826069, None)
+    with pytest.raises(FitError):
+        fit.settle(0.0826117, 0.0826094, 0.0826069)
+    with pytest.raises(FitError):
+        fit.settle(0.0826117, 0.0825094, 0.0826069, settled_within=10e-6)
+    final, ratio = fit.settle(0.10, 0.08, 0.07, settled_within=10e-6)
+    assert final == pytest.approx(0.06) and ratio == pytest.approx(0.5)

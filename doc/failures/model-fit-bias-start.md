@@ -18,3 +18,13 @@ Fix in the bench: en and bias_fast are written as pwl sources with a corner ever
 | CPU time of the deck | 271 s |
 
 The figures the model uses come from the bench's own run at each corner (bias_tau_fast_ns and bias_tau_slow_ns).
+
+## Later: a cheaper grid
+
+The 10 ps grid for 30 ns after each edge held about 27,000 of the deck's 30,000 time points, because ngspice restarts with a short step after each breakpoint. The grid now keeps 10 ps through the 1 ns edge and then spaces its corners by a step that grows by 15 % each, up to 30 ns after the edge. A grid of 50 ps through the edge stopped at core_p1 10.58 ns into the run at typical.
+
+| Run (schematic, scratch runs of the bias deck, code 40 at tt and 51 at ss) | tau fast | tau slow | CPU s |
+|---|---|---|---|
+| tt, 25 °C, 10 ps grid (bench model run h10_model_tt_0p70v_25c) | 88.0 ns | 4.337 us | 303 |
+| tt, 25 °C, growing grid | 88.0 ns | 4.337 us | 89 |
+| ss, 125 °C, growing grid | 108.7 ns | 4.392 us | 71 |

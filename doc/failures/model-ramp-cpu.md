@@ -1,7 +1,7 @@
-# Model: the 200 us ramp costs more per microsecond as it goes
+# Model: the heating ramp stalled
 
-The model with the controller through d_cosim ran 12 us in 9 CPU seconds and 20 us in 21 CPU seconds at typical, so the cost of each time point grows with the length of the run, and the 209 us heating ramp takes several CPU minutes (scratch runs of bench model, model only). The number of time points per microsecond stays the same (about 14,000), so the analysis takes no smaller steps. Storing the waveforms on a 1 ns grid (`.options interp`), starting the output late (`tstart`) and `esave none` left the cost unchanged.
+The ramp deck of the model bench (controller through d_cosim, 209 us at ratio 32) never finished. It was first taken for a cost that grows with the run, but the run at typical (fits of run h10_model_tt_0p70v_25c, scratch copies of its ramp deck) showed a stall: from 50.3938 us on, ngspice took steps of about 1.2e-16 s, 114,000 of them in 4.5 ps, with no node of the model moving. The stall came just after a falling edge of ref, and a shorter run to 50 us took 60 s. With the reference as a smooth source the same deck ran past that point, and with a 100 ps maximum step it stalled again at 86.9 us and crept on from there.
 
-Cause: not found. Memory use and system time grow with the run, which points at data that ngspice keeps for every event.
+Cause: d_cosim. Icarus reports a new output at its own whole-picosecond time, which can lie behind the time ngspice has already reached. When that gap exceeds the output delay of the d_cosim model (1 ps), d_cosim cuts the step back, and when the breakpoint lands in the past it retries with a thousandth of the gap as the step, over and over.
 
-Fix: none yet. The bench runs the ramp as one transient and prints its CPU time, and the ramp is the largest item of the model runs.
+Fix: the controller's outputs follow their clock by 200 ps (model/controller.sp), longer than the largest step of the model benches (100 ps), so an output always leaves with a positive delay. The model bench also drives ref with tanh edges like the model's fb, because the first stall came at an edge of the pulse source. The whole ramp then ran in 281 CPU s (203 s user, 78 s system) at typical with no stall.
