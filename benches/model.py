@@ -127,6 +127,10 @@ def main():
     for name, seconds in corner.runs:
         print(f"cpu_s_{name.replace('-', 'm')} = {seconds:.1f}")
     print(f"fit_cpu_s = {corner.cpu:.1f}")
+    # DC decks that found no operating point with wincmp in precharge and ran again in evaluation
+    print(f"fit_window_evaluating_runs = {len(corner.retried)}")
+    for name in corner.retried:
+        print(f"ran again with wincmp evaluating: {name}")
     cpu = run_model(folder, fits_file, fits.params, corner.vdd, corner.temperature)
     print(f"cpu_s = {corner.cpu + cpu:.1f}")
 

@@ -95,18 +95,17 @@ C {lab_pin.sym} 480 -90 0 1 {name=l61 lab=outb_hi}
 C {lab_pin.sym} 440 -120 0 0 {name=l62 lab=clk}
 C {lab_pin.sym} 480 -150 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 480 -120 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 560 -120 0 0 {name=M17 model=pmos_lvt nfin=4}
+C {pfet.sym} 560 -120 0 0 {name=M17 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 580 -90 0 1 {name=l65 lab=p_hi}
 C {lab_pin.sym} 540 -120 0 0 {name=l66 lab=clk}
 C {lab_pin.sym} 580 -150 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 580 -120 0 1 {name=l68 lab=vdd}
-C {pfet.sym} 660 -120 0 0 {name=M18 model=pmos_lvt nfin=4}
+C {pfet.sym} 660 -120 0 0 {name=M18 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 680 -90 0 1 {name=l69 lab=q_hi}
 C {lab_pin.sym} 640 -120 0 0 {name=l70 lab=clk}
 C {lab_pin.sym} 680 -150 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 680 -120 0 1 {name=l72 lab=vdd}
 T {1 fin resets: light load on the decision nodes} 360 -200 0 0 0.2 0.2 {}
-T {M17, M18 at 4 fins: p and q stay up in precharge against any input current, so the latch can't half-set on the way to the operating point} 360 -230 0 0 0.2 0.2 {}
 C {pfet.sym} 0 490 0 0 {name=M19 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 20 520 0 1 {name=l73 lab=set_hi}
 C {lab_pin.sym} -20 490 0 0 {name=l74 lab=outa_hi}
@@ -230,18 +229,17 @@ C {lab_pin.sym} 1980 -90 0 1 {name=l165 lab=outb_lo}
 C {lab_pin.sym} 1940 -120 0 0 {name=l166 lab=clk}
 C {lab_pin.sym} 1980 -150 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 1980 -120 0 1 {name=l168 lab=vdd}
-C {pfet.sym} 2060 -120 0 0 {name=M43 model=pmos_lvt nfin=4}
+C {pfet.sym} 2060 -120 0 0 {name=M43 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 2080 -90 0 1 {name=l169 lab=p_lo}
 C {lab_pin.sym} 2040 -120 0 0 {name=l170 lab=clk}
 C {lab_pin.sym} 2080 -150 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 2080 -120 0 1 {name=l172 lab=vdd}
-C {pfet.sym} 2160 -120 0 0 {name=M44 model=pmos_lvt nfin=4}
+C {pfet.sym} 2160 -120 0 0 {name=M44 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 2180 -90 0 1 {name=l173 lab=q_lo}
 C {lab_pin.sym} 2140 -120 0 0 {name=l174 lab=clk}
 C {lab_pin.sym} 2180 -150 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 2180 -120 0 1 {name=l176 lab=vdd}
 T {1 fin resets: light load on the decision nodes} 1860 -200 0 0 0.2 0.2 {}
-T {M43, M44 at 4 fins: as M17 and M18} 1860 -230 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 490 0 0 {name=M45 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1520 520 0 1 {name=l177 lab=set_lo}
 C {lab_pin.sym} 1480 490 0 0 {name=l178 lab=outa_lo}

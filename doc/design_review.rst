@@ -146,11 +146,15 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
        its gate already drives whenever the stack is off, so none fights a driver. They are in the counter
        (18), the mixer and its replica and dummy (12), tspc2 (14), wincmp (4), the dcc (bit inverters and
        12 keepers) and the dutydet tail (1), and the cdac's segment decode pulls every output up or down.
-       Still open: ss, -40 °C, code 63 with search set and clear, where a nodeset on vbp alone converges,
-       so ngspice's search for the bias level fails rather than a node lacking a path (on
-       ``signoff/pending``).
+       Still open: ss, -40 °C, code 63 with search set and clear. Its cause is a fold on ngspice's
+       gmin-stepping path, where the cdac runs several times its current into wincmp and the latch
+       half-sets against its one-fin precharge devices (see the failure note on the core's operating
+       point at cold). Four-fin precharge with a larger clock inverter passed every case, but the loop
+       bench's open-loop runs at ff then stopped on trapezoidal ringing at node ref, so the change waits
+       for the loop bench's integration to be settled at every corner (on ``signoff/pending``).
      - Bench ``opcheck`` at -40 °C at every corner (``make opcheck``): 0 of 10 cases fail at tt (run ``l1b_tt``) and ff (``l1b_ff``), 2 of 10
-       at ss (``l1b_ss``), against 7 of 30 before the keepers (``l1_base_*``); ``doc/runs/opcheck.md``
+       at ss (``l1b_ss``), against 7 of 30 before the keepers (``l1_base_*``); ``doc/runs/opcheck.md``.
+       With the wincmp change, 0 of 30 (scratch runs of ``make opcheck``, schematic)
    * - L2
      - The bands missed the temperature ends. Code 0 ran at 6.61 GHz at ff, 125 °C and code 63 at
        7.73 GHz at ss, -40 °C, and a fixed code moved +23 % from 25 to 125 °C at tt.

@@ -214,6 +214,7 @@ class Corner:
     temperature: float
     cpu: float = 0.0
     runs: list = field(default_factory=list)
+    retried: list = field(default_factory=list)
 
     @classmethod
     def from_environment(cls):
@@ -254,6 +255,18 @@ class Corner:
         if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
             raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
         return log
+
+
+def run_window_either(corner, name, build):
+    """Run a DC deck whose wincmp load is clocked by `build(clock)`, first in precharge (ref low),
+    and again in evaluation (ref high) if ngspice finds no operating point. The wincmp inputs conduct
+    in both phases, and the currents of the two agree to eight digits where both converge (ff,
+    -40 C, codes 61 and 63), but at some codes at ff, -40 C only one of them converges."""
+    try:
+        return corner.run(name, build("0"))
+    except FitError:
+        corner.retried.append(name)
+        return corner.run(f"{name}_evaluating", build("high"))
 
 
 def printed(log, names):
@@ -320,9 +333,11 @@ def measure_currents(corner, temperature, vrep, step=1, last=CODES - 1):
     # core (node core_p1) at some codes (see the failure note on the cdac operating points).
     vbp = None
     for code in codes:
-        lines = [deck_head(corner, f"cdac currents at code {code}, {temperature:g} C", temperature)]
         bias = "xbias en 0 vbp vbn vdd 0 bias" if vbp is None else f"vvbp vbp 0 {vbp:.9f}"
-        lines.append(f"""ven en 0 {{vdd}}
+
+        def build(clock, code=code, bias=bias):
+            lines = [deck_head(corner, f"cdac currents at code {code}, {temperature:g} C", temperature)]
+            lines.append(f"""ven en 0 {{vdd}}
 vsearch search 0 {{vdd}}
 vrep vrep 0 {vrep:.6f}
 vfilt vfilt 0 {vrep:.6f}
@@ -334,13 +349,14 @@ xfine vfilt vrep search fa fine wa wb vdd 0 fineamp
 vfine fine ictl 0
 vwa wa wal 0
 vwb wb wbl 0
-xwin wal wbl 0 fh fl vdd 0 wincmp
+xwin wal wbl {clock} fh fl vdd 0 wincmp
 xring ictl 0 ra rb rc vdd 0 ring
 """)
-        name = f"currents_{temperature:g}_{code}"
-        control = [CONTROL_HEAD, "op\n"]
-        control += [f"print {column}\n" for column in saved + ["v(vbp)"]]
-        log = corner.run(name, "".join(lines) + "".join(control) + CONTROL_TAIL)
+            control = [CONTROL_HEAD, "op\n"]
+            control += [f"print {column}\n" for column in saved + ["v(vbp)"]]
+            return "".join(lines) + "".join(control) + CONTROL_TAIL
+
+        log = run_window_either(corner, f"currents_{temperature:g}_{code}", build)
         values = printed(log, saved + ["v(vbp)"])
         vbp = values["v(vbp)"] if vbp is None else vbp
         rows.append([values[column] for column in saved])
@@ -481,31 +497,34 @@ SHARE_SPAN = 0.12
 def measure_share(corner, temperature, codes, vrep):
     """DC sweep of vfilt about vrep with the tail from the cdac at each code; returns the differences
     vrep - vfilt and the share x at each code."""
-    lines = [deck_head(corner, f"fine share against vrep - vfilt, {temperature:g} C", temperature)]
-    lines.append(f"""ven en 0 {{vdd}}
+    name = f"share_{temperature:g}"
+    saved = [f"share{code}" for code in codes]
+
+    def build(clock):
+        lines = [deck_head(corner, f"fine share against vrep - vfilt, {temperature:g} C", temperature)]
+        lines.append(f"""ven en 0 {{vdd}}
 vrep vrep 0 {vrep:.6f}
 vfilt vfilt 0 {vrep:.6f}
 xbias en 0 vbp vbn vdd 0 bias
 """)
-    for code in codes:
-        lines.append(f"""xcdac{code} {bit_nodes(code)} vbp coarse{code} tail{code} vdd 0 cdac
+        for code in codes:
+            lines.append(f"""xcdac{code} {bit_nodes(code)} vbp coarse{code} tail{code} vdd 0 cdac
 vcoarse{code} coarse{code} ictl{code} 0
 vtail{code} tail{code} fa{code} 0
 xfine{code} vfilt vrep 0 fa{code} fine{code} wa{code} wb{code} vdd 0 fineamp
 vfine{code} fine{code} ictl{code} 0
 vwa{code} wa{code} wal{code} 0
 vwb{code} wb{code} wbl{code} 0
-xwin{code} wal{code} wbl{code} 0 fh{code} fl{code} vdd 0 wincmp
+xwin{code} wal{code} wbl{code} {clock} fh{code} fl{code} vdd 0 wincmp
 xring{code} ictl{code} 0 ra{code} rb{code} rc{code} vdd 0 ring
 """)
-    name = f"share_{temperature:g}"
-    saved = []
-    control = [CONTROL_HEAD, f"dc vfilt {vrep - SHARE_SPAN:.6f} {vrep + SHARE_SPAN:.6f} 0.002\n"]
-    for code in codes:
-        control.append(f"let share{code} = i(vfine{code}) / (i(vtail{code}) - i(vwa{code}) - i(vwb{code}))\n")
-        saved.append(f"share{code}")
-    control += [f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
-    corner.run(name, "".join(lines) + "".join(control))
+        control = [CONTROL_HEAD, f"dc vfilt {vrep - SHARE_SPAN:.6f} {vrep + SHARE_SPAN:.6f} 0.002\n"]
+        for code in codes:
+            control.append(f"let share{code} = i(vfine{code}) / (i(vtail{code}) - i(vwa{code}) - i(vwb{code}))\n")
+        control += [f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
+        return "".join(lines) + "".join(control)
+
+    run_window_either(corner, name, build)
     sweep, columns = read_sweep(corner.folder / f"{name}.data", saved)
     return vrep - sweep, [columns[column] for column in saved]
 

@@ -52,8 +52,8 @@ Every row of the specification and the project's own rows. Unless a row names an
 | agree_phase_step, agree_band_step | at most 20 % | not built | | | bench loop with the model |
 | duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
-| cold_start | under 5 µs | 2.68 µs | 2.68 µs | not run | bench model, run by `make model` (not in CI, see `signoff/pending`), model fitted from schematic block runs at the corner, runs `h10_model_tt_0p70v_25c` and `h10_model_ss_0p665v_125c` |
-| ramp_slips, ramp_step_period | 0, at most 7 ps | no finished run | | | bench model, as above. A development run at tt with the first loop's bias and cdac gave 0 slips and 2.95 ps |
+| cold_start | under 5 µs | 2.68 µs | 2.68 µs | 2.68 µs | bench model by `make model` (not in signoff run, see `signoff/pending`), model fitted from schematic block runs at the corner, `doc/runs/model.md` |
+| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.54 ps | 0, 2.38 ps | no figure (the ramp stalled) | bench model by `make model`, as above |
 | logic_bench | 0 failures | 0 | | | bench logic, RTL through d_cosim around the model at the typical fits in `tests/cases` |
 | logic_reset | 0 unknowns | 0 | | | bench logic, Icarus reset test |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | | bench flow |
@@ -65,6 +65,8 @@ Every row of the specification and the project's own rows. Unless a row names an
 | dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
 The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 2,040 to 2,160 CPU seconds, past the 30 minutes that a corner should take, which stands on `signoff/pending`. The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
+
+The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. In `make model` every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt and stepped three times at ss (codes 48 to 51), with no slip at either. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt and 2.38 ps at ss (the largest step taken was 2.18 ps). At ff the fits ran (two cdac-current decks found their operating point only with wincmp evaluating, and the bias settling came from a run at 25 °C, because none exists with en low at -40 °C), the cold starts locked, and the ramp stalled after about 141 µs. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C. This run used wincmp with 4-fin precharge and a larger clock inverter, a change since taken back; wincmp enters the fits only as a DC load on the fine amplifier, where its two clock phases give the same currents to eight digits. The bench took 1,375 to 1,384 CPU s at tt and ss, so it stays out of signoff run beside the loop bench (see `signoff/pending`).
 
 The CI run of this tree on a clean clone with an empty HOME exited 0 in 2,237 s on 8 cores: 171 tests passed, and `signoff run` ended SIGNOFF OPEN with 16 of 32 spec items passed, the logic fault caught, and every failure on `signoff/pending`. Its bench CPU times, from its log: loop 2,037 to 2,162 s a corner, dutydet 209 to 282 s, gain 139 to 157 s, logic 49 s.
 
@@ -78,7 +80,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 |---|---|
 | `make loop` | Netlists every cell, runs the whole transistor loop at typical (bench `loop`) and writes `doc/plots/lock_transient.png` |
 | `make test` | Netlists every cell and runs the tests of the Python measurements, fits and generators |
-| `make model` | Runs bench `model` at the three corners (fits, cold starts, the 200 µs ramp) and records it in `doc/runs/model.md` |
+| `make model` | Runs bench `model` at the three corners (fits, cold starts, the 200 µs ramp) and records it in `doc/runs/model.md`; it is not part of `signoff run`, for CPU |
 | `make centres` | Band centres at codes 0 and 63 at every corner and at -40, 25 and 125 °C, recorded in `doc/runs/centres.md` |
 | `make opcheck` | The core's operating point at -40 °C with search set and clear, recorded in `doc/runs/opcheck.md` |
 

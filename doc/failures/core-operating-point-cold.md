@@ -96,3 +96,5 @@ The window bench deck (benches/cells/wincmp.sp) run by hand on a scratch copy of
 | ss -40 C, 4 fins | 0.3664 | 0.6409 | 382.1 | 327.8 | 4.308 |
 
 x_lo moves by exactly one step of the bench's vfilt ramp (1.1 mV, one reference cycle), and the decision takes up to 84 ps longer of the 2 ns it has. Each run took about 470 to 500 CPU seconds.
+
+The wincmp change is not in the cell: with it the loop bench's open-loop runs at ff stopped at node ref (see the notes on wincmp's precharge clock and on the loop bench's reference node), so the case stays open on the pending list.

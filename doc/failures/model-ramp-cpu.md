@@ -5,3 +5,5 @@ The ramp deck of the model bench (controller through d_cosim, 209 us at ratio 32
 Cause: d_cosim. Icarus reports a new output at its own whole-picosecond time, which can lie behind the time ngspice has already reached. When that gap exceeds the output delay of the d_cosim model (1 ps), d_cosim cuts the step back, and when the breakpoint lands in the past it retries with a thousandth of the gap as the step, over and over.
 
 Fix: the controller's outputs follow their clock by 200 ps (model/controller.sp), longer than the largest step of the model benches (100 ps), so an output always leaves with a positive delay. The model bench also drives ref with tanh edges like the model's fb, because the first stall came at an edge of the pulse source. The whole ramp then ran in 281 CPU s (203 s user, 78 s system) at typical with no stall.
+
+At ff the ramp stalled again with both fixes in (make model, about 141 us into the run, after some 20 minutes; the run was stopped by hand), so the cause is not fully found. The fast corner has no ramp figure yet.

@@ -1,0 +1,12 @@
+# wincmp: 4-fin precharge on the old clock buffer
+
+Raising the precharge devices M17, M18, M43 and M44 from 1 to 4 fins closed the cold operating point (see the note on the core's operating point at cold), but the CI run of that change failed at the fast corner in two places (schematic):
+
+- bench loop: the open-loop probe at code 48 stopped 132 ps into the run with "timestep too small" at node ref;
+- bench model: the cdac-current operating point at code 36, -40 °C, failed (node xcdac.code0_b).
+
+The internal clock of wincmp (clk, buffered from ref by M3 to M6) now drives 20 precharge fins where it drove 8, with the same 3-fin and 2-fin inverter, so its edges slowed by about a factor of two. Copies of the two failing decks with the CI run's netlists reproduced both failures, and both passed with M5 and M6 at 6 and 4 fins (and with the precharge devices at 2 fins). We did not find why the slower clock stops ngspice at ref, one stage before it.
+
+With M5 and M6 at 6 and 4 fins the clock edges are as before, and the cold operating point stays closed: bench opcheck at -40 °C gave 0 failures of 30 (make opcheck, schematic). The loop bench at ff then stopped at node ref in another open-loop run, which the note on the loop bench's reference node follows up.
+
+Outcome: both wincmp changes were taken back, because the loop bench at ff ran to the end in CI with wincmp as drawn before them. They come back once the loop bench's integration holds at every corner.
