@@ -64,11 +64,11 @@ Every row of the specification and the project's own rows. Unless a row names an
 | fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.041 to 1.240 (-40 °C), 0.923 to 1.075 (125 °C) | 0.999 to 1.204, 0.887 to 1.038 | 1.083 to 1.286, 0.964 to 1.124 | bench gain, schematic, tails of 5, 14 and 40 µA |
 | dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
-The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 2,040 to 2,160 CPU seconds, past the 30 minutes that a corner should take, which stands on `signoff/pending`. The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
+The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 1,724 to 1,889 CPU seconds, near or past the 30 minutes that a corner should take, which stands on `signoff/pending` (loop_cpu). The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
 
 The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. In `make model` every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt and stepped three times at ss (codes 48 to 51), with no slip at either. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt and 2.38 ps at ss (the largest step taken was 2.18 ps). At ff the fits ran (two cdac-current decks found their operating point only with wincmp evaluating, and the bias settling came from a run at 25 °C, because none exists with en low at -40 °C), the cold starts locked, and the ramp stalled after about 141 µs. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C. This run used wincmp with 4-fin precharge and a larger clock inverter, a change since taken back; wincmp enters the fits only as a DC load on the fine amplifier, where its two clock phases give the same currents to eight digits. The bench took 1,375 to 1,384 CPU s at tt and ss, so it stays out of signoff run beside the loop bench (see `signoff/pending`).
 
-The CI run of this tree on a clean clone with an empty HOME exited 0 in 2,237 s on 8 cores: 171 tests passed, and `signoff run` ended SIGNOFF OPEN with 16 of 32 spec items passed, the logic fault caught, and every failure on `signoff/pending`. Its bench CPU times, from its log: loop 2,037 to 2,162 s a corner, dutydet 209 to 282 s, gain 139 to 157 s, logic 49 s.
+The CI run of this tree on a clean clone with an empty HOME exited 0 in 1,969 s on 8 cores: 176 tests passed, and `signoff run` ended SIGNOFF OPEN with 16 of 32 spec items passed, the logic fault caught, and every failure on `signoff/pending`. The whole run used 141 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 1,724 to 1,889 s a corner, dutydet 222 to 306 s, gain 137 to 152 s, logic 62 to 68 s, divider 46 to 54 s.
 
 ## Running it
 
