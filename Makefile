@@ -45,7 +45,7 @@ opcheck: netlists
 	  $(PYTHON) benches/record.py build/signoff/opcheck opcheck op_code0_search1 op_code0_search0 op_code21_search1 op_code21_search0 op_code40_search1 op_code40_search0 op_code48_search1 op_code48_search0 op_code63_search1 op_code63_search0 op_failures cpu_s; } > doc/runs/opcheck.md
 
 # The model bench fits the model at the corner and runs the cold starts and the 200 us ramp. It costs
-# about 1,250 CPU s a corner, which would take CI past its budget of 200 CPU minutes beside the loop
+# about 1,400 CPU s a corner, which would take CI past its budget of 200 CPU minutes beside the loop
 # bench, so it runs here and its figures are recorded.
 model: netlists
 	@mkdir -p build doc/runs

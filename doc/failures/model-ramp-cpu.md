@@ -6,4 +6,4 @@ Cause: d_cosim. Icarus reports a new output at its own whole-picosecond time, wh
 
 Fix: the controller's outputs follow their clock by 200 ps (model/controller.sp), longer than the largest step of the model benches (100 ps), so an output always leaves with a positive delay. The model bench also drives ref with tanh edges like the model's fb, because the first stall came at an edge of the pulse source. The whole ramp then ran in 281 CPU s (203 s user, 78 s system) at typical with no stall.
 
-At ff the ramp stalled again with both fixes in (make model, about 141 us into the run, after some 20 minutes; the run was stopped by hand), so the cause is not fully found. The fast corner has no ramp figure yet.
+At ff the ramp stalled again with both fixes in (make model: the controller logged no event after about 141 us, and the run was stopped after some 20 minutes, against about 5 at tt and ss), so the cause is not fully found. The fast corner has no ramp figure yet.
