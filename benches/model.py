@@ -72,7 +72,9 @@ xctrl ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
 + lock lol cal_fail searching vdd 0 lecuro_ctrl_xspice
 
-.options method=trap
+* Gear, because with trap the ramp at ff spent stretches of a nanosecond at 12 to 50 fs steps
+* (the failure note on the model ramp).
+.options method=gear
 .save {' '.join(SAVED)}
 .control
 set num_threads=1
