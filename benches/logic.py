@@ -54,6 +54,13 @@ DUTY_LIMIT = 1.5
 # Fine shares the case files aim for, as a part of the way from the window's top edge (0.63) to
 # the most the loop can hold. Beyond that the loop slips and the counts go wrong.
 CAL_FAIL_REACH = 0.5
+# The bias is still settling through the cases (bias_tau_slow is some microseconds), and a 1 % low
+# current needs about 0.1 more fine share, so the case files aim at the bias of the moment: en rises
+# three cycles after its write, bias_fast holds for 80 cycles and the search takes 464.
+EN_DELAY = 3
+BIAS_FAST_CYCLES = 80
+SEARCH_CYCLES = 464
+CAL_FAIL_CYCLES = 1100
 DRIFT_END_REACH = 0.6
 DRIFT_START_SHARE = 0.55
 DRIFT_HOT = 125.0
@@ -197,15 +204,16 @@ def read_params(path):
     return read_params_text(path.read_text())
 
 
-def ring_ghz(params, code, share, temperature):
-    """Output frequency of the model at a code, fine share and die temperature, with the bias settled."""
+def ring_ghz(params, code, share, temperature, level=1.0):
+    """Output frequency of the model at a code, fine share and die temperature, with the bias at
+    `level` of its settled current."""
     t = temperature
     weights = ((t - 25) * (t - 125) / ((-40 - 25) * (-40 - 125)),
                (t + 40) * (t - 125) / ((25 + 40) * (25 - 125)),
                (t + 40) * (t - 25) / ((125 + 40) * (125 - 25)))
     coarse = weights[0] * params["coarse_m40"] + weights[1] + weights[2] * params["coarse_125"]
     tail = weights[0] * params["tail_m40"] + weights[1] + weights[2] * params["tail_125"]
-    current = params[f"coarse_{code}"] * coarse + share * params[f"tail_{code}"] * tail
+    current = level * (params[f"coarse_{code}"] * coarse + share * params[f"tail_{code}"] * tail)
     u = math.log(min(max(current, params["ring_imin"]), params["ring_imax"]) / 100e-6)
     log_f = 0.0
     for weight, name in zip(weights, ("m40", "25", "125")):
@@ -213,20 +221,33 @@ def ring_ghz(params, code, share, temperature):
     return math.exp(log_f) * min(max(current, 0) / params["ring_imin"], 1) * 1e-9
 
 
-def share_needed(params, code, target, temperature):
+def share_needed(params, code, target, temperature, level=1.0):
     """Fine share at which the code runs at the target, by bisection over 0 to 1 (clipped)."""
     low, high = 0.0, 1.0
-    if ring_ghz(params, code, 1.0, temperature) < target:
+    if ring_ghz(params, code, 1.0, temperature, level) < target:
         return 1.0 + 1e-3
-    if ring_ghz(params, code, 0.0, temperature) > target:
+    if ring_ghz(params, code, 0.0, temperature, level) > target:
         return -1e-3
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if ring_ghz(params, code, middle, temperature) < target:
+        if ring_ghz(params, code, middle, temperature, level) < target:
             low = middle
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def bias_level(params, cycle):
+    """Bias current of the model as a share of its settled value at a reference cycle, after en at
+    ENABLE_CYCLE + EN_DELAY with bias_fast for BIAS_FAST_CYCLES."""
+    fast = BIAS_FAST_CYCLES * REF_PERIOD
+    after = (cycle - ENABLE_CYCLE - EN_DELAY) * REF_PERIOD
+    if after <= 0:
+        return 0.0
+    if after <= fast:
+        return 1.0 - math.exp(-after / params["bias_tau_fast"])
+    released = 1.0 - math.exp(-fast / params["bias_tau_fast"])
+    return 1.0 - (1.0 - released) * math.exp(-(after - fast) / params["bias_tau_slow"])
 
 
 def share_reach(params):
@@ -258,29 +279,35 @@ def make_cases():
     cal_fail_share = round(0.63 + CAL_FAIL_REACH * (most - 0.63), 3)
     drift_end_share = round(0.63 + DRIFT_END_REACH * (most - 0.63), 3)
 
-    # 8 GHz beyond code 63's window but inside its hold range
-    factor = target / ring_ghz(params, 63, cal_fail_share, 25)
+    # 8 GHz beyond code 63's window but inside its hold range, halfway through the tracking
+    search_end = ENABLE_CYCLE + EN_DELAY + BIAS_FAST_CYCLES + SEARCH_CYCLES
+    level = bias_level(params, (search_end + CAL_FAIL_CYCLES) / 2)
+    factor = target / ring_ghz(params, 63, cal_fail_share, 25, level)
     header = (f"* Lecuro model fits with every band {factor:.4f} times the typical fits, so that 8 GHz needs\n"
-              f"* a fine share of {cal_fail_share} at code 63 and 25 C: beyond the window, inside the hold range.\n"
+              f"* a fine share of {cal_fail_share} at code 63 and 25 C with the bias at {level:.4f} of its settled\n"
+              f"* current: beyond the window, inside the hold range.\n"
               + source)
     FITS_LOW_BANDS.write_text(header + shift_bands(text, params, factor))
 
     # 8 GHz inside code 63's window at 25 C, and a cdac current that falls with heat until 8 GHz
     # needs a share beyond the window at 125 C
-    factor = target / ring_ghz(params, 63, DRIFT_START_SHARE, 25)
+    start_level = bias_level(params, DRIFT_FROM)
+    end_level = bias_level(params, DRIFT_FROM + DRIFT_CYCLES)
+    factor = target / ring_ghz(params, 63, DRIFT_START_SHARE, 25, start_level)
     shifted = read_params_text(shift_bands(text, params, factor))
-    low, high = 0.5, 1.0
+    low, high = 0.5, 2.0
     for _ in range(60):
         middle = 0.5 * (low + high)
         trial = dict(shifted, coarse_125=shifted["coarse_125"] * middle, tail_125=shifted["tail_125"] * middle)
-        if share_needed(trial, 63, target, DRIFT_HOT) > drift_end_share:
+        if share_needed(trial, 63, target, DRIFT_HOT, end_level) > drift_end_share:
             low = middle
         else:
             high = middle
     scale = 0.5 * (low + high)
     header = (f"* Lecuro model fits with every band {factor:.4f} times the typical fits and the cdac current at\n"
               f"* 125 C scaled by {scale:.4f}, so that 8 GHz needs x = {DRIFT_START_SHARE} at code 63 and 25 C\n"
-              f"* and x = {drift_end_share} at {DRIFT_HOT:.0f} C: heating exhausts the coarse code.\n"
+              f"* and x = {drift_end_share} at {DRIFT_HOT:.0f} C: heating exhausts the coarse code. The bias is\n"
+              f"* taken at {start_level:.4f} and {end_level:.4f} of its settled current at the two ends.\n"
               + source)
     FITS_DRIFT.write_text(header + fits_with_text(shift_bands(text, params, factor), {
         "coarse_125": shifted["coarse_125"] * scale, "tail_125": shifted["tail_125"] * scale}))
@@ -611,7 +638,7 @@ def main():
             ModelRun("cold_6g", [(1, 1, 63), (ENABLE_CYCLE, 0, ctrl(ratio=0))], 1000),
             ModelRun("cold_7g_change", [(ENABLE_CYCLE, 0, ctrl(ratio=1)), (CHANGE_CYCLE, 0, ctrl(ratio=2)),
                                         (RESTART_CYCLE, 0, ctrl(ratio=2, restart=1))], RESTART_CYCLE + 1100),
-            ModelRun("cal_fail", [(ENABLE_CYCLE, 0, ctrl(ratio=2))], 1100, fits=FITS_LOW_BANDS),
+            ModelRun("cal_fail", [(ENABLE_CYCLE, 0, ctrl(ratio=2))], CAL_FAIL_CYCLES, fits=FITS_LOW_BANDS),
             ModelRun("drift", [(ENABLE_CYCLE, 0, ctrl(ratio=2))], DRIFT_FROM + DRIFT_CYCLES + 1000,
                      fits=FITS_DRIFT, tdie=ramp),
         ]

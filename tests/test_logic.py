@@ -56,6 +56,30 @@ def test_share_needed_known_answer_and_ends():
     assert logic.share_needed(params, 63, 7.0, 25) < 0
 
 
+def test_ring_frequency_follows_the_bias_level():
+    params = flat_params()
+    # slope 1: the frequency scales with the current, so 0.9 of the bias gives 0.9 of the frequency
+    assert logic.ring_ghz(params, 10, 0.5, 25, 0.9) == pytest.approx(7.2)
+    # 0.9 of 90 uA plus x of 18 uA makes 100 uA at x = 19 / 18
+    assert logic.share_needed(params, 10, 8.0, 25, 0.9) > 1
+
+
+def test_bias_level_known_answers():
+    params = {"bias_tau_fast": 100e-9, "bias_tau_slow": 2e-6}
+    en = logic.ENABLE_CYCLE + logic.EN_DELAY
+    release = en + logic.BIAS_FAST_CYCLES
+    assert logic.bias_level(params, en) == 0.0
+    # 25 cycles of 4 ns is one fast time constant
+    assert logic.bias_level(params, en + 25) == pytest.approx(1 - math.exp(-1))
+    at_release = 1 - math.exp(-3.2)
+    assert logic.bias_level(params, release) == pytest.approx(at_release)
+    # 500 cycles after the release is one slow time constant
+    assert logic.bias_level(params, release + 500) == pytest.approx(1 - (1 - at_release) * math.exp(-1))
+    # the fast constant, not the slow one, sets the level before the release
+    swapped = {"bias_tau_fast": 2e-6, "bias_tau_slow": 100e-9}
+    assert logic.bias_level(swapped, en + 25) < 0.1
+
+
 def test_shift_bands_scales_every_band():
     params = flat_params()
     text = "".join(f".param {name} = {value!r}\n" for name, value in params.items())
