@@ -45,7 +45,8 @@ FIRST_LEVELS = (0.10, 0.14)
 PROBE_LEVEL = 0.12
 
 # At ss the loop's slow mode is near 40 ns, so 120 ns from a 20 degree error did not settle and 180 ns
-# does. 2.4 ps is 52 steps of the 8 GHz cycle; at 4 ps the 200 ohm reference node stops the run.
+# does. 2.4 ps is 52 steps of the 8 GHz cycle. At ff a 3.0 ps step already stops the run, with or
+# without capacitance at ref, and the growth that stops it starts at the refbuf output.
 LOOP_STOP = float(os.environ.get("LECURO_LOOP_NS", "180")) * 1e-9
 STEP = float(os.environ.get("LECURO_LOOP_STEP_PS", "2.4")) * 1e-12
 
