@@ -33,7 +33,7 @@ The capacitor at ref does not change the band centre, and it does not change the
 
 Gear moves the band centre by -0.2 % at 2.4 ps and by -0.56 % at 3.6 ps, and it does not save iterations. Looser abstol (1e-10) or vntol (1e-5) at 3.6 ps did not cut the iterations either (10,949 and 10,771).
 
-Whole bench runs at tt and ss with a longer trap step and no capacitance at ref (runs `loop_tt_s36`, `loop_ss_s36` and `loop_ss_s30`) show what the step does to the lock figures. At ss the settled delay moves by 16 ps at 3.6 ps, more than we would accept for a figure that should not move, and no step that runs brings a corner to 1,000 CPU s (the nearest is 1,160 s at ss with 3.6 ps). CPU times on this shared machine vary by about 10 % between identical runs (72.8 to 84.5 s for three copies of the tt code 39 deck at 2.4 ps).
+Whole bench runs at tt and ss with a longer trap step and no capacitance at ref (runs `loop_tt_s36`, `loop_ss_s36` and `loop_ss_s30`) show what the step does to the lock figures. At ss the settled delay moves by 16 ps at 3.6 ps, more than we would accept for a figure that should not move, and no step that runs brings a corner to 1,000 CPU s (the nearest is 1,160 s at ss with 3.6 ps). CPU times on this shared machine vary by about 10 % between identical runs (75.2 to 84.5 s for four runs of the tt code 39 deck at 2.4 ps that took the same 14,938 iterations).
 
 | Figure | tt 2.4 ps | tt 3.6 ps | ss 2.4 ps | ss 3.0 ps | ss 3.6 ps |
 |---|---|---|---|---|---|
