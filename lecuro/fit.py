@@ -215,6 +215,8 @@ class Corner:
     cpu: float = 0.0
     runs: list = field(default_factory=list)
     retried: list = field(default_factory=list)
+    fallbacks: list = field(default_factory=list)
+    bias_levels: dict = field(default_factory=dict)
 
     @classmethod
     def from_environment(cls):
@@ -254,6 +256,11 @@ class Corner:
         # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
         if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
             raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
+        # The transient operating point is cut short in every deck (CONTROL_HEAD), so its answer is
+        # not an operating point and the deck counts as failed.
+        if "Transient op" in log:
+            raise FitError(f"ngspice found no operating point for {name} without its transient fallback; "
+                           f"see {self.folder / (name + '.log')}")
         return log
 
 
@@ -306,8 +313,11 @@ vhigh high 0 {{vdd}}
 """
 
 
+# ngspice's last resort for an operating point is a 10 us transient, which took up to 300 CPU s on
+# a failing share deck at -40 C and never found one in the fit. One picosecond keeps a failure cheap.
 CONTROL_HEAD = """.control
 set num_threads=1
+optran 1 1 1 1p 1p 0
 set wr_singlescale
 set wr_vecnames
 """
@@ -320,24 +330,32 @@ CONTROL_TAIL = """echo analysis done
 
 # Coarse and tail currents at every code
 
-def measure_currents(corner, temperature, vrep, step=1, last=CODES - 1):
-    """DC currents of the cdac at every `step`-th code into the fine amplifier (search set, so it sits
-    at the replica level) and the ring's input. Returns the coarse current, the tail's steered part
-    and the fine share at the replica level, one entry a code."""
-    codes = np.arange(0, last + 1, step)
-    saved = ["i(vcoarse)", "i(vtail)", "i(vfine)", "i(vwa)", "i(vwb)"]
-    rows = []
-    # Each code gets its own deck. The first holds the bias and gives vbp, and the others hold vbp at
-    # that level with a source, because the cdac loads vbp with its gates only. A DC sweep over the
-    # code, a fresh start at each code and a start from the last code's bias nodes all lose the bias
-    # core (node core_p1) at some codes (see the failure note on the cdac operating points).
-    vbp = None
-    for code in codes:
-        bias = "xbias en 0 vbp vbn vdd 0 bias" if vbp is None else f"vvbp vbp 0 {vbp:.9f}"
+# The held-vbp decks look for their operating point by source stepping alone, which takes about a
+# fifth of the CPU of the gmin stepping that ngspice falls back to from a fresh start. Below 25 C
+# source stepping finds nothing (at -40 C every node goes to nan), so there it runs at 25 C and a DC
+# sweep of the temperature in 5 C steps carries the solution down. The optran line keeps ngspice's
+# own transient fallback to one picosecond so that a failed attempt is cheap; its answer is never used.
+SWEEP_FROM = 25.0
+SWEEP_STEP = 5.0
+STEPPING_ONLY = "optran 0 0 1 1p 1p 0\n"
 
-        def build(clock, code=code, bias=bias):
-            lines = [deck_head(corner, f"cdac currents at code {code}, {temperature:g} C", temperature)]
-            lines.append(f"""ven en 0 {{vdd}}
+
+def stepped_temperatures(temperature, start=SWEEP_FROM, step=SWEEP_STEP):
+    """Temperatures from `start` to `temperature` in steps of at most `step`, both ends included."""
+    count = math.ceil(abs(temperature - start) / step - 1e-9)
+    if count == 0:
+        return [start]
+    return [start + (temperature - start) * k / count for k in range(count + 1)]
+
+
+def stepping_failed(log):
+    """Whether an operating point came from anything but a completed source stepping."""
+    return "Source stepping completed" not in log or "Transient op" in log
+
+
+def currents_circuit(corner, code, temperature, vrep, bias, clock, deck_temperature):
+    lines = [deck_head(corner, f"cdac currents at code {code}, {temperature:g} C", deck_temperature)]
+    lines.append(f"""ven en 0 {{vdd}}
 vsearch search 0 {{vdd}}
 vrep vrep 0 {vrep:.6f}
 vfilt vfilt 0 {vrep:.6f}
@@ -352,13 +370,72 @@ vwb wb wbl 0
 xwin wal wbl {clock} fh fl vdd 0 wincmp
 xring ictl 0 ra rb rc vdd 0 ring
 """)
-            control = [CONTROL_HEAD, "op\n"]
-            control += [f"print {column}\n" for column in saved + ["v(vbp)"]]
-            return "".join(lines) + "".join(control) + CONTROL_TAIL
+    return "".join(lines)
 
-        log = run_window_either(corner, f"currents_{temperature:g}_{code}", build)
-        values = printed(log, saved + ["v(vbp)"])
-        vbp = values["v(vbp)"] if vbp is None else vbp
+
+def stepped_currents(corner, code, temperature, vrep, vbp, saved):
+    """Currents at one code with vbp held, by source stepping, and below SWEEP_FROM by a DC sweep of
+    the temperature from there. Returns the printed values, or None where the stepping failed."""
+    name = f"currents_{temperature:g}_{code}"
+    steps = [temperature] if temperature >= SWEEP_FROM else stepped_temperatures(temperature)
+    text = currents_circuit(corner, code, temperature, vrep, f"vvbp vbp 0 {vbp:.9f}", "0", steps[0])
+    control = [CONTROL_HEAD, STEPPING_ONLY]
+    if len(steps) == 1:
+        control.append("op\n")
+        control += [f"print {column}\n" for column in saved]
+    else:
+        step = (steps[1] - steps[0])
+        control.append(f"dc temp {steps[0]:.6g} {steps[-1]:.6g} {step:.9g}\n")
+        control.append(f"wrdata {name}.data {' '.join(saved)}\n")
+    try:
+        log = corner.run(name, text + "".join(control) + CONTROL_TAIL)
+    except FitError:
+        return None
+    if stepping_failed(log):
+        return None
+    if len(steps) == 1:
+        return printed(log, saved)
+    sweep, columns = read_sweep(corner.folder / f"{name}.data", saved)
+    if sweep.size != len(steps) or abs(sweep[-1] - temperature) > 1e-6:
+        raise FitError(f"{name}: the temperature sweep ended at {sweep[-1]:g} C, not {temperature:g} C")
+    return {column: float(columns[column][-1]) for column in saved}
+
+
+def measure_currents(corner, temperature, vrep, step=1, last=CODES - 1):
+    """DC currents of the cdac at every `step`-th code into the fine amplifier (search set, so it sits
+    at the replica level) and the ring's input. Returns the coarse current, the tail's steered part
+    and the fine share at the replica level, one entry a code."""
+    codes = np.arange(0, last + 1, step)
+    saved = ["i(vcoarse)", "i(vtail)", "i(vfine)", "i(vwa)", "i(vwb)"]
+    rows = []
+    # Each code gets its own deck. The first holds the bias and gives vbp, and the others hold vbp at
+    # that level with a source, because the cdac loads vbp with its gates only. A DC sweep over the
+    # code, a fresh start at each code and a start from the last code's bias nodes all lose the bias
+    # core (node core_p1) at some codes (see the failure note on the cdac operating points).
+    vbp = None
+    stepping = True
+    for code in codes:
+        values = None
+        if vbp is not None and stepping:
+            values = stepped_currents(corner, code, temperature, vrep, vbp, saved)
+            # One failure is enough to send the rest of this temperature to the full search
+            if values is None:
+                stepping = False
+                corner.fallbacks.append(f"currents_{temperature:g}_{code}")
+        if values is None:
+            bias = "xbias en 0 vbp vbn vdd 0 bias" if vbp is None else f"vvbp vbp 0 {vbp:.9f}"
+
+            def build(clock, code=code, bias=bias):
+                control = [CONTROL_HEAD, "op\n"]
+                control += [f"print {column}\n" for column in saved + ["v(vbp)"]]
+                return (currents_circuit(corner, code, temperature, vrep, bias, clock, temperature)
+                        + "".join(control) + CONTROL_TAIL)
+
+            name = f"currents_{temperature:g}_{code}" + ("" if vbp is None else "_full")
+            log = run_window_either(corner, name, build)
+            values = printed(log, saved + ["v(vbp)"])
+            if vbp is None:
+                vbp = corner.bias_levels[temperature] = values["v(vbp)"]
         rows.append([values[column] for column in saved])
     columns = dict(zip(saved, np.array(rows).T))
     coarse = columns["i(vcoarse)"]
@@ -429,7 +506,11 @@ xring_c{code} ictl_c{code} run out1_c{code} out2_c{code} out3_c{code} vdd 0 ring
 DETECTOR_DELAYS = (0.4e-9, 0.7e-9, 1.0e-9, 1.3e-9, 1.6e-9)
 DETECTOR_WINDOW = 4e-9
 DETECTOR_STOP = 20e-9
-DETECTOR_STEP = 2e-12
+# The deck runs at the first step and again at the next one wherever ngspice gives up. At 5 and 3 ps
+# the levels came within 0.05 mV of the 2 ps run at all three corners, but at the fast corner 5 ps
+# stops with "timestep too small" at the first reference edge (see the failure note on the fit's
+# time step), which costs about 4 CPU seconds a deck.
+DETECTOR_STEPS = (5e-12, 3e-12, 2e-12)
 # Each filter starts this far above its guessed level, so that its settling is always measurable.
 DETECTOR_KICK = 0.03
 # A filter whose averages move by less than this has settled before the first window.
@@ -464,10 +545,18 @@ nwb{index} wb{index} wb{index} 0 0 nmos_slvt l=20n nfin=4
     saved = [f"v(vfilt{index})" for index in range(len(DETECTOR_DELAYS))] + [f"v(vrep{middle})"]
     name = f"detector_{temperature:g}"
     lines.append(".options method=trap\n")
-    control = [CONTROL_HEAD, f"tran {DETECTOR_STEP:.1e} {DETECTOR_STOP:.3e} 0 {DETECTOR_STEP:.1e} uic\n",
-               f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
-    corner.run(name, "".join(lines) + "".join(control))
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
+    for step in DETECTOR_STEPS:
+        run = f"{name}_{step * 1e12:.0f}ps"
+        control = [CONTROL_HEAD, f"tran {step:.1e} {DETECTOR_STOP:.3e} 0 {step:.1e} uic\n",
+                   f"wrdata {run}.data {' '.join(saved)}\n", CONTROL_TAIL]
+        try:
+            corner.run(run, "".join(lines) + "".join(control))
+            break
+        except FitError:
+            if step == DETECTOR_STEPS[-1]:
+                raise
+            corner.fallbacks.append(run)
+    time, columns = measure.read_wrdata(corner.folder / f"{run}.data", saved)
 
     def settled(column):
         averages = [measure.mean_value(time, columns[column], DETECTOR_STOP - (3 - k) * DETECTOR_WINDOW,
@@ -494,18 +583,21 @@ nwb{index} wb{index} wb{index} 0 0 nmos_slvt l=20n nfin=4
 SHARE_SPAN = 0.12
 
 
-def measure_share(corner, temperature, codes, vrep):
+def measure_share(corner, temperature, codes, vrep, vbp=None):
     """DC sweep of vfilt about vrep with the tail from the cdac at each code; returns the differences
-    vrep - vfilt and the share x at each code."""
+    vrep - vfilt and the share x at each code. Where the deck finds no operating point in either
+    phase and `vbp` is given, it runs again with a source holding vbp at that level in place of the
+    bias."""
     name = f"share_{temperature:g}"
     saved = [f"share{code}" for code in codes]
+    bias = "xbias en 0 vbp vbn vdd 0 bias"
 
     def build(clock):
         lines = [deck_head(corner, f"fine share against vrep - vfilt, {temperature:g} C", temperature)]
         lines.append(f"""ven en 0 {{vdd}}
 vrep vrep 0 {vrep:.6f}
 vfilt vfilt 0 {vrep:.6f}
-xbias en 0 vbp vbn vdd 0 bias
+{bias}
 """)
         for code in codes:
             lines.append(f"""xcdac{code} {bit_nodes(code)} vbp coarse{code} tail{code} vdd 0 cdac
@@ -524,7 +616,15 @@ xring{code} ictl{code} 0 ra{code} rb{code} rc{code} vdd 0 ring
         control += [f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
         return "".join(lines) + "".join(control)
 
-    run_window_either(corner, name, build)
+    try:
+        run_window_either(corner, name, build)
+    except FitError:
+        if vbp is None:
+            raise
+        corner.fallbacks.append(name)
+        bias = f"vvbp vbp 0 {vbp:.9f}"
+        name = f"{name}_held"
+        run_window_either(corner, name, build)
     sweep, columns = read_sweep(corner.folder / f"{name}.data", saved)
     return vrep - sweep, [columns[column] for column in saved]
 
@@ -574,7 +674,8 @@ xring ictl 0 ra rb rc vdd 0 ring
 
 # Bias settling with and without bias_fast
 
-BIAS_STOP = 10e-6
+# The fast copy has settled within 0.02 % by 7 us at every corner, and the slow one has passed 63 %.
+BIAS_STOP = 7e-6
 BIAS_EN = 10e-9
 BIAS_FAST = 320e-9
 BIAS_EDGE = 1e-9
@@ -813,7 +914,11 @@ def measure_and_fit(corner, say=print):
         figures[f"band_code_{ratio}"] = code
     share_fit = {}
     for temperature in TEMPERATURES:
-        differences, shares = measure_share(corner, temperature, sorted(set(band_codes.values())), detector[temperature][3])
+        # At -40 C this deck finds its operating point or not depending on vrep to a few microvolts,
+        # with the bias in and with vbp held alike, but never failed both ways (see the failure note
+        # on the fit CPU time).
+        differences, shares = measure_share(corner, temperature, sorted(set(band_codes.values())),
+                                            detector[temperature][3], corner.bias_levels[temperature])
         fitted = {code: fit_share(differences, share) for code, share in zip(sorted(set(band_codes.values())), shares)}
         centre, width, low, high, error = fitted[band_codes[32]]
         label = LABELS[temperature]

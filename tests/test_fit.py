@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -370,3 +371,118 @@ def test_settle_within_a_tolerance_has_no_pole():
         fit.settle(0.0826117, 0.0825094, 0.0826069, settled_within=10e-6)
     final, ratio = fit.settle(0.10, 0.08, 0.07, settled_within=10e-6)
     assert final == pytest.approx(0.06) and ratio == pytest.approx(0.5)
+
+
+# Stepped operating points of the cdac decks
+
+def test_stepped_temperatures_reach_the_corner_in_short_steps():
+    down = fit.stepped_temperatures(-40.0)
+    assert down[0] == 25.0 and down[-1] == -40.0 and len(down) == 14
+    assert np.all(np.diff(down) == pytest.approx(-5.0))
+    up = fit.stepped_temperatures(125.0)
+    assert up[0] == 25.0 and up[-1] == 125.0 and len(up) == 21
+    assert fit.stepped_temperatures(25.0) == [25.0]
+    odd = fit.stepped_temperatures(-38.0)
+    assert odd[-1] == -38.0 and np.all(np.abs(np.diff(odd)) <= 5.0) and np.all(np.diff(odd) < 0)
+
+
+def test_stepping_failed_takes_only_a_completed_source_stepping():
+    assert not fit.stepping_failed("Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert fit.stepping_failed("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert fit.stepping_failed("Note: Starting source stepping\nNote: Transient op started\n"
+                               "Note: Transient op finished successfully\n")
+    assert fit.stepping_failed("Note: Source stepping completed\nNote: Transient op started\n")
+    assert fit.stepping_failed("")
+
+
+class ScriptedCorner(fit.Corner):
+    """A corner whose decks are not run: each run writes the given log and sweep file."""
+
+    def __init__(self, folder, log, sweep):
+        super().__init__(folder, folder / "header.spice", folder / "cells.spice", 0.7, -40.0)
+        self.header.write_text(".temp -40\n")
+        self.log, self.sweep = log, sweep
+        self.decks = []
+
+    def run(self, name, text):
+        self.runs.append((name, 0.0))
+        self.decks.append(text)
+        if self.sweep is not None:
+            (self.folder / f"{name}.data").write_text(self.sweep)
+        if "analysis done" not in self.log:
+            raise FitError(f"ngspice failed on {name}")
+        return self.log
+
+
+SAVED = ["i(vcoarse)", "i(vtail)", "i(vfine)", "i(vwa)", "i(vwb)"]
+STEPPED_LOG = "Note: Starting source stepping\nNote: Source stepping completed\nanalysis done\n"
+
+
+def sweep_text(temperatures, last):
+    rows = [" temp-sweep " + " ".join(SAVED)]
+    for temperature in temperatures:
+        values = last if temperature == temperatures[-1] else [1.0] * 5
+        rows.append(f" {temperature:g} " + " ".join(f"{value:g}" for value in values))
+    return "\n".join(rows) + "\n"
+
+
+def test_stepped_currents_take_the_last_sweep_point(tmp_path):
+    last = [1e-4, 2e-5, 8e-6, 1e-6, 1.1e-6]
+    corner = ScriptedCorner(tmp_path, STEPPED_LOG, sweep_text(fit.stepped_temperatures(-40.0), last))
+    values = fit.stepped_currents(corner, 5, -40.0, 0.08, 0.45, SAVED)
+    assert [values[column] for column in SAVED] == last
+    assert "header_25.spice" in corner.decks[-1] and "dc temp 25 -40 -5" in corner.decks[-1]
+
+
+def test_stepped_currents_reject_a_sweep_that_stops_short(tmp_path):
+    short = fit.stepped_temperatures(-40.0)[:-1]
+    corner = ScriptedCorner(tmp_path, STEPPED_LOG, sweep_text(short, [1e-4] * 5))
+    with pytest.raises(FitError):
+        fit.stepped_currents(corner, 5, -40.0, 0.08, 0.45, SAVED)
+
+
+def test_stepped_currents_give_nothing_where_stepping_failed(tmp_path):
+    sweep = sweep_text(fit.stepped_temperatures(-40.0), [1e-4] * 5)
+    gmin = ScriptedCorner(tmp_path, "Note: Dynamic gmin stepping completed\nanalysis done\n", sweep)
+    assert fit.stepped_currents(gmin, 5, -40.0, 0.08, 0.45, SAVED) is None
+    aborted = ScriptedCorner(tmp_path, "Note: Starting source stepping\n", sweep)
+    assert fit.stepped_currents(aborted, 5, -40.0, 0.08, 0.45, SAVED) is None
+
+
+def test_stepped_currents_above_the_sweep_start_need_no_sweep(tmp_path):
+    log = STEPPED_LOG.replace("analysis done", "".join(
+        f"{column} = {value:g}\n" for column, value in zip(SAVED, (1e-4, 2e-5, 8e-6, 1e-6, 1.1e-6)))
+        + "analysis done")
+    corner = ScriptedCorner(tmp_path, log, None)
+    values = fit.stepped_currents(corner, 5, 125.0, 0.08, 0.45, SAVED)
+    assert values["i(vtail)"] == 2e-5 and values["i(vwb)"] == 1.1e-6
+    assert "header_125.spice" in corner.decks[-1] and "dc temp" not in corner.decks[-1]
+
+
+def fake_ngspice(folder, monkeypatch, output):
+    tool = folder / "bin"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text("#!/bin/sh\nprintf '%s' '" + output + "'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    return fit.Corner(folder, folder / "header.spice", folder / "cells.spice", 0.7, 25.0)
+
+
+def test_run_takes_a_deck_that_ends_its_analysis(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "Note: Dynamic gmin stepping completed\nanalysis done\n")
+    assert "analysis done" in corner.run("deck", "* deck\n")
+    assert [name for name, _ in corner.runs] == ["deck"]
+
+
+def test_run_rejects_a_transient_operating_point(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "Note: Transient op started\nNote: Transient op finished "
+                          "successfully\nanalysis done\n")
+    with pytest.raises(FitError):
+        corner.run("deck", "* deck\n")
+
+
+def test_run_rejects_an_aborted_analysis(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "dc simulation(s) aborted\nanalysis done\n")
+    with pytest.raises(FitError):
+        corner.run("deck", "* deck\n")
