@@ -674,8 +674,7 @@ xring ictl 0 ra rb rc vdd 0 ring
 
 # Bias settling with and without bias_fast
 
-# The fast copy has settled within 0.02 % by 7 us at every corner, and the slow one has passed 63 %.
-BIAS_STOP = 7e-6
+BIAS_STOP = 10e-6
 BIAS_EN = 10e-9
 BIAS_FAST = 320e-9
 BIAS_EDGE = 1e-9

@@ -37,4 +37,4 @@ These were checked on the waveforms of the full run, without new decks.
 | share sweep at 4 mV | fine_width up to +0.97 % (ss, -40 C) |
 | share sweep at 6 mV | fine_width up to +2.1 % |
 | ring run of 2.5 ns | frequencies within 0.04 %, but the cubic's upper coefficients moved by up to 1.6 % |
-| bias run of 6 us | bias_tau_fast +0.33 % at ss, 125 C (8 us: +0.09 %) |
+| bias run of 6 us | bias_tau_fast +0.33 % at ss, 125 C (8 us: +0.09 %). A 7 us run had a quarter fewer time points than the 10 us run but took as much CPU at typical (58.5 against 59.7 s), since most of it goes to the short steps after en and bias_fast change. |
