@@ -462,7 +462,25 @@ def measure_ring(corner, temperature, currents, check_codes, vrep):
     """Transients of the ring driven by fixed input currents, and of bias, cdac, fine amplifier
     (search set) and ring at a few codes. Returns the ring's frequency at each current and the
     frequency of each checked code."""
-    lines = [deck_head(corner, f"ring frequency against input current, {temperature:g} C", temperature)]
+    head = deck_head(corner, f"ring frequency against input current, {temperature:g} C", temperature)
+    lines = [head, "vrun run 0 pwl 0 0 20p 0 50p {vdd}\n"]
+    saved = []
+    for index, current in enumerate(currents):
+        lines.append(f"iring{index} vdd ictl{index} {current:.6e}\n")
+        lines.append(f"xring{index} ictl{index} run out1_{index} out2_{index} out3_{index} vdd 0 ring\n")
+        lines.append(ring_loads(f"_{index}", f"out1_{index}", f"out2_{index}"))
+        saved.append(f"v(out1_{index})")
+    # The rings alone start from zero (uic), which also serves where their operating point is hard
+    # to find at cold.
+    frequencies = ring_run(corner, f"ring_{temperature:g}", "".join(lines), saved, " uic")
+    if not check_codes:
+        return frequencies, np.array([])
+
+    # The checked codes need the bias at its operating point, so they run in a deck of their own
+    # rather than making ngspice solve the free rings' operating point as well. The free rings at the
+    # corner's own temperature then start from zero too, which moved their frequencies by at most
+    # 0.02 % (ff_0p735v_m40c, -40 C).
+    lines = [deck_head(corner, f"ring frequency through bias, cdac and fine amplifier, {temperature:g} C", temperature)]
     lines.append(f"""vrun run 0 pwl 0 0 20p 0 50p {{vdd}}
 ven en 0 {{vdd}}
 vsearch search 0 {{vdd}}
@@ -470,11 +488,6 @@ vrep vrep 0 {vrep:.6f}
 vfilt vfilt 0 {vrep:.6f}
 """)
     saved = []
-    for index, current in enumerate(currents):
-        lines.append(f"iring{index} vdd ictl{index} {current:.6e}\n")
-        lines.append(f"xring{index} ictl{index} run out1_{index} out2_{index} out3_{index} vdd 0 ring\n")
-        lines.append(ring_loads(f"_{index}", f"out1_{index}", f"out2_{index}"))
-        saved.append(f"v(out1_{index})")
     for code in check_codes:
         lines.append(f"""xbias_c{code} en 0 vbp_c{code} vbn_c{code} vdd 0 bias
 xcdac_c{code} {bit_nodes(code)} vbp_c{code} ictl_c{code} tail_c{code} vdd 0 cdac
@@ -485,20 +498,20 @@ xring_c{code} ictl_c{code} run out1_c{code} out2_c{code} out3_c{code} vdd 0 ring
 """)
         lines.append(ring_loads(f"_c{code}", f"out1_c{code}", f"out2_c{code}"))
         saved.append(f"v(out1_c{code})")
-    name = f"ring_{temperature:g}"
-    # The rings alone start from zero (uic), which also serves where their operating point is hard
-    # to find at cold. The checked codes need the bias at its operating point.
-    start = "" if check_codes else " uic"
-    control = [CONTROL_HEAD, f"tran 1p {RING_STOP:.3e} 0 1p{start}\n", f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
-    lines.append(".options method=trap\n")
-    corner.run(name, "".join(lines) + "".join(control))
+    return frequencies, ring_run(corner, f"ring_check_{temperature:g}", "".join(lines), saved, "")
+
+
+def ring_run(corner, name, circuit, saved, start):
+    """Run a ring deck for RING_STOP and return the frequency of each saved output from RING_FROM."""
+    control = [CONTROL_HEAD, f"tran 1p {RING_STOP:.3e} 0 1p{start}\n", f"wrdata {name}.data {' '.join(saved)}\n",
+               CONTROL_TAIL]
+    corner.run(name, circuit + ".options method=trap\n" + "".join(control))
     time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
     frequencies = []
     for column in saved:
         edges = measure.edge_times(time, columns[column], corner.vdd / 2, start=RING_FROM)
         frequencies.append(measure.period_stats(edges).frequency)
-    frequencies = np.array(frequencies)
-    return frequencies[:len(currents)], frequencies[len(currents):]
+    return np.array(frequencies)
 
 
 # Detector: refbuf, mixer and filter against the reference-to-feedback delay
