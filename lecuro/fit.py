@@ -333,8 +333,8 @@ CONTROL_TAIL = """echo analysis done
 # The held-vbp decks look for their operating point by source stepping alone, which takes about a
 # fifth of the CPU of the gmin stepping that ngspice falls back to from a fresh start. Below 25 C
 # source stepping finds nothing (at -40 C every node goes to nan), so there it runs at 25 C and a DC
-# sweep of the temperature in 5 C steps carries the solution down. The optran line keeps ngspice's
-# own transient fallback to one picosecond so that a failed attempt is cheap; its answer is never used.
+# sweep of the temperature in 5 C steps carries the solution down. The optran line turns off the
+# direct Newton and gmin stepping, and a failed attempt reruns the code as a fresh operating point.
 SWEEP_FROM = 25.0
 SWEEP_STEP = 5.0
 STEPPING_ONLY = "optran 0 0 1 1p 1p 0\n"

@@ -17,7 +17,7 @@ Cause: the transistor model has no limiting of the Newton step, so a code bit th
 
 ## cdac currents: the fix
 
-Source stepping alone at 25 C converges in about 120 iterations (0.3 s) where gmin stepping takes 700 (1.4 s), and from there a DC sweep of the temperature in 5 C steps reaches -40 or 125 C with a few iterations a step. At ff_0p735v_m40c this took 0.6 to 0.8 s a code against 3 to 8 s, and the currents agreed with the fresh operating points within 3e-6 (six codes at -40 C). At tt, 25 C every code agreed within 7e-5. The deck keeps ngspice's transient operating point to 1 ps so that a failed stepping costs little, and a result that did not come from a completed source stepping is never used: the code runs again as before, and so does the rest of that temperature.
+Source stepping alone converges in about 120 iterations (0.3 s at typical, 25 C) where gmin stepping takes 700 (1.4 s). It does so at 25 and 125 C (all 63 held-vbp codes at ss_0p665v_125c, 125 C, in 12 CPU s, within 2e-5 of the fresh operating points), but not at -40 C. Below 25 C the deck therefore starts at 25 C, and a DC sweep of the temperature in 5 C steps carries the solution down with a few iterations a step. At ff_0p735v_m40c, -40 C this took 0.6 to 0.8 s a code against 3 to 8 s, and the currents agreed with the fresh operating points within 3e-6 (six codes). A result that did not come from a completed source stepping is never used: the code runs again as a fresh operating point, and so does the rest of that temperature.
 
 ## Share deck at cold
 
@@ -29,7 +29,7 @@ Fix in the fit: every deck cuts ngspice's transient operating point to 1 ps, and
 
 ## Rejected for accuracy
 
-These were checked on the waveforms of the full run, without new decks.
+These were checked on the waveforms of the bench model run, without new decks.
 
 | change | largest effect |
 |---|---|
