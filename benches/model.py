@@ -133,6 +133,10 @@ def main():
     print(f"fit_window_evaluating_runs = {len(corner.retried)}")
     for name in corner.retried:
         print(f"ran again with wincmp evaluating: {name}")
+    # fit decks that ran again another way (a shorter detector step, a fresh operating point, vbp held)
+    print(f"fit_fallback_runs = {len(corner.fallbacks)}")
+    for name in corner.fallbacks:
+        print(f"ran again: {name}")
     cpu = run_model(folder, fits_file, fits.params, corner.vdd, corner.temperature)
     print(f"cpu_s = {corner.cpu + cpu:.1f}")
 
