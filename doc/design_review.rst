@@ -212,8 +212,7 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - Bench ``centres``; bench ``logic`` case where calibration can't succeed; model rows
        ``cold_start`` and ``ramp_slips`` at ss: logic bench case ``cal_fail`` (raised at code 63 with no lock) and
        case ``top_code_locks``; cold_start 2.68 µs at ss, and in the ramp at ss three code steps (48 to 51)
-       with no slip (``make model``, run folder ``model``, model, ``doc/runs/model.md``). Bench ``model``
-       runs only by ``make model`` (on ``signoff/pending``)
+       with no slip (bench ``model`` in the CI run, model)
    * - C3
      - At g = 0.6 the window edge with ripple and reference duty leaves nothing for offsets.
      - serious
@@ -248,9 +247,9 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - minor
      - The model fits through -40, 25 and 125 °C.
      - Bench ``model``: every temperature-dependent parameter is fitted at -40, 25 and 125 °C and
-       printed (``make model`` at every corner, model: alpha at the 8 GHz code 0.101, 0.096 and 0.090 at
-       tt, and the loop bandwidth at the window centre 10.4, 9.9 and 7.4 MHz; 6.8 MHz at ss and 7.5 MHz
-       at ff at 125 °C)
+       printed (bench ``model`` in the CI run at every corner, model: alpha at the 8 GHz code 0.101, 0.096
+       and 0.090 at tt, and the loop bandwidth at the window centre 10.4, 9.9 and 7.4 MHz; 6.8 MHz at ss
+       and 7.5 MHz at ff at 125 °C)
 
 Band centres with search set, code 0 and code 63, in GHz (bench ``centres``, schematic). A starred
 figure comes from the oscillator path alone (bias, cdac, fineamp, ring, dcc, driver), because the whole

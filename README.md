@@ -52,8 +52,8 @@ Every row of the specification and the project's own rows. Unless a row names an
 | agree_phase_step, agree_band_step | at most 20 % | not built | | | bench loop with the model |
 | duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
-| cold_start | under 5 µs | 2.68 µs | 2.68 µs | 2.68 µs | bench model by `make model` (not in signoff run, see `signoff/pending`), model fitted from schematic block runs at the corner, `doc/runs/model.md` |
-| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.54 ps | 0, 2.38 ps | no figure (the ramp stalled) | bench model by `make model`, as above |
+| cold_start | under 5 µs | 2.68 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
+| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.54 ps | 0, 2.38 ps | 0, 2.67 ps | bench model, as above |
 | logic_bench | 0 failures | 0 | | | bench logic, RTL through d_cosim around the model at the typical fits in `tests/cases` |
 | logic_reset | 0 unknowns | 0 | | | bench logic, Icarus reset test |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | | bench flow |
@@ -64,11 +64,11 @@ Every row of the specification and the project's own rows. Unless a row names an
 | fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.041 to 1.240 (-40 °C), 0.923 to 1.075 (125 °C) | 0.999 to 1.204, 0.887 to 1.038 | 1.083 to 1.286, 0.964 to 1.124 | bench gain, schematic, tails of 5, 14 and 40 µA |
 | dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
-The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 1,724 to 1,889 CPU seconds, near or past the 30 minutes that a corner should take, which stands on `signoff/pending` (loop_cpu). The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
+The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 1,617 to 1,747 CPU seconds in the CI run, near the 30 minutes that a corner should take, which stands on `signoff/pending` (loop_cpu). A longer step is no way out, because at ff every step above 2.4 ps stops the run (`doc/failures/loop-bench-longer-step.md`). The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
 
-The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. In `make model` every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt and stepped three times at ss (codes 48 to 51), with no slip at either. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt and 2.38 ps at ss (the largest step taken was 2.18 ps). At ff the fits ran (two cdac-current decks found their operating point only with wincmp evaluating, and the bias settling came from a run at 25 °C, because none exists with en low at -40 °C), the cold starts locked, and the ramp stalled after about 141 µs. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C. This run used wincmp with 4-fin precharge and a larger clock inverter, a change since taken back; wincmp enters the fits only as a DC load on the fine amplifier, where its two clock phases give the same currents to eight digits. The bench took 1,375 to 1,384 CPU s at tt and ss, so it stays out of signoff run beside the loop bench (see `signoff/pending`).
+The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). The bench took 696 to 819 CPU s a corner, of which the fits took 425 to 564 s. The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
-The CI run of this tree on a clean clone with an empty HOME exited 0 in 1,969 s on 8 cores: 176 tests passed, and `signoff run` ended SIGNOFF OPEN with 16 of 32 spec items passed, the logic fault caught, and every failure on `signoff/pending`. The whole run used 141 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 1,724 to 1,889 s a corner, dutydet 222 to 306 s, gain 137 to 152 s, logic 62 to 68 s, divider 46 to 54 s.
+The CI run of this tree on a clean clone with an empty HOME exited 0 in 1,814 s on 8 cores: 187 tests passed, and `signoff run` ended SIGNOFF OPEN with 19 of 32 spec items passed, the logic fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 171 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 1,617 to 1,747 s a corner, model 696 to 819 s, dutydet 228 to 283 s, gain 131 to 141 s, logic 60 s, divider 45 to 57 s. The loop bench is the long pole.
 
 ## Running it
 
@@ -80,7 +80,6 @@ Two commands do all the set-up on a fresh machine and run the work:
 |---|---|
 | `make loop` | Netlists every cell, runs the whole transistor loop at typical (bench `loop`) and writes `doc/plots/lock_transient.png` |
 | `make test` | Netlists every cell and runs the tests of the Python measurements, fits and generators |
-| `make model` | Runs bench `model` at the three corners (fits, cold starts, the 200 µs ramp) and records it in `doc/runs/model.md`; it is not part of `signoff run`, for CPU |
 | `make centres` | Band centres at codes 0 and 63 at every corner and at -40, 25 and 125 °C, recorded in `doc/runs/centres.md` |
 | `make opcheck` | The core's operating point at -40 °C with search set and clear, recorded in `doc/runs/opcheck.md` |
 
