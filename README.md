@@ -64,7 +64,7 @@ Every row of the specification and the project's own rows. Unless a row names an
 | fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.041 to 1.240 (-40 °C), 0.923 to 1.075 (125 °C) | 0.999 to 1.204, 0.887 to 1.038 | 1.083 to 1.286, 0.964 to 1.124 | bench gain, schematic, tails of 5, 14 and 40 µA |
 | dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
-The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 1,617 to 1,747 CPU seconds in the CI run, near the 30 minutes that a corner should take, which stands on `signoff/pending` (loop_cpu). A longer step is no way out, because at ff every step above 2.4 ps stops the run (`doc/failures/loop-bench-longer-step.md`). The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock at typical from the first loop and has not been redrawn.
+The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 1,617 to 1,747 CPU seconds in the CI run, near the 30 minutes that a corner should take, which stands on `signoff/pending` (loop_cpu). A longer step is no way out, because at ff every step above 2.4 ps stops the run (`doc/failures/loop-bench-longer-step.md`). The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock run at typical from the CI run of commit fddb512 (schematic), drawn by `benches/plot_lock.py`.
 
 The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). The bench took 696 to 819 CPU s a corner, of which the fits took 425 to 564 s. The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
