@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a run folder of bench loop: ref-to-fb delay per cycle and the filter level."""
+"""Lock transient plot from a run folder of bench fullloop: ref-to-fb delay per cycle and the filter level."""
 
 import sys
 from pathlib import Path
@@ -28,7 +28,7 @@ def main(folder, output):
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("filter (mV)")
     bottom.legend(loc="upper right")
-    figure.text(0.01, 0.005, "Made by benches/plot_lock.py from a run of bench loop (whole loop on transistors, schematic)",
+    figure.text(0.01, 0.005, "Made by benches/plot_lock.py from a run of bench fullloop (whole loop on transistors, schematic)",
                 fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output)

@@ -72,9 +72,14 @@ is named as such, and the part stands on ``signoff/pending``.
    * - 7
      - About 300 ns of whole-loop transistor transient at 8 GHz takes longer than a CI corner can.
      - serious
-     - The phase step and the band step are separate runs, and the loop bench prints its CPU time.
-       A corner that needs more than 30 minutes falls back to the two-run scheme.
-     - Bench ``loop`` prints ``cpu_s``.
+     - The whole transistor loop took 1,757 to 1,978 CPU s a corner (bench ``fullloop``), so CI uses
+       the specification's two runs at every corner: settling from a 20° phase step and from a one-band
+       step on a behavioural ring and dividers fitted in the same bench, side by side, and ten reference
+       cycles on transistors alone started in lock. The whole transistor lock is recorded by
+       ``make loop`` (typical) and ``make loop-corners`` (ss and ff).
+     - Bench ``loop`` at every corner prints ``cpu_s`` and its parts (README, Results). Bench
+       ``fullloop`` in runs ``full_tt_0p70v_25c``, ``full_ss_0p665v_125c`` and ``full_ff_0p735v_m40c``
+       (``doc/runs/full_loop_tt.md``, ``doc/runs/full_loop_corners.md``), schematic.
    * - 8
      - A reference at 45 or 55 % duty moves the lock point by about 0.1 ns and adds a 250 MHz component.
      - minor
@@ -182,11 +187,14 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - The loop bench's start codes were typed in per corner, and at ff the typed code locked 0.22 ns
        from quadrature.
      - minor
-     - The loop bench finds its own start code, the band centre nearest 8 GHz, from open-loop runs with
-       search set (probes at codes 16 and 48, a log-frequency guess, then neighbours until the nearest
-       code is bracketed), and its filter preset from the level at which vrep holds still.
-     - Bench ``loop`` prints ``start_code`` and the neighbours' centres: code 39 at tt, 51 at ss and 31 at ff in the runs of ``signoff run``
-       (README, Results)
+     - Bench ``fullloop`` finds its own start code, the band centre nearest 8 GHz, from open-loop runs
+       with search set (probes at codes 16 and 48, a log-frequency guess, then neighbours until the
+       nearest code is bracketed), and its filter preset from the level at which vrep holds still. Bench
+       ``loop`` takes the code from its block fits at the corner (cdac currents and the ring's frequency
+       against its input current) and its preset from the detector deck's settled replica level.
+     - Bench ``fullloop`` prints ``start_code``: code 39 at tt, 51 at ss and 31 at ff (runs
+       ``full_*``, ``doc/runs``). Bench ``loop`` prints ``start_code`` and the centres of its neighbours:
+       40, 51 and 31 (README, Results)
    * - L6
      - spur_250 had 3.7 dB of margin at ff.
      - minor
@@ -197,8 +205,9 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - minor
      - The loop bench prints the longest run of fine_hi or fine_lo sampled on ref, and
        ``code_step_due`` when one reaches 8 cycles.
-     - Bench ``loop``, ``longest_window_flag_cycles``: at most 4 cycles in any run so far, so no tracking step falls in the
-       lock run
+     - Bench ``fullloop``, ``longest_window_flag_cycles``: at most 4 cycles in any run so far, so no
+       tracking step falls in the lock run. Bench ``loop`` prints the same over its phase-step settling
+       run (``settling_phase_longest_fine_hi_cycles`` and ``_fine_lo_``)
    * - C1
      - A bias coefficient alone can't open the room at 125 °C between ff code 0 and ss code 63.
      - serious
@@ -276,3 +285,73 @@ core had no operating point there at the time of the run.
      - 4.810 / 13.825
 
 The fastest code-0 centre is 4.81 GHz (limit 5.8) and the slowest code-63 centre is 9.68 GHz (limit 8.0).
+
+Review of the controller and model
+----------------------------------
+
+The controller, the model and the repairs of the first loop were read as netlists, RTL and waveforms,
+and CI was rerun in a clean clone on a second machine of the same kind. The band map and the window
+were then worked through from the model bench's own fits (cases M1 to M8). Only M7 is closed so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Steps between band centres of 1.33 to 2.34 % against bands of 1.93 to 2.88 % leave 15 to 23 %
+       overlap where 30 % is required.
+     - serious
+     - Evener steps (1.45 to 1.95 %) and α raised by about a fifth. Not built yet.
+     - Bench ``bands``, not built yet (on ``signoff/pending``)
+   * - M2
+     - The window centre sits 0.04 to 0.14 ns early of quadrature, and g at x = 0.37 falls to 0.57 to
+       0.69 at 125 °C.
+     - serious
+     - Centre the window over temperature and widen the share curve. Not built yet.
+     - Bench ``detector``, not built yet; gain bench at three window positions
+   * - M3
+     - A larger α costs phase margin at ff, -40 °C, where g is 1.34.
+     - serious
+     - α·g at most 0.152, and the model prints the phase margin. Not built yet.
+     - Bench ``model``, not built yet
+   * - M4
+     - With the larger α, spur_250 at ff comes within 1 dB of the row at today's 234 MHz fineamp pole.
+     - serious
+     - The second pole at 120 MHz or less at ff, -40 °C. Not built yet.
+     - Bench ``loop``, rows ``spur_250`` and ``spur_500``
+   * - M5
+     - The phase budget left 0.06 ns for mismatch, less than one 8-fin mirror pair in wincmp takes.
+     - serious
+     - Output mirrors sized for σ(δx) of 0.012 or less. Not built yet.
+     - Bench ``detector`` over 12 seeds, not built yet
+   * - M6
+     - A whole-core run at ff, -40 °C stops or not with its start level, at node ref.
+     - serious
+     - Not found yet. The settling runs of bench ``loop`` met the same stop at 3 and 4 ps steps across
+       the loop's switching, and run through at 2.4 ps (``doc/failures/settling-run-time-step.md``).
+     - Bench ``loop`` at ff; the open-loop runs of bench ``fullloop`` at codes 16 to 32 are not rerun
+       from both levels yet
+   * - M7
+     - CI has no margin for a machine that runs every deck 1.9 times slower: the whole transistor loop
+       took 3,134 to 3,449 CPU s a corner there, against a 60-minute limit.
+     - serious
+     - Bench ``loop`` uses the specification's two runs at every corner. Its settling runs (a 20° phase
+       step and a one-band step, side by side) put the ring and dividers in one behavioural block
+       (``model/ring_divider.sp``) fitted from the ring's frequency against its input current at the
+       corner, and keep bias, cdac, refbuf, mixer and replica, filter, fineamp and wincmp on
+       transistors. Ten reference cycles on transistors alone follow, started at the settled code,
+       filter levels and phase, 10° late. The model runs the same two steps. The whole transistor lock
+       stays as ``make loop`` and ``make loop-corners``.
+     - Bench ``loop`` at every corner: 709 to 770 CPU s a corner in runs ``loop4_*``, schematic, against
+       1,757 to 1,978 s for bench ``fullloop``; ``.ci/run`` prints each bench's CPU time and its wall time
+   * - M8
+     - The model's duty detector takes its time constant from one 50 kΩ, 300 fF section, while dutydet
+       has two sections of 25 kΩ and 150 fF.
+     - minor
+     - Not built yet.
+     - Bench ``model``; logic bench case ``duty_loop_offset``

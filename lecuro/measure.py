@@ -308,11 +308,13 @@ def period_stats(edges, start=None, stop=None):
 
 # Spur
 
-def tone_amplitude(time, signal, frequency, reference_frequency, start=None, stop=None):
+def tone_amplitude(time, signal, frequency, reference_frequency, start=None, stop=None, detrend=False):
     """Peak amplitude of the signal component at `frequency`.
 
     The window is shortened to a whole number of reference periods from its start and
     resampled on a uniform grid before the Fourier sum, because ngspice steps are uneven.
+    With `detrend`, a straight line fitted over the window is taken out first, so a slow
+    drift of the node does not read as a tone.
     """
     time, signal = _as_arrays(time, signal)
     start, stop = _check_window(time, start, stop)
@@ -333,19 +335,21 @@ def tone_amplitude(time, signal, frequency, reference_frequency, start=None, sto
     points = max(inside, int(math.ceil(64 * length * frequency)), 64)
     grid = start + np.arange(points) * (length / points)
     samples = np.interp(grid, time, signal)
+    if detrend:
+        samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
 
     phasor = np.exp(-2j * np.pi * frequency * (grid - start))
     return float(2.0 * abs(np.dot(samples, phasor)) / points)
 
 
-def spur_dbc(time, control, reference_frequency, offset_frequency, gain, start=None, stop=None):
+def spur_dbc(time, control, reference_frequency, offset_frequency, gain, start=None, stop=None, detrend=False):
     """Spur level in dBc at `offset_frequency` from the ripple on a control node, whose
     gain to the oscillator is `gain` in Hz/V. Narrowband FM gives each sideband
     K*A/(2*f_m) of the carrier.
     """
     if not gain > 0:
         raise MeasureError(f"oscillator gain {gain:g} Hz/V is not positive")
-    amplitude = tone_amplitude(time, control, offset_frequency, reference_frequency, start, stop)
+    amplitude = tone_amplitude(time, control, offset_frequency, reference_frequency, start, stop, detrend)
     if amplitude == 0:
         return -math.inf
     return 20.0 * math.log10(gain * amplitude / (2.0 * offset_frequency))
@@ -501,6 +505,124 @@ def settling_level(levels, rates):
     if not slope < 0:
         raise MeasureError(f"the rate rises with level ({slope:.3g} per second), so the node does not settle")
     return float(-offset / slope), float(-1 / slope)
+
+
+# Settling
+
+def settled_value(values, count=5):
+    """Mean of the last `count` values, the level a settling sequence ends at."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < count or count < 1:
+        raise MeasureError(f"{values.size} values, the settled value needs the last {count}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(values[-count:].mean())
+
+
+@dataclass
+class Settling:
+    time: float
+    final: float
+    settled: int
+    reason: str
+
+
+def settling_time(times, values, start, tolerance, final_count=5, hold_count=10):
+    """Time from `start` after which a sampled sequence stays within `tolerance` of its final
+    value (the mean of its last `final_count` samples), interpolated linearly between the last
+    sample outside and the first inside. Samples before `start` are not looked at.
+
+    The sequence has settled (1) only if at least `hold_count` samples after the crossing lie
+    inside. A sequence already inside from its first sample after `start` settles at once (0 s).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError(f"{times.size} times but {values.size} values")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
+        raise MeasureError("a time or a value is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("sample times do not increase")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance:g} is not positive")
+    after = times >= start
+    if np.count_nonzero(after) < final_count + 1:
+        raise MeasureError(f"{np.count_nonzero(after)} samples after the start, at least {final_count + 1} needed")
+    times, values = times[after], values[after]
+    final = settled_value(values, final_count)
+    error = np.abs(values - final)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return Settling(0.0, final, 1, "")
+    last = int(outside[-1])
+    if last == values.size - 1:
+        return Settling(math.nan, final, 0, "the last sample is still outside the tolerance")
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    inside = values.size - 1 - last
+    if inside < hold_count:
+        return Settling(float(crossing - start), final, 0,
+                        f"only {inside} samples inside the tolerance after the crossing, {hold_count} needed")
+    return Settling(float(crossing - start), final, 1, "")
+
+
+def phase_crossings(time, phase, reference_frequency):
+    """Times at which a phase in cycles, taken against a nominal reference, crosses a whole cycle
+    of the total phase (phase + reference_frequency * time), linearly interpolated. A model clock
+    that is a function of that phase rises at these times."""
+    time, phase = _as_arrays(time, phase)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not reference_frequency > 0:
+        raise MeasureError(f"reference frequency {reference_frequency:g} Hz is not positive")
+    total = phase + reference_frequency * time
+    cycle = np.floor(total)
+    index = np.nonzero(np.diff(cycle) > 0)[0]
+    if np.any(np.diff(cycle) > 1):
+        raise MeasureError("the phase moves by more than a cycle between two samples")
+    share = (cycle[index + 1] - total[index]) / (total[index + 1] - total[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+@dataclass
+class Correction:
+    right: int
+    offset: float
+    moved: float
+    answer: float
+
+
+def correction(delays, target, controls):
+    """Whether a loop started off its lock point corrects with the right sign, from the
+    reference-to-feedback delay at each reference edge, the delay it was started off (`target`),
+    and the mean control level over each cycle after an edge. The control's first answer (its mean
+    over cycles 1 to 3 less its level in cycle 0) must drive the ring faster when fb starts late
+    and slower when it starts early, and the delay must move back towards the target. A loop of
+    the wrong sign answers the other way and drives the delay further off."""
+    delays = np.asarray(delays, dtype=float)
+    controls = np.asarray(controls, dtype=float)
+    if delays.ndim != 1 or delays.size < 5:
+        raise MeasureError(f"{delays.size} delays, a correction needs at least five")
+    if controls.shape != (delays.size - 1,):
+        raise MeasureError(f"{controls.size} control levels for {delays.size} delays, one a cycle needed")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(controls)) or not math.isfinite(target):
+        raise MeasureError("a delay, the target or a control level is not finite")
+    offset = delays[0] - target
+    if offset == 0:
+        raise MeasureError("the run starts exactly on its target, so no correction can be seen")
+    moved = delays[-1] - delays[0]
+    answer = controls[1:4].mean() - controls[0]
+    right = int(answer * offset > 0 and moved * offset < 0)
+    return Correction(right, float(offset), float(moved), float(answer))
+
+
+def difference_pct(value, reference):
+    """Distance of `value` from `reference` as a percentage of the reference."""
+    if not math.isfinite(value) or not math.isfinite(reference):
+        raise MeasureError(f"{value:g} and {reference:g} must both be finite")
+    if not reference > 0:
+        raise MeasureError(f"reference {reference:g} is not positive")
+    return 100.0 * abs(value - reference) / reference
 
 
 # Window flags

@@ -9,6 +9,8 @@ module lecuro_filter(in, out, tdie, vss);
 
   parameter real vdd = 0.7;
   parameter real offset = 0;
+  // a level to start from; below zero the filter starts where its first input settles it
+  parameter real start = -1;
 
   // mixer levels and charge rates (1/s) towards each, at -40, 25 and 125 C
   parameter real high_m40 = 0.15, low_m40 = 0.0, up_m40 = 1e8, down_m40 = 1e8;
@@ -30,6 +32,9 @@ module lecuro_filter(in, out, tdie, vss);
     share = min(max(V(in, vss) / vdd, 0), 1);
     v = V(state, vss);
     I(state, vss) <+ ddt(V(state, vss)) - share * up * (high - v) + (1 - share) * down * (v - low);
+    // The operating point alone is held at the start level, by a conductance far above the rates.
+    if (start >= 0 && $abstime <= 0)
+      I(state, vss) <+ 1e6 * (up + down) * (v + offset - start);
     V(out, vss) <+ v + offset;
   end
 endmodule

@@ -135,7 +135,9 @@ module lecuro_vco(code5, code4, code3, code2, code1, code0, x, tdie, bias, en, r
 
     // The integrated phase is taken against the nominal reference, so it stays small in lock
     // and keeps its accuracy over a long run.
-    offset = idt(fring / divide - fref, phase0);
+    // OpenVAF's idt holds its initial value at the operating point only and restarts from zero in
+    // the transient, so the start phase is added outside it.
+    offset = phase0 + idt(fring / divide - fref, 0);
     V(phase, vss) <+ offset;
     V(fb, vss) <+ vdd / 2 * (1 + tanh(sharp * sin(`M_TWO_PI * (offset + fref * $abstime))));
     V(fout, vss) <+ fring * 1e-9;

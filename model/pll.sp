@@ -4,7 +4,7 @@
 
 .subckt lecuro_model ref fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
-+ fine_hi fine_lo duty_hi fout tdie vdd vss
++ fine_hi fine_lo duty_hi fout tdie vdd vss params: filter_start=-1 replica_start=-1
 
 * bias and oscillator
 Nbias en bias_fast level vss lecuro_bias_fit
@@ -66,12 +66,12 @@ aflags [hi_q lo_q duty_q] [fine_hi fine_lo duty_hi] bridge_out
 + it54={tail_54} it55={tail_55} it56={tail_56} it57={tail_57} it58={tail_58} it59={tail_59} it60={tail_60}
 + it61={tail_61} it62={tail_62} it63={tail_63}
 .model lecuro_filter_main lecuro_filter
-+ vdd={vdd} offset={filter_offset} high_m40={filter_high_m40} low_m40={filter_low_m40} up_m40={filter_up_m40}
++ vdd={vdd} offset={filter_offset} start={filter_start} high_m40={filter_high_m40} low_m40={filter_low_m40} up_m40={filter_up_m40}
 + down_m40={filter_down_m40} high_25={filter_high_25} low_25={filter_low_25} up_25={filter_up_25}
 + down_25={filter_down_25} high_125={filter_high_125} low_125={filter_low_125} up_125={filter_up_125}
 + down_125={filter_down_125}
 .model lecuro_filter_replica lecuro_filter
-+ vdd={vdd} offset={replica_offset} high_m40={replica_high_m40} low_m40={replica_low_m40}
++ vdd={vdd} offset={replica_offset} start={replica_start} high_m40={replica_high_m40} low_m40={replica_low_m40}
 + up_m40={replica_up_m40} down_m40={replica_down_m40} high_25={replica_high_25} low_25={replica_low_25}
 + up_25={replica_up_25} down_25={replica_down_25} high_125={replica_high_125} low_125={replica_low_125}
 + up_125={replica_up_125} down_125={replica_down_125}

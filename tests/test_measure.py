@@ -372,6 +372,18 @@ def test_spur_levels():
     assert whole == pytest.approx(-60.0 + 20 * math.log10(4), abs=0.01)
 
 
+def test_detrend_takes_out_a_drift_and_keeps_the_tone():
+    time = uneven_grid(45e-9, 2e-12)
+    # A decaying correction of 1.3 mV under the 0.3 mV tone, as in a run started off lock
+    control = ripple(time, 0.3e-3, 0.0) + 1.3e-3 * np.exp(-time / 16e-9)
+    plain = measure.tone_amplitude(time, control, 250e6, F_REF, 1.3e-9, 41.3e-9)
+    level = measure.tone_amplitude(time, control, 250e6, F_REF, 1.3e-9, 41.3e-9, detrend=True)
+    assert level == pytest.approx(0.3e-3, rel=0.02)
+    assert abs(plain / 0.3e-3 - 1) > 0.05
+    spur = measure.spur_dbc(time, control, F_REF, 250e6, 1e9, 1.3e-9, 41.3e-9, detrend=True)
+    assert spur == pytest.approx(20 * math.log10(0.3e6 / 5e8), abs=0.2)
+
+
 def test_spur_rejects_short_window_and_bad_gain():
     time = uneven_grid(20e-9, 2e-12)
     control = ripple(time, 2e-3, 1e-3)
@@ -612,3 +624,123 @@ def test_flag_samples_reject_bad_input():
         measure.longest_run(np.array([], dtype=bool))
     with pytest.raises(MeasureError, match="must be booleans"):
         measure.longest_run(np.array([0.0, 0.7, 0.7]))
+
+
+# Settling
+
+def decay(tau, error, final, cycles=40, period=4e-9, start=0.0):
+    times = start + period * np.arange(cycles)
+    return times, final + error * np.exp(-(times - start) / tau)
+
+
+def test_settling_time_of_an_exponential():
+    # To 10 % of a first-order step takes tau ln 10, whichever way the step goes
+    for error in (222e-12, -222e-12):
+        times, delays = decay(16e-9, error, 1.0e-9)
+        settling = measure.settling_time(times, delays, 0.0, 22.2e-12)
+        assert settling.settled == 1
+        assert settling.time == pytest.approx(16e-9 * math.log(10), rel=0.03)
+        assert settling.final == pytest.approx(1.0e-9, abs=1e-13)
+
+
+def test_settling_time_scales_with_the_time_constant_and_skips_samples_before_start():
+    times, delays = decay(32e-9, 100e-12, 0.8e-9, cycles=60, start=24e-9)
+    early = np.concatenate((np.arange(0, 24e-9, 4e-9), times))
+    values = np.concatenate((np.full(6, 0.8e-9 + 100e-12), delays))
+    slow = measure.settling_time(early, values, 24e-9, 10e-12)
+    fast = measure.settling_time(*decay(16e-9, 100e-12, 0.8e-9, cycles=60), 0.0, 10e-12)
+    assert slow.time == pytest.approx(32e-9 * math.log(10), rel=0.03)
+    assert slow.time / fast.time == pytest.approx(2.0, rel=0.05)
+
+
+def test_settling_time_fails_when_it_does_not_settle():
+    times, delays = decay(400e-9, 222e-12, 1.0e-9, cycles=30)
+    delays[-1] += 1e-9
+    settling = measure.settling_time(times, delays, 0.0, 22.2e-12)
+    assert settling.settled == 0 and math.isnan(settling.time)
+    times, delays = decay(16e-9, 222e-12, 1.0e-9, cycles=12)
+    short = measure.settling_time(times, delays, 0.0, 22.2e-12)
+    assert short.settled == 0 and "samples inside" in short.reason
+
+
+def test_settling_time_rejects_bad_input():
+    times, delays = decay(16e-9, 222e-12, 1.0e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.settling_time(times, delays, 0.0, 0.0)
+    with pytest.raises(MeasureError, match="times but"):
+        measure.settling_time(times[:-1], delays, 0.0, 1e-12)
+    garbled = delays.copy()
+    garbled[3] = math.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.settling_time(times, garbled, 0.0, 1e-12)
+    with pytest.raises(MeasureError, match="samples after the start"):
+        measure.settling_time(times, delays, times[-3], 1e-12)
+    with pytest.raises(MeasureError, match="do not increase"):
+        measure.settling_time(times[::-1], delays, 0.0, 1e-12)
+
+
+def test_difference_pct_is_taken_against_the_reference():
+    assert measure.difference_pct(36e-9, 30e-9) == pytest.approx(20.0)
+    assert measure.difference_pct(30e-9, 36e-9) == pytest.approx(100 * 6 / 36)
+    assert measure.difference_pct(24e-9, 30e-9) == pytest.approx(20.0)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.difference_pct(1.0, 0.0)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.difference_pct(math.nan, 1.0)
+
+
+def test_phase_crossings_of_a_steady_and_a_shifted_clock():
+    time = uneven_grid(40e-9, 10e-12)
+    # 1 % slow against 250 MHz from a start phase of 0.7 cycles: whole cycles of
+    # 0.7 + 0.99 * 250 MHz * t fall at (k - 0.7) / (0.99 * 250 MHz)
+    phase = 0.7 - 0.01 * 250e6 * time
+    edges = measure.phase_crossings(time, phase, 250e6)
+    expected = (np.arange(1, edges.size + 1) - 0.7) / (0.99 * 250e6)
+    assert edges.size == 10
+    assert np.allclose(edges, expected, atol=1e-15)
+    later = measure.phase_crossings(time, phase - 0.25, 250e6)
+    assert np.allclose(later[: edges.size - 1] - edges[: edges.size - 1], 0.25 / (0.99 * 250e6), atol=1e-15)
+
+
+def test_phase_crossings_rejects_bad_input():
+    time = uneven_grid(40e-9, 10e-12)
+    with pytest.raises(MeasureError, match="does not increase"):
+        measure.phase_crossings(time[::-1], np.zeros(time.size), 250e6)
+    with pytest.raises(MeasureError, match="more than a cycle"):
+        measure.phase_crossings(np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 2.0, 4.0]), 250e6)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.phase_crossings(time, np.zeros(time.size), 0.0)
+
+
+def response(offset, cycles=11):
+    """Delay and control of a loop started `offset` late of its lock point: the control rises from
+    rest, peaks and falls back as the delay comes in, as a second-order loop does."""
+    k = np.arange(cycles)
+    delays = 0.70e-9 + offset * (1 + k / 3) * np.exp(-k / 3)
+    controls = 0.2300 + 5.0 * offset * (k[:-1] / 3) * np.exp(-k[:-1] / 3)
+    return delays, controls
+
+
+def test_correction_sign_both_ways():
+    delays, controls = response(111e-12)
+    late = measure.correction(delays, 0.70e-9, controls)
+    assert late.right == 1 and late.offset == pytest.approx(111e-12) and late.answer > 0
+    assert late.moved == pytest.approx(delays[-1] - delays[0])
+    delays, controls = response(-111e-12)
+    assert measure.correction(delays, 0.70e-9, controls).right == 1
+    # a control that answers a late fb by slowing the ring is the wrong sign
+    delays, controls = response(111e-12)
+    assert measure.correction(delays, 0.70e-9, 2 * controls[0] - controls).right == 0
+    # a delay that runs further off is wrong whatever the control does
+    assert measure.correction(2 * delays[0] - delays, 0.70e-9 + 2 * (delays[0] - 0.70e-9), controls).right == 0
+
+
+def test_correction_rejects_bad_input():
+    with pytest.raises(MeasureError, match="at least five"):
+        measure.correction([1e-9, 0.9e-9], 0.8e-9, [0.2])
+    with pytest.raises(MeasureError, match="one a cycle"):
+        measure.correction([1.0e-9, 0.9e-9, 0.85e-9, 0.82e-9, 0.81e-9], 0.8e-9, [0.2, 0.1])
+    with pytest.raises(MeasureError, match="exactly on its target"):
+        measure.correction([0.8e-9, 0.79e-9, 0.8e-9, 0.8e-9, 0.8e-9], 0.8e-9, [0.2, 0.19, 0.18, 0.18])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.correction([1e-9, math.nan, 0.9e-9, 0.8e-9, 0.8e-9], 0.8e-9, [0.2, 0.19, 0.18, 0.18])

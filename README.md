@@ -45,11 +45,11 @@ Every row of the specification and the project's own rows. Unless a row names an
 | band_width | at most 4.0 % | not built | | | bench bands |
 | band_overlap | at least 30 % | not built | | | bench bands |
 | lock_phase | at most 0.6 ns | not built | | | bench detector |
-| lock_typical, lock | 1 | 1 | 1 | 1 | bench loop, schematic |
-| spur_250 | at most -28 dBc | -37.83 dBc | -46.64 dBc | -30.47 dBc | bench loop, schematic, control ripple on ictl times the measured ring gain |
-| spur_500 | at most -28 dBc | -44.65 dBc | -53.87 dBc | -36.90 dBc | bench loop, schematic, as above |
-| power | under 14 mW | 1.638 mW | | | bench loop, schematic, locked at 8 GHz |
-| agree_phase_step, agree_band_step | at most 20 % | not built | | | bench loop with the model |
+| lock_typical, lock | 1 | 1 | 1 | 1 | bench loop: both settling runs settled (behavioural ring and dividers, every other block schematic) and the ten-cycle run on transistors counted 32 ring cycles in every fb cycle with a correction of the right sign. The whole transistor loop locks at every corner too (bench fullloop, `doc/runs`) |
+| spur_250 | at most -28 dBc | -36.90 dBc | -46.54 dBc | -30.27 dBc | bench loop, ten-cycle run on transistors (schematic): ripple on ictl over the ten cycles with a straight line taken out, times the fitted ring gain. Whole transistor loop: -37.83, -46.64 and -30.47 dBc at codes 39, 51 and 31 (bench fullloop) |
+| spur_500 | at most -28 dBc | -44.39 dBc | -53.84 dBc | -36.98 dBc | bench loop, ten-cycle run, as above. Whole transistor loop: -44.65, -53.87 and -36.90 dBc |
+| power | under 14 mW | 1.651 mW | | | bench loop, ten-cycle run on transistors (schematic) at code 40. Whole transistor loop: 1.638 mW at code 39 |
+| agree_phase_step, agree_band_step | at most 20 % | 6.13 %, 5.38 % | 0.43 %, 3.26 % | 13.90 %, 15.77 % | bench loop: the model's settling time against the settling run's, after a 20° phase step and a one-band step |
 | duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
 | cold_start | under 5 µs | 2.68 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
@@ -64,7 +64,13 @@ Every row of the specification and the project's own rows. Unless a row names an
 | fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.041 to 1.240 (-40 °C), 0.923 to 1.075 (125 °C) | 0.999 to 1.204, 0.887 to 1.038 | 1.083 to 1.286, 0.964 to 1.124 | bench gain, schematic, tails of 5, 14 and 40 µA |
 | dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
-The loop bench finds its own start code at each corner: the band centre nearest 8 GHz, from open-loop runs with search set (codes 39 at tt, 51 at ss and 31 at ff, at 7.948, 8.036 and 7.988 GHz). It presets both filters at the level where the replica holds still, starts fb 20° late of quadrature, and runs 180 ns at a 2.4 ps step. It settles 1.024 ns after the reference edge at tt, 0.756 ns at ss (where the searched band is 0.45 % fast and the loop gain is low when hot) and 0.959 ns at ff. The longest run of a window flag over the lock run was 4 reference cycles at tt and 0 elsewhere, so the controller would not have stepped the code and none is in the transistor run. Each corner took 1,617 to 1,747 CPU seconds in the CI run, near the 30 minutes that a corner should take, which stands on `signoff/pending` (loop_cpu). A longer step is no way out, because at ff every step above 2.4 ps stops the run (`doc/failures/loop-bench-longer-step.md`). The port ran at 47.0 to 48.7 % duty with the dcc at code 32, before any correction. `doc/plots/lock_transient.png` shows the lock run at typical from the CI run of commit fddb512 (schematic), drawn by `benches/plot_lock.py`.
+The whole transistor loop takes over 30 CPU minutes a corner (1,757 to 1,978 s in bench `fullloop`), so bench `loop` runs the specification's two runs in its place at every corner. It first fits what those runs need, at the corner's own temperature: the detector curve and the replica's settled level, the cdac currents at every fourth code and then at every code near 8 GHz, the ring's frequency against its input current (the ring alone, with tspc2 and dcc as loads) and the fine share and fineamp pole at the codes it uses. The code nearest 8 GHz and the lock point at each code follow from these fits: code 40 at tt, 51 at ss and 31 at ff.
+
+The settling runs put the ring and the dividers in one behavioural block (`model/ring_divider.sp`). The ring cell itself, stopped, is the input load, a Verilog-A block turns the sensed input current into frequency by the fit and integrates the divided phase, and a refbuf stands as the counter's output stage. Bias, cdac, refbuf, mixer and replica, filter, fineamp and wincmp stay on transistors. Two runs go side by side: a phase step (fb 20° late of quadrature, both filters at the replica level) and a band step (in lock at the neighbouring code, stepped into the chosen code 26 ns in). Each lasts five time constants of the loop fitted at its lock point after its step, and eleven cycles more. A run has settled from the first time after its step at which the reference-to-feedback delay stays within 5 % of the step's size of its final value (the mean of its last five cycles) for at least six cycles. The settling times were 77.7 and 62.2 ns at tt, 118.2 and 97.5 ns at ss and 37.9 and 24.6 ns at ff (phase and band step). The model runs the same two steps from the same start states with its codes held, and agree_phase_step and agree_band_step are the difference of its settling time from the settling run's, as a share of the latter.
+
+The ten-cycle run puts every block on transistors, at the phase-step run's settled code and filter levels, with fb 10° late of its settled delay (a 3 ns run from the same state finds the first fb edge). It counts 32 ring cycles in each fb cycle, and its correction has the right sign when the control level's first answer (cycles 1 to 3 against cycle 0) drives the ring faster for a late fb and the delay comes back. At tt the ring ran at 8.012 GHz in the first cycle and rose to 8.041 GHz as the loop answered. The transistor ring runs about 0.3 % faster at a given code than the ring fitted on its own, so the whole transistor loop locks 70 to 100 ps earlier than the settling run, and the delay moved by 146 to 152 ps over the ten cycles. spur_250, spur_500 and power come from this run. The ring gain for the spur is the fitted frequency against current over the input's own voltage against current at the lock current (98.8 GHz/V at tt against 99.3 GHz/V between adjacent codes in bench fullloop). The longest run of a window flag over the phase-step settling run was 0 cycles at every corner, so the controller would not have stepped the code.
+
+Bench `fullloop` keeps the whole transistor lock: open-loop band search with search set, then 180 ns from a 20° phase error at a 2.4 ps step. `make loop` records it at typical in `doc/runs/full_loop_tt.md` and draws `doc/plots/lock_transient.png`, and `make loop-corners` records ss and ff in `doc/runs/full_loop_corners.md`. In runs `full_*` of this tree it locked at every corner, 1.024 ns after the reference edge at tt (code 39), 0.756 ns at ss (code 51) and 0.959 ns at ff (code 31).
 
 The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). The bench took 696 to 819 CPU s a corner, of which the fits took 425 to 564 s. The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
@@ -78,7 +84,8 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Netlists every cell, runs the whole transistor loop at typical (bench `loop`) and writes `doc/plots/lock_transient.png` |
+| `make loop` | Netlists every cell, runs the whole transistor loop at typical (bench `fullloop`), records it in `doc/runs/full_loop_tt.md` and writes `doc/plots/lock_transient.png` |
+| `make loop-corners` | The same at ss and ff, recorded in `doc/runs/full_loop_corners.md` |
 | `make test` | Netlists every cell and runs the tests of the Python measurements, fits and generators |
 | `make centres` | Band centres at codes 0 and 63 at every corner and at -40, 25 and 125 °C, recorded in `doc/runs/centres.md` |
 | `make opcheck` | The core's operating point at -40 °C with search set and clear, recorded in `doc/runs/opcheck.md` |
