@@ -246,22 +246,46 @@ class Corner:
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log, code, stopped = run_until_transient_op(["ngspice", "-b", path.name], self.folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.cpu += seconds
         self.runs.append((name, seconds))
-        # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
-        if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
-            raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
         # The transient operating point is cut short in every deck (CONTROL_HEAD), so its answer is
         # not an operating point and the deck counts as failed.
-        if "Transient op" in log:
+        if stopped or "Transient op" in log:
             raise FitError(f"ngspice found no operating point for {name} without its transient fallback; "
                            f"see {self.folder / (name + '.log')}")
+        # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
+        if code != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
+            raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
         return log
+
+
+# Where ngspice falls back to its transient operating point, a DC sweep went on through all its
+# points (about 35 CPU s on the share deck at -40 C) only for the deck to be rejected afterwards,
+# so the run is stopped at that line. stdbuf makes ngspice write each line as it comes.
+TRANSIENT_OP = "Transient op started"
+
+
+def run_until_transient_op(command, folder):
+    """Run a command with its output and errors as one log, and stop it when it prints
+    TRANSIENT_OP. Returns the log, the exit code and whether the run was stopped."""
+    process = subprocess.Popen(["stdbuf", "-oL", "-eL"] + command, cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    lines, stopped = [], False
+    for line in process.stdout:
+        lines.append(line)
+        if TRANSIENT_OP in line:
+            process.kill()
+            stopped = True
+            break
+    process.stdout.close()
+    code = process.wait()
+    if stopped:
+        lines.append(f"stopped by the fit at '{TRANSIENT_OP}'\n")
+    return "".join(lines), code, stopped
 
 
 def run_window_either(corner, name, build):

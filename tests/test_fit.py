@@ -1,5 +1,6 @@
 import math
 import os
+import time
 
 import numpy as np
 import pytest
@@ -486,3 +487,29 @@ def test_run_rejects_an_aborted_analysis(tmp_path, monkeypatch):
     corner = fake_ngspice(tmp_path, monkeypatch, "dc simulation(s) aborted\nanalysis done\n")
     with pytest.raises(FitError):
         corner.run("deck", "* deck\n")
+
+
+def test_run_stops_ngspice_at_its_transient_operating_point(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "")
+    (tmp_path / "bin" / "ngspice").write_text(
+        "#!/bin/sh\necho 'Note: Transient op started'\nsleep 20\necho 'analysis done'\n")
+    started = time.monotonic()
+    with pytest.raises(FitError, match="no operating point"):
+        corner.run("deck", "* deck\n")
+    assert time.monotonic() - started < 10
+    log = (tmp_path / "deck.log").read_text()
+    assert "Transient op started" in log and "analysis done" not in log
+    assert [name for name, _ in corner.runs] == ["deck"]
+
+
+def test_run_rejects_a_failed_exit_code(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "")
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\necho 'analysis done'\nexit 1\n")
+    with pytest.raises(FitError, match="ngspice failed"):
+        corner.run("deck", "* deck\n")
+
+
+def test_run_keeps_errors_in_the_log(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "")
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\necho 'Warning: singular' >&2\necho 'analysis done'\n")
+    assert "Warning: singular" in corner.run("deck", "* deck\n")
