@@ -26,6 +26,10 @@ class FitError(ValueError):
     """A measurement that cannot give a fitted parameter."""
 
 
+class OperatingPointError(FitError):
+    """A deck for which ngspice found no operating point short of its transient fallback."""
+
+
 # Fits on measured points
 
 def xnor_share(delay, ref_duty=REF_DUTY, fb_duty=0.5, period=REF_PERIOD, points=4000):
@@ -255,7 +259,7 @@ class Corner:
         # The transient operating point is cut short in every deck (CONTROL_HEAD), so its answer is
         # not an operating point and the deck counts as failed.
         if stopped or "Transient op" in log:
-            raise FitError(f"ngspice found no operating point for {name} without its transient fallback; "
+            raise OperatingPointError(f"ngspice found no operating point for {name} without its transient fallback; "
                            f"see {self.folder / (name + '.log')}")
         # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
         if code != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
@@ -722,6 +726,10 @@ BIAS_EDGE = 1e-9
 BIAS_GRID = 10e-12
 BIAS_GRID_GROWTH = 1.15
 BIAS_GRID_SPAN = 30e-9
+# Largest steps, each tried where the one before stopped. Against 2 ns, 3 ns took a quarter less CPU
+# and gave both time constants within 0.04 % (tt, ss and ff), while 5 ns moved tau_fast by up to
+# 0.09 % and 10 ns stopped at core_p1 (see the failure note on the bench CPU).
+BIAS_STEPS = (3e-9, 2e-9)
 
 
 def held_edge(start, low, high, rising=True):
@@ -762,9 +770,20 @@ ndump_{kind} tail_{kind} tail_{kind} 0 0 nmos_slvt l=20n nfin=8
 """)
         saved.append(f"i(vcoarse_{kind})")
     lines.append(".options method=trap\n")
-    control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 2n\n", f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
-    corner.run(name, "".join(lines) + "".join(control))
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
+    for step in BIAS_STEPS:
+        run = name if step == BIAS_STEPS[0] else f"{name}_{step * 1e9:g}ns"
+        control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 {step:.1e}\n", f"wrdata {run}.data {' '.join(saved)}\n",
+                   CONTROL_TAIL]
+        try:
+            corner.run(run, "".join(lines) + "".join(control))
+            break
+        except OperatingPointError:
+            raise
+        except FitError:
+            if step == BIAS_STEPS[-1]:
+                raise
+            corner.fallbacks.append(run)
+    time, columns = measure.read_wrdata(corner.folder / f"{run}.data", saved)
     result = {}
     # Both copies are scaled by the settled current of the fast one, which the slow one may not
     # have reached by the end of the run.
