@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import time
 
 import numpy as np
@@ -513,3 +514,58 @@ def test_run_keeps_errors_in_the_log(tmp_path, monkeypatch):
     corner = fake_ngspice(tmp_path, monkeypatch, "")
     (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\necho 'Warning: singular' >&2\necho 'analysis done'\n")
     assert "Warning: singular" in corner.run("deck", "* deck\n")
+
+
+class BiasCorner(fit.Corner):
+    """A corner whose bias decks fail at the steps named in `failing` and otherwise write currents
+    that rise with time constants of 50 ns (bias_fast) and 2 us."""
+
+    def __init__(self, folder, failing):
+        super().__init__(folder, folder / "header.spice", folder / "cells.spice", 0.7, 25.0)
+        self.header.write_text(".temp 25\n")
+        self.failing = failing
+        self.decks = []
+
+    def run(self, name, text):
+        self.runs.append((name, 0.0))
+        self.decks.append(text)
+        step = float(re.search(r"^tran 1n \S+ 0 (\S+)$", text, re.M).group(1))
+        if step in self.failing:
+            raise self.failing[step](f"ngspice failed on {name}")
+        time = np.linspace(0, fit.BIAS_STOP, 10001)
+        after = np.clip(time - fit.BIAS_EN, 0, None)
+        rows = ["time i(vcoarse_fast) i(vcoarse_slow)"]
+        rows += [f"{t:.9e} {1e-4 * (1 - math.exp(-a / 50e-9)):.9e} {1e-4 * (1 - math.exp(-a / 2e-6)):.9e}"
+                 for t, a in zip(time, after)]
+        (self.folder / f"{name}.data").write_text("\n".join(rows) + "\n")
+        return "analysis done\n"
+
+
+def test_bias_settling_time_constants(tmp_path):
+    corner = BiasCorner(tmp_path, {})
+    result = fit.measure_bias(corner, 40)
+    assert result["fast"] == pytest.approx(50e-9, rel=0.01)
+    assert result["slow"] == pytest.approx(2e-6, rel=0.01)
+    assert [name for name, _ in corner.runs] == ["bias_25"]
+    assert "0 3.0e-09" in corner.decks[0]
+
+
+def test_bias_settling_falls_back_to_the_shorter_step(tmp_path):
+    corner = BiasCorner(tmp_path, {3e-9: FitError})
+    result = fit.measure_bias(corner, 40)
+    assert result["fast"] == pytest.approx(50e-9, rel=0.01)
+    assert [name for name, _ in corner.runs] == ["bias_25", "bias_25_2ns"]
+    assert corner.fallbacks == ["bias_25"]
+
+
+def test_bias_settling_without_operating_point_is_not_retried(tmp_path):
+    corner = BiasCorner(tmp_path, {3e-9: fit.OperatingPointError})
+    with pytest.raises(fit.OperatingPointError):
+        fit.measure_bias(corner, 40)
+    assert len(corner.runs) == 1
+
+
+def test_bias_settling_fails_when_every_step_fails(tmp_path):
+    corner = BiasCorner(tmp_path, {3e-9: FitError, 2e-9: FitError})
+    with pytest.raises(FitError):
+        fit.measure_bias(corner, 40)
