@@ -26,6 +26,10 @@ class FitError(ValueError):
     """A measurement that cannot give a fitted parameter."""
 
 
+class OperatingPointError(FitError):
+    """A deck for which ngspice found no operating point short of its transient fallback."""
+
+
 # Fits on measured points
 
 def xnor_share(delay, ref_duty=REF_DUTY, fb_duty=0.5, period=REF_PERIOD, points=4000):
@@ -246,22 +250,46 @@ class Corner:
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log, code, stopped = run_until_transient_op(["ngspice", "-b", path.name], self.folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.cpu += seconds
         self.runs.append((name, seconds))
-        # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
-        if done.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
-            raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
         # The transient operating point is cut short in every deck (CONTROL_HEAD), so its answer is
         # not an operating point and the deck counts as failed.
-        if "Transient op" in log:
-            raise FitError(f"ngspice found no operating point for {name} without its transient fallback; "
+        if stopped or "Transient op" in log:
+            raise OperatingPointError(f"ngspice found no operating point for {name} without its transient fallback; "
                            f"see {self.folder / (name + '.log')}")
+        # ngspice can abort an analysis and still exit 0, so the echo after the run is required.
+        if code != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
+            raise FitError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
         return log
+
+
+# Where ngspice falls back to its transient operating point, a DC sweep went on through all its
+# points (about 35 CPU s on the share deck at -40 C) only for the deck to be rejected afterwards,
+# so the run is stopped at that line. stdbuf makes ngspice write each line as it comes.
+TRANSIENT_OP = "Transient op started"
+
+
+def run_until_transient_op(command, folder):
+    """Run a command with its output and errors as one log, and stop it when it prints
+    TRANSIENT_OP. Returns the log, the exit code and whether the run was stopped."""
+    process = subprocess.Popen(["stdbuf", "-oL", "-eL"] + command, cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    lines, stopped = [], False
+    for line in process.stdout:
+        lines.append(line)
+        if TRANSIENT_OP in line:
+            process.kill()
+            stopped = True
+            break
+    process.stdout.close()
+    code = process.wait()
+    if stopped:
+        lines.append(f"stopped by the fit at '{TRANSIENT_OP}'\n")
+    return "".join(lines), code, stopped
 
 
 def run_window_either(corner, name, build):
@@ -698,6 +726,10 @@ BIAS_EDGE = 1e-9
 BIAS_GRID = 10e-12
 BIAS_GRID_GROWTH = 1.15
 BIAS_GRID_SPAN = 30e-9
+# Largest steps, each tried where the one before stopped. Against 2 ns, 3 ns took a quarter less CPU
+# and gave both time constants within 0.04 % (tt, ss and ff), while 5 ns moved tau_fast by up to
+# 0.09 % and 10 ns stopped at core_p1 (see the failure note on the bench CPU).
+BIAS_STEPS = (3e-9, 2e-9)
 
 
 def held_edge(start, low, high, rising=True):
@@ -738,9 +770,20 @@ ndump_{kind} tail_{kind} tail_{kind} 0 0 nmos_slvt l=20n nfin=8
 """)
         saved.append(f"i(vcoarse_{kind})")
     lines.append(".options method=trap\n")
-    control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 2n\n", f"wrdata {name}.data {' '.join(saved)}\n", CONTROL_TAIL]
-    corner.run(name, "".join(lines) + "".join(control))
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
+    for step in BIAS_STEPS:
+        run = name if step == BIAS_STEPS[0] else f"{name}_{step * 1e9:g}ns"
+        control = [CONTROL_HEAD, f"tran 1n {BIAS_STOP:.3e} 0 {step:.1e}\n", f"wrdata {run}.data {' '.join(saved)}\n",
+                   CONTROL_TAIL]
+        try:
+            corner.run(run, "".join(lines) + "".join(control))
+            break
+        except OperatingPointError:
+            raise
+        except FitError:
+            if step == BIAS_STEPS[-1]:
+                raise
+            corner.fallbacks.append(run)
+    time, columns = measure.read_wrdata(corner.folder / f"{run}.data", saved)
     result = {}
     # Both copies are scaled by the settled current of the fast one, which the slow one may not
     # have reached by the end of the run.
