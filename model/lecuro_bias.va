@@ -11,12 +11,14 @@ module lecuro_bias(en, fast, level, vss);
   parameter real tau_fast = 50e-9;
   parameter real tau_slow = 1.6e-6;
 
-  real target, tau;
+  real target, rate;
 
+  // Both switches are smooth over about a tenth of vdd: a hard threshold on a moving input
+  // made the step control halve the step without end at the crossing
   analog begin
-    target = (V(en, vss) > vdd / 2) ? 1.0 : 0.0;
-    tau = (V(fast, vss) > vdd / 2) ? tau_fast : tau_slow;
-    I(state, vss) <+ tau * ddt(V(state, vss)) + V(state, vss) - target;
+    target = 0.5 * (1 + tanh((V(en, vss) - vdd / 2) / (0.05 * vdd)));
+    rate = 1 / tau_slow + (1 / tau_fast - 1 / tau_slow) * 0.5 * (1 + tanh((V(fast, vss) - vdd / 2) / (0.05 * vdd)));
+    I(state, vss) <+ ddt(V(state, vss)) / rate + V(state, vss) - target;
     V(level, vss) <+ V(state, vss);
   end
 endmodule
