@@ -77,7 +77,8 @@ is named as such, and the part stands on ``signoff/pending``.
        step on a behavioural ring and dividers fitted in the same bench, side by side, and ten reference
        cycles on transistors alone started in lock. The whole transistor lock is recorded by
        ``make loop`` (typical) and ``make loop-corners`` (ss and ff).
-     - Bench ``loop`` at every corner prints ``cpu_s`` and its parts (README, Results). Bench
+     - Bench ``loop`` at every corner prints ``cpu_s`` and its parts: 853 to 915.5 CPU s a corner in
+       the CI run of 8e7f51d, schematic (README, Results). Bench
        ``fullloop`` in runs ``full_tt_0p70v_25c``, ``full_ss_0p665v_125c`` and ``full_ff_0p735v_m40c``
        (``doc/runs/full_loop_tt.md``, ``doc/runs/full_loop_corners.md``), schematic.
    * - 8
@@ -347,8 +348,10 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
        transistors. Ten reference cycles on transistors alone follow, started at the settled code,
        filter levels and phase, 10° late. The model runs the same two steps. The whole transistor lock
        stays as ``make loop`` and ``make loop-corners``.
-     - Bench ``loop`` at every corner: 709 to 770 CPU s a corner in runs ``loop4_*``, schematic, against
-       1,757 to 1,978 s for bench ``fullloop``; ``.ci/run`` prints each bench's CPU time and its wall time
+     - Bench ``loop`` at every corner in the CI run of 8e7f51d, schematic: 853, 872 and 915.5 CPU s a
+       corner at tt, ss and ff (717 to 795 s in the CI run of ba0143f), against 1,757 to 1,978 s for
+       bench ``fullloop``. The ff figure is over the 900 s aimed at and stands on ``signoff/pending``
+       (loop_cpu). ``.ci/run`` prints each bench's CPU time and its wall time (1,167 s)
    * - M8
      - The model's duty detector takes its time constant from one 50 kΩ, 300 fF section, while dutydet
        has two sections of 25 kΩ and 150 fF.

@@ -52,7 +52,7 @@ Every row of the specification and the project's own rows. Unless a row names an
 | agree_phase_step, agree_band_step | at most 20 % | 6.13 %, 5.38 % | 0.43 %, 3.26 % | 13.90 %, 15.77 % | bench loop: the model's settling time against the settling run's, after a 20° phase step and a one-band step |
 | duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
-| cold_start | under 5 µs | 2.68 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
+| cold_start | under 5 µs | 2.964 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
 | ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.54 ps | 0, 2.38 ps | 0, 2.67 ps | bench model, as above |
 | logic_bench | 0 failures | 0 | | | bench logic, RTL through d_cosim around the model at the typical fits in `tests/cases` |
 | logic_reset | 0 unknowns | 0 | | | bench logic, Icarus reset test |
@@ -72,9 +72,9 @@ The ten-cycle run puts every block on transistors, at the phase-step run's settl
 
 Bench `fullloop` keeps the whole transistor lock: open-loop band search with search set, then 180 ns from a 20° phase error at a 2.4 ps step. `make loop` records it at typical in `doc/runs/full_loop_tt.md` and draws `doc/plots/lock_transient.png`, and `make loop-corners` records ss and ff in `doc/runs/full_loop_corners.md`. In runs `full_*` of this tree it locked at every corner, 1.024 ns after the reference edge at tt (code 39), 0.756 ns at ss (code 51) and 0.959 ns at ff (code 31).
 
-The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start locked 2.68 µs after en, at each ratio, start phase and corner. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). The bench took 696 to 819 CPU s a corner, of which the fits took 425 to 564 s. The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
+The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ss and ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 740 to 876 CPU s a corner, of which the fits took 479 to 606 s (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
-The CI run of this tree on a clean clone with an empty HOME exited 0 in 1,814 s on 8 cores: 187 tests passed, and `signoff run` ended SIGNOFF OPEN with 19 of 32 spec items passed, the logic fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 171 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 1,617 to 1,747 s a corner, model 696 to 819 s, dutydet 228 to 283 s, gain 131 to 141 s, logic 60 s, divider 45 to 57 s. The loop bench is the long pole.
+The CI run of this tree (8e7f51d) on a clean clone with an empty HOME exited 0 in 1,167 s on 8 cores: 204 tests passed, and `signoff run` ended SIGNOFF OPEN with 21 of 32 spec items passed, the logic fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 134 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 853 to 915.5 s a corner, model 740 to 876 s, dutydet 227 to 300 s, gain 141 to 156 s, logic 56 to 68 s, divider 44 to 46 s. The loop bench is aimed at under 900 s a corner and the model bench at under 480 s, and neither is there yet (loop_cpu and faults on `signoff/pending`). In the CI run of ba0143f, where the model bench stopped early at ff and less ran beside it, the loop bench took 717 to 795 s.
 
 ## Running it
 
