@@ -189,6 +189,23 @@ def bandwidth(alpha, gain, reference=1 / REF_PERIOD):
     return alpha * gain * reference / math.pi
 
 
+def filter_pole(up, ratio, share):
+    """Pole of the fitted filter, in Hz, at mixer share d: it charges at the rate `up` for a share d
+    of the time and discharges at up * ratio for the rest."""
+    if not up > 0 or not ratio > 0 or not 0 <= share <= 1:
+        raise FitError(f"no filter pole for rate {up:g}, ratio {ratio:g} and share {share:g}")
+    return up * (share + (1 - share) * ratio) / (2 * math.pi)
+
+
+def phase_margin(bandwidth, poles):
+    """Phase margin in degrees of a type-I loop with its crossover at `bandwidth`: 90 degrees less
+    the phase of each real pole there."""
+    poles = list(poles)
+    if not bandwidth > 0 or not poles or not all(pole > 0 for pole in poles):
+        raise FitError(f"no phase margin for a bandwidth of {bandwidth:g} Hz and poles {poles}")
+    return 90.0 - sum(math.degrees(math.atan(bandwidth / pole)) for pole in poles)
+
+
 def rise_time_constant(time, level, start):
     """Time after `start` at which a level rising from 0 towards 1 first reaches 1 - 1/e."""
     time = np.asarray(time, dtype=float)
@@ -693,24 +710,40 @@ def read_sweep(path, names):
     return data[:, 0], columns
 
 
-def measure_amplifier_pole(corner, vrep, code):
-    """Small-signal pole from vfilt to the fine current, with the tail from the cdac at one code."""
-    lines = [deck_head(corner, "fine amplifier pole", corner.temperature)]
-    lines.append(f"""ven en 0 {{vdd}}
+def measure_amplifier_pole(corner, vrep, code, temperature=None, vbp=None):
+    """Small-signal pole from vfilt to the fine current, with the tail from the cdac at one code.
+    Where the deck finds no operating point and `vbp` is given, it runs again with vbp held there."""
+    temperature = corner.temperature if temperature is None else temperature
+    name = f"amplifier_pole_{temperature:g}"
+
+    def deck(bias):
+        lines = [deck_head(corner, f"fine amplifier pole, {temperature:g} C", temperature)]
+        lines.append(f"""ven en 0 {{vdd}}
 vrep vrep 0 {vrep:.6f}
 vfilt vfilt 0 dc {vrep:.6f} ac 1m
-xbias en 0 vbp vbn vdd 0 bias
+{bias}
 xcdac {bit_nodes(code)} vbp coarse tail vdd 0 cdac
 xfine vfilt vrep 0 tail fine wa wb vdd 0 fineamp
 vfine fine ictl 0
 xwin wa wb 0 fh fl vdd 0 wincmp
 xring ictl 0 ra rb rc vdd 0 ring
 """)
-    control = [CONTROL_HEAD, "ac dec 40 1meg 20g\n", "let mag = abs(i(vfine))\n",
-               "meas ac low find mag at=1meg\n", "let corner_level = low / sqrt(2)\n",
-               "meas ac pole when mag=corner_level\n", "print pole\n", CONTROL_TAIL]
-    log = corner.run("amplifier_pole", "".join(lines) + "".join(control))
-    return printed(log, ["pole"])["pole"]
+        control = [CONTROL_HEAD, "ac dec 40 1meg 20g\n", "let mag = abs(i(vfine))\n",
+                   "meas ac low find mag at=1meg\n", "let corner_level = low / sqrt(2)\n",
+                   "meas ac pole when mag=corner_level\n", "print pole\n", CONTROL_TAIL]
+        return "".join(lines) + "".join(control)
+
+    try:
+        log = corner.run(name, deck("xbias en 0 vbp vbn vdd 0 bias"))
+    except FitError:
+        if vbp is None:
+            raise
+        corner.fallbacks.append(name)
+        log = corner.run(f"{name}_held", deck(f"vvbp vbp 0 {vbp:.9f}"))
+    pole = printed(log, ["pole"])["pole"]
+    if not pole > 0:
+        raise FitError(f"the fine amplifier pole at {temperature:g} C came out at {pole:g} Hz")
+    return pole
 
 
 # Bias settling with and without bias_fast
@@ -967,7 +1000,7 @@ def measure_and_fit(corner, say=print):
     band_codes = {ratio: nearest_code(centres_now, target) for ratio, target in TARGETS.items()}
     for ratio, code in band_codes.items():
         figures[f"band_code_{ratio}"] = code
-    share_fit = {}
+    share_fit, ratio_fits = {}, {}
     for temperature in TEMPERATURES:
         # At -40 C this deck finds its operating point or not depending on vrep to a few microvolts,
         # with the bias in and with vbp held alike, but never failed both ways (see the failure note
@@ -975,6 +1008,7 @@ def measure_and_fit(corner, say=print):
         differences, shares = measure_share(corner, temperature, sorted(set(band_codes.values())),
                                             detector[temperature][3], corner.bias_levels[temperature])
         fitted = {code: fit_share(differences, share) for code, share in zip(sorted(set(band_codes.values())), shares)}
+        ratio_fits[temperature] = fitted
         centre, width, low, high, error = fitted[band_codes[32]]
         label = LABELS[temperature]
         params[f"fine_low_{label}"] = low
@@ -1010,9 +1044,42 @@ def measure_and_fit(corner, say=print):
             fm = code_frequency(ring[temperature], coarse[temperature][code_here], tail[temperature][code_here], 0.5)
             figures[f"alpha_{ratio_value}_{label}"] = (f1 - f0) / fm
 
-    # Fine amplifier pole, bias settling and port duty at the corner temperature
-    params["fine_pole"] = measure_amplifier_pole(corner, detector[corner_key(corner)][3], band_codes[32])
+    # Fine amplifier pole at each temperature, the model's at the corner temperature
+    fine_poles = {}
+    for temperature in TEMPERATURES:
+        fine_poles[temperature] = measure_amplifier_pole(corner, detector[temperature][3], band_codes[32],
+                                                         temperature, corner.bias_levels[temperature])
+        figures[f"fineamp_pole_mhz_{LABELS[temperature]}"] = fine_poles[temperature] / 1e6
+    params["fine_pole"] = fine_poles[corner_key(corner)]
     figures["fineamp_pole_mhz"] = params["fine_pole"] / 1e6
+
+    # Phase margin at each window position, the worst of the three ratio codes
+    worst = None
+    for temperature in TEMPERATURES:
+        label = LABELS[temperature]
+        for share in WINDOW_POSITIONS:
+            position = f"x{round(share * 100):03d}"
+            least = None
+            for ratio_value, code_here in band_codes.items():
+                found = loop_margin(detector[temperature], ratio_fits[temperature][code_here][:4],
+                                    ring[temperature], coarse[temperature][code_here], tail[temperature][code_here],
+                                    params[f"filter_up_{label}"], fine_poles[temperature], share)
+                if least is None or found["margin"] < least[0]["margin"]:
+                    least = (found, ratio_value)
+            found, ratio_value = least
+            figures[f"phase_margin_deg_{label}_{position}"] = found["margin"]
+            figures[f"fc_mhz_{label}_{position}"] = found["bandwidth"] / 1e6
+            figures[f"alpha_g_{label}_{position}"] = found["alpha"] * found["gain"]
+            figures[f"filter_pole_mhz_{label}_{position}"] = found["filter_pole"] / 1e6
+            figures[f"phase_margin_ratio_{label}_{position}"] = ratio_value
+            if worst is None or found["margin"] < worst[0]:
+                worst = (found["margin"], ratio_value, temperature, share)
+    figures["phase_margin_min_deg"] = worst[0]
+    figures["phase_margin_min_ratio"] = worst[1]
+    figures["phase_margin_min_temp"] = worst[2]
+    figures["phase_margin_min_x"] = worst[3]
+
+    # Bias settling and port duty at the corner temperature
     # ngspice finds no operating point with en low for the cdac at ff, -40 C (see the failure note
     # on the cdac nearly off), so there the settling comes from a run at 25 C and says so.
     try:
@@ -1043,6 +1110,29 @@ def measure_and_fit(corner, say=print):
     notes.append("duty_tau is the dutydet RC (50 kohm, 300 fF) as drawn, not a measurement")
     figures["fit_cpu_s"] = corner.cpu
     return Fits(params, figures, notes)
+
+
+WINDOW_POSITIONS = (WINDOW[0], 0.5, WINDOW[1])
+
+
+def loop_margin(detector, share_fit, ring, coarse, tail, up, fine_pole, share):
+    """Gain, alpha, bandwidth, filter pole and phase margin of the fitted loop at fine share x, from
+    the filter fit (high, low, ratio, replica level), the share fit (centre, width, low, high), the
+    ring fit and one code's coarse and tail currents."""
+    high, low, ratio, replica = detector
+    centre, width, share_low, share_high = share_fit
+    if not share_low < share < share_high:
+        raise FitError(f"the share {share:g} lies outside the fine range {share_low:.3f} to {share_high:.3f}")
+    level = replica - share_difference(share, centre, width, share_low, share_high)
+    d = share_for_level(high, low, ratio, level)
+    gain = share_slope(share, width, share_low, share_high) * filter_slope(high, low, ratio, d)
+    step = 1e-3
+    f_plus, f_minus, f_here = (code_frequency(ring, coarse, tail, x) for x in (share + step, share - step, share))
+    alpha = (f_plus - f_minus) / (2 * step) / f_here
+    loop = bandwidth(alpha, gain)
+    pole = filter_pole(up, ratio, d)
+    return {"gain": gain, "alpha": alpha, "bandwidth": loop, "filter_pole": pole, "share_d": d,
+            "margin": phase_margin(loop, (pole, fine_pole))}
 
 
 def corner_key(corner):

@@ -192,6 +192,107 @@ def test_bandwidth_matches_the_plan():
     assert fit.bandwidth(0.126, 2.0) == pytest.approx(2 * fit.bandwidth(0.126, 1.0))
 
 
+def test_filter_pole_follows_the_share():
+    up = 2 * math.pi * 10e6
+    assert fit.filter_pole(up, 2.0, 1.0) == pytest.approx(10e6)
+    assert fit.filter_pole(up, 2.0, 0.0) == pytest.approx(20e6)
+    assert fit.filter_pole(up, 2.0, 0.5) == pytest.approx(15e6)
+    assert fit.filter_pole(up, 0.5, 0.0) == pytest.approx(5e6)
+
+
+@pytest.mark.parametrize("up, ratio, share", [(0.0, 2.0, 0.5), (1e8, -1.0, 0.5), (1e8, 2.0, 1.2),
+                                              (float("nan"), 2.0, 0.5)])
+def test_filter_pole_rejects_bad_inputs(up, ratio, share):
+    with pytest.raises(FitError):
+        fit.filter_pole(up, ratio, share)
+
+
+def test_phase_margin_known_answers():
+    # One pole at the crossover takes 45 degrees, a far one nearly nothing
+    assert fit.phase_margin(10e6, [10e6, 1e15]) == pytest.approx(45.0, abs=1e-6)
+    # 90 - atan(10/17) - atan(10/120) in degrees
+    assert fit.phase_margin(10e6, [17e6, 120e6]) == pytest.approx(54.7709, abs=1e-3)
+    assert fit.phase_margin(10e6, [120e6, 17e6]) == pytest.approx(54.7709, abs=1e-3)
+    # A lower second pole costs margin, and so does a wider loop
+    assert fit.phase_margin(10e6, [17e6, 60e6]) < fit.phase_margin(10e6, [17e6, 120e6])
+    assert fit.phase_margin(12e6, [17e6, 120e6]) < fit.phase_margin(10e6, [17e6, 120e6])
+
+
+@pytest.mark.parametrize("bandwidth, poles", [(10e6, []), (10e6, [17e6, float("nan")]), (10e6, [17e6, -1e8]),
+                                              (0.0, [17e6, 120e6]), (float("nan"), [17e6, 120e6])])
+def test_phase_margin_rejects_missing_or_bad_inputs(bandwidth, poles):
+    with pytest.raises(FitError):
+        fit.phase_margin(bandwidth, poles)
+
+
+def test_loop_margin_known_alpha_and_gain():
+    # Ring frequency in proportion to its current: alpha at x = 0.5 is tail / (coarse + tail / 2)
+    ring = [math.log(8e9), 1.0, 0.0, 0.0]
+    detector = (0.3, 0.0, 1.0, 0.15)
+    share_fit = (0.0, 0.05, 0.2, 0.8)
+    up = 2 * math.pi * 17e6
+    found = fit.loop_margin(detector, share_fit, ring, 100e-6, 20e-6, up, 120e6, 0.5)
+    assert found["alpha"] == pytest.approx(20 / 110, rel=1e-5)
+    # x = 0.5 at the centre, so vfilt = vrep, d = 0.5 and dv/dd = high - low with ratio 1
+    assert found["share_d"] == pytest.approx(0.5)
+    assert found["gain"] == pytest.approx(0.6 / 0.1 * 0.3)
+    assert found["bandwidth"] == pytest.approx(fit.bandwidth(20 / 110, 1.8), rel=1e-5)
+    assert found["filter_pole"] == pytest.approx(17e6)
+    assert found["margin"] == pytest.approx(fit.phase_margin(found["bandwidth"], [17e6, 120e6]))
+
+
+def test_loop_margin_rejects_a_share_outside_the_range():
+    with pytest.raises(FitError):
+        fit.loop_margin((0.3, 0.0, 1.0, 0.15), (0.0, 0.05, 0.4, 0.6), [math.log(8e9), 1.0, 0.0, 0.0],
+                        100e-6, 20e-6, 1e8, 120e6, 0.63)
+
+
+class PoleCorner(fit.Corner):
+    """A corner whose decks answer from a script: a FitError for a missing operating point, or a log."""
+
+    def __init__(self, folder, answers):
+        header = folder / "header.spice"
+        header.write_text(".temp -40\n")
+        super().__init__(folder, header, folder / "netlist.spice", 0.735, -40.0)
+        self.answers = list(answers)
+
+    def run(self, name, text):
+        self.runs.append((name, text))
+        answer = self.answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+
+def test_amplifier_pole_reads_the_printed_pole(tmp_path):
+    corner = PoleCorner(tmp_path, ["pole = 1.184e+08\nanalysis done\n"])
+    assert fit.measure_amplifier_pole(corner, 0.08, 31, 125.0, 0.41) == pytest.approx(118.4e6)
+    name, text = corner.runs[0]
+    assert name == "amplifier_pole_125"
+    assert "xbias en 0 vbp" in text and ".temp 125" in (tmp_path / "header_125.spice").read_text()
+
+
+def test_amplifier_pole_holds_vbp_after_a_failed_operating_point(tmp_path):
+    corner = PoleCorner(tmp_path, [fit.OperatingPointError("no operating point"), "pole = 9.6e+07\nanalysis done\n"])
+    assert fit.measure_amplifier_pole(corner, 0.08, 31, -40.0, 0.41) == pytest.approx(96e6)
+    assert corner.fallbacks == ["amplifier_pole_-40"]
+    assert corner.runs[1][0] == "amplifier_pole_-40_held"
+    assert "vvbp vbp 0 0.410000000" in corner.runs[1][1]
+
+
+def test_amplifier_pole_without_a_held_level_fails(tmp_path):
+    corner = PoleCorner(tmp_path, [fit.OperatingPointError("no operating point")])
+    with pytest.raises(FitError):
+        fit.measure_amplifier_pole(corner, 0.08, 31, -40.0)
+
+
+@pytest.mark.parametrize("log", ["analysis done\n", "pole = -3e6\nanalysis done\n", "pole = nan\nanalysis done\n"])
+def test_amplifier_pole_missing_or_bad_fails(tmp_path, log):
+    corner = PoleCorner(tmp_path, [log])
+    with pytest.raises(FitError):
+        fit.measure_amplifier_pole(corner, 0.08, 31, -40.0)
+
+
 def test_nearest_code():
     centres = np.geomspace(3.7e9, 12.2e9, 64)
     code = fit.nearest_code(centres, 8e9)

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 TAILS_UA = (5, 14, 40)
-COARSE_RATIO = 7.4
+COARSE_RATIO = 6.1
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 FAILED_MEASURE = re.compile(r"^\s*meas .* failed!", re.M)
 
