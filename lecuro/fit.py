@@ -712,8 +712,11 @@ def read_sweep(path, names):
 
 def measure_amplifier_pole(corner, vrep, code, temperature=None, vbp=None):
     """Small-signal pole from vfilt to the fine current, with the tail from the cdac at one code.
-    Where the deck finds no operating point and `vbp` is given, it runs again with vbp held there."""
+    Where the deck finds no operating point, it runs again with vbp held at `vbp`, or else at the
+    level that the cdac current decks found at that temperature."""
     temperature = corner.temperature if temperature is None else temperature
+    if vbp is None:
+        vbp = corner.bias_levels.get(temperature)
     name = f"amplifier_pole_{temperature:g}"
 
     def deck(bias):

@@ -280,6 +280,13 @@ def test_amplifier_pole_holds_vbp_after_a_failed_operating_point(tmp_path):
     assert "vvbp vbp 0 0.410000000" in corner.runs[1][1]
 
 
+def test_amplifier_pole_holds_the_level_of_the_current_decks(tmp_path):
+    corner = PoleCorner(tmp_path, [fit.OperatingPointError("no operating point"), "pole = 1.13e+08\nanalysis done\n"])
+    corner.bias_levels = {-40.0: 0.38, 25.0: 0.41}
+    assert fit.measure_amplifier_pole(corner, 0.09, 31) == pytest.approx(113e6)
+    assert "vvbp vbp 0 0.380000000" in corner.runs[1][1]
+
+
 def test_amplifier_pole_without_a_held_level_fails(tmp_path):
     corner = PoleCorner(tmp_path, [fit.OperatingPointError("no operating point")])
     with pytest.raises(FitError):
