@@ -35,11 +35,11 @@ C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=vrep}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=search}
 C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=sel}
 C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=vss}
-T {16k with 105f: the second loop pole, at most 120 MHz at ff, -40 C for the reference spur. It spreads with the passives, so it is near 60 MHz at ss (trial AC decks of the schematic, 113 MHz at ff and 61 MHz at ss, -40 C)} -200 -60 0 0 0.2 0.2 {}
-C {res.sym} -200 0 0 0 {name=R1 value=\{16k*rscale\}}
+T {36k with 50f: the second loop pole, at most 120 MHz at ff, -40 C for the reference spur, and lower at tt and ss, where both passives are larger. R1 rather than C1 sets it, because C1 loads the filter node: 105f with 16k lowered the filter pole by a fifth} -200 -60 0 0 0.2 0.2 {}
+C {res.sym} -200 0 0 0 {name=R1 value=\{36k*rscale\}}
 C {lab_pin.sym} -200 -30 0 1 {name=l17 lab=sel}
 C {lab_pin.sym} -200 30 0 1 {name=l18 lab=gin}
-C {cap.sym} 0 0 0 0 {name=C1 value=\{105f*cscale\}}
+C {cap.sym} 0 0 0 0 {name=C1 value=\{50f*cscale\}}
 C {lab_pin.sym} 0 -30 0 1 {name=l19 lab=gin}
 C {lab_pin.sym} 0 30 0 1 {name=l20 lab=vss}
 T {Local bias, about 2 uA. It only sets follower currents, which cancel out of the gain} -200 140 0 0 0.2 0.2 {}
