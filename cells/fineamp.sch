@@ -76,7 +76,7 @@ C {lab_pin.sym} 1020 170 0 1 {name=l43 lab=m7_0}
 C {lab_pin.sym} 980 200 0 0 {name=l44 lab=nb}
 C {lab_pin.sym} 1020 230 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l46 lab=vss}
-T {Reference current vrep/R3: flipped followers on vrep and on ground hold R3 at vrep. M8 has room for the largest vrep at ff. M13 is 2 fins on purpose: its loop gain falls when hot faster than that of the stage 1 followers, so the reference drops more than they do and g is flatter over temperature. Against 4 fins with R4 at 20.8k, g is 13 % lower at -40 C and 3 % higher at 125 C (trial decks of the schematic at ff and ss, from the gain runs /tmp/runs-fineamp/g0_*)} -200 340 0 0 0.2 0.2 {}
+T {Reference current vrep/R3: flipped followers on vrep and on ground hold R3 at vrep. M8 has room for the largest vrep at ff. M13 is 2 fins on purpose: its loop gain falls when hot faster than that of the stage 1 followers, so the reference drops more than they do and g is flatter over temperature. Against 4 fins with R4 at 20.8k, g is 12 to 13 % lower at -40 C and 3 to 4 % higher at 125 C (trial decks of the schematic at ff and ss, from the gain runs /tmp/runs-fineamp/g0_*)} -200 340 0 0 0.2 0.2 {}
 C {pfet.sym} -200 400 0 0 {name=M8a model=pmos_lvt nfin=16}
 C {lab_pin.sym} -180 430 0 1 {name=l47 lab=x}
 C {lab_pin.sym} -220 400 0 0 {name=l48 lab=pb}
