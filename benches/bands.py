@@ -416,7 +416,9 @@ def main():
               f"{current[0, code] * 1e6:.3f} {current[1, code] * 1e6:.3f} {share[0, code]:.4f} {share[1, code]:.4f}")
     for name, seconds in corner.runs:
         print(f"# {name}: {seconds:.1f} CPU s")
-    print(f"cpu_s = {corner.cpu:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"ngspice_cpu_s = {corner.cpu:.1f}")
+    print(f"cpu_s = {corner.cpu + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -194,3 +194,27 @@ def test_value_at_rejects_no_or_many_crossings():
         bands.value_at([0.1, 0.2], [1.0, 2.0, 3.0], 0.15)
     with pytest.raises(BandError):
         bands.value_at([0.1, math.nan, 0.3], [1.0, 2.0, 3.0], 0.15)
+
+
+# Tuning-curve table
+
+def load_plot_script():
+    import importlib.util
+    from pathlib import Path
+    script = Path(__file__).resolve().parents[1] / "benches" / "plot_tuning.py"
+    spec = importlib.util.spec_from_file_location("plot_tuning", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plot_reads_the_band_table(tmp_path):
+    plot = load_plot_script()
+    lines = [f"# band {code} {6 + code / 100:.5f} {6.1 + code / 100:.5f} {6.05 + code / 100:.5f} 1 2 0.3 0.6"
+             for code in range(64)]
+    (tmp_path / "command.log").write_text("f_top_ghz = 6.73\n" + "\n".join(lines) + "\n")
+    rows = plot.read_run(tmp_path)
+    assert rows[5] == pytest.approx((6.05, 6.15, 6.10))
+    (tmp_path / "command.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SystemExit):
+        plot.read_run(tmp_path)
