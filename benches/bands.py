@@ -17,22 +17,23 @@ CODES = 64
 # The replica filter is not in this bench, so vrep is held at its level in the loop.
 VREP = 0.08
 
-# DC sweeps of vfilt: wide at the scanned codes, then every code across the span where the replica
-# share at those codes lies within SPAN_SHARES, widened by SPAN_MARGIN
-WIDE_SPAN = 0.06
-WIDE_STEP = 1e-3
-SPAN_SHARES = (0.25, 0.75)
-SPAN_MARGIN = 4e-3
-NARROW_STEP = 2e-3
+# vfilt sweeps at the scanned codes and at the code nearest 8 GHz. Every other code gets one
+# operating point at the replica level, as the model's fit takes it, because each sweep starts with
+# a full operating-point search (about 7 CPU s at -40 C), while the points after it are nearly free.
+SWEEP_SPAN = 0.06
+SWEEP_STEP = 1e-3
 
-# Window edge scans. The comparator is clocked by ref while vfilt steps once a cycle, and the
+# Window edge scan. The comparator is clocked by ref while vfilt steps once a cycle, and the
 # edge is the replica share wa / (wa + wb) between the last cycle on one side and the first on the
-# other. The scans are centred on the input pair ratios 7:12 and 12:7, which only place them.
-SCAN_CODES = (0, 63)
-SCAN_CENTRES = (7 / 19, 12 / 19)
-SCAN_HALF = 0.03
-SCAN_STEP = 0.003
-WARM_CYCLES = 2
+# other. It costs about 7 CPU s a cycle, so it runs at the middle code only, and the replica share
+# at each edge is taken as the same at every code (at tt, 125 C, codes 0 and 63 gave 0.3557 and
+# 0.3608 at the low edge and 0.6438 and 0.6388 at the high edge, schematic, scratch run).
+SCAN_CODES = (31,)
+SCAN_CENTRES = (0.36, 0.64)
+SWEEP_CODES = (0, 31, 63)
+SCAN_HALF = 0.02
+SCAN_STEP = 0.005
+WARM_CYCLES = 1
 PERIOD = 4e-9
 REF_DUTY = 0.45
 REF_EDGE = 40e-12
@@ -42,14 +43,20 @@ LEVEL_MOVE = 0.6e-9
 LEVEL_RAMP = 20e-12
 SAMPLE_BEFORE = 50e-12
 READ_AFTER = 1.5e-9
-SCAN_STEP_MAX = 20e-12
+# ngspice stops with "timestep too small" during the decision when its step is allowed past
+# 5 ps there, and a 5 ps limit everywhere took 23 ms a step, so ref is a pwl with a corner every
+# DENSE_STEP through each decision and precharge, and the step is free up to SCAN_STEP_MAX between.
+SCAN_STEP_MAX = 40e-12
+DENSE_STEP = 4e-12
+DENSE_AFTER_RISE = 400e-12
+DENSE_AFTER_FALL = 120e-12
 
 # Ring frequency against input current
 RING_POINTS = 7
 RING_MARGIN = 0.05
 
 # Direct transients through the whole chain
-CHECK_STOP = 3e-9
+CHECK_STOP = 2.5e-9
 CHECK_FROM = 0.9e-9
 CHECK_TARGET = 8e9
 ALPHA_TARGETS = (6e9, 7e9, 8e9)
@@ -99,14 +106,6 @@ def head(corner, title):
     return fit.deck_head(corner, title, corner.temperature) + f"vrep vrep 0 {VREP:.6f}\ncw_vrep vrep 0 {{cwire}}\n"
 
 
-def bias_deck(corner):
-    return (head(corner, f"bias level, {corner.temperature:g} C")
-            + "ven en 0 {vdd}\nxbias en 0 vbp vbn vdd 0 bias\ncw_vbp vbp 0 {cwire}\ncw_vbn vbn 0 {cwire}\n"
-            + f"vfilt vfilt 0 {VREP:.6f}\n"
-            + chain("", fit.bit_nodes(31), "vbp", "vfilt", "0", "0", False)
-            + fit.CONTROL_HEAD + "op\nprint v(vbp)\n" + fit.CONTROL_TAIL)
-
-
 SWEPT = ["i(vring)", "i(vtail)", "i(vfine)", "i(vwa)", "i(vwb)"]
 
 
@@ -145,10 +144,19 @@ def one_code_deck(corner, vbp, code, span, clock):
             + "".join(control) + fit.CONTROL_TAIL)
 
 
-def ref_source(name, node):
-    high = REF_DUTY * PERIOD - REF_EDGE
-    return (f"v{name} {node}src 0 pulse(0 {{vdd}} {FIRST_EDGE - REF_EDGE / 2:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{high:.6e} {PERIOD:.6e})\nr{name} {node}src {node} {{200*rscale}}\ncw_{node} {node} 0 {{cwire}}\n")
+def ref_source(cycles, vdd):
+    """ref at REF_DUTY behind 200 ohm, as a pwl whose flat parts carry dense corners after each edge."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = FIRST_EDGE + cycle * PERIOD - REF_EDGE / 2
+        fall = rise + REF_DUTY * PERIOD
+        points.append((rise, 0.0))
+        points += [(rise + REF_EDGE + k * DENSE_STEP, vdd) for k in range(int(DENSE_AFTER_RISE / DENSE_STEP) + 1)]
+        points.append((fall, vdd))
+        points += [(fall + REF_EDGE + k * DENSE_STEP, 0.0) for k in range(int(DENSE_AFTER_FALL / DENSE_STEP) + 1)]
+    pairs = [f"{time:.5e} {level:.4f}" for time, level in points]
+    wave = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+    return f"vref refsrc 0 pwl {wave}\nrref refsrc ref {{200*rscale}}\ncw_ref ref 0 {{cwire}}\n"
 
 
 def staircase(levels):
@@ -162,19 +170,21 @@ def staircase(levels):
 
 
 def scan_deck(corner, name, stairs, vbp):
-    """Window edge scans at SCAN_CODES, each chain with its own bias unless vbp is given."""
-    lines = [head(corner, f"window edge scan, {corner.temperature:g} C"), "ven en 0 {vdd}\n", ref_source("ref", "ref")]
+    """Window edge scans at SCAN_CODES, vbp held."""
+    cycles = len(next(iter(stairs.values())))
+    lines = [head(corner, f"window edge scan, {corner.temperature:g} C"), "ven en 0 {vdd}\n", ref_source(cycles, corner.vdd)]
     saved = []
     for code, levels in stairs.items():
         tag = f"_c{code}"
-        if vbp is None:
-            lines.append(f"xbias{tag} en 0 vbp{tag} vbn{tag} vdd 0 bias\ncw_vbp{tag} vbp{tag} 0 {{cwire}}\n")
-        else:
-            lines.append(f"vvbp{tag} vbp{tag} 0 {vbp:.9f}\n")
+        lines.append(f"vvbp{tag} vbp{tag} 0 {vbp:.9f}\n")
         lines.append(f"vfilt{tag} vfilt{tag} 0 pwl {staircase(levels)}\ncw_vfilt{tag} vfilt{tag} 0 {{cwire}}\n")
         lines.append(chain(tag, fit.bit_nodes(code), f"vbp{tag}", f"vfilt{tag}", "ref", "0", False))
+        # The scan starts below the window. Without a start state the latches sat at their
+        # metastable point and ngspice stopped as they fell out of it.
+        lines.append(f".ic v(xwin{tag}.state_hi)=0 v(xwin{tag}.state_n_hi)={corner.vdd:g} "
+                     f"v(xwin{tag}.state_lo)={corner.vdd:g} v(xwin{tag}.state_n_lo)=0\n")
         saved += [f"v(fh{tag})", f"v(fl{tag})", f"i(vwa{tag})", f"i(vwb{tag})"]
-    stop = FIRST_EDGE + (len(next(iter(stairs.values()))) - 1) * PERIOD + READ_AFTER + 0.1e-9
+    stop = FIRST_EDGE + (cycles - 1) * PERIOD + READ_AFTER + 0.1e-9
     control = [fit.CONTROL_HEAD, f"tran 1p {stop:.6e} 0 {SCAN_STEP_MAX:.1e}\n", f"wrdata {name}.data {' '.join(saved)}\n",
                fit.CONTROL_TAIL]
     return "".join(lines) + ".options method=trap\n" + "".join(control), saved
@@ -249,14 +259,6 @@ def sweep_codes(corner, vbp, name, spans):
     return sweeps, alone
 
 
-def narrow_span(sweeps):
-    """vfilt span, on the NARROW_STEP grid, over which every given sweep covers SPAN_SHARES."""
-    levels = [bands.value_at(sweep["replica"], sweep["vfilt"], share) for sweep in sweeps for share in SPAN_SHARES]
-    low = math.floor((min(levels) - SPAN_MARGIN) / NARROW_STEP) * NARROW_STEP
-    high = math.ceil((max(levels) + SPAN_MARGIN) / NARROW_STEP) * NARROW_STEP
-    return (low, high, NARROW_STEP)
-
-
 def scan_edges(corner, sweeps, vbp):
     """Replica share at each window edge at SCAN_CODES, from the comparator's own decisions."""
     offsets = np.arange(-SCAN_HALF, SCAN_HALF + SCAN_STEP / 2, SCAN_STEP)
@@ -264,17 +266,11 @@ def scan_edges(corner, sweeps, vbp):
     targets = np.concatenate([np.full(WARM_CYCLES, targets[0]), targets])
     stairs = {code: [bands.value_at(sweeps[code]["replica"], sweeps[code]["vfilt"], target) for target in targets]
               for code in SCAN_CODES}
+    # vbp is held at the bias's own level, because with the bias in the deck found no operating
+    # point at -40 C (tt, scratch run) and the decision does not depend on how vbp is held.
     name = f"scan_{corner.temperature:g}"
-    held = None
-    try:
-        text, saved = scan_deck(corner, name, stairs, None)
-        corner.run(name, text)
-    except fit.FitError as error:
-        held = vbp
-        print(f"# window scan with the bias in failed ({error}); rerun with vbp held at {vbp:.6f} V")
-        name = f"{name}_held"
-        text, saved = scan_deck(corner, name, stairs, vbp)
-        corner.run(name, text)
+    text, saved = scan_deck(corner, name, stairs, vbp)
+    corner.run(name, text)
     time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
     edges = {}
     half = corner.vdd / 2
@@ -287,7 +283,7 @@ def scan_edges(corner, sweeps, vbp):
         high = (np.interp(decided + READ_AFTER, time, columns[f"v(fh{tag})"]) > half)[WARM_CYCLES:]
         low = (np.interp(decided + READ_AFTER, time, columns[f"v(fl{tag})"]) > half)[WARM_CYCLES:]
         edges[code] = (bands.flip_level(shares, ~low), bands.flip_level(shares, high))
-    return edges, held
+    return edges
 
 
 def ring_fit(corner, currents):
@@ -321,49 +317,49 @@ def direct(corner, checks, vbp):
     return results, held
 
 
+def interpolated(tail, codes, values):
+    """Values at the given codes, interpolated over the log of every code's tail current."""
+    return np.interp(np.log(tail), np.log(tail[list(codes)]), values)
+
+
 def main():
     corner = fit.Corner.from_environment()
     temperature = corner.temperature
     print(f"# bench bands at {os.environ.get('SIGNOFF_CORNER', '?')}, {temperature:g} C, vdd {corner.vdd:g} V, schematic")
 
-    # Bias level, then vfilt sweeps at every code with vbp held there
-    log = corner.run(f"bias_{temperature:g}", bias_deck(corner))
-    vbp = fit.printed(log, ["v(vbp)"])["v(vbp)"]
+    # Coarse current, steered tail and fine share at the replica level at every code
+    coarse, tail, _ = fit.measure_currents(corner, temperature, VREP)
+    if np.any(np.diff(tail) <= 0):
+        raise BenchError("the steered tail current does not rise with the code")
+    vbp = corner.bias_levels[temperature]
     print(f"vbp_v = {vbp:.5f}")
-    wide = (VREP - WIDE_SPAN, VREP + WIDE_SPAN, WIDE_STEP)
-    sweeps, alone = sweep_codes(corner, vbp, f"wide_{temperature:g}", {code: wide for code in SCAN_CODES})
-    span = narrow_span(sweeps.values())
-    print(f"# vfilt swept from {span[0] * 1e3:.0f} to {span[1] * 1e3:.0f} mV at the other codes")
-    others = {code: span for code in range(CODES) if code not in SCAN_CODES}
-    more, more_alone = sweep_codes(corner, vbp, f"sweeps_{temperature:g}", others)
-    sweeps |= more
-    alone += more_alone
-    print(f"sweeps_run_alone = {len(alone)}")
-    if alone:
-        print(f"# codes swept in decks of their own: {', '.join(map(str, alone))}")
+    print(f"currents_fallbacks = {len(corner.fallbacks)}")
 
-    # Window edges from the comparator, interpolated over the code between the scanned codes
-    edges, held = scan_edges(corner, sweeps, vbp)
+    # vfilt sweeps at the scanned codes, with vbp held at the bias's own level
+    span = (VREP - SWEEP_SPAN, VREP + SWEEP_SPAN, SWEEP_STEP)
+    sweeps, alone = sweep_codes(corner, vbp, f"sweeps_{temperature:g}", {code: span for code in SWEEP_CODES})
+
+    # Window edges from the comparator, as replica shares
+    edges = scan_edges(corner, sweeps, vbp)
     for code in SCAN_CODES:
         (low, low_gap), (high, high_gap) = edges[code]
         print(f"edge_low_share_code{code} = {low:.4f}")
         print(f"edge_high_share_code{code} = {high:.4f}")
         print(f"# code {code}: scan resolution +-{low_gap:.4f} at the low edge, +-{high_gap:.4f} at the high edge")
-    print(f"scan_bias_held = {0 if held is None else 1}")
-    codes = np.arange(CODES)
-    replica_edges = [np.interp(codes, SCAN_CODES, [edges[code][side][0] for code in SCAN_CODES]) for side in (0, 1)]
+    replica_edges = [np.full(CODES, edges[SCAN_CODES[0]][side][0]) for side in (0, 1)]
 
-    # Ring current, fine share and vfilt at each code and edge
-    current = np.zeros((2, CODES))
-    share = np.zeros((2, CODES))
-    level = np.zeros((2, CODES))
-    for side in (0, 1):
-        for code in codes:
-            sweep = sweeps[code]
-            edge = replica_edges[side][code]
-            current[side, code] = bands.value_at(sweep["replica"], sweep["ring"], edge)
-            share[side, code] = bands.value_at(sweep["replica"], sweep["fine"], edge)
-            level[side, code] = bands.value_at(sweep["replica"], sweep["vfilt"], edge)
+    # Fine share at each edge from the sweeps, and the ring's input current at every code from it
+    def edge_shares(code):
+        return [bands.value_at(sweeps[code]["replica"], sweeps[code]["fine"], replica_edges[side][code]) for side in (0, 1)]
+
+    measured = {code: edge_shares(code) for code in SWEEP_CODES}
+    share = np.array([interpolated(tail, SWEEP_CODES, [measured[code][side] for code in SWEEP_CODES]) for side in (0, 1)])
+    current = coarse + share * tail
+    for code in SWEEP_CODES:
+        for side, name in ((0, "low"), (1, "high")):
+            swept = bands.value_at(sweeps[code]["replica"], sweeps[code]["ring"], replica_edges[side][code])
+            print(f"# code {code} {name} edge: ring current {current[side, code] * 1e6:.3f} uA, "
+                  f"{100 * (current[side, code] / swept - 1):+.4f} % against its own sweep")
 
     # Ring frequency against its input current, and the band edges from it
     coefficients, fit_error = ring_fit(corner, current)
@@ -373,15 +369,27 @@ def main():
     summary = bands.summarize(f_low, f_high, CODES)
     centre = bands.centres(f_low, f_high)
 
+    # The code nearest 8 GHz is swept too, which checks the interpolated edge shares
+    middle = bands.nearest_code(f_low, f_high, CHECK_TARGET)
+    if middle not in sweeps:
+        more, more_alone = sweep_codes(corner, vbp, f"sweep_{temperature:g}_check", {middle: span})
+        sweeps |= more
+        alone += more_alone
+    print(f"sweeps_run_alone = {len(alone)}")
+    own = edge_shares(middle)
+    for side, name in ((0, "low"), (1, "high")):
+        print(f"edge_share_interpolation_error_{name} = {own[side] - share[side, middle]:+.5f}")
+
     # Direct transients at the lowest code, the one nearest 8 GHz and the highest, at both edges
-    check_codes = sorted({0, bands.nearest_code(f_low, f_high, CHECK_TARGET), CODES - 1})
-    checks = [(code, side, level[side, code]) for code in check_codes for side in (0, 1)]
+    check_codes = sorted({0, middle, CODES - 1})
+    checks = [(code, side, bands.value_at(sweeps[code]["replica"], sweeps[code]["vfilt"], replica_edges[side][code]))
+              for code in check_codes for side in (0, 1)]
     results, held = direct(corner, checks, vbp)
     worst = 0.0
-    for (code, side, _), (frequency, measured) in zip(checks, results):
+    for (code, side, _), (frequency, measured_current) in zip(checks, results):
         method = (f_low, f_high)[side][code]
         error = 100 * (method / frequency - 1)
-        current_error = 100 * (current[side, code] / measured - 1)
+        current_error = 100 * (current[side, code] / measured_current - 1)
         name = ("low", "high")[side]
         print(f"check_code{code}_{name}_ghz = {frequency / 1e9:.4f}")
         print(f"check_code{code}_{name}_error_pct = {error:.3f}")
@@ -411,7 +419,7 @@ def main():
 
     # Per-code table, read by benches/plot_tuning.py
     print("# band: code, f_low, f_high, centre (GHz), ring current at both edges (uA), fine share at both edges")
-    for code in codes:
+    for code in range(CODES):
         print(f"# band {code} {f_low[code] / 1e9:.5f} {f_high[code] / 1e9:.5f} {centre[code] / 1e9:.5f} "
               f"{current[0, code] * 1e6:.3f} {current[1, code] * 1e6:.3f} {share[0, code]:.4f} {share[1, code]:.4f}")
     for name, seconds in corner.runs:
