@@ -146,14 +146,15 @@ def one_code_deck(corner, vbp, code, span, clock):
 
 def ref_source(cycles, vdd):
     """ref at REF_DUTY behind 200 ohm, as a pwl whose flat parts carry dense corners after each edge."""
+    def edge(start, low, high, after):
+        ramp = int(round(REF_EDGE / DENSE_STEP))
+        return ([(start - DENSE_STEP, low)] + [(start + k * DENSE_STEP, low + (high - low) * k / ramp) for k in range(ramp)]
+                + [(start + REF_EDGE + k * DENSE_STEP, high) for k in range(int(after / DENSE_STEP) + 1)])
+
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         rise = FIRST_EDGE + cycle * PERIOD - REF_EDGE / 2
-        fall = rise + REF_DUTY * PERIOD
-        points.append((rise, 0.0))
-        points += [(rise + REF_EDGE + k * DENSE_STEP, vdd) for k in range(int(DENSE_AFTER_RISE / DENSE_STEP) + 1)]
-        points.append((fall, vdd))
-        points += [(fall + REF_EDGE + k * DENSE_STEP, 0.0) for k in range(int(DENSE_AFTER_FALL / DENSE_STEP) + 1)]
+        points += edge(rise, 0.0, vdd, DENSE_AFTER_RISE) + edge(rise + REF_DUTY * PERIOD, vdd, 0.0, DENSE_AFTER_FALL)
     pairs = [f"{time:.5e} {level:.4f}" for time, level in points]
     wave = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
     return f"vref refsrc 0 pwl {wave}\nrref refsrc ref {{200*rscale}}\ncw_ref ref 0 {{cwire}}\n"
