@@ -56,7 +56,10 @@ RING_POINTS = 7
 RING_MARGIN = 0.05
 
 # Direct transients through the whole chain
-CHECK_STOP = 2.5e-9
+CHECK_STOP = 2.1e-9
+# Each chain with its ring running costs about a minute a nanosecond at a 1 ps step, so the checks
+# run at 2 ps, 55 steps or more a cycle up to 9 GHz.
+CHECK_STEP = 2e-12
 CHECK_FROM = 0.9e-9
 CHECK_TARGET = 8e9
 ALPHA_TARGETS = (6e9, 7e9, 8e9)
@@ -205,7 +208,7 @@ def check_deck(corner, name, checks, vbp):
         lines.append(f"vfilt{tag} vfilt{tag} 0 {level:.6f}\n")
         lines.append(chain(tag, fit.bit_nodes(code), f"vbp{tag}", f"vfilt{tag}", "0", "run", True))
         saved += [f"v(ra{tag})", f"i(vring{tag})"]
-    control = [fit.CONTROL_HEAD, f"tran 1p {CHECK_STOP:.3e} 0 1p\n", f"wrdata {name}.data {' '.join(saved)}\n",
+    control = [fit.CONTROL_HEAD, f"tran 1p {CHECK_STOP:.3e} 0 {CHECK_STEP:.1e}\n", f"wrdata {name}.data {' '.join(saved)}\n",
                fit.CONTROL_TAIL]
     return "".join(lines) + ".options method=trap\n" + "".join(control), saved
 
@@ -297,12 +300,16 @@ def ring_fit(corner, currents):
 
 
 def direct(corner, checks, vbp):
+    # Below 25 C the deck with the bias in found no operating point (tt, -40 C), so vbp is held there
+    # at the bias's own level from the start.
     name = f"check_{corner.temperature:g}"
-    held = None
+    held = vbp if corner.temperature < 25.0 else None
     try:
-        text, saved = check_deck(corner, name, checks, None)
+        text, saved = check_deck(corner, name, checks, held)
         corner.run(name, text)
     except fit.FitError as error:
+        if held is not None:
+            raise
         held = vbp
         print(f"# direct transients with the bias in failed ({error}); rerun with vbp held at {vbp:.6f} V")
         name = f"{name}_held"
@@ -381,10 +388,11 @@ def main():
     for side, name in ((0, "low"), (1, "high")):
         print(f"edge_share_interpolation_error_{name} = {own[side] - share[side, middle]:+.5f}")
 
-    # Direct transients at the lowest code, the one nearest 8 GHz and the highest, at both edges
-    check_codes = sorted({0, middle, CODES - 1})
+    # Direct transients at the lowest band edge, both edges of the code nearest 8 GHz and the highest
+    # band edge
+    pairs = [(0, 0), (middle, 0), (middle, 1), (CODES - 1, 1)]
     checks = [(code, side, bands.value_at(sweeps[code]["replica"], sweeps[code]["vfilt"], replica_edges[side][code]))
-              for code in check_codes for side in (0, 1)]
+              for code, side in pairs]
     results, held = direct(corner, checks, vbp)
     worst = 0.0
     for (code, side, _), (frequency, measured_current) in zip(checks, results):

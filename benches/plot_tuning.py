@@ -29,10 +29,13 @@ def read_run(folder):
     return [rows[code] for code in range(CODES)]
 
 
-def main(out_folder, output):
-    runs = sorted(Path(out_folder).glob("spec/bands/*/"))
-    if not runs:
-        raise SystemExit(f"no runs of bench bands under {out_folder}")
+def main(out_folders, output):
+    runs = []
+    for out_folder in out_folders:
+        found = sorted(Path(out_folder).glob("spec/bands/*/"))
+        if not found:
+            raise SystemExit(f"no runs of bench bands under {out_folder}")
+        runs += found
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     codes = list(range(CODES))
     for index, run in enumerate(runs):
@@ -47,12 +50,12 @@ def main(out_folder, output):
     axis.set_title("Band edges against code, schematic runs of bench bands")
     axis.legend(fontsize=6, loc="upper left")
     figure.text(0.01, 0.005, "Solid: lower window edge, dashed: upper window edge. Made by benches/plot_tuning.py "
-                f"from {out_folder}", fontsize=6, color="gray")
+                f"from {', '.join(map(str, out_folders))}", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.025, 1, 1))
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_tuning.py OUT_FOLDER OUTPUT.png")
-    main(*sys.argv[1:])
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: plot_tuning.py OUT_FOLDER [OUT_FOLDER ...] OUTPUT.png")
+    main(sys.argv[1:-1], sys.argv[-1])

@@ -1,0 +1,13 @@
+# Bands bench: operating points per code and the window scan
+
+The bench first swept vfilt at every code with vbp held, one `dc` a code in a single deck. Each sweep starts with a full operating-point search, and at -40 °C that took about 7.7 CPU s a code (gmin stepping), while the 55 sweep points after it cost almost nothing (scratch decks beside run bands tt_0p70v_25c at -40 °C, schematic). Sweeping the code inside one `dc`, with B-source bits and vfilt folded into one swept source, did not help: ngspice fell back to a full search at every code change, also with the bits ramped over ten points and with itl2 at 400. 64 codes would have taken over 8 CPU minutes.
+
+Fix: every code gets one operating point at the replica level, as the model's fit takes it (source stepping, and at -40 °C a temperature sweep down from 25 °C), and only codes 0, 31, 63 and the code nearest 8 GHz are swept. The fine share at each edge is interpolated over the log of the tail current between the swept codes, and the bench prints how far the interpolation lands from the 8 GHz code's own sweep.
+
+The window scan clocks wincmp with ref while vfilt steps once a cycle. Three faults stopped it in turn, all with "timestep too small" at node ref:
+
+- The operating point left both set-reset latches at their metastable point, and the run stopped as they fell out of it (0.16 ns in). The scan now gives the latches their start state with `.ic`.
+- With the step free up to 20 or 50 ps, the run stopped in the first decision (1.07 ns in), with trap and with gear alike. A 5 ps limit everywhere ran through but took 23 ms a step. ref is now a pwl with a corner every 4 ps through each edge, for 400 ps after each rise and 120 ps after each fall, and the step is free up to 40 ps between. Shorter dense spans (160 and 60 ps) stopped again after the decision, and corners that began only after the falling edge stopped within it.
+- With the bias in the deck, the scan found no operating point at -40 °C. vbp is held at the bias's own level, which the decision does not depend on.
+
+The scan still costs about 120 CPU s at one code (tt_0p70v_25c, 125 °C, 19 cycles, schematic), so it runs at code 31 only and its replica share at each edge serves every code. Codes 0 and 63 scanned in the same way at tt, 125 °C gave 0.3557 and 0.3608 at the low edge and 0.6438 and 0.6388 at the high edge, against 0.3623 and 0.6373 at code 31 (schematic, scratch runs). This stays open: the spread is up to 0.0065 of share, about 0.07 % of frequency at α = 0.1.
