@@ -59,7 +59,7 @@ opcheck: netlists
 # Coarse bands at both window edges of every code, at each corner at both ends of the temperature range,
 # with the tuning-curve plot drawn from the same runs
 BANDS := f_bottom_ghz f_top_ghz width_max_pct width_max_code overlap_min_pct overlap_min_codes step_max_pct step_min_pct \
-	alpha_6ghz alpha_7ghz alpha_8ghz edge_low_share_code0 edge_high_share_code0 edge_low_share_code63 edge_high_share_code63 \
+	alpha_6ghz alpha_7ghz alpha_8ghz edge_low_share_code31 edge_high_share_code31 \
 	method_error_max_pct cpu_s
 
 bands: netlists
