@@ -50,7 +50,7 @@ def main(out_folders, output):
     axis.set_title("Band edges against code, schematic runs of bench bands")
     axis.legend(fontsize=6, loc="upper left")
     figure.text(0.01, 0.005, "Solid: lower window edge, dashed: upper window edge. Made by benches/plot_tuning.py "
-                f"from {', '.join(map(str, out_folders))}", fontsize=6, color="gray")
+                f"from runs {', '.join(Path(folder).name for folder in out_folders)}", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.025, 1, 1))
     figure.savefig(output)
 
