@@ -194,7 +194,7 @@ def scan_deck(corner, name, stairs, vbp):
     return "".join(lines) + ".options method=trap\n" + "".join(control), saved
 
 
-def check_deck(corner, name, checks, vbp):
+def check_deck(corner, name, checks, vbp, clock="0"):
     """The whole chain with the ring running and its taps loaded, vfilt held at each check's edge."""
     lines = [head(corner, f"direct ring transients, {corner.temperature:g} C"), "ven en 0 {vdd}\n",
              "vrun run 0 pwl 0 0 20p 0 50p {vdd}\n"]
@@ -206,7 +206,7 @@ def check_deck(corner, name, checks, vbp):
         else:
             lines.append(f"vvbp{tag} vbp{tag} 0 {vbp:.9f}\n")
         lines.append(f"vfilt{tag} vfilt{tag} 0 {level:.6f}\n")
-        lines.append(chain(tag, fit.bit_nodes(code), f"vbp{tag}", f"vfilt{tag}", "0", "run", True))
+        lines.append(chain(tag, fit.bit_nodes(code), f"vbp{tag}", f"vfilt{tag}", clock, "run", True))
         saved += [f"v(ra{tag})", f"i(vring{tag})"]
     control = [fit.CONTROL_HEAD, f"tran 1p {CHECK_STOP:.3e} 0 {CHECK_STEP:.1e}\n", f"wrdata {name}.data {' '.join(saved)}\n",
                fit.CONTROL_TAIL]
@@ -302,18 +302,22 @@ def ring_fit(corner, currents):
 def direct(corner, checks, vbp):
     # Below 25 C the deck with the bias in found no operating point (tt, -40 C), so vbp is held there
     # at the bias's own level from the start.
-    name = f"check_{corner.temperature:g}"
+    # As in the model's fit, wincmp's inputs conduct in precharge and in evaluation alike, and where
+    # ngspice finds no operating point in one phase (ff, -40 C) the deck runs again in the other.
     held = vbp if corner.temperature < 25.0 else None
+    name = f"check_{corner.temperature:g}"
     try:
         text, saved = check_deck(corner, name, checks, held)
         corner.run(name, text)
     except fit.FitError as error:
-        if held is not None:
-            raise
-        held = vbp
-        print(f"# direct transients with the bias in failed ({error}); rerun with vbp held at {vbp:.6f} V")
-        name = f"{name}_held"
-        text, saved = check_deck(corner, name, checks, vbp)
+        if held is None:
+            held = vbp
+            print(f"# direct transients with the bias in failed ({error}); rerun with vbp held at {vbp:.6f} V")
+            name = f"{name}_held"
+        else:
+            print(f"# direct transients in precharge failed ({error}); rerun with wincmp evaluating")
+            name = f"{name}_evaluating"
+        text, saved = check_deck(corner, name, checks, held, "0" if name.endswith("_held") else "high")
         corner.run(name, text)
     time, columns = measure.read_wrdata(corner.folder / f"{name}.data", saved)
     results = []
