@@ -207,6 +207,8 @@ def check_deck(corner, name, checks, vbp, clock="0"):
             lines.append(f"vvbp{tag} vbp{tag} 0 {vbp:.9f}\n")
         lines.append(f"vfilt{tag} vfilt{tag} 0 {level:.6f}\n")
         lines.append(chain(tag, fit.bit_nodes(code), f"vbp{tag}", f"vfilt{tag}", clock, "run", True))
+        lines.append(f".ic v(xwin{tag}.state_hi)=0 v(xwin{tag}.state_n_hi)={corner.vdd:g} "
+                     f"v(xwin{tag}.state_lo)=0 v(xwin{tag}.state_n_lo)={corner.vdd:g}\n")
         saved += [f"v(ra{tag})", f"i(vring{tag})"]
     control = [fit.CONTROL_HEAD, f"tran 1p {CHECK_STOP:.3e} 0 {CHECK_STEP:.1e}\n", f"wrdata {name}.data {' '.join(saved)}\n",
                fit.CONTROL_TAIL]
