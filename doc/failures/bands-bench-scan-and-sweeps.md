@@ -14,4 +14,4 @@ The scan still costs about 120 CPU s at one code (tt_0p70v_25c, 125 °C, 19 cycl
 
 The direct transients through the whole chain first ran six chains (codes 0, the one nearest 8 GHz and 63, at both edges) for 2.5 ns at a 1 ps step, which took 376 CPU s at tt_0p70v_25c, 125 °C and 442 CPU s at -40 °C, where the deck with the bias in also found no operating point and ran again with vbp held (runs bands tt_0p70v_25c at -40 and 125 °C, schematic). They now run four chains (the lowest band edge, both edges at the 8 GHz code and the highest band edge) for 2.1 ns at 2 ps, with vbp held below 25 °C. A whole run still takes about 340 CPU s at ss_0p665v_125c, 125 °C, over the five minutes it was meant to stay under, mostly in the scan and the direct transients. This stays open.
 
-At ff_0p735v_m40c, -40 °C, the direct transients with vbp held found no operating point with wincmp in precharge (run bands ff_m40, schematic). As in the model's fit, the deck then runs again with wincmp evaluating, where its inputs conduct the same way. In evaluation the run stopped 67 ps in at a latch output (node lon_k0) as the latches fell out of their metastable point, so the direct decks now give the latches a start state with `.ic`, as the scan does.
+At ff_0p735v_m40c, -40 °C, the direct transients with vbp held found no operating point with wincmp in precharge (run bands ff_m40, schematic). As in the model's fit, the deck then runs again with wincmp evaluating, where its inputs conduct the same way. In evaluation the run stopped 67 ps in at a latch output (node lon_k0) as the latches fell out of their metastable point, so the direct decks now give the latches a start state with `.ic`, as the scan does. With it the deck found its operating point in precharge and the run went through (363 CPU s).
