@@ -355,6 +355,22 @@ def measure_blocks(corner):
     return found
 
 
+# Start state of wincmp
+#
+# With the tail at a fifth of the coarse current, ngspice found no operating point for the
+# settling run at ff, code 31, and took both comparators' latches to their metastable point when
+# it started with ref high (failure note on the fifth-of-coarse tail at ff). The runs start while
+# ref is low, so wincmp starts as it is then in lock: precharged, with neither flag set.
+
+def wincmp_precharged(prefix, vdd):
+    levels = {}
+    for side in ("hi", "lo"):
+        levels |= {f"outa_{side}": vdd, f"outb_{side}": vdd, f"p_{side}": vdd, f"q_{side}": vdd,
+                   f"set_{side}": 0.0, f"reset_{side}": 0.0, f"state_{side}": 0.0, f"state_n_{side}": vdd}
+    levels |= {"ref_n": vdd, "clk": 0.0}
+    return " ".join(f"v({prefix}{node})={level:g}" for node, level in levels.items())
+
+
 # Settling runs
 
 def settling_deck(corner, name, steps, vfilt, vrep, fb_delay, stop, blocks):
@@ -383,6 +399,7 @@ xring ictl fb vdd 0 lecuro_ring_divider phase0={phase0:.9f} edge_step={EDGE_STEP
 + ref_high={REF_DUTY * REF_PERIOD:.6e}
 
 .ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}
+.ic {wincmp_precharged('xwincmp.', corner.vdd)}
 .options method=trap
 {control(f"tran 1e-12 {stop:.6e} 0 {SETTLING_STEP:.2e}", name, saved, [corner.folder / 'lecuro_ring.osdi'])}""", saved
 
@@ -496,8 +513,9 @@ xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
 
-* filters at the settled levels, and one ring node held low to start the ring
+* filters at the settled levels, wincmp precharged, and one ring node held low to start the ring
 .ic v(xcore.vfilt)={vfilt:.6f} v(xcore.vrep)={vrep:.6f} v(xcore.xring.stage1)=0
+.ic {wincmp_precharged('xcore.xwincmp.', corner.vdd)}
 
 .options method=trap
 {control(f"tran {TRANSISTOR_STEP:.3e} {stop:.6e} 0 {TRANSISTOR_STEP:.3e}", name, saved)}"""

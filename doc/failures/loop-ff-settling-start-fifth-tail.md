@@ -4,9 +4,7 @@ With the cdac's tail copy at a fifth of the coarse current, bench loop at ff_0p7
 
 The same settling deck, run again by hand with the fineamp as it was before the change to its pole and gain (R1 16k, M13 4 fins, R4 20.8k), stopped at the same point, so the change to the fineamp is not the cause.
 
-Cause: not found. It is the stop at node ref at ff, -40 °C that the note on the reference node at ff describes, which follows the start state of the run. The larger tail moves the lock point (lock share 0.474 at code 31, vfilt 98.3 mV), and with it the start state.
-
-Status: open. The fix belongs with the reference node at ff and the loop bench's start levels, not with the fineamp.
+It looked like the stop at node ref at ff, -40 °C that the note on the reference node at ff describes, which follows the start state of the run. The larger tail moves the lock point (lock share 0.474 at code 31, vfilt 98.3 mV), and with it the start state. The runs below found the cause in wincmp's start state.
 
 ## Runs by hand
 
@@ -22,4 +20,6 @@ Copies of the phase-step settling deck of that run, each run to 2 ns with the ru
 | gear | no operating point |
 | ref high at the start (delay -1 ns) | operating point by dynamic gmin stepping, then "timestep too small" at node ref at the first falling edge of ref (0.81 to 0.83 ns), with trap, with trap and xmu = 0.4, and with gear |
 
-So the stop comes at ref's falling edge, where wincmp returns to precharge, at code 31 with the larger tail, whatever the integration method. That points at wincmp's precharge with the larger input currents (review case L1, the note on wincmp's precharge and clock) rather than at the start levels. The tail stays at a sixth of the coarse current until that is found, and α is not raised.
+With ref high at the start, the operating point that dynamic gmin stepping found had both comparators and both set-reset latches of wincmp at their metastable points (outa_hi 0.400 V, outb_hi 0.423 V, state_hi and state_n_hi both 0.362 V), and the run stopped at the first falling edge of ref, where wincmp returns to precharge. The stop therefore follows wincmp's start state, not the integration method or the start levels of the filters.
+
+Fix: the settling and ten-cycle runs of bench loop start while ref is low, so wincmp now starts as it is then in lock, precharged with neither flag set: an `.ic` on its decision nodes (outa, outb, p, q at vdd), its set and reset (low) and its latches (state low, state_n at vdd), as the filters already start at their levels. With that, the same deck found its operating point by dynamic gmin stepping and ran its whole 120 ns (2 min 15 s by hand, schematic). The tail stays at a fifth of the coarse current.
