@@ -35,8 +35,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=vrep}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=search}
 C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=sel}
 C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=vss}
-T {36k with 50f: the second loop pole, at most 120 MHz at ff, -40 C for the reference spur, and lower at tt and ss, where both passives are larger. R1 rather than C1 sets it, because C1 loads the filter node: 105f with 16k lowered the filter pole by a fifth. 113 MHz at ff, -40 C (bench model, /tmp/runs-fineamp/model_ff2, schematic)} -200 -60 0 0 0.2 0.2 {}
-C {res.sym} -200 0 0 0 {name=R1 value=\{36k*rscale\}}
+T {16k with 50f: the second loop pole, 165 MHz at typical and 120 MHz at ss, where both passives are 15 % high} -200 -60 0 0 0.2 0.2 {}
+C {res.sym} -200 0 0 0 {name=R1 value=\{16k*rscale\}}
 C {lab_pin.sym} -200 -30 0 1 {name=l17 lab=sel}
 C {lab_pin.sym} -200 30 0 1 {name=l18 lab=gin}
 C {cap.sym} 0 0 0 0 {name=C1 value=\{50f*cscale\}}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1020 170 0 1 {name=l43 lab=m7_0}
 C {lab_pin.sym} 980 200 0 0 {name=l44 lab=nb}
 C {lab_pin.sym} 1020 230 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l46 lab=vss}
-T {Reference current vrep/R3: flipped followers on vrep and on ground hold R3 at vrep. M8 has room for the largest vrep at ff. M13 is 2 fins on purpose: its loop gain falls when hot faster than that of the stage 1 followers, so the reference drops more than they do and g is flatter over temperature. Against 4 fins with R4 at 20.8k, g is 12 to 13 % lower at -40 C and 3 to 4 % higher at 125 C (trial decks of the schematic at ff and ss, from the gain runs /tmp/runs-fineamp/g0_*)} -200 340 0 0 0.2 0.2 {}
+T {Reference current vrep/R3: flipped followers on vrep and on ground hold R3 at vrep. M8 has room for the largest vrep at ff. M13 is kept small on purpose: its loop gain falls when hot, as the stage 1 followers do, so the reference drops with them (by up to 30 % at ss, 125 C) and g holds} -200 340 0 0 0.2 0.2 {}
 C {pfet.sym} -200 400 0 0 {name=M8a model=pmos_lvt nfin=16}
 C {lab_pin.sym} -180 430 0 1 {name=l47 lab=x}
 C {lab_pin.sym} -220 400 0 0 {name=l48 lab=pb}
@@ -112,12 +112,12 @@ C {lab_pin.sym} 1020 430 0 1 {name=l71 lab=dz}
 C {lab_pin.sym} 980 400 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 1020 370 0 1 {name=l73 lab=z}
 C {lab_pin.sym} 1020 400 0 1 {name=l74 lab=vdd}
-C {nfet.sym} 1200 400 0 0 {name=M13a model=nmos_slvt nfin=2}
+C {nfet.sym} 1200 400 0 0 {name=M13a model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1220 370 0 1 {name=l75 lab=z}
 C {lab_pin.sym} 1180 400 0 0 {name=l76 lab=dz}
 C {lab_pin.sym} 1220 430 0 1 {name=l77 lab=m13_0}
 C {lab_pin.sym} 1220 400 0 1 {name=l78 lab=vss}
-C {nfet.sym} 1400 400 0 0 {name=M13b model=nmos_slvt nfin=2}
+C {nfet.sym} 1400 400 0 0 {name=M13b model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1420 370 0 1 {name=l79 lab=m13_0}
 C {lab_pin.sym} 1380 400 0 0 {name=l80 lab=dz}
 C {lab_pin.sym} 1420 430 0 1 {name=l81 lab=vss}
@@ -227,8 +227,8 @@ C {lab_pin.sym} 820 830 0 1 {name=l161 lab=m21_1}
 C {lab_pin.sym} 780 800 0 0 {name=l162 lab=pd}
 C {lab_pin.sym} 820 770 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 820 800 0 1 {name=l164 lab=vdd}
-T {R4 = 1.6 R3 sets g near 1: the steered current is vdiff/R4 against a common current of vrep/(2 R3), less the reference follower loss} -200 940 0 0 0.2 0.2 {}
-C {res.sym} -200 1000 0 0 {name=R4 value=\{16k*rscale\}}
+T {R4 = 2 R3 sets g near 1: the steered current is vdiff/R4 against a common current of vrep/(2 R3)} -200 940 0 0 0.2 0.2 {}
+C {res.sym} -200 1000 0 0 {name=R4 value=\{20.8k*rscale\}}
 C {lab_pin.sym} -200 970 0 1 {name=l165 lab=s1}
 C {lab_pin.sym} -200 1030 0 1 {name=l166 lab=s2}
 T {rvt, two of 8 fins in series, so the source sits 0.3 V above the input with room for the shunt below and the copy above} -200 1140 0 0 0.2 0.2 {}
@@ -351,7 +351,7 @@ C {lab_pin.sym} 220 2030 0 1 {name=l255 lab=vb}
 C {lab_pin.sym} 180 2000 0 0 {name=l256 lab=vb}
 C {lab_pin.sym} 220 1970 0 1 {name=l257 lab=sd}
 C {lab_pin.sym} 220 2000 0 1 {name=l258 lab=vdd}
-T {Tail pair, 200 fins: weak inversion up to a 45 uA tail. The largest tail is 44 uA (code 63 at ff, 125 C, bench model, /tmp/runs-fineamp/model_ff), and g there is 0.98 against 1.15 at 5 uA (bench gain, /tmp/runs-fineamp/gain_ff_125, schematic)} -200 2140 0 0 0.2 0.2 {}
+T {Tail pair, 200 fins: weak inversion up to a 40 uA tail} -200 2140 0 0 0.2 0.2 {}
 C {pfet.sym} -200 2200 0 0 {name=M35 model=pmos_slvt nfin=200}
 C {lab_pin.sym} -180 2230 0 1 {name=l259 lab=fd}
 C {lab_pin.sym} -220 2200 0 0 {name=l260 lab=va}

@@ -1,6 +1,6 @@
 * fineamp: share x against the input difference, window edges, range, headroom, search and pole
 
-.param itail_ref=14u coarse_ratio=6.1 vrep_level=0.08 vfilt_level=0.08 search_level=0
+.param itail_ref=14u coarse_ratio=7.4 vrep_level=0.08 vfilt_level=0.08 search_level=0
 
 * the amplifier has its own supply so its current can be read
 vdd vdd 0 {vdd}
@@ -110,7 +110,7 @@ foreach mv 0 10 20 30 40
 end
 
 * compliance: coarse current nearly doubled, ictl near its top
-alterparam coarse_ratio = 11.2
+alterparam coarse_ratio = 13.6
 reset
 dc vfilt 0.02 0.14 0.25m
 let x = i(vifine) / (i(vitail) - i(vwa) - i(vwb))
@@ -123,7 +123,7 @@ echo "slope_per_v_ictl_high = $&slope_mid"
 echo "v_ictl_high = $&v_ictl"
 
 * search: vfilt at both ends of its range must leave x at the replica level
-alterparam coarse_ratio = 6.1
+alterparam coarse_ratio = 7.4
 alterparam search_level = 1
 reset
 dc vfilt 0.03 0.25 0.22

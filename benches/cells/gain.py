@@ -9,8 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-TAILS_UA = (5, 14, 45)
-COARSE_RATIO = 6.1
+TAILS_UA = (5, 14, 40)
+COARSE_RATIO = 7.4
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 FAILED_MEASURE = re.compile(r"^\s*meas .* failed!", re.M)
 

@@ -9,7 +9,7 @@ COMMAND = "python3 cells/generate/cdac.py cells/cdac.sch"
 # Leg sizes in fins
 STEPS = 38
 BASE_UNITS = 228
-TAIL_DIVISOR = 5
+TAIL_DIVISOR = 6
 RATIO = 1 + 8 / STEPS
 
 segment_bases = [BASE_UNITS * RATIO ** s for s in range(8)]
@@ -123,7 +123,7 @@ def build():
         f"base of segment 0, {BASE_UNITS} units of about 0.2 uA, 2 in series for flicker noise",
         "always on, matches the switch drop",
     )
-    dac.leg("tail_base", tail_segment_fins[0], "vss", "itail", "tail copy, a fifth of the same leg (fineamp tail share)")
+    dac.leg("tail_base", tail_segment_fins[0], "vss", "itail", "tail copy, a sixth of the same leg (fineamp tail share)")
 
     # Segment base steps
     for j in range(1, 8):
