@@ -292,7 +292,7 @@ Review of the controller and model
 
 The controller, the model and the repairs of the first loop were read as netlists, RTL and waveforms,
 and CI was rerun in a clean clone on a second machine of the same kind. The band map and the window
-were then worked through from the model bench's own fits (cases M1 to M8). Only M7 is closed so far.
+were then worked through from the model bench's own fits (cases M1 to M8). Only M7 is closed so far, and M1, M3, M4 and M6 are partly answered.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +307,15 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
      - Steps between band centres of 1.33 to 2.34 % against bands of 1.93 to 2.88 % leave 15 to 23 %
        overlap where 30 % is required.
      - serious
-     - Evener steps (1.45 to 1.95 %) and α raised by about a fifth. Not built yet.
-     - Bench ``bands``, not built yet (on ``signoff/pending``)
+     - Bench ``bands`` now judges the map at every corner at -40 and 125 °C from wincmp's own window
+       edges. A tail of a fifth met every band row (least overlap 44 to 59 %) but parted the model's band step from the
+       transistors' at ff (``doc/failures/fifth-tail-model-agreement-ff.md``), and an even-step cdac of
+       64 legs doubled the loop bench's CPU and lost the cold operating point
+       (``doc/failures/cdac-more-legs-cold-operating-point.md``). Neither is taken, so the map is as
+       before. Open.
+     - Bench ``bands`` in the CI run of 050ec17, schematic: least overlap 24.5 % (ss, -40 °C) and 25.8 % (tt,
+       -40 °C) at codes 9 to 10, 32.7 to 37.7 % at 125 °C; no figures at ff, -40 °C, where its wincmp
+       scan stopped (``signoff/pending``)
    * - M2
      - The window centre sits 0.04 to 0.14 ns early of quadrature, and g at x = 0.37 falls to 0.57 to
        0.69 at 125 °C.
@@ -318,13 +325,20 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
    * - M3
      - A larger α costs phase margin at ff, -40 °C, where g is 1.34.
      - serious
-     - α·g at most 0.152, and the model prints the phase margin. Not built yet.
-     - Bench ``model``, not built yet
+     - The model bench prints the phase margin (90° less the phase of the fitted filter and fineamp
+       poles at f_c) at each temperature end and window position, from fineamp poles fitted at each
+       temperature. With the tail at a sixth of the coarse current the margin is short of 45° at ss,
+       where the filter pole fits at 11.8 to 14.0 MHz
+       (``doc/failures/phase-margin-slow-corner.md``). Open.
+     - Bench ``model`` in the CI run of 050ec17, model: least margin 52.0° at tt, 41.6° at ss and 62.2° at
+       ff (25 °C, x = 0.5, ratio 24)
    * - M4
      - With the larger α, spur_250 at ff comes within 1 dB of the row at today's 234 MHz fineamp pole.
      - serious
-     - The second pole at 120 MHz or less at ff, -40 °C. Not built yet.
-     - Bench ``loop``, rows ``spur_250`` and ``spur_500``
+     - An input RC of 36k and 50 fF put the pole at 113 MHz at ff, -40 °C, and spur_250 at ff came to
+       -31.78 dBc with the tail at a fifth (run ``int5_loop_ff``, schematic). It went back with the tail,
+       since α stays where it was, and the pole is 234 MHz again. Open until α is raised.
+     - Bench ``loop``, rows ``spur_250`` and ``spur_500`` in the CI run
    * - M5
      - The phase budget left 0.06 ns for mismatch, less than one 8-fin mirror pair in wincmp takes.
      - serious
@@ -333,8 +347,11 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
    * - M6
      - A whole-core run at ff, -40 °C stops or not with its start level, at node ref.
      - serious
-     - Not found yet. The settling runs of bench ``loop`` met the same stop at 3 and 4 ps steps across
+     - Partly found. The settling runs of bench ``loop`` met the same stop at 3 and 4 ps steps across
        the loop's switching, and run through at 2.4 ps (``doc/failures/settling-run-time-step.md``).
+       With a larger tail the settling run at ff stopped at node ref because ngspice left wincmp's
+       latches at their metastable point; the loop bench now starts wincmp precharged with neither
+       flag set (``doc/failures/loop-ff-settling-start-fifth-tail.md``).
      - Bench ``loop`` at ff; the open-loop runs of bench ``fullloop`` at codes 16 to 32 are not rerun
        from both levels yet
    * - M7

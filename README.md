@@ -40,10 +40,10 @@ Every row of the specification and the project's own rows. Unless a row names an
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 5.8 GHz | not built | | | bench bands. Bench `centres` gives the fastest code-0 centre as 4.81 GHz (ff, 125 °C), schematic, runs in `doc/design_review.rst` |
-| band_top | at least 8.0 GHz | not built | | | bench bands. Bench `centres` gives the slowest code-63 centre as 9.68 GHz (ss, 125 °C) |
-| band_width | at most 4.0 % | not built | | | bench bands |
-| band_overlap | at least 30 % | not built | | | bench bands |
+| band_bottom | at most 5.8 GHz at -40 and 125 °C | 3.663, 3.904 GHz | 3.127, 3.230 GHz | no figure (-40 °C), 4.737 GHz (125 °C) | bench bands, schematic (-40 °C, then 125 °C). At ff, -40 °C the bench stopped in its wincmp scan (on `signoff/pending`) |
+| band_top | at least 8.0 GHz at -40 and 125 °C | 12.431, 11.672 GHz | 10.542, 9.731 GHz | no figure, 13.937 GHz | bench bands, as above |
+| band_width | at most 4.0 % | 2.892, 2.812 % | 2.894, 2.753 % | no figure, 2.786 % | bench bands, as above |
+| band_overlap | at least 30 % | 25.78 % (unmet), 37.74 % | 24.54 % (unmet), 32.70 % | no figure, 37.60 % | bench bands, as above: the least overlap of adjacent bands as a share of the step between their centres, at codes 9 to 10 cold and 40 to 41 hot |
 | lock_phase | at most 0.6 ns | not built | | | bench detector |
 | lock_typical, lock | 1 | 1 | 1 | 1 | bench loop: both settling runs settled (behavioural ring and dividers, every other block schematic) and the ten-cycle run on transistors counted 32 ring cycles in every fb cycle with a correction of the right sign. The whole transistor loop locks at every corner too (bench fullloop, `doc/runs`) |
 | spur_250 | at most -28 dBc | -36.90 dBc | -46.54 dBc | -30.27 dBc | bench loop, ten-cycle run on transistors (schematic): ripple on ictl over the ten cycles with a straight line taken out, times the fitted ring gain. Whole transistor loop: -37.83, -46.64 and -30.47 dBc at codes 39, 51 and 31 (bench fullloop) |
@@ -72,9 +72,11 @@ The ten-cycle run puts every block on transistors, at the phase-step run's settl
 
 Bench `fullloop` keeps the whole transistor lock: open-loop band search with search set, then 180 ns from a 20° phase error at a 2.4 ps step. `make loop` records it at typical in `doc/runs/full_loop_tt.md` and draws `doc/plots/lock_transient.png`, and `make loop-corners` records ss and ff in `doc/runs/full_loop_corners.md`. In runs `full_*` of this tree it locked at every corner, 1.024 ns after the reference edge at tt (code 39), 0.756 ns at ss (code 51) and 0.959 ns at ff (code 31).
 
-The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ss and ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 740 to 876 CPU s a corner, of which the fits took 479 to 606 s (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
+Bench `bands` measures the 64 coarse bands at both edges of the fine window, at every corner at -40 and 125 °C. The edges are where wincmp flips: a scan of the filter level, one step a reference cycle with wincmp clocked by ref at code 31, gives the fine share of each edge (to ±0.0025), and sweeps at codes 0, 31, 63 and the code nearest 8 GHz carry those shares to every code. The ring's input current at each code and edge comes from operating points of bias, cdac, fineamp and ring, and its frequency from a fit through transients of seven free rings loaded by tspc2 and dcc. Four direct transients through the whole chain check the method in the same run, and it read 0.1 to 0.6 % low. The centre of a band is the middle of its edges, and the overlap of adjacent bands is (f_high(k) - f_low(k+1)) / (f_centre(k+1) - f_centre(k)). In the CI run every band row was met at 125 °C, while overlap fell to 24.5 to 25.8 % at codes 9 to 10 at -40 °C, where the step is 2.3 %, and α at the codes of the three ratios is 0.087 to 0.106. The tuning curves are in `doc/plots/tuning_curves.png` and the table in `doc/runs/bands.md`. A tail of a fifth of the coarse current met every band row, but the model's band step at ff then parted from the transistors' (`doc/failures/fifth-tail-model-agreement-ff.md`), and an even-step cdac cost the cold operating point and twice the loop bench's CPU (`doc/failures/cdac-more-legs-cold-operating-point.md`), so neither is in the design yet.
 
-The CI run of this tree (8e7f51d) on a clean clone with an empty HOME exited 0 in 1,167 s on 8 cores: 204 tests passed, and `signoff run` ended SIGNOFF OPEN with 21 of 32 spec items passed, the logic fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 134 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 853 to 915.5 s a corner, model 740 to 876 s, dutydet 227 to 300 s, gain 141 to 156 s, logic 56 to 68 s, divider 44 to 46 s. The loop bench is aimed at under 900 s a corner and the model bench at under 480 s, and neither is there yet (loop_cpu and faults on `signoff/pending`). In the CI run of ba0143f, where the model bench stopped early at ff and less ran beside it, the loop bench took 717 to 795 s.
+The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ss and ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop held code 40 throughout at tt, stepped three times at ss (codes 48 to 51) and once at ff (31 to 30), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.54 ps at tt, 2.38 ps at ss and 2.67 ps at ff (the largest step taken was 2.18 ps at ss and 2.67 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The bench prints the phase margin, 90° less the phase of the fitted filter and fineamp poles at f_c, at each temperature end, window position and ratio: at least 52.0° at tt, 41.6° at ss and 62.2° at ff in the CI run, so ss is short of the plan's 45° (phase_margin on `signoff/pending`). The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 863 to 1,024 CPU s a corner, of which the fits took 566 to 698 s (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
+
+The CI run of this tree (050ec17) on a clean clone with an empty HOME exited 0 in 2,175 s on 8 cores: 242 tests passed, and `signoff run` ended SIGNOFF OPEN with 21 of 32 spec items passed, the logic fault and the counter fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 201 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 930 to 1,034 s a corner, model 863 to 1,024 s, bands 292 to 434 s a corner and temperature, dutydet 238 to 335 s, gain 150 to 195 s, logic 76 to 78 s, divider 49 to 62 s. The loop bench is aimed at under 900 s a corner, the model bench at under 480 s and the bands bench at under 300 s, and none is there yet (loop_cpu, faults and bands_cpu on `signoff/pending`). The wall time is above the 30 minutes aimed at and within the 45 allowed.
 
 ## Running it
 

@@ -8,7 +8,18 @@ To widen the bands, the cdac's tail copy was raised from a sixth to a fifth of t
 | ss_0p665v_125c | 0.1054 | 0.948 | 7.89 MHz | -46.61 dBc | 11.21 % | 15.03 % |
 | ff_0p735v_m40c | 0.1221 | 1.121 | 10.91 MHz | -31.78 dBc | 5.79 % | 91.06 % |
 
-The bands bench met every band row with the fifth tail (least overlap 44 to 59 % at every corner and temperature end before the fineamp change, 46.6 % at ss, -40 °C after it, run int5_bands_ss_m40), so the tail did what it was meant to do. agree_band_step at ff, which was met before (15.77 %), is not.
+The bands bench met every band row with the fifth tail, so the tail did what it was meant to do. Before the fineamp change (runs tt_m40, tt_125, ss_m40, ss_125, ff_m40 and ff_125 of bench bands, schematic) it gave:
+
+| Corner, temperature | f_bottom | f_top | widest band | least overlap (codes) | steps | α at 6, 7, 8 GHz |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 3.694 GHz | 12.562 GHz | 3.42 % | 45.3 % (9, 10) | 1.61 to 2.37 % | 0.125, 0.123, 0.121 |
+| tt, 125 °C | 3.935 GHz | 11.780 GHz | 3.21 % | 53.6 % (9, 10) | 1.43 to 2.10 % | 0.110, 0.107, 0.106 |
+| ss, -40 °C | 3.153 GHz | 10.638 GHz | 3.43 % | 44.0 % (9, 10) | 1.51 to 2.40 % | 0.126, 0.122, 0.117 |
+| ss, 125 °C | 3.254 GHz | 9.817 GHz | 3.25 % | 53.1 % (9, 10) | 1.43 to 2.14 % | 0.110, 0.108, 0.103 |
+| ff, -40 °C | 4.342 GHz | 14.611 GHz | 3.54 % | 51.4 % (9, 10) | 1.58 to 2.33 % | 0.123, 0.121, 0.119 |
+| ff, 125 °C | 4.771 GHz | 14.075 GHz | 3.29 % | 59.4 % (9, 10) | 1.40 to 2.06 % | 0.106, 0.105, 0.104 |
+
+After the fineamp change it gave 46.6 % at ss, -40 °C (run int5_bands_ss_m40), and with the tail back at a sixth 24.5 % there (run c2_bands_ss_m40). agree_band_step at ff, which was met before (15.77 %), is not.
 
 At ff the band step (code 30 to 31, 26 ns in) gave the transistors a 304 ps step with an undershoot 14 ps below the final delay of 827 ps (4.6 % of the step), and the model a 261 ps step with an undershoot 21 ps below its final 840 ps (8 %). With the settling band at 5 % of the step, the transistors settled 22.7 ns after the step and the model 43.4 ns after it.
 
