@@ -34,9 +34,9 @@ SWEEP_CODES = (0, 31, 63)
 SCAN_HALF = 0.02
 SCAN_STEP = 0.005
 WARM_CYCLES = 1
-PERIOD = 4e-9
-REF_DUTY = 0.45
-REF_EDGE = 40e-12
+PERIOD = fit.REF_PERIOD
+REF_DUTY = fit.REF_DUTY
+REF_EDGE = fit.REF_EDGE
 FIRST_EDGE = 1e-9
 # vfilt moves this long after each decision, so the fine amplifier has 3.4 ns to settle
 LEVEL_MOVE = 0.6e-9
