@@ -191,7 +191,12 @@ def scan_deck(corner, name, stairs, vbp):
     stop = FIRST_EDGE + (cycles - 1) * PERIOD + READ_AFTER + 0.1e-9
     control = [fit.CONTROL_HEAD, f"tran 1p {stop:.6e} 0 {SCAN_STEP_MAX:.1e}\n", f"wrdata {name}.data {' '.join(saved)}\n",
                fit.CONTROL_TAIL]
-    return "".join(lines) + ".options method=trap\n" + "".join(control), saved
+    # Backward Euler: at ff, -40 C both trapezoidal and second-order gear integration stopped with
+    # "timestep too small" 57.17 ns in, as a slow decision set the high-edge latch, and tighter or
+    # looser tolerances, 1 fF more on ref or more Newton iterations moved the stop by at most 3 ps;
+    # first-order gear ran through (failure note on the window scan at ff, -40 C). Only the sign of
+    # each decision is read here, not a waveform.
+    return "".join(lines) + ".options method=gear maxord=1\n" + "".join(control), saved
 
 
 def check_deck(corner, name, checks, vbp, clock="0"):

@@ -6,18 +6,22 @@ from schematic import Schematic
 
 COMMAND = "python3 cells/generate/cdac.py cells/cdac.sch"
 
-# Leg sizes in fins
-STEPS = 38
-BASE_UNITS = 228
+# Leg sizes in fins. Each segment s has a unit of UNITS[s] fins: its mantissa legs are 1, 2 and 4
+# units, and the next segment's base is this base and 8 units, so every step inside a segment is one
+# whole unit and no fin is rounded. Each unit is the largest whole number of fins that keeps it at
+# most 2.4 % of its segment's base: the bands are about 3.3 % of the ring current wide when cold,
+# and a step of 2.4 % keeps their overlap near 40 % of a step, above the 30 % of the band-overlap row.
+# The smallest step, at the top of segment 2, is 1.9 %; the current range is 3.9 to 1.
+BASE_UNITS = 252
+UNITS = [6, 7, 8, 10, 12, 14, 17, 20]
 TAIL_DIVISOR = 6
-RATIO = 1 + 8 / STEPS
 
-segment_bases = [BASE_UNITS * RATIO ** s for s in range(8)]
-segment_fins = [BASE_UNITS] + [round(segment_bases[j] - segment_bases[j - 1]) for j in range(1, 8)]
-base_fins = [sum(segment_fins[:s + 1]) for s in range(8)]
-mantissa_fins = [[round(base_fins[s] / STEPS * 2 ** b) for b in range(3)] for s in range(8)]
+base_fins = [BASE_UNITS + 8 * sum(UNITS[:s]) for s in range(8)]
+segment_fins = [BASE_UNITS] + [8 * UNITS[s - 1] for s in range(1, 8)]
+mantissa_fins = [[UNITS[s] * 2 ** b for b in range(3)] for s in range(8)]
 tail_segment_fins = [round(fins / TAIL_DIVISOR) for fins in segment_fins]
 tail_mantissa_fins = [[max(1, round(fins / TAIL_DIVISOR)) for fins in row] for row in mantissa_fins]
+
 
 PORTS = (
     [("ipin", f"code{b}") for b in (5, 4, 3, 2, 1, 0)]
@@ -130,7 +134,7 @@ def build():
         gate = "code5_b" if j == 4 else f"base_n{j}"
         dac.leg(
             f"main_seg{j}", segment_fins[j], gate, "icoarse",
-            f"segment base step: segment {j} is 1 + 8/{STEPS} times segment {j - 1}" if j == 1 else None,
+            f"segment base step: 8 units of segment {j - 1}, {UNITS[j - 1]} fins each" if j == 1 else None,
             "code switch, rvt and a quarter of the leg: lvt switches as wide as their legs "
             "leaked enough at 125 C to lift code 0" if j == 1 else None,
         )
@@ -141,7 +145,7 @@ def build():
         for b in range(3):
             dac.leg(
                 f"main_m{s}{b}", mantissa_fins[s][b], f"mant_n{s}{b}", "icoarse",
-                f"mantissa: 2^b / {STEPS} of the segment base, so a segment ends one step below the next"
+                f"mantissa: 2^b units of {UNITS[s]} fins, so a segment ends one unit below the next"
                 if (s, b) == (0, 0) else None,
             )
             dac.leg(f"tail_m{s}{b}", tail_mantissa_fins[s][b], f"mant_n{s}{b}", "itail")
