@@ -1,205 +1,205 @@
-* Lecuro model fits with every band 0.6632 times the typical fits, so that 8 GHz needs
-* a fine share of 0.72 at code 63 and 25 C with the bias at 0.9866 of its settled
+* Lecuro model fits with every band 0.6817 times the typical fits, so that 8 GHz needs
+* a fine share of 0.721 at code 63 and 25 C with the bias at 0.9866 of its settled
 * current: beyond the window, inside the hold range.
 * Made by python3 benches/logic.py --make-cases from tests/cases/model_fits_tt.sp (Lecuro loop model: typical fits kept for the logic bench).
 * Lecuro loop model: typical fits kept for the logic bench
-* Made by bench model (benches/model.py) at tt_0p70v_25c, schematic, in make model at commit a0698fe
-* (run folder build/signoff/model/spec/model/tt_0p70v_25c), and copied from fits.sp there. The logic
-* bench sets its own duty_offset.
-* To make it again: make model, then copy fits.sp from the tt_0p70v_25c run folder over this file
-* below these lines, and run python3 benches/logic.py --make-cases.
+* Made by bench model (benches/model.py) at tt_0p70v_25c, schematic, by
+* signoff sim signoff/lecuro.toml model --corner tt_0p70v_25c on the tree of commit bb5c109 (cdac in
+* whole-fin units), and copied from fits.sp in that run's folder. The logic bench sets its own duty_offset.
+* To make it again: run that command, then copy fits.sp from the tt_0p70v_25c run folder over this
+* file below these lines, and run python3 benches/logic.py --make-cases.
 * duty_tau is the dutydet RC (50 kohm, 300 fF) as drawn, not a measurement
 .param vdd=0.7
 .param vco_phase0=0.125
 .param vco_sharp=20
 .param duty_offset=0
-.param filter_high_m40=0.169362375
-.param filter_low_m40=-7.7851276e-05
-.param filter_up_m40=104198747
-.param filter_down_m40=114047919
-.param replica_high_m40=0.169362375
-.param replica_low_m40=-7.7851276e-05
-.param replica_up_m40=13434490.5
-.param replica_down_m40=14704358
-.param filter_high_25=0.168708655
-.param filter_low_25=-0.000204032065
-.param filter_up_25=94541979.1
-.param filter_down_25=103758480
-.param replica_high_25=0.168708655
-.param replica_low_25=-0.000204032065
-.param replica_up_25=12174610
-.param replica_down_25=13361461.6
-.param filter_high_125=0.17278878
-.param filter_low_125=-0.00014249607
-.param filter_up_125=83278068.2
-.param filter_down_125=91675288.1
-.param replica_high_125=0.17278878
-.param replica_low_125=-0.00014249607
-.param replica_up_125=10696983.3
-.param replica_down_125=11775597.7
+.param filter_high_m40=0.169350382
+.param filter_low_m40=-8.6412335e-05
+.param filter_up_m40=104201450
+.param filter_down_m40=114050331
+.param replica_high_m40=0.169350382
+.param replica_low_m40=-8.6412335e-05
+.param replica_up_m40=13434545.6
+.param replica_down_m40=14704347.8
+.param filter_high_25=0.168700577
+.param filter_low_25=-0.00021004857
+.param filter_up_25=94543112.4
+.param filter_down_25=103759374
+.param replica_high_25=0.168700577
+.param replica_low_25=-0.00021004857
+.param replica_up_25=12174629.4
+.param replica_down_25=13361437.9
+.param filter_high_125=0.172778116
+.param filter_low_125=-0.000150785124
+.param filter_up_125=83278876.9
+.param filter_down_125=91675711.7
+.param replica_high_125=0.172778116
+.param replica_low_125=-0.000150785124
+.param replica_up_125=10697021.2
+.param replica_down_125=11775579.5
 .param filter_offset=0
-.param replica_offset=0.000793752728
-.param coarse_m40=1.06979461
-.param coarse_125=0.836729778
-.param coarse_0=5.03181624e-05
-.param coarse_1=5.16463086e-05
-.param coarse_2=5.2961707e-05
-.param coarse_3=5.42896113e-05
-.param coarse_4=5.56047827e-05
-.param coarse_5=5.69324427e-05
-.param coarse_6=5.82473805e-05
-.param coarse_7=5.95747878e-05
-.param coarse_8=6.08894682e-05
-.param coarse_9=6.24339709e-05
-.param coarse_10=6.41951095e-05
-.param coarse_11=6.57392359e-05
-.param coarse_12=6.72684828e-05
-.param coarse_13=6.88122473e-05
-.param coarse_14=7.05725367e-05
-.param coarse_15=7.21158963e-05
-.param coarse_16=7.36445285e-05
-.param coarse_17=7.56196018e-05
-.param coarse_18=7.75945836e-05
-.param coarse_19=7.95690108e-05
-.param coarse_20=8.13435368e-05
-.param coarse_21=8.33172993e-05
-.param coarse_22=8.52909758e-05
-.param coarse_23=8.72640403e-05
-.param coarse_24=8.90372362e-05
-.param coarse_25=9.14564273e-05
-.param coarse_26=9.36445495e-05
-.param coarse_27=9.60626222e-05
-.param coarse_28=9.84808958e-05
-.param coarse_29=0.000100897732
-.param coarse_30=0.000103083752
-.param coarse_31=0.000105499369
-.param coarse_32=0.000107685153
-.param coarse_33=0.000110530589
-.param coarse_34=0.000113375112
-.param coarse_35=0.000116218693
-.param coarse_36=0.000118861261
-.param coarse_37=0.000121702912
-.param coarse_38=0.000124543561
-.param coarse_39=0.000127383184
-.param coarse_40=0.000130236355
-.param coarse_41=0.000133732741
-.param coarse_42=0.000137012959
-.param coarse_43=0.000140505961
-.param coarse_44=0.000143782919
-.param coarse_45=0.000147272384
-.param coarse_46=0.000150545974
-.param coarse_47=0.000154031761
-.param coarse_48=0.000157502332
-.param coarse_49=0.000161640579
-.param coarse_50=0.000165775955
-.param coarse_51=0.000169908403
-.param coarse_52=0.00017381121
-.param coarse_53=0.000177937896
-.param coarse_54=0.000182061507
-.param coarse_55=0.000186182016
-.param coarse_56=0.000190286081
-.param coarse_57=0.000195265049
-.param coarse_58=0.00020023926
-.param coarse_59=0.000205208678
-.param coarse_60=0.000209949818
-.param coarse_61=0.000214909836
-.param coarse_62=0.000219864896
-.param coarse_63=0.000224815001
-.param tail_m40=1.08485343
-.param tail_125=0.818767945
-.param tail_0=6.8112415e-06
-.param tail_1=6.99004992e-06
-.param tail_2=7.16787246e-06
-.param tail_3=7.34656603e-06
-.param tail_4=7.52088876e-06
-.param tail_5=7.69948905e-06
-.param tail_6=7.87712842e-06
-.param tail_7=8.05562263e-06
-.param tail_8=8.22982873e-06
-.param tail_9=8.40823639e-06
-.param tail_10=8.58570551e-06
-.param tail_11=8.76401249e-06
-.param tail_12=9.11316451e-06
-.param tail_13=9.29135698e-06
-.param tail_14=9.46863729e-06
-.param tail_15=9.64674082e-06
-.param tail_16=9.99563154e-06
-.param tail_17=1.03507298e-05
-.param tail_18=1.05270041e-05
-.param tail_19=1.08818824e-05
-.param tail_20=1.10580632e-05
-.param tail_21=1.14127249e-05
-.param tail_22=1.15888104e-05
-.param tail_23=1.19432725e-05
-.param tail_24=1.21147184e-05
-.param tail_25=1.24690113e-05
-.param tail_26=1.28201059e-05
-.param tail_27=1.31740135e-05
-.param tail_28=1.33501476e-05
-.param tail_29=1.3704017e-05
-.param tail_30=1.4054759e-05
-.param tail_31=1.44084e-05
-.param tail_32=1.45842179e-05
-.param tail_33=1.49376936e-05
-.param tail_34=1.52881074e-05
-.param tail_35=1.5641381e-05
-.param tail_36=1.59916167e-05
-.param tail_37=1.63446888e-05
-.param tail_38=1.66947581e-05
-.param tail_39=1.70476408e-05
-.param tail_40=1.75717085e-05
-.param tail_41=1.80995735e-05
-.param tail_42=1.84479183e-05
-.param tail_43=1.89754764e-05
-.param tail_44=1.9323647e-05
-.param tail_45=1.98509071e-05
-.param tail_46=2.01987013e-05
-.param tail_47=2.07256704e-05
-.param tail_48=2.12542114e-05
-.param tail_49=2.1780837e-05
-.param tail_50=2.23072902e-05
-.param tail_51=2.28335852e-05
-.param tail_52=2.33556749e-05
-.param tail_53=2.38816656e-05
-.param tail_54=2.44074995e-05
-.param tail_55=2.49331861e-05
-.param tail_56=2.56281979e-05
-.param tail_57=2.63273321e-05
-.param tail_58=2.70262191e-05
-.param tail_59=2.77248709e-05
-.param tail_60=2.82499174e-05
-.param tail_61=2.89481701e-05
-.param tail_62=2.96461935e-05
-.param tail_63=3.03440024e-05
-.param ring_imin=3.57872991e-05
-.param ring_imax=0.000314438372
-.param ring_m40_0=22.0814958476308
-.param ring_m40_1=0.820244771
-.param ring_m40_2=-0.0307848582
-.param ring_m40_3=-0.0167557624
-.param ring_25_0=22.143670347630803
-.param ring_25_1=0.794690252
-.param ring_25_2=-0.036806469
-.param ring_25_3=-0.0264251805
-.param ring_125_0=22.2714528476308
-.param ring_125_1=0.741231372
-.param ring_125_2=-0.0419077876
-.param ring_125_3=-0.0356051275
-.param fine_low_m40=0.208675666
-.param fine_high_m40=0.816137482
-.param fine_centre_m40=0.00202956165
-.param fine_width_m40=0.0396751926
-.param fine_low_25=0.220521724
-.param fine_high_25=0.820050318
-.param fine_centre_25=-0.000150144407
-.param fine_width_25=0.0392258169
-.param fine_low_125=0.273756381
-.param fine_high_125=0.820558483
-.param fine_centre_125=-0.0028826891
-.param fine_width_125=0.0448375591
-.param fine_pole=165654900
-.param bias_tau_fast=8.80179225e-08
-.param bias_tau_slow=4.33672104e-06
-.param duty_open=49.3202679
-.param duty_step=0.339264354
+.param replica_offset=0.00079926657
+.param coarse_m40=1.06972894
+.param coarse_125=0.836299169
+.param coarse_0=5.56221531e-05
+.param coarse_1=5.69502322e-05
+.param coarse_2=5.82654014e-05
+.param coarse_3=5.95934125e-05
+.param coarse_4=6.09085295e-05
+.param coarse_5=6.22360979e-05
+.param coarse_6=6.35509685e-05
+.param coarse_7=6.48782705e-05
+.param coarse_8=6.61926181e-05
+.param coarse_9=6.77369847e-05
+.param coarse_10=6.92814418e-05
+.param coarse_11=7.08254444e-05
+.param coarse_12=7.23551618e-05
+.param coarse_13=7.38987813e-05
+.param coarse_14=7.54421965e-05
+.param coarse_15=7.69850468e-05
+.param coarse_16=7.85143441e-05
+.param coarse_17=8.02736127e-05
+.param coarse_18=8.2032802e-05
+.param coarse_19=8.37915512e-05
+.param coarse_20=8.55500294e-05
+.param coarse_21=8.73077055e-05
+.param coarse_22=8.90658466e-05
+.param coarse_23=9.08228835e-05
+.param coarse_24=9.25804512e-05
+.param coarse_25=9.4767736e-05
+.param coarse_26=9.69722132e-05
+.param coarse_27=9.91585425e-05
+.param coarse_28=0.000101361649
+.param coarse_29=0.000103546974
+.param coarse_30=0.000105749362
+.param coarse_31=0.000107933656
+.param coarse_32=0.000110135126
+.param coarse_33=0.000112765329
+.param coarse_34=0.000115394712
+.param coarse_35=0.000118022016
+.param coarse_36=0.000120650929
+.param coarse_37=0.000123277733
+.param coarse_38=0.000125903646
+.param coarse_39=0.000128528646
+.param coarse_40=0.000131152678
+.param coarse_41=0.000134217663
+.param coarse_42=0.000137271569
+.param coarse_43=0.000140335689
+.param coarse_44=0.000143383369
+.param coarse_45=0.000146446982
+.param coarse_46=0.000149490954
+.param coarse_47=0.000152551979
+.param coarse_48=0.000155595863
+.param coarse_49=0.000159294266
+.param coarse_50=0.000162990458
+.param coarse_51=0.000166684412
+.param coarse_52=0.000170386744
+.param coarse_53=0.000174080154
+.param coarse_54=0.000177767096
+.param coarse_55=0.000181451667
+.param coarse_56=0.000185147304
+.param coarse_57=0.000189480463
+.param coarse_58=0.000193809121
+.param coarse_59=0.000198135308
+.param coarse_60=0.000202457966
+.param coarse_61=0.000206777069
+.param coarse_62=0.000211091351
+.param coarse_63=0.000215403202
+.param tail_m40=1.08456929
+.param tail_125=0.818801649
+.param tail_0=7.51676385e-06
+.param tail_1=7.69544805e-06
+.param tail_2=7.87262576e-06
+.param tail_3=8.05174898e-06
+.param tail_4=8.22599677e-06
+.param tail_5=8.40452575e-06
+.param tail_6=8.58201488e-06
+.param tail_7=8.76046756e-06
+.param tail_8=8.93408999e-06
+.param tail_9=9.11240584e-06
+.param tail_10=9.29027227e-06
+.param tail_11=9.4685607e-06
+.param tail_12=9.81758196e-06
+.param tail_13=9.9957452e-06
+.param tail_14=1.01728767e-05
+.param tail_15=1.03504464e-05
+.param tail_16=1.05245624e-05
+.param tail_17=1.07025234e-05
+.param tail_18=1.1056278e-05
+.param tail_19=1.12341173e-05
+.param tail_20=1.14065505e-05
+.param tail_21=1.15838579e-05
+.param tail_22=1.1937332e-05
+.param tail_23=1.21145549e-05
+.param tail_24=1.24687531e-05
+.param tail_25=1.28230241e-05
+.param tail_26=1.29989641e-05
+.param tail_27=1.33530515e-05
+.param tail_28=1.37041457e-05
+.param tail_29=1.405806e-05
+.param tail_30=1.42338147e-05
+.param tail_31=1.45874169e-05
+.param tail_32=1.47582023e-05
+.param tail_33=1.51116664e-05
+.param tail_34=1.54621904e-05
+.param tail_35=1.58152363e-05
+.param tail_36=1.616586e-05
+.param tail_37=1.65190952e-05
+.param tail_38=1.68692609e-05
+.param tail_39=1.72222229e-05
+.param tail_40=1.75722206e-05
+.param tail_41=1.79246538e-05
+.param tail_42=1.84487494e-05
+.param tail_43=1.88013118e-05
+.param tail_44=1.91507708e-05
+.param tail_45=1.95035255e-05
+.param tail_46=2.00264285e-05
+.param tail_47=2.03788097e-05
+.param tail_48=2.09081146e-05
+.param tail_49=2.1435016e-05
+.param tail_50=2.19617502e-05
+.param tail_51=2.24883164e-05
+.param tail_52=2.28364886e-05
+.param tail_53=2.33630976e-05
+.param tail_54=2.38892491e-05
+.param tail_55=2.44152476e-05
+.param tail_56=2.49368883e-05
+.param tail_57=2.54628726e-05
+.param tail_58=2.61624324e-05
+.param tail_59=2.66878108e-05
+.param tail_60=2.72082429e-05
+.param tail_61=2.77336719e-05
+.param tail_62=2.84324718e-05
+.param tail_63=2.89572772e-05
+.param ring_imin=3.95392463e-05
+.param ring_imax=0.000301103594
+.param ring_m40_0=22.10849514287803
+.param ring_m40_1=0.819518176
+.param ring_m40_2=-0.0286877978
+.param ring_m40_3=-0.0156811416
+.param ring_25_0=22.17033364287803
+.param ring_25_1=0.793887791
+.param ring_25_2=-0.0334996224
+.param ring_25_3=-0.0256716827
+.param ring_125_0=22.29780864287803
+.param ring_125_1=0.740801887
+.param ring_125_2=-0.0375177927
+.param ring_125_3=-0.0359123243
+.param fine_low_m40=0.208559904
+.param fine_high_m40=0.81702065
+.param fine_centre_m40=0.00202913226
+.param fine_width_m40=0.0396604654
+.param fine_low_25=0.220490937
+.param fine_high_25=0.8209556
+.param fine_centre_25=-0.00014778202
+.param fine_width_25=0.0392150499
+.param fine_low_125=0.2741264
+.param fine_high_125=0.821733837
+.param fine_centre_125=-0.00288484558
+.param fine_width_125=0.0448349939
+.param fine_pole=165642900
+.param bias_tau_fast=8.79130217e-08
+.param bias_tau_slow=4.33247322e-06
+.param duty_open=49.2331892
+.param duty_step=0.332127797
 .param duty_tau=1.5e-08
