@@ -292,7 +292,7 @@ Review of the controller and model
 
 The controller, the model and the repairs of the first loop were read as netlists, RTL and waveforms,
 and CI was rerun in a clean clone on a second machine of the same kind. The band map and the window
-were then worked through from the model bench's own fits (cases M1 to M8). Only M7 is closed so far, and M1, M3, M4 and M6 are partly answered.
+were then worked through from the model bench's own fits (cases M1 to M8). M1 (for the band rows) and M7 are closed so far, and M3, M4 and M6 are partly answered.
 
 .. list-table::
    :header-rows: 1
@@ -307,15 +307,22 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
      - Steps between band centres of 1.33 to 2.34 % against bands of 1.93 to 2.88 % leave 15 to 23 %
        overlap where 30 % is required.
      - serious
-     - Bench ``bands`` now judges the map at every corner at -40 and 125 °C from wincmp's own window
-       edges. A tail of a fifth met every band row (least overlap 44 to 59 %) but parted the model's band step from the
-       transistors' at ff (``doc/failures/fifth-tail-model-agreement-ff.md``), and an even-step cdac of
-       64 legs doubled the loop bench's CPU and lost the cold operating point
-       (``doc/failures/cdac-more-legs-cold-operating-point.md``). Neither is taken, so the map is as
-       before. Open.
-     - Bench ``bands`` in the CI run of 050ec17, schematic: least overlap 24.5 % (ss, -40 °C) and 25.8 % (tt,
-       -40 °C) at codes 9 to 10, 32.7 to 37.7 % at 125 °C; no figures at ff, -40 °C, where its wincmp
-       scan stopped (``signoff/pending``)
+     - Bench ``bands`` judges the map at every corner at -40 and 125 °C from wincmp's own window
+       edges. Each cdac segment now steps by a unit of whole fins (6, 7, 8, 10, 12, 14, 17 and 20), at
+       most 2.4 % of its base, so no step is rounded and the steps are 1.41 to 1.98 % cold and 1.32 to
+       1.78 % hot (``doc/failures/band-overlap-cold-segment-steps.md``). The cdac keeps 32 legs an
+       output, so the loop bench's CPU and the cold operating point stay as they were (the 64-leg
+       ladder lost both, ``doc/failures/cdac-more-legs-cold-operating-point.md``). The window scan
+       integrates with first-order gear, which runs through the stop at ff, -40 °C
+       (``doc/failures/bands-scan-ff-cold.md``). α is not raised: a tail of a fifth parted the
+       model's band step from the transistors' at ff (``doc/failures/fifth-tail-model-agreement-ff.md``),
+       and the steps miss the planned 1.45 % floor at the top of the last segment when hot, so the
+       band map itself stays on ``signoff/pending`` (band_map). The cdac is still a generated
+       schematic, because its segments differ in their unit fins. Closed for the band rows.
+     - Bench ``bands`` in the CI run of 5e6d519, schematic: every band row met at every corner and
+       both temperature ends, least overlap 40.1 % (ss, -40 °C, codes 48 to 49); ``make centres`` on
+       the tree of bb5c109 (``doc/runs/centres.md``): fastest code 0 5.17 GHz, slowest code 63
+       9.43 GHz, range 2.84 at tt, 25 °C
    * - M2
      - The window centre sits 0.04 to 0.14 ns early of quadrature, and g at x = 0.37 falls to 0.57 to
        0.69 at 125 °C.
@@ -330,7 +337,7 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
        temperature. With the tail at a sixth of the coarse current the margin is short of 45° at ss,
        where the filter pole fits at 11.8 to 14.0 MHz
        (``doc/failures/phase-margin-slow-corner.md``). Open.
-     - Bench ``model`` in the CI run of 050ec17, model: least margin 52.0° at tt, 41.6° at ss and 62.2° at
+     - Bench ``model`` in the CI run of 5e6d519, model: least margin 52.5° at tt, 41.7° at ss and 62.3° at
        ff (25 °C, x = 0.5, ratio 24)
    * - M4
      - With the larger α, spur_250 at ff comes within 1 dB of the row at today's 234 MHz fineamp pole.
@@ -338,7 +345,7 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
      - An input RC of 36k and 50 fF put the pole at 113 MHz at ff, -40 °C, and spur_250 at ff came to
        -31.78 dBc with the tail at a fifth (run ``int5_loop_ff``, schematic). It went back with the tail,
        since α stays where it was, and the pole is 234 MHz again. Open until α is raised.
-     - Bench ``loop``, rows ``spur_250`` and ``spur_500`` in the CI run
+     - Bench ``loop``, rows ``spur_250`` and ``spur_500`` in the CI run of 5e6d519: -30.30 and -37.01 dBc at ff
    * - M5
      - The phase budget left 0.06 ns for mismatch, less than one 8-fin mirror pair in wincmp takes.
      - serious
@@ -368,7 +375,8 @@ were then worked through from the model bench's own fits (cases M1 to M8). Only 
      - Bench ``loop`` at every corner in the CI run of 8e7f51d, schematic: 853, 872 and 915.5 CPU s a
        corner at tt, ss and ff (717 to 795 s in the CI run of ba0143f), against 1,757 to 1,978 s for
        bench ``fullloop``. The ff figure is over the 900 s aimed at and stands on ``signoff/pending``
-       (loop_cpu). ``.ci/run`` prints each bench's CPU time and its wall time (1,167 s)
+       (loop_cpu). In the CI run of 5e6d519 the loop bench took 702 to 731 CPU s a corner, under the 900 s
+       aimed at, and the whole CI run 1,709 s of wall time. ``.ci/run`` prints each bench's CPU time and its wall time
    * - M8
      - The model's duty detector takes its time constant from one 50 kΩ, 300 fF section, while dutydet
        has two sections of 25 kΩ and 150 fF.
