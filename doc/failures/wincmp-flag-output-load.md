@@ -31,4 +31,12 @@ A capacitor on the latch nodes slows the flip without removing it, and with the 
 
 fine_hi and fine_lo each carry 4 fF times cscale (C27, C28), standing for the controller's input and its route. The p and q precharge devices (M17, M18, M43, M44) are 4 fins and the clock inverter M5/M6 is 6/4 fins, so clk keeps its edges. All decks are scratch copies of runs bands and opcheck_ff (ff, -40 °C, schematic).
 
-Check on the cell as drawn now (schematic, ff, -40 °C): bench opcheck gave 0 failures of 10 (run opcheck_ff, code 63 with search clear included).
+Checks on the cell as drawn now (schematic, ff):
+
+| Run | Result |
+|---|---|
+| bench opcheck at -40 °C (run opcheck_ff) | 0 failures of 10, code 63 with search clear included |
+| the loop bench's open-loop band runs (9 ns, trapezoidal) at codes 16 to 32 from 73.5 and 102.9 mV, by a scratch script calling its open_loop (runs open_ff_0.10 and open_ff_0.14) | 34 of 34 to the end, 62 to 68 CPU s each, centres 6.2955 to 8.2567 GHz |
+| bench bands (run bands_fix) | edges 0.3625 and 0.6374 at -40 °C and 0.3575 and 0.6424 at 125 °C, as before the change (run bands) |
+
+On the cell as drawn before, code 24 from 73.5 mV, the run of review case M6, ran to the end too (scratch run open_base), so on this tree the case shows only in the wider families above.
