@@ -40,4 +40,6 @@ Checks on the cell as drawn now (schematic, ff):
 | bench loop (run loop_ff) | locked, both settling runs settled (38.1 and 25.1 ns at code 30), every row met, spur_250 -30.3 dBc |
 | bench bands (run bands_fix) | edges 0.3625 and 0.6374 at -40 °C and 0.3575 and 0.6424 at 125 °C, as before the change (run bands) |
 
+The whole window scan deck of run bands_fix, set back to trapezoidal integration, also ran to the end (74.6 ns, scratch copy), where the same deck on the cell as drawn before stopped at 57.169 ns (scratch copy of run bands).
+
 On the cell as drawn before, code 24 from 73.5 mV, the run of review case M6, ran to the end too (scratch run open_base), so on this tree the case shows only in the wider families above.
