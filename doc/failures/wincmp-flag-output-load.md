@@ -36,7 +36,7 @@ Checks on the cell as drawn now (schematic, ff):
 | Run | Result |
 |---|---|
 | bench opcheck at -40 °C (run opcheck_ff) | 0 failures of 10, code 63 with search clear included |
-| the loop bench's open-loop band runs (9 ns, trapezoidal) at codes 16 to 32 from 73.5 and 102.9 mV, by a scratch script calling its open_loop (runs open_ff_0.10 and open_ff_0.14) | 34 of 34 to the end, 62 to 68 CPU s each, centres 6.2955 to 8.2567 GHz |
+| the loop bench's open-loop band runs (9 ns, trapezoidal) at codes 16 to 32 from 73.5 and 102.9 mV, by a scratch script calling its open_loop (runs open_ff_0.10 and open_ff_0.14) | 34 of 34 to the end, 62 to 85 CPU s each, centres 6.2955 to 8.2567 GHz |
 | bench loop (run loop_ff) | locked, both settling runs settled (38.1 and 25.1 ns at code 30), every row met, spur_250 -30.3 dBc |
 | bench bands (run bands_fix) | edges 0.3625 and 0.6374 at -40 °C and 0.3575 and 0.6424 at 125 °C, as before the change (run bands) |
 
