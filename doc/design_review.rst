@@ -354,13 +354,17 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
    * - M6
      - A whole-core run at ff, -40 °C stops or not with its start level, at node ref.
      - serious
-     - Partly found. The settling runs of bench ``loop`` met the same stop at 3 and 4 ps steps across
-       the loop's switching, and run through at 2.4 ps (``doc/failures/settling-run-time-step.md``).
-       With a larger tail the settling run at ff stopped at node ref because ngspice left wincmp's
-       latches at their metastable point; the loop bench now starts wincmp precharged with neither
-       flag set (``doc/failures/loop-ff-settling-start-fifth-tail.md``).
-     - Bench ``loop`` at ff; the open-loop runs of bench ``fullloop`` at codes 16 to 32 are not rerun
-       from both levels yet
+     - Found in wincmp. Its flag outputs carried almost no capacitance (the kit's drains have none),
+       so the output inverter swung them while a slowly set latch was still halfway, and the solution
+       failed there; ngspice named ref only because its convergence test failed there first. Each
+       flag now carries 4 fF for the controller's input and route, and the p and q precharge devices
+       and clock inverter are wider (``doc/failures/wincmp-flag-output-load.md``). Over 16 scan decks
+       and 34 open-loop decks (codes 16 to 32 from both first levels) that stopped 8 and 8 times
+       before, none stopped after. Closed at ff; bench ``fullloop`` itself still leaves the flags
+       unloaded and was not rerun.
+     - Open-loop runs at ff, codes 16 to 32 from 73.5 and 102.9 mV, 34 of 34 to the end (scratch runs
+       beside bench ``fullloop``, schematic); bench ``loop`` at ff locked (run ``loop_ff`` on the
+       changed cell); make opcheck on the tree of eb5f545 (``doc/runs/opcheck.md``)
    * - M7
      - CI has no margin for a machine that runs every deck 1.9 times slower: the whole transistor loop
        took 3,134 to 3,449 CPU s a corner there, against a 60-minute limit.

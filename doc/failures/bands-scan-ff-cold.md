@@ -20,4 +20,6 @@ ref itself holds at vdd through the stop and carries only the gate of wincmp's c
 
 Fix: the scan deck integrates with first-order gear. The scan reads only the sign of each decision 1.5 ns after it, not a waveform. At ff, 125 °C, where trapezoidal integration had run, the edges came out the same to four places: 0.3575 and 0.6424 with either (run bands ff_steps with backward Euler against the CI run of 050ec17). At ff, -40 °C the scan now runs through with edges 0.3625 and 0.6374 (run bands ff_steps, schematic).
 
-The same stop is review case M6 (a whole-core run at ff, -40 °C that stops at node ref or not, depending on its start level), which stays open: the loop bench's transients carry the ring, where first-order integration would damp the waveforms that the bench measures.
+The same stop is review case M6 (a whole-core run at ff, -40 °C that stops at node ref or not, depending on its start level). First-order integration was not a cure there, because the loop bench's transients carry the ring, whose waveforms it would damp.
+
+Later the cause was found in wincmp's flag outputs, which carried almost no capacitance, and with 4 fF on each the whole scan deck runs through with trapezoidal integration too (failure note on wincmp's flag outputs). The scan still integrates with first-order gear, which gives the same edges.
