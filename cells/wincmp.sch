@@ -32,17 +32,17 @@ C {lab_pin.sym} -280 -260 0 1 {name=l13 lab=ref_n}
 C {lab_pin.sym} -320 -230 0 0 {name=l14 lab=ref}
 C {lab_pin.sym} -280 -200 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -280 -230 0 1 {name=l16 lab=vss}
-C {pfet.sym} -300 -130 0 0 {name=M5 model=pmos_lvt nfin=3}
+C {pfet.sym} -300 -130 0 0 {name=M5 model=pmos_lvt nfin=6}
 C {lab_pin.sym} -280 -100 0 1 {name=l17 lab=clk}
 C {lab_pin.sym} -320 -130 0 0 {name=l18 lab=ref_n}
 C {lab_pin.sym} -280 -160 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -280 -130 0 1 {name=l20 lab=vdd}
-C {nfet.sym} -300 10 0 0 {name=M6 model=nmos_lvt nfin=2}
+C {nfet.sym} -300 10 0 0 {name=M6 model=nmos_lvt nfin=4}
 C {lab_pin.sym} -280 -20 0 1 {name=l21 lab=clk}
 C {lab_pin.sym} -320 10 0 0 {name=l22 lab=ref_n}
 C {lab_pin.sym} -280 40 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -280 10 0 1 {name=l24 lab=vss}
-T {small first stage: light load on ref} -240 -300 0 0 0.2 0.2 {}
+T {small first stage: light load on ref. 6/4 fins second stage: clk drives 20 precharge fins with the edges it had on 8} -240 -300 0 0 0.2 0.2 {}
 C {nfet.sym} 0 300 0 0 {name=M7 model=nmos_slvt nfin=7}
 C {lab_pin.sym} 20 270 0 1 {name=l25 lab=in_a_hi}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=wa}
@@ -95,17 +95,17 @@ C {lab_pin.sym} 480 -90 0 1 {name=l61 lab=outb_hi}
 C {lab_pin.sym} 440 -120 0 0 {name=l62 lab=clk}
 C {lab_pin.sym} 480 -150 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 480 -120 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 560 -120 0 0 {name=M17 model=pmos_lvt nfin=1}
+C {pfet.sym} 560 -120 0 0 {name=M17 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 580 -90 0 1 {name=l65 lab=p_hi}
 C {lab_pin.sym} 540 -120 0 0 {name=l66 lab=clk}
 C {lab_pin.sym} 580 -150 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 580 -120 0 1 {name=l68 lab=vdd}
-C {pfet.sym} 660 -120 0 0 {name=M18 model=pmos_lvt nfin=1}
+C {pfet.sym} 660 -120 0 0 {name=M18 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 680 -90 0 1 {name=l69 lab=q_hi}
 C {lab_pin.sym} 640 -120 0 0 {name=l70 lab=clk}
 C {lab_pin.sym} 680 -150 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 680 -120 0 1 {name=l72 lab=vdd}
-T {1 fin resets: light load on the decision nodes} 360 -200 0 0 0.2 0.2 {}
+T {1 fin resets on outa and outb: light load on the decision nodes. 4 fins on p and q, so ngspice's operating-point search at -40 C can't leave a latch half set through them} 360 -200 0 0 0.2 0.2 {}
 C {pfet.sym} 0 490 0 0 {name=M19 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 20 520 0 1 {name=l73 lab=set_hi}
 C {lab_pin.sym} -20 490 0 0 {name=l74 lab=outa_hi}
@@ -229,17 +229,17 @@ C {lab_pin.sym} 1980 -90 0 1 {name=l165 lab=outb_lo}
 C {lab_pin.sym} 1940 -120 0 0 {name=l166 lab=clk}
 C {lab_pin.sym} 1980 -150 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 1980 -120 0 1 {name=l168 lab=vdd}
-C {pfet.sym} 2060 -120 0 0 {name=M43 model=pmos_lvt nfin=1}
+C {pfet.sym} 2060 -120 0 0 {name=M43 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 2080 -90 0 1 {name=l169 lab=p_lo}
 C {lab_pin.sym} 2040 -120 0 0 {name=l170 lab=clk}
 C {lab_pin.sym} 2080 -150 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 2080 -120 0 1 {name=l172 lab=vdd}
-C {pfet.sym} 2160 -120 0 0 {name=M44 model=pmos_lvt nfin=1}
+C {pfet.sym} 2160 -120 0 0 {name=M44 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 2180 -90 0 1 {name=l173 lab=q_lo}
 C {lab_pin.sym} 2140 -120 0 0 {name=l174 lab=clk}
 C {lab_pin.sym} 2180 -150 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 2180 -120 0 1 {name=l176 lab=vdd}
-T {1 fin resets: light load on the decision nodes} 1860 -200 0 0 0.2 0.2 {}
+T {1 fin resets on outa and outb, 4 fins on p and q, as in the high comparator} 1860 -200 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 490 0 0 {name=M45 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1520 520 0 1 {name=l177 lab=set_lo}
 C {lab_pin.sym} 1480 490 0 0 {name=l178 lab=outa_lo}
@@ -410,3 +410,10 @@ C {lab_pin.sym} 920 1720 0 1 {name=lk13 lab=nor_b_lo}
 C {lab_pin.sym} 920 1780 0 1 {name=lk14 lab=vss}
 C {lab_pin.sym} 920 1750 0 1 {name=lk15 lab=vss}
 C {lab_pin.sym} 880 1750 0 0 {name=lk16 lab=set_lo}
+C {cap.sym} 1800 1200 0 0 {name=C27 value=\{4f*cscale\}}
+C {lab_pin.sym} 1800 1170 0 1 {name=l285 lab=fine_hi}
+C {lab_pin.sym} 1800 1230 0 1 {name=l286 lab=vss}
+C {cap.sym} 1900 1200 0 0 {name=C28 value=\{4f*cscale\}}
+C {lab_pin.sym} 1900 1170 0 1 {name=l287 lab=fine_lo}
+C {lab_pin.sym} 1900 1230 0 1 {name=l288 lab=vss}
+T {4 fF on each flag output: the controller input and route it drives. The kit's transistor cards give a drain no junction capacitance, so without it the output node has only the overlap to its input, and a latch flip on a slow decision stopped trapezoidal runs at ff, -40 C} 1800 1300 0 0 0.2 0.2 {}

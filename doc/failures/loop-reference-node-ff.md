@@ -7,3 +7,5 @@ Cause: trapezoidal ringing. A run stopped just before the failure showed the inv
 Tried: trap with xmu = 0.4, a little damping of the trapezoidal rule, and gear. Both carried the failing probe at code 48 to the end at the same CPU time (copy of the deck with the netlists of its own run), but with xmu = 0.4 the whole bench stopped at ff again, at 166 ps into the band run at code 32, at node ref (scratch run s12_loop_ff_0p735v_m40c).
 
 Fix: none yet. The wincmp change that exposed it was taken back, and with wincmp as drawn before it the loop bench at ff runs to the end with plain trap, as in CI. Gear at every corner, with the loop's figures compared against the trap runs, is the next thing to try.
+
+Later: the cause was found in wincmp, not at ref. The flag outputs had almost no capacitance, and the stop came when a set-reset latch flipped on a slow decision (failure note on wincmp's flag outputs, which has the runs and the fix).

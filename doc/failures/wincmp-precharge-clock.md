@@ -21,3 +21,7 @@ With wincmp's p and q precharge at 4 fins and M5 and M6 at 6 and 4 fins, bench o
 In copies of the failing code-16 deck, 0.3 or 1 fF at ref_n alone carried it to the end, while 1 fF at the refbuf output a did not. In the code-48 deck no node grew from step to step before the stop, so its cause is not the one at ref_n. Bench loop at ff with wincmp as drawn also stops at any step above 2.4 ps (the note on the loop bench's step), a third sign that the core at ff, -40 °C sits at the edge of what ngspice integrates.
 
 Outcome: the change stays out of the cell, and review case L1 stays open at ss, code 63.
+
+## Outcome after the flag-output load
+
+With 4 fF on each flag output, the stop at ref no longer follows this change, and the 4-fin p and q precharge on the 6/4-fin clock inverter is in the cell (failure note on wincmp's flag outputs).
