@@ -186,12 +186,12 @@ C {lab_pin.sym} 1620 630 0 1 {name=l129 lab=m19_1}
 C {lab_pin.sym} 1580 600 0 0 {name=l130 lab=pd}
 C {lab_pin.sym} 1620 570 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1620 600 0 1 {name=l132 lab=vdd}
-C {nfet.sym} 1800 600 0 0 {name=M18a model=nmos_slvt nfin=4}
+C {nfet.sym} 1800 600 0 0 {name=M18a model=nmos_slvt nfin=8}
 C {lab_pin.sym} 1820 570 0 1 {name=l133 lab=nd}
 C {lab_pin.sym} 1780 600 0 0 {name=l134 lab=nd}
 C {lab_pin.sym} 1820 630 0 1 {name=l135 lab=m18_0}
 C {lab_pin.sym} 1820 600 0 1 {name=l136 lab=vss}
-C {nfet.sym} 2000 600 0 0 {name=M18b model=nmos_slvt nfin=4}
+C {nfet.sym} 2000 600 0 0 {name=M18b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 2020 570 0 1 {name=l137 lab=m18_0}
 C {lab_pin.sym} 1980 600 0 0 {name=l138 lab=nd}
 C {lab_pin.sym} 2020 630 0 1 {name=l139 lab=vss}
@@ -231,28 +231,28 @@ T {R4 = 2 R3 sets g near 1: the steered current is vdiff/R4 against a common cur
 C {res.sym} -200 1000 0 0 {name=R4 value=\{20.8k*rscale\}}
 C {lab_pin.sym} -200 970 0 1 {name=l165 lab=s1}
 C {lab_pin.sym} -200 1030 0 1 {name=l166 lab=s2}
-T {rvt, two of 8 fins in series, so the source sits 0.3 V above the input with room for the shunt below and the copy above} -200 1140 0 0 0.2 0.2 {}
-C {pfet.sym} -200 1200 0 0 {name=M22a model=pmos_rvt nfin=8}
+T {rvt, two of 4 fins in series, so the source sits 0.3 V above the input with room for the shunt below and the copy above. With 8 fins and the smaller follower bias, the follower on vfilt ran out of drain voltage 20 mV below vrep at ss, 125 C and g fell to 0.75 at x = 0.63} -200 1140 0 0 0.2 0.2 {}
+C {pfet.sym} -200 1200 0 0 {name=M22a model=pmos_rvt nfin=4}
 C {lab_pin.sym} -180 1230 0 1 {name=l167 lab=e1}
 C {lab_pin.sym} -220 1200 0 0 {name=l168 lab=gin}
 C {lab_pin.sym} -180 1170 0 1 {name=l169 lab=m22_0}
 C {lab_pin.sym} -180 1200 0 1 {name=l170 lab=vdd}
-C {pfet.sym} 0 1200 0 0 {name=M22b model=pmos_rvt nfin=8}
+C {pfet.sym} 0 1200 0 0 {name=M22b model=pmos_rvt nfin=4}
 C {lab_pin.sym} 20 1230 0 1 {name=l171 lab=m22_0}
 C {lab_pin.sym} -20 1200 0 0 {name=l172 lab=gin}
 C {lab_pin.sym} 20 1170 0 1 {name=l173 lab=s1}
 C {lab_pin.sym} 20 1200 0 1 {name=l174 lab=vdd}
-C {pfet.sym} 200 1200 0 0 {name=M23a model=pmos_rvt nfin=8}
+C {pfet.sym} 200 1200 0 0 {name=M23a model=pmos_rvt nfin=4}
 C {lab_pin.sym} 220 1230 0 1 {name=l175 lab=e2}
 C {lab_pin.sym} 180 1200 0 0 {name=l176 lab=vrep}
 C {lab_pin.sym} 220 1170 0 1 {name=l177 lab=m23_0}
 C {lab_pin.sym} 220 1200 0 1 {name=l178 lab=vdd}
-C {pfet.sym} 400 1200 0 0 {name=M23b model=pmos_rvt nfin=8}
+C {pfet.sym} 400 1200 0 0 {name=M23b model=pmos_rvt nfin=4}
 C {lab_pin.sym} 420 1230 0 1 {name=l179 lab=m23_0}
 C {lab_pin.sym} 380 1200 0 0 {name=l180 lab=vrep}
 C {lab_pin.sym} 420 1170 0 1 {name=l181 lab=s2}
 C {lab_pin.sym} 420 1200 0 1 {name=l182 lab=vdd}
-T {Follower bias, half of the source current, so x spans 0.25 to 0.75} -200 1340 0 0 0.2 0.2 {}
+T {Follower bias, a quarter of the source current (M18 has 8 fins), so x spans 0.125 to 0.875 and the shunts keep half of the source current at the window edges} -200 1340 0 0 0.2 0.2 {}
 C {nfet.sym} -200 1400 0 0 {name=M24a model=nmos_slvt nfin=2}
 C {lab_pin.sym} -180 1370 0 1 {name=l183 lab=e1}
 C {lab_pin.sym} -220 1400 0 0 {name=l184 lab=nd}
@@ -273,43 +273,43 @@ C {lab_pin.sym} 420 1370 0 1 {name=l195 lab=m25_0}
 C {lab_pin.sym} 380 1400 0 0 {name=l196 lab=nd}
 C {lab_pin.sym} 420 1430 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 420 1400 0 1 {name=l198 lab=vss}
-T {Shunts take the rest of the source current, and their copies pull on the translinear diodes} -200 1540 0 0 0.2 0.2 {}
-C {nfet.sym} -200 1600 0 0 {name=M26a model=nmos_slvt nfin=4}
+T {Shunts take the rest of the source current, and their copies pull on the translinear diodes. 8 fins keep the shunt gate, the follower drain, low} -200 1540 0 0 0.2 0.2 {}
+C {nfet.sym} -200 1600 0 0 {name=M26a model=nmos_slvt nfin=8}
 C {lab_pin.sym} -180 1570 0 1 {name=l199 lab=s1}
 C {lab_pin.sym} -220 1600 0 0 {name=l200 lab=e1}
 C {lab_pin.sym} -180 1630 0 1 {name=l201 lab=m26_0}
 C {lab_pin.sym} -180 1600 0 1 {name=l202 lab=vss}
-C {nfet.sym} 0 1600 0 0 {name=M26b model=nmos_slvt nfin=4}
+C {nfet.sym} 0 1600 0 0 {name=M26b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 20 1570 0 1 {name=l203 lab=m26_0}
 C {lab_pin.sym} -20 1600 0 0 {name=l204 lab=e1}
 C {lab_pin.sym} 20 1630 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l206 lab=vss}
-C {nfet.sym} 200 1600 0 0 {name=M27a model=nmos_slvt nfin=4}
+C {nfet.sym} 200 1600 0 0 {name=M27a model=nmos_slvt nfin=8}
 C {lab_pin.sym} 220 1570 0 1 {name=l207 lab=s2}
 C {lab_pin.sym} 180 1600 0 0 {name=l208 lab=e2}
 C {lab_pin.sym} 220 1630 0 1 {name=l209 lab=m27_0}
 C {lab_pin.sym} 220 1600 0 1 {name=l210 lab=vss}
-C {nfet.sym} 400 1600 0 0 {name=M27b model=nmos_slvt nfin=4}
+C {nfet.sym} 400 1600 0 0 {name=M27b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 420 1570 0 1 {name=l211 lab=m27_0}
 C {lab_pin.sym} 380 1600 0 0 {name=l212 lab=e2}
 C {lab_pin.sym} 420 1630 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 420 1600 0 1 {name=l214 lab=vss}
-C {nfet.sym} 600 1600 0 0 {name=M28a model=nmos_slvt nfin=4}
+C {nfet.sym} 600 1600 0 0 {name=M28a model=nmos_slvt nfin=8}
 C {lab_pin.sym} 620 1570 0 1 {name=l215 lab=va}
 C {lab_pin.sym} 580 1600 0 0 {name=l216 lab=e1}
 C {lab_pin.sym} 620 1630 0 1 {name=l217 lab=m28_0}
 C {lab_pin.sym} 620 1600 0 1 {name=l218 lab=vss}
-C {nfet.sym} 800 1600 0 0 {name=M28b model=nmos_slvt nfin=4}
+C {nfet.sym} 800 1600 0 0 {name=M28b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 820 1570 0 1 {name=l219 lab=m28_0}
 C {lab_pin.sym} 780 1600 0 0 {name=l220 lab=e1}
 C {lab_pin.sym} 820 1630 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 820 1600 0 1 {name=l222 lab=vss}
-C {nfet.sym} 1000 1600 0 0 {name=M29a model=nmos_slvt nfin=4}
+C {nfet.sym} 1000 1600 0 0 {name=M29a model=nmos_slvt nfin=8}
 C {lab_pin.sym} 1020 1570 0 1 {name=l223 lab=vb}
 C {lab_pin.sym} 980 1600 0 0 {name=l224 lab=e2}
 C {lab_pin.sym} 1020 1630 0 1 {name=l225 lab=m29_0}
 C {lab_pin.sym} 1020 1600 0 1 {name=l226 lab=vss}
-C {nfet.sym} 1200 1600 0 0 {name=M29b model=nmos_slvt nfin=4}
+C {nfet.sym} 1200 1600 0 0 {name=M29b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 1220 1570 0 1 {name=l227 lab=m29_0}
 C {lab_pin.sym} 1180 1600 0 0 {name=l228 lab=e2}
 C {lab_pin.sym} 1220 1630 0 1 {name=l229 lab=vss}
@@ -373,53 +373,8 @@ C {lab_pin.sym} 20 2430 0 1 {name=l271 lab=wb}
 C {lab_pin.sym} -20 2400 0 0 {name=l272 lab=vb}
 C {lab_pin.sym} 20 2370 0 1 {name=l273 lab=itail}
 C {lab_pin.sym} 20 2400 0 1 {name=l274 lab=vdd}
-T {Matched low diodes, three of 48 fins in series, hold both drains at 0.15 to 0.24 V with a 40 uA tail} -200 2540 0 0 0.2 0.2 {}
-C {nfet.sym} -200 2600 0 0 {name=M39a model=nmos_slvt nfin=48}
-C {lab_pin.sym} -180 2570 0 1 {name=l275 lab=fd}
-C {lab_pin.sym} -220 2600 0 0 {name=l276 lab=fd}
-C {lab_pin.sym} -180 2630 0 1 {name=l277 lab=m39_0}
-C {lab_pin.sym} -180 2600 0 1 {name=l278 lab=vss}
-C {nfet.sym} 0 2600 0 0 {name=M39b model=nmos_slvt nfin=48}
-C {lab_pin.sym} 20 2570 0 1 {name=l279 lab=m39_0}
-C {lab_pin.sym} -20 2600 0 0 {name=l280 lab=fd}
-C {lab_pin.sym} 20 2630 0 1 {name=l281 lab=m39_1}
-C {lab_pin.sym} 20 2600 0 1 {name=l282 lab=vss}
-C {nfet.sym} 200 2600 0 0 {name=M39c model=nmos_slvt nfin=48}
-C {lab_pin.sym} 220 2570 0 1 {name=l283 lab=m39_1}
-C {lab_pin.sym} 180 2600 0 0 {name=l284 lab=fd}
-C {lab_pin.sym} 220 2630 0 1 {name=l285 lab=vss}
-C {lab_pin.sym} 220 2600 0 1 {name=l286 lab=vss}
-C {nfet.sym} 400 2600 0 0 {name=M40a model=nmos_slvt nfin=48}
-C {lab_pin.sym} 420 2570 0 1 {name=l287 lab=dd}
-C {lab_pin.sym} 380 2600 0 0 {name=l288 lab=dd}
-C {lab_pin.sym} 420 2630 0 1 {name=l289 lab=m40_0}
-C {lab_pin.sym} 420 2600 0 1 {name=l290 lab=vss}
-C {nfet.sym} 600 2600 0 0 {name=M40b model=nmos_slvt nfin=48}
-C {lab_pin.sym} 620 2570 0 1 {name=l291 lab=m40_0}
-C {lab_pin.sym} 580 2600 0 0 {name=l292 lab=dd}
-C {lab_pin.sym} 620 2630 0 1 {name=l293 lab=m40_1}
-C {lab_pin.sym} 620 2600 0 1 {name=l294 lab=vss}
-C {nfet.sym} 800 2600 0 0 {name=M40c model=nmos_slvt nfin=48}
-C {lab_pin.sym} 820 2570 0 1 {name=l295 lab=m40_1}
-C {lab_pin.sym} 780 2600 0 0 {name=l296 lab=dd}
-C {lab_pin.sym} 820 2630 0 1 {name=l297 lab=vss}
-C {lab_pin.sym} 820 2600 0 1 {name=l298 lab=vss}
+T {Matched low diodes hold both drains at 0.15 to 0.3 V with a 40 uA tail} -200 2540 0 0 0.2 0.2 {}
 T {ifine side mirrored out to ictl. Four rvt in series, because the copy drain sits at ictl (0.2 to 0.35 V) while the diode drain moves from 0.2 to 0.5 V} -200 2740 0 0 0.2 0.2 {}
-C {nfet.sym} -200 2800 0 0 {name=M41a model=nmos_slvt nfin=48}
-C {lab_pin.sym} -180 2770 0 1 {name=l299 lab=pf}
-C {lab_pin.sym} -220 2800 0 0 {name=l300 lab=fd}
-C {lab_pin.sym} -180 2830 0 1 {name=l301 lab=m41_0}
-C {lab_pin.sym} -180 2800 0 1 {name=l302 lab=vss}
-C {nfet.sym} 0 2800 0 0 {name=M41b model=nmos_slvt nfin=48}
-C {lab_pin.sym} 20 2770 0 1 {name=l303 lab=m41_0}
-C {lab_pin.sym} -20 2800 0 0 {name=l304 lab=fd}
-C {lab_pin.sym} 20 2830 0 1 {name=l305 lab=m41_1}
-C {lab_pin.sym} 20 2800 0 1 {name=l306 lab=vss}
-C {nfet.sym} 200 2800 0 0 {name=M41c model=nmos_slvt nfin=48}
-C {lab_pin.sym} 220 2770 0 1 {name=l307 lab=m41_1}
-C {lab_pin.sym} 180 2800 0 0 {name=l308 lab=fd}
-C {lab_pin.sym} 220 2830 0 1 {name=l309 lab=vss}
-C {lab_pin.sym} 220 2800 0 1 {name=l310 lab=vss}
 C {pfet.sym} 400 2800 0 0 {name=M42a model=pmos_rvt nfin=16}
 C {lab_pin.sym} 420 2830 0 1 {name=l311 lab=pf}
 C {lab_pin.sym} 380 2800 0 0 {name=l312 lab=pf}
@@ -643,3 +598,49 @@ C {lab_pin.sym} 300 3330 0 1 {name=l462 lab=vss}
 C {cap.sym} 400 3300 0 0 {name=C62 value=\{cwire\}}
 C {lab_pin.sym} 400 3270 0 1 {name=l463 lab=z}
 C {lab_pin.sym} 400 3330 0 1 {name=l464 lab=vss}
+C {nfet.sym} -200 3500 0 0 {name=M39a model=nmos_slvt nfin=192}
+C {lab_pin.sym} -180 3470 0 1 {name=tm390a lab=fd}
+C {lab_pin.sym} -220 3500 0 0 {name=tm390b lab=fd}
+C {lab_pin.sym} -180 3530 0 1 {name=tm390c lab=m39_0}
+C {lab_pin.sym} -180 3500 0 1 {name=tm390d lab=vss}
+C {nfet.sym} 0 3500 0 0 {name=M39b model=nmos_lvt nfin=48}
+C {lab_pin.sym} 20 3470 0 1 {name=tm391a lab=m39_0}
+C {lab_pin.sym} -20 3500 0 0 {name=tm391b lab=fd}
+C {lab_pin.sym} 20 3530 0 1 {name=tm391c lab=m39_1}
+C {lab_pin.sym} 20 3500 0 1 {name=tm391d lab=vss}
+C {nfet.sym} 200 3500 0 0 {name=M39c model=nmos_lvt nfin=48}
+C {lab_pin.sym} 220 3470 0 1 {name=tm392a lab=m39_1}
+C {lab_pin.sym} 180 3500 0 0 {name=tm392b lab=fd}
+C {lab_pin.sym} 220 3530 0 1 {name=tm392c lab=vss}
+C {lab_pin.sym} 220 3500 0 1 {name=tm392d lab=vss}
+C {nfet.sym} -200 3700 0 0 {name=M40a model=nmos_slvt nfin=192}
+C {lab_pin.sym} -180 3670 0 1 {name=tm400a lab=dd}
+C {lab_pin.sym} -220 3700 0 0 {name=tm400b lab=dd}
+C {lab_pin.sym} -180 3730 0 1 {name=tm400c lab=m40_0}
+C {lab_pin.sym} -180 3700 0 1 {name=tm400d lab=vss}
+C {nfet.sym} 0 3700 0 0 {name=M40b model=nmos_lvt nfin=48}
+C {lab_pin.sym} 20 3670 0 1 {name=tm401a lab=m40_0}
+C {lab_pin.sym} -20 3700 0 0 {name=tm401b lab=dd}
+C {lab_pin.sym} 20 3730 0 1 {name=tm401c lab=m40_1}
+C {lab_pin.sym} 20 3700 0 1 {name=tm401d lab=vss}
+C {nfet.sym} 200 3700 0 0 {name=M40c model=nmos_lvt nfin=48}
+C {lab_pin.sym} 220 3670 0 1 {name=tm402a lab=m40_1}
+C {lab_pin.sym} 180 3700 0 0 {name=tm402b lab=dd}
+C {lab_pin.sym} 220 3730 0 1 {name=tm402c lab=vss}
+C {lab_pin.sym} 220 3700 0 1 {name=tm402d lab=vss}
+C {nfet.sym} -200 3900 0 0 {name=M41a model=nmos_slvt nfin=192}
+C {lab_pin.sym} -180 3870 0 1 {name=tm410a lab=pf}
+C {lab_pin.sym} -220 3900 0 0 {name=tm410b lab=fd}
+C {lab_pin.sym} -180 3930 0 1 {name=tm410c lab=m41_0}
+C {lab_pin.sym} -180 3900 0 1 {name=tm410d lab=vss}
+C {nfet.sym} 0 3900 0 0 {name=M41b model=nmos_lvt nfin=48}
+C {lab_pin.sym} 20 3870 0 1 {name=tm411a lab=m41_0}
+C {lab_pin.sym} -20 3900 0 0 {name=tm411b lab=fd}
+C {lab_pin.sym} 20 3930 0 1 {name=tm411c lab=m41_1}
+C {lab_pin.sym} 20 3900 0 1 {name=tm411d lab=vss}
+C {nfet.sym} 200 3900 0 0 {name=M41c model=nmos_lvt nfin=48}
+C {lab_pin.sym} 220 3870 0 1 {name=tm412a lab=m41_1}
+C {lab_pin.sym} 180 3900 0 0 {name=tm412b lab=fd}
+C {lab_pin.sym} 220 3930 0 1 {name=tm412c lab=vss}
+C {lab_pin.sym} 220 3900 0 1 {name=tm412d lab=vss}
+T {Low diodes and their ifine copy are self-cascodes: two lvt of 48 fins under one slvt of 192, so the lower pair has the same drain voltage in diode and copy. Three slvt of 48 fins left the diode at 84 mV at 125 C with a 5 uA tail, out of saturation, and the copy ran 18 % high} -200 3440 0 0 0.2 0.2 {}
