@@ -374,8 +374,8 @@ C {lab_pin.sym} -20 2400 0 0 {name=l272 lab=vb}
 C {lab_pin.sym} 20 2370 0 1 {name=l273 lab=itail}
 C {lab_pin.sym} 20 2400 0 1 {name=l274 lab=vdd}
 T {Matched low diodes hold both drains at 0.15 to 0.3 V with a 40 uA tail} -200 2540 0 0 0.2 0.2 {}
-T {ifine side mirrored out to ictl. Four rvt in series, because the copy drain sits at ictl (0.2 to 0.35 V) while the diode drain moves from 0.2 to 0.5 V} -200 2740 0 0 0.2 0.2 {}
-C {pfet.sym} 400 2800 0 0 {name=M42a model=pmos_rvt nfin=16}
+T {ifine side mirrored out to ictl. Three rvt of 16 fins in series under an lvt of 32 fins at the drain, a self-cascode like the low diodes, because the copy drain sits at ictl (0.2 to 0.35 V) while the diode drain moves from 0.2 to 0.5 V. Four rvt alike ran 5 % high at 125 C with a 5 uA tail} -200 2740 0 0 0.2 0.2 {}
+C {pfet.sym} 400 2800 0 0 {name=M42a model=pmos_lvt nfin=32}
 C {lab_pin.sym} 420 2830 0 1 {name=l311 lab=pf}
 C {lab_pin.sym} 380 2800 0 0 {name=l312 lab=pf}
 C {lab_pin.sym} 420 2770 0 1 {name=l313 lab=m42_0}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 1020 2830 0 1 {name=l323 lab=m42_2}
 C {lab_pin.sym} 980 2800 0 0 {name=l324 lab=pf}
 C {lab_pin.sym} 1020 2770 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 1020 2800 0 1 {name=l326 lab=vdd}
-C {pfet.sym} 1200 2800 0 0 {name=M43a model=pmos_rvt nfin=16}
+C {pfet.sym} 1200 2800 0 0 {name=M43a model=pmos_lvt nfin=32}
 C {lab_pin.sym} 1220 2830 0 1 {name=l327 lab=ifine}
 C {lab_pin.sym} 1180 2800 0 0 {name=l328 lab=pf}
 C {lab_pin.sym} 1220 2770 0 1 {name=l329 lab=m43_0}
