@@ -17,4 +17,4 @@ Attempts that did not work, all at tt, 125 °C in hand DC decks (runs under /tmp
 - rvt diodes of 48 fins, three in series, gave 0.55 at 5 µA hot, but at tt, -40 °C and 40 µA the diode rose so far that the tail pair left saturation and the ring share's gain fell to 0.79 (a_n3_tt-40).
 - A PMOS self-cascode (a wide slvt or lvt device on the drain side of the rvt stacks) found no DC operating point at 40 µA (a_v2, a_v4 and a_v5 runs).
 
-Fix: each NMOS diode and the copy is a self-cascode, two lvt of 48 fins under one slvt of 192 fins on the same gate. The lvt pair carries the mirror at the same drain voltage in diode and copy, and the wide slvt device takes up the difference. The ring share at vrep is now 0.547, 0.523 and 0.507 at tt, 125 °C and 0.516, 0.506 and 0.496 at tt, -40 °C (a_v1 runs). In the gain bench the ring share's centre is 0.079 ns early at tt, 125 °C with a 5 µA tail, 0.041 ns at 14 µA and 0.014 ns at 40 µA (run /tmp/runs-window/w2_tt_125). The PMOS mirror then carries most of what is left. Its drain-side device is now an lvt of 32 fins over three rvt of 16 fins, the same self-cascode. In hand DC decks this puts the ring share at vrep at 0.525, 0.512 and 0.506 at tt, 125 °C, 0.517, 0.508 and 0.503 at ss, 125 °C and 0.535, 0.517 and 0.509 at ff, 125 °C, and within 0.004 of 0.5 at -40 °C, with an operating point at every corner and tail (runs /tmp/runs-window/exp/c_p3_*). The gain bench has not been run on this last change, so whether the 5 µA point now lies within ±0.05 ns is not yet shown.
+Fix: each NMOS diode and the copy is a self-cascode, two lvt of 48 fins under one slvt of 192 fins on the same gate. The lvt pair carries the mirror at the same drain voltage in diode and copy, and the wide slvt device takes up the difference. The ring share at vrep is now 0.547, 0.523 and 0.507 at tt, 125 °C and 0.516, 0.506 and 0.496 at tt, -40 °C (a_v1 runs). In the gain bench the ring share's centre is 0.079 ns early at tt, 125 °C with a 5 µA tail, 0.041 ns at 14 µA and 0.014 ns at 40 µA (run /tmp/runs-window/w2_tt_125). The PMOS mirror then carries most of what is left. Its drain-side device is now an lvt of 32 fins over three rvt of 16 fins, the same self-cascode. In hand DC decks this puts the ring share at vrep at 0.525, 0.512 and 0.506 at tt, 125 °C, 0.517, 0.508 and 0.503 at ss, 125 °C and 0.535, 0.517 and 0.509 at ff, 125 °C, and within 0.004 of 0.5 at -40 °C, with an operating point at every corner and tail (runs /tmp/runs-window/exp/c_p3_*). With this change the gain bench puts the ring share's centre at the 5 µA tail 0.044 ns early at tt, 125 °C and 0.061 ns early at ff_0p735v_m40c, 125 °C, with the window share within 0.001 ns (runs /tmp/runs-window/w3_tt_125 and w3_ff_125). The ff, 125 °C point at 5 µA is still outside ±0.05 ns and stays open. The other corners and temperatures have not been run on this last change.
