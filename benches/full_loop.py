@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lecuro import measure  # noqa: E402
+from loop import controller_inputs, wincmp_precharged  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
@@ -77,20 +78,26 @@ vdd vdd 0 {{vdd}}
 
 * reference: 45 % duty, 40 ps edges, 200 ohm source
 vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} {REF_PERIOD:.6e})
-rref refsrc ref 200
+rref refsrc ref {{200*rscale}}
+cw_ref ref 0 {{cwire}}
 
 xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
 + fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
+{controller_inputs("fb", "fine_hi", "fine_lo", "duty_hi")}
 
 * both filters at one level, and one ring node held low to start the ring
 .ic v(xcore.vfilt)={level:.6f} v(xcore.vrep)={level:.6f} v(xcore.xring.stage1)=0
+* wincmp precharged, neither flag set
+.ic {wincmp_precharged('xcore.xwincmp.', VDD)}
 
 .options method=trap
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 
 .control
+* a one-step transient operating point where gmin and source stepping fail, as in the loop bench
+optran 1 1 1 1p 1p 0
 set wr_singlescale
 set wr_vecnames
 run

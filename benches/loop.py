@@ -104,8 +104,19 @@ def reference_source():
     high = REF_DUTY * REF_PERIOD - REF_EDGE
     return f"""* reference: 45 % duty, 40 ps edges, 200 ohm source
 vrefsrc refsrc 0 pulse(0 {{vdd}} {{ref_delay}} {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} {REF_PERIOD:.6e})
-rref refsrc ref 200
+rref refsrc ref {{200*rscale}}
+cw_ref ref 0 {{cwire}}
 """
+
+
+def controller_inputs(*nets):
+    """The controller's logic inputs on the core's outputs: a one-fin inverter and its wire on each."""
+    lines = []
+    for net in nets:
+        lines += [f"nin_{net}_p in_{net} {net} vdd vdd pmos_lvt l=20n nfin=1",
+                  f"nin_{net}_n in_{net} {net} 0 0 nmos_lvt l=20n nfin=1",
+                  f"cw_{net} {net} 0 {{cwire}}", f"cw_in_{net} in_{net} 0 {{cwire}}"]
+    return "* controller inputs\n" + "\n".join(lines) + "\n"
 
 
 def control_block():
@@ -123,7 +134,12 @@ xwincmp wa wb ref fine_hi fine_lo vdd 0 wincmp
 
 def control(analysis, name, saved, osdi=()):
     """The deck's control block: one thread, the Verilog-A models, the analysis, and the waveforms."""
-    lines = [".control", "set num_threads=1", *[f"pre_osdi {path}" for path in osdi], analysis,
+    # Where gmin and source stepping both fail, ngspice's last resort is a transient operating point,
+    # by default 100 ns steps over 10 us, which no deck with the ring in it survives. A single 1 ps
+    # step is enough: at ff, -40 C a settling run found no operating point with 0.15 fF more on ref
+    # (open at DC), so the failure follows the matrix order, not the circuit (failure note on the
+    # settling run's operating point). The bench counts the runs that start this way.
+    lines = [".control", "set num_threads=1", "optran 1 1 1 1p 1p 0", *[f"pre_osdi {path}" for path in osdi], analysis,
              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.data {' '.join(saved)}",
              "echo analysis done", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -135,6 +151,7 @@ class Runner:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
+        self.transient_ops = []
 
     def start(self, name, text):
         path = self.corner.folder / f"{name}.sp"
@@ -150,6 +167,8 @@ class Runner:
         for name, process in processes:
             log, _ = process.communicate()
             (self.corner.folder / f"{name}.log").write_text(log)
+            if "Transient op finished" in log:
+                self.transient_ops.append(name)
             # ngspice can abort a transient and still exit 0, so the echo after the run is required.
             if process.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
                 failed.append(name)
@@ -395,6 +414,7 @@ vdd vdd 0 {{vdd}}
 {code_sources(steps, corner.vdd)}
 {reference_source()}
 {control_block()}
+{controller_inputs("fb", "fine_hi", "fine_lo")}
 xring ictl fb vdd 0 lecuro_ring_divider phase0={phase0:.9f} edge_step={EDGE_STEP:.2e} ref_first=0
 + ref_high={REF_DUTY * REF_PERIOD:.6e}
 
@@ -512,6 +532,7 @@ xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
 + fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
+{controller_inputs("fb", "fine_hi", "fine_lo", "duty_hi")}
 
 * filters at the settled levels, wincmp precharged, and one ring node held low to start the ring
 .ic v(xcore.vfilt)={vfilt:.6f} v(xcore.vrep)={vrep:.6f} v(xcore.xring.stage1)=0
@@ -659,6 +680,9 @@ def main():
     locked = int(results["settling_phase"][0].settled and results["settling_band"][0].settled and counted)
     print(f"locked = {locked}")
 
+    print(f"transient_op_starts = {len(runner.transient_ops)}")
+    if runner.transient_ops:
+        print(f"# started from a transient operating point: {', '.join(runner.transient_ops)}")
     print(f"fit_cpu_s = {corner.cpu:.1f}")
     for group, seconds in runner.cpu.items():
         print(f"{group}_cpu_s = {seconds:.1f}")

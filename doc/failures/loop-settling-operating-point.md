@@ -1,0 +1,22 @@
+# The loop bench's settling run found no operating point at ff, -40 °C
+
+The loop bench's decks left the core's outputs bare: fb, fine_hi, fine_lo and duty_hi drove nothing, and ref had no wire load. In the product they drive the controller's inputs, so the decks now give each of them a one-fin inverter and its wire, and ref its wire (benches/loop.py, `controller_inputs`; the same in benches/full_loop.py).
+
+With that change bench loop at ff_0p735v_m40c stopped at its first deck (scratch run loop_ff before the fix, schematic): the settling run's Newton iteration hit a singular matrix, dynamic and true gmin stepping and source stepping all failed, and ngspice's default transient operating point (100 ns steps over 10 µs) gave NaN at every node, reported as "Timestep too small; initial timepoint: trouble with node ref". At tt the bench ran through and locked.
+
+Copies of that deck cut to 0.2 ns (scratch decks) show that the circuit has an operating point and that the failure follows the matrix, not a missing DC path:
+
+| Deck | Operating point |
+|---|---|
+| both changes (the failing run) | none |
+| without the 0.15 fF on ref, inverters in | found by gmin stepping |
+| without the inverters, 0.15 fF on ref in | found by gmin stepping |
+| neither change | found by gmin stepping |
+| both changes, no fb inverter | found by gmin stepping |
+| both changes, no flag inverters | none |
+| both changes, no start state for wincmp | found by gmin stepping |
+| both changes, with `optran 1 1 1 1p 1p 0` | found by a 1 ps transient operating point |
+
+A capacitor is open at DC, so the first two rows solve the same equations. Only the order of the sparse matrix differs, and with it whether gmin stepping converges.
+
+Fix: every deck of the loop bench (and of the whole-loop bench) sets `optran 1 1 1 1p 1p 0`, so that where gmin and source stepping fail ngspice takes one 1 ps transient step from the start state, in place of its default 10 µs run. Where gmin or source stepping succeed, nothing changes. The bench prints `transient_op_starts`, the number of its runs that started this way, and names them.
