@@ -96,8 +96,6 @@ cport clk_out 0 150f
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 
 .control
-* a one-step transient operating point where gmin and source stepping fail, as in the loop bench
-optran 1 1 1 1p 1p 0
 set wr_singlescale
 set wr_vecnames
 run

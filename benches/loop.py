@@ -110,12 +110,13 @@ cw_ref ref 0 {{cwire}}
 
 
 def controller_inputs(*nets):
-    """The controller's logic inputs on the core's outputs: a one-fin inverter and its wire on each."""
+    """The controller's input pins on the core's outputs, 0.2 fF each, and a wire on fb and duty_hi.
+    fine_hi and fine_lo carry their route inside wincmp."""
     lines = []
     for net in nets:
-        lines += [f"nin_{net}_p in_{net} {net} vdd vdd pmos_lvt l=20n nfin=1",
-                  f"nin_{net}_n in_{net} {net} 0 0 nmos_lvt l=20n nfin=1",
-                  f"cw_{net} {net} 0 {{cwire}}", f"cw_in_{net} in_{net} 0 {{cwire}}"]
+        lines.append(f"cin_{net} {net} 0 0.2f")
+        if not net.startswith("fine_"):
+            lines.append(f"cw_{net} {net} 0 {{cwire}}")
     return "* controller inputs\n" + "\n".join(lines) + "\n"
 
 
@@ -134,12 +135,7 @@ xwincmp wa wb ref fine_hi fine_lo vdd 0 wincmp
 
 def control(analysis, name, saved, osdi=()):
     """The deck's control block: one thread, the Verilog-A models, the analysis, and the waveforms."""
-    # Where gmin and source stepping both fail, ngspice's last resort is a transient operating point,
-    # by default 100 ns steps over 10 us, which no deck with the ring in it survives. A single 1 ps
-    # step is enough: at ff, -40 C a settling run found no operating point with 0.15 fF more on ref
-    # (open at DC), so the failure follows the matrix order, not the circuit (failure note on the
-    # settling run's operating point). The bench counts the runs that start this way.
-    lines = [".control", "set num_threads=1", "optran 1 1 1 1p 1p 0", *[f"pre_osdi {path}" for path in osdi], analysis,
+    lines = [".control", "set num_threads=1", *[f"pre_osdi {path}" for path in osdi], analysis,
              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.data {' '.join(saved)}",
              "echo analysis done", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -151,7 +147,6 @@ class Runner:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = {}
-        self.transient_ops = []
 
     def start(self, name, text):
         path = self.corner.folder / f"{name}.sp"
@@ -167,8 +162,11 @@ class Runner:
         for name, process in processes:
             log, _ = process.communicate()
             (self.corner.folder / f"{name}.log").write_text(log)
-            if "Transient op finished" in log:
-                self.transient_ops.append(name)
+            # ngspice's last resort, a transient operating point, ignores the start levels, so a
+            # run that needed it has no valid start (failure note on the settling run's operating point).
+            if "Transient op" in log:
+                failed.append(name)
+                continue
             # ngspice can abort a transient and still exit 0, so the echo after the run is required.
             if process.returncode != 0 or "analysis done" not in log or "simulation(s) aborted" in log:
                 failed.append(name)
@@ -680,9 +678,6 @@ def main():
     locked = int(results["settling_phase"][0].settled and results["settling_band"][0].settled and counted)
     print(f"locked = {locked}")
 
-    print(f"transient_op_starts = {len(runner.transient_ops)}")
-    if runner.transient_ops:
-        print(f"# started from a transient operating point: {', '.join(runner.transient_ops)}")
     print(f"fit_cpu_s = {corner.cpu:.1f}")
     for group, seconds in runner.cpu.items():
         print(f"{group}_cpu_s = {seconds:.1f}")
