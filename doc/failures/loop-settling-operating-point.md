@@ -15,7 +15,7 @@ Copies of that deck cut to 0.2 ns (scratch decks) show that the circuit has an o
 | both changes, no fb inverter | found by gmin stepping |
 | both changes, no flag inverters | none |
 | both changes, no start state for wincmp | found by gmin stepping |
-| both changes, with `optran 1 1 1 1p 1p 0` | found by a 1 ps transient operating point |
+| both changes, with `optran 1 1 1 1p 1p 0` | a start from a 1 ps transient operating point, not a valid one (below) |
 
 A capacitor is open at DC, so the first two rows solve the same equations. Only the order of the sparse matrix differs, and with it whether gmin stepping converges.
 
