@@ -14,7 +14,7 @@ Device groups of wincmp as drawn (single 4-fin slvt diodes, 7 and 12-fin copies,
 | precharge (M15 to M18, M41 to M44) | 0.0008 | 0.0013 | 0.002 |
 | set and reset inverters, set-reset latches, output drivers | 0.0014 | 0.0013 | 0.002 |
 
-The edges without mismatch were 0.638 and 0.362. The precharge and set-reset rows are at the resolution of the fine pass (0.002). The whole cell with every device drawn was not rerun with this aid; the groups add up to 0.041 and 0.057 (root sum of squares), and the earlier staircase runs of the whole cell gave 0.050 and 0.066.
+The edges without mismatch were 0.638 and 0.362. These group decks started from their operating point; the aid now starts from zero with three warm cycles (see attempt 3). The precharge and set-reset rows are at the resolution of the fine pass (0.002). The whole cell with every device drawn was not rerun with this aid; the groups add up to 0.041 and 0.057 (root sum of squares), and the earlier staircase runs of the whole cell gave 0.050 and 0.066.
 
 The fineamp's output devices as drawn (tail pair 200 fins a side, window copies 40 fins a side) gave a window share error of σ 0.019 (worst -0.044) and a ring share error of σ 0.026, at tt_0p70v_25c, 25 °C, 14 µA tail, vrep 82 mV (fineamp_mismatch.py on the cell netlists of run /tmp/runs-mirror/gain_tt25_base, schematic). Only the window copies M37 and M38 move the window share, and they must stay in weak inversion to copy the tail pair's ratio, so fins are the only remedy there: 2 × 1.58 mV of threshold over nU_T near 30 mV gives the 0.019.
 
@@ -46,6 +46,6 @@ With attempt 3 the fineamp's window share error fell to σ 0.0088 at x = 0.5, wo
 
 ## Outcome
 
-No change in the cells. Attempt 3 cuts the edge spread by a factor of three to four but misses 0.012, its gain run at ff_0p735v_m40c breaks the centre limit, and its spread at ss and ff, its bands run and the same centre figure as drawn at ff were not finished.
+No change in the cells. Attempt 3 cuts the edge spread by a factor of three to four but misses 0.012, its gain run at ff_0p735v_m40c breaks the centre limit, and bench bands at tt_0p70v_25c, -40 °C stopped with no operating point for the evaluating sweep at code 31 (sweep_-40_31_alone_evaluating, even with its transient fallback, /tmp/runs-mirror/bands_tt_va), so no band row was measured. That is a circuit fault of attempt 3 at -40 °C, still to be found, most likely in the deep stacks' internal nodes. Its spread at ss and ff and the centre figure as drawn at ff were not run.
 
 The next steps follow from the table. The input mirrors want more length than width: the spread of a mirror in moderate inversion falls with the stack depth, while the headroom between the tail node and wa sets the depth (136 mV is left at 8 deep and a 40 µA tail). Stacks of 12 at half the width, or wa and wb taken into wincmp through a cascode that holds the fineamp's window copies at a fixed drain voltage, would buy the rest. The latch pairs (0.011 to 0.013 at 2 fins) need a separate group run at 8 and 4 fins before they are counted as done. The fineamp's window copies reach 0.008 only with 200 fins a side, and the tail pair that keeps their sixth of the tail then needs a check of its ring centre at 5 µA when hot.
