@@ -4,6 +4,8 @@ fineamp and wincmp, over 12 mismatch seeds at 45 and 55 % reference duty."""
 
 import resource
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,44 +22,59 @@ SIDES = ("lo", "hi")
 # Mid-range code, in use at every corner (near 7 GHz at typical)
 CODE = 32
 FIRST_EDGE = 0.1e-9
-STEP = 2e-12
-MAX_STEP = 40e-12
+STEP = 1e-12
+# ngspice stops with "timestep too small" at node ref in a reference edge when its step may grow
+# past 5 ps (10 ps at tt, and less at ff, as the model fit's detector deck found), whatever the
+# integration method, tolerances, solver or the 200 ohm source: two inverters on a 40 ps ramp stop
+# alone. A run that stops is run again at the next limit.
+MAX_STEPS = (5e-12, 3e-12, 2e-12)
 
 # Each cycle's window share is sampled at the middle of the reference edge, and the flags are read
 # late in the cycle, after wincmp has set them on that edge.
 SAMPLE_AFTER = EDGE / 2
 READ_AFTER = 3.5e-9
 
-# Replica level: single-cycle averages 8 cycles apart near the end of the run
-REPLICA_CYCLES = 24
-REPLICA_SPACING = 8
+# Replica level: single-cycle averages 5 cycles apart at the end of the run
+REPLICA_CYCLES = 16
+REPLICA_SPACING = 5
 REPLICA_START = 0.08
 
-# Edge runs. Each run starts the filter so that the window share begins KICK below the threshold
-# expected for its flag and settles BEYOND above it, so the flag flips during the run, and the
-# run gives both the share at which it flipped and where the share settles.
-CYCLES = 5
-KICK = 0.03
-BEYOND = 0.02
-# The first run of each duty and flag has only the design's figures to aim with.
-FIRST_CYCLES = 8
-FIRST_KICK = 0.10
-FIRST_BEYOND = 0.07
-TRIES = 4
-# A second settled run this far from the first gives the slope of the settled share
+# Edge runs. A run holds one delay and starts the filter KICK off its settled level, on the far
+# side of the flag's threshold, so the flag flips on the way if the threshold lies between. Each run
+# gives the window share at which the flag flipped (or a bound on it) and, from three cycles by
+# Aitken's extrapolation, where the share settles at that delay. The next delay comes from the
+# settled shares of the runs so far, until a run lies within REACH of the flip and the flip's
+# share is known to within WIDTH. The first cycle is left out, because the mixer starts it from
+# its operating point rather than on its ripple.
+CYCLES = 4
+FIRST_CYCLES = 6
+KICK = 10e-3
+FIRST_KICK = 20e-3
+NEAR_KICK = 3e-3
+# Where the next run aims past a flip share that is bounded on one side only
+OPEN_STEP = 0.04
+TRIES = 6
+REACH = 20e-12
+WIDTH = 10e-12
+# Largest move from one run's delay to the next
+STRIDE = 0.3e-9
+# Settled runs this far either side of seed_01's edge give g when its own runs are closer
 SLOPE_STEP = 0.05e-9
-# The edge may lie this far from the run's own delay before a run closer to it is needed
-REACH = 0.04e-9
-# Priors: window centre 0.1 ns either side of quadrature at 45 and 55 % duty, g = 1, and the share
-# moving 6 per volt of vrep - vfilt
+# Priors for the first seed: centre 0.1 ns either side of quadrature at 45 and 55 % duty, edges
+# 0.26 ns either side of it (g = 1), the window share rising 0.5 a nanosecond of delay and the
+# filter falling 83 mV a nanosecond, from vrep at the centre
 CENTRE_PRIOR = {0.45: QUADRATURE - 0.1e-9, 0.55: QUADRATURE + 0.1e-9}
+EDGE_PRIOR = 0.26e-9
 SLOPE_PRIOR = 0.5e9
-LEVEL_PRIOR = -1 / 6.0
+LEVEL_PRIOR = -83e6
 # Largest drift of vrep over a run from the replica level it starts at
 VREP_DRIFT = 0.3e-3
-# Direct check of the worst edge: settled runs this far either side of it
-CHECK_OFFSET = 10e-12
-CHECK_CYCLES = 5
+# Direct check of the worst edge: runs this far either side of it
+CHECK_OFFSET = 20e-12
+CHECK_CYCLES = 4
+
+
+LIMIT = "MAXSTEP"
 
 
 class BenchError(RuntimeError):
@@ -85,6 +102,12 @@ def fb_stage(text):
     if gates != [("fb", "fbd"), ("fb", "fbd"), ("fbd", "t"), ("fbd", "t")]:
         raise BenchError(f"the counter's output stage is not two inverters from t to fb: {gates}")
     return "\n".join([".subckt detector_fb_stage t fb vdd vss", *body, ".ends detector_fb_stage", ""])
+
+
+def clock(name, node, first, high):
+    """A clock from 0 V to vdd behind 200 ohm with 40 ps edges, rising at first + k PERIOD."""
+    return (f"v{name} {name}src 0 pulse(0 {{vdd}} {first:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})\n"
+            f"r{name} {name}src {node} {{200*rscale}}")
 
 
 def wincmp_precharged(prefix, vdd):
@@ -119,10 +142,8 @@ vringen ring_en 0 0
 {codes}
 
 * ref and fb behind 200 ohm with 40 ps edges
-vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})
-rref refsrc ref {{200*rscale}}
-vfb fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + delay:.6e} {EDGE:.3e} {EDGE:.3e} {fb_high:.6e} {PERIOD:.6e})
-rfb fbsrc t {{200*rscale}}
+{clock("ref", "ref", FIRST_EDGE, high)}
+{clock("fb", "t", FIRST_EDGE + delay, fb_high)}
 
 xrefbuf ref a vdd 0 refbuf
 xfbstage t fb vdd 0 detector_fb_stage
@@ -157,7 +178,7 @@ nlob_n lob fine_lo 0 0 nmos_lvt l=20n nfin=1
 .control
 set num_threads=1
 optran 1 1 1 1p 1p 0
-tran {STEP:.2e} {stop:.6e} 0 {MAX_STEP:.2e}
+tran {STEP:.2e} {stop:.6e} 0 {LIMIT}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.data {' '.join(SAVED)}
@@ -167,7 +188,7 @@ echo analysis done
 """
 
 
-def replica_deck(header, cells, name, vrep, cycles):
+def replica_deck(header, cells, vdd, name, vrep, cycles):
     """The replica path alone (fb through the counter's output stage into the mixer and filter), for
     the level at which each seed's main runs start vrep."""
     stop = FIRST_EDGE + cycles * PERIOD
@@ -179,10 +200,8 @@ def replica_deck(header, cells, name, vrep, cycles):
 .include {cells}
 
 vdd vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})
-rref refsrc ref {{200*rscale}}
-vfb fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + QUADRATURE:.6e} {EDGE:.3e} {EDGE:.3e} {fb_high:.6e} {PERIOD:.6e})
-rfb fbsrc t {{200*rscale}}
+{clock("ref", "ref", FIRST_EDGE, high)}
+{clock("fb", "t", FIRST_EDGE + QUADRATURE, fb_high)}
 xrefbuf ref a vdd 0 refbuf
 xfbstage t fb vdd 0 detector_fb_stage
 xmixer a fb x xr vdd 0 mixer
@@ -195,7 +214,7 @@ xfilter x xr vfilt vrep vdd 0 filter
 .control
 set num_threads=1
 optran 1 1 1 1p 1p 0
-tran {STEP:.2e} {stop:.6e} 0 {MAX_STEP:.2e}
+tran {STEP:.2e} {stop:.6e} 0 {LIMIT}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.data v(vrep)
@@ -213,10 +232,13 @@ class Bench:
         self.points = {}
         self.slopes = {}
         self.gains = {}
+        self.found = []
         self.thresholds = {side: [] for side in SIDES}
         self.drift = 0.0
         self.runs = 0
-        self.longest = 0.0
+        self.reach = 0.0
+        self.fallbacks = []
+        self.lock = threading.Lock()
 
     def cells(self, seed):
         text, _ = mismatch.apply(self.netlist, seed)
@@ -225,13 +247,22 @@ class Bench:
         return path
 
     def simulate(self, name, text, saved, starts):
-        before = self.corner.cpu
-        try:
-            self.corner.run(name, text)
-        except fit.FitError as error:
-            raise BenchError(str(error)) from None
-        self.runs += 1
-        self.longest = max(self.longest, self.corner.cpu - before)
+        for index, limit in enumerate(MAX_STEPS):
+            run = name if index == 0 else f"{name}_{limit * 1e12:.0f}ps"
+            try:
+                self.corner.run(run, text.replace(LIMIT, f"{limit:.1e}"))
+                break
+            except fit.OperatingPointError as error:
+                raise BenchError(str(error)) from None
+            except fit.FitError as error:
+                log = (self.corner.folder / f"{run}.log").read_text().lower()
+                if "timestep too small" not in log or limit == MAX_STEPS[-1]:
+                    raise BenchError(str(error)) from None
+                with self.lock:
+                    self.fallbacks.append(run)
+        name = run
+        with self.lock:
+            self.runs += 1
         try:
             time, columns = measure.read_wrdata(self.corner.folder / f"{name}.data", saved)
         except measure.MeasureError as error:
@@ -245,10 +276,11 @@ class Bench:
 
     def replica_level(self, seed, cells, start):
         name = f"{seed}_replica"
-        time, columns = self.simulate(name, replica_deck(self.corner.header, cells, name, start, REPLICA_CYCLES),
+        time, columns = self.simulate(name, replica_deck(self.corner.header, cells, self.corner.vdd, name, start, REPLICA_CYCLES),
                                       ["v(vrep)"], {"v(vrep)": start})
         last = REPLICA_CYCLES - 1
-        averages = [measure.mean_value(time, columns["v(vrep)"], FIRST_EDGE + k * PERIOD, FIRST_EDGE + (k + 1) * PERIOD)
+        averages = [measure.mean_value(time, columns["v(vrep)"], FIRST_EDGE + k * PERIOD,
+                                       min(FIRST_EDGE + (k + 1) * PERIOD, time[-1]))
                     for k in (last - 2 * REPLICA_SPACING, last - REPLICA_SPACING, last)]
         return detector.settled(averages, within=1e-5)
 
@@ -262,99 +294,114 @@ class Bench:
 
     # Aim
 
-    def delay_for(self, duty, side, share):
-        points = self.points.get((duty, side))
-        slope = self.slopes.get((duty, side), SLOPE_PRIOR)
+    def level_at(self, duty, delay, vrep):
+        """Settled vfilt at a delay, from every settled run at this duty, less each run's vrep."""
+        points = [(point[0], point[1] - point[3]) for point in self.points.get(duty, [])]
         if not points:
-            return CENTRE_PRIOR[duty] + (share - 0.5) / slope
-        delay, settled, _, _, _ = points[-1]
-        return delay + (share - settled) / slope
+            return vrep + LEVEL_PRIOR * (delay - CENTRE_PRIOR[duty])
+        delays = np.array([point[0] for point in points])
+        levels = np.array([point[1] for point in points])
+        near = np.argsort(np.abs(delays - delay))[:4]
+        if np.ptp(delays[near]) < 20e-12:
+            slope, offset = LEVEL_PRIOR, levels[near[0]] - LEVEL_PRIOR * delays[near[0]]
+        else:
+            slope, offset = np.polyfit(delays[near], levels[near], 1)
+        return vrep + offset + slope * delay
 
-    def vfilt_for(self, duty, side, share, vrep, seed=None):
-        points = self.points.get((duty, side))
-        if not points:
-            return vrep + LEVEL_PRIOR * (share - 0.5)
-        per_share = LEVEL_PRIOR
-        if len(points) >= 2 and points[-1][1] != points[-2][1]:
-            (_, share_a, level_a, rep_a, _), (_, share_b, level_b, rep_b, _) = points[-2:]
-            per_share = ((level_b - rep_b) - (level_a - rep_a)) / (share_b - share_a)
-            if not per_share < 0:
-                per_share = LEVEL_PRIOR
-        own = [point for point in points if point[4] == seed]
-        _, settled, level, replica, _ = (own or points)[-1]
-        return level + (vrep - replica) + per_share * (share - settled)
+    def edge_guess(self, duty, side):
+        found = [edge for edge in self.found if edge.duty == duty and edge.side == side]
+        if found:
+            return float(np.mean([edge.delay for edge in found]))
+        return CENTRE_PRIOR[duty] + (EDGE_PRIOR if side == "hi" else -EDGE_PRIOR)
+
+    def slope_of(self, duty, side):
+        return self.slopes.get((duty, side), SLOPE_PRIOR)
 
     # Search
 
     def find_edge(self, seed, cells, duty, side, vrep, first):
         """Delay at which this seed's flag flips in lock at one duty."""
         above = side == "hi"
-        known = self.thresholds[side]
-        expected = float(np.mean(known)) if known else fit.WINDOW[SIDES.index(side)]
-        kick, beyond, count = (FIRST_KICK, FIRST_BEYOND, FIRST_CYCLES) if first else (KICK, BEYOND, CYCLES)
-        start, target = expected - kick, expected + beyond
-        low, high = -np.inf, np.inf
+        # start outside the window: a higher vfilt is a lower share
+        sign = 1.0 if side == "lo" else -1.0
+        delay = self.edge_guess(duty, side)
+        own, low, high = [], -np.inf, np.inf
         for attempt in range(TRIES):
-            delay = self.delay_for(duty, side, target)
-            vfilt = self.vfilt_for(duty, side, start, vrep, seed)
+            kick = (FIRST_KICK if first else KICK) if attempt == 0 or not np.isfinite(high - low) else NEAR_KICK
+            vfilt = self.level_at(duty, delay, vrep) + sign * kick
+            count = FIRST_CYCLES if first and attempt == 0 else CYCLES
             run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, count, f"run{attempt}")
             flags = run.fine_hi if above else run.fine_lo
-            bounds = detector.threshold(run.window, flags, above)
+            bounds = detector.threshold(run.window[1:], flags[1:], above)
             low, high = max(low, bounds.low), min(high, bounds.high)
             if not low < high:
-                raise BenchError(f"{seed} at {100 * duty:g} %: the {side} flag's runs disagree on its threshold")
-            share = detector.settled(run.window, within=2e-4)
-            ring = detector.settled(run.share, within=2e-4)
-            level = detector.settled(run.vfilt, within=1e-5)
-            self.points.setdefault((duty, side), []).append((delay, share, level, vrep, seed))
-            threshold = detector.Threshold(low, high)
-            if threshold.found:
-                slope = self.slopes.get((duty, side), SLOPE_PRIOR)
-                edge = detector.edge_delay(delay, share, threshold.middle, slope)
-                if abs(edge - delay) <= REACH or attempt == TRIES - 1:
-                    return {"edge": edge, "delay": delay, "share": share, "ring": ring, "threshold": threshold,
-                            "tries": attempt + 1, "reach": abs(edge - delay)}
-                start, target = threshold.middle - KICK, threshold.middle + BEYOND
-            elif high == np.inf:
-                # the share never reached the threshold: aim beyond the highest share seen
-                start, target = low - KICK / 2, low + 2 * BEYOND
-            else:
-                # the flag was asserted from the first cycle: start further below
-                start, target = high - 2 * KICK, high + BEYOND / 2
-        raise BenchError(f"{seed} at {100 * duty:g} % duty: no flip of fine_{side} in {TRIES} runs "
-                         f"(threshold between {low:.4f} and {high:.4f})")
+                raise BenchError(f"{seed} at {100 * duty:g} %: the runs of fine_{side} disagree on its threshold")
+            share = detector.settled(run.window[1:], within=2e-4)
+            ring = detector.settled(run.share[1:], within=2e-4)
+            level = detector.settled(run.vfilt[1:], within=1e-5)
+            own.append((delay, share, ring))
+            with self.lock:
+                self.points.setdefault(duty, []).append((delay, level, share, vrep, seed))
 
-    def slope_run(self, seed, cells, duty, side, vrep, found):
-        """A settled run on the other side of the edge, for the slope of the settled share and g."""
-        other = 2 * found["edge"] - found["delay"]
-        if abs(other - found["delay"]) < SLOPE_STEP:
-            other = found["delay"] + np.sign(other - found["delay"] or -1.0) * SLOPE_STEP
-        predicted = found["share"] + (other - found["delay"]) * self.slopes.get((duty, side), SLOPE_PRIOR)
-        vfilt = self.vfilt_for(duty, side, predicted, vrep, seed)
-        run = self.edge_run(seed, cells, duty, side, other, vfilt, vrep, CYCLES, "slope")
-        share = detector.settled(run.window, within=2e-4)
-        ring = detector.settled(run.share, within=2e-4)
-        level = detector.settled(run.vfilt, within=1e-5)
-        self.points[(duty, side)].append((other, share, level, vrep, seed))
-        self.slopes[(duty, side)] = detector.slope([found["delay"], other], [found["share"], share])
-        self.gains[(duty, side)] = detector.fine_gain([found["delay"], other], [found["ring"], ring], duty)
-        flags = run.fine_hi if side == "hi" else run.fine_lo
-        bounds = detector.threshold(run.window, flags, side == "hi")
-        low, high = max(found["threshold"].low, bounds.low), min(found["threshold"].high, bounds.high)
-        if not low < high:
-            raise BenchError(f"{seed} at {100 * duty:g} %: the {side} flag's slope run disagrees on its threshold")
-        found["threshold"] = detector.Threshold(low, high)
-        found["edge"] = detector.edge_delay(found["delay"], found["share"], found["threshold"].middle,
-                                            self.slopes[(duty, side)])
+            # where the settled share meets the threshold, or its bound
+            if np.isfinite(low) and np.isfinite(high):
+                target = 0.5 * (low + high)
+            elif np.isfinite(low):
+                target = max(low, max(point[1] for point in own)) + OPEN_STEP
+            else:
+                target = min(high, min(point[1] for point in own)) - OPEN_STEP
+            slope = self.local_slope(own, target) or self.slope_of(duty, side)
+            nearest = min(own, key=lambda point: abs(point[1] - target))
+            edge = detector.edge_delay(nearest[0], nearest[1], target, slope)
+            width = (high - low) / 2 / slope
+            if np.isfinite(width) and width <= WIDTH and abs(edge - nearest[0]) <= REACH:
+                with self.lock:
+                    self.reach = max(self.reach, abs(edge - nearest[0]))
+                return {"edge": edge, "delay": nearest[0], "share": nearest[1], "threshold": detector.Threshold(low, high),
+                        "tries": attempt + 1, "runs": own, "slope": slope}
+            delay = float(np.clip(edge, delay - STRIDE, delay + STRIDE))
+        raise BenchError(f"{seed} at {100 * duty:g} % duty: fine_{side} not pinned in {TRIES} runs "
+                         f"(flip share {low:.4f} to {high:.4f}, last delay {delay * 1e9:.4f} ns)")
+
+    @staticmethod
+    def local_slope(own, target):
+        """Slope of the settled share through the two runs nearest the target share, if they are apart
+        and the share rises."""
+        if len(own) < 2:
+            return None
+        first, second = sorted(own, key=lambda point: abs(point[1] - target))[:2]
+        if abs(second[0] - first[0]) < 5e-12:
+            return None
+        slope = (second[1] - first[1]) / (second[0] - first[0])
+        return slope if slope > 0 else None
+
+    def gain(self, seed, cells, duty, side, vrep, found):
+        """g and the settled share's slope from two runs about the edge, one more run if needed."""
+        runs = sorted(found["runs"], key=lambda point: abs(point[0] - found["edge"]))
+        pair = None
+        for other in runs[1:]:
+            if abs(other[0] - runs[0][0]) >= SLOPE_STEP / 2:
+                pair = (runs[0], other)
+                break
+        if pair is None:
+            delay = found["edge"] + (SLOPE_STEP if runs[0][0] <= found["edge"] else -SLOPE_STEP)
+            vfilt = self.level_at(duty, delay, vrep)
+            run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, "slope")
+            point = (delay, detector.settled(run.window[1:], within=2e-4), detector.settled(run.share[1:], within=2e-4))
+            with self.lock:
+                self.points[duty].append((delay, detector.settled(run.vfilt[1:], within=1e-5), point[1], vrep, seed))
+            pair = (runs[0], point)
+        (delay_a, share_a, ring_a), (delay_b, share_b, ring_b) = pair
+        with self.lock:
+            self.slopes[(duty, side)] = detector.slope([delay_a, delay_b], [share_a, share_b])
+            self.gains[(duty, side)] = detector.fine_gain([delay_a, delay_b], [ring_a, ring_b], duty)
 
     def check(self, seed, cells, duty, side, found, vrep):
-        """Settled runs either side of an edge: the flag must differ between them."""
+        """Runs started settled either side of an edge: the flag must differ between them."""
         readings = []
-        slope = self.slopes[(duty, side)]
         for offset in (-CHECK_OFFSET, CHECK_OFFSET):
             delay = found["edge"] + offset
-            predicted = found["share"] + (delay - found["delay"]) * slope
-            vfilt = self.vfilt_for(duty, side, predicted, vrep, seed)
+            vfilt = self.level_at(duty, delay, vrep)
             tag = "check_before" if offset < 0 else "check_after"
             run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, CHECK_CYCLES, tag)
             flags = run.fine_hi if side == "hi" else run.fine_lo
@@ -375,17 +422,28 @@ def main():
     edges, rows, replicas, cells_of = [], [], {}, {}
     vrep = REPLICA_START
 
+    # Each seed's two duties run side by side, one ngspice run each at a time
     for number, seed in enumerate(mismatch.SEEDS):
         cells = cells_of[seed] = bench.cells(seed)
         vrep = replicas[seed] = bench.replica_level(seed, cells, vrep)
-        for duty in DUTIES:
+
+        def one_duty(duty, seed=seed, cells=cells, vrep=vrep, number=number):
+            found_here = []
             for side in SIDES:
-                first = (duty, side) not in bench.points
+                first = number == 0
                 found = bench.find_edge(seed, cells, duty, side, vrep, first)
                 if number == 0:
-                    bench.slope_run(seed, cells, duty, side, vrep, found)
+                    bench.gain(seed, cells, duty, side, vrep, found)
+                found_here.append((side, found))
+            return duty, found_here
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = list(pool.map(one_duty, DUTIES))
+        for duty, found_here in results:
+            for side, found in found_here:
                 bench.thresholds[side].append(found["threshold"].middle)
                 edges.append(detector.Edge(seed, duty, side, found["edge"]))
+                bench.found.append(edges[-1])
                 rows.append((seed, duty, side, found))
 
     # Table
@@ -402,14 +460,14 @@ def main():
     for duty in DUTIES:
         label = f"{100 * duty:.0f}"
         values = [value for (seed, at), value in middles.items() if at == duty]
-        print(f"centre_ns_{label} = {np.mean(values) * 1e9:.4f}")
+        print(f"centre_middle_ns_{label} = {np.mean(values) * 1e9:.4f}")
         for side in SIDES:
             group = [edge.delay for edge in edges if edge.duty == duty and edge.side == side]
             print(f"edge_{side}_ns_{label} = {np.mean(group) * 1e9:.4f}")
             print(f"edge_{side}_sd_ns_{label} = {np.std(group) * 1e9:.4f}")
             print(f"g_{side}_{label} = {bench.gains[(duty, side)]:.4f}")
-        print(f"threshold_lo_mean = {np.mean(bench.thresholds['lo']):.4f}")
-        print(f"threshold_hi_mean = {np.mean(bench.thresholds['hi']):.4f}")
+    for side in SIDES:
+        print(f"flip_share_{side}_mean = {np.mean(bench.thresholds[side]):.4f}")
     distance, edge = detector.spread(edges)
     print(f"spread_ns = {distance * 1e9:.4f}")
     print(f"spread_at = {edge.seed} {100 * edge.duty:.0f} % {edge.side}")
@@ -426,8 +484,9 @@ def main():
     agrees = bench.check(worst.seed, cells_of[worst.seed], worst.duty, worst.side, found, replicas[worst.seed])
     print(f"direct_check = {int(agrees)}")
     print(f"vrep_drift_max_mv = {bench.drift * 1e3:.4f}")
+    print(f"reach_max_ns = {bench.reach * 1e9:.4f}")
     print(f"runs = {bench.runs}")
-    print(f"longest_run_cpu_s = {bench.longest:.1f}")
+    print(f"shorter_step_reruns = {len(bench.fallbacks)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if not agrees:
         raise BenchError(f"the flag did not flip between {CHECK_OFFSET * 1e12:g} ps either side of the worst edge")
