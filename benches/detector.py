@@ -23,10 +23,9 @@ SIDES = ("lo", "hi")
 CODE = 32
 FIRST_EDGE = 0.1e-9
 STEP = 1e-12
-# ngspice stops with "timestep too small" at node ref in a reference edge when its step may grow
-# past 5 ps (10 ps at tt, and less at ff, as the model fit's detector deck found), whatever the
-# integration method, tolerances, solver or the 200 ohm source: two inverters on a 40 ps ramp stop
-# alone. A run that stops is run again at the next limit.
+# ngspice stops with "timestep too small" at node ref in the first reference edges when its step may
+# grow to 10 ps or more, at every corner, and at ff even at 5 ps. A run that stops is run again at the
+# next limit, and later runs start at the limit that last ran through.
 MAX_STEPS = (5e-12, 3e-12, 2e-12)
 
 # Each cycle's window share is sampled at the middle of the reference edge, and the flags are read
@@ -39,34 +38,45 @@ REPLICA_CYCLES = 16
 REPLICA_SPACING = 5
 REPLICA_START = 0.08
 
-# Edge runs. A run holds one delay and starts the filter KICK off its settled level, on the far
-# side of the flag's threshold, so the flag flips on the way if the threshold lies between. Each run
-# gives the window share at which the flag flipped (or a bound on it) and, from three cycles by
-# Aitken's extrapolation, where the share settles at that delay. The next delay comes from the
-# settled shares of the runs so far, until a run lies within REACH of the flip and the flip's
-# share is known to within WIDTH. The first cycle is left out, because the mixer starts it from
-# its operating point rather than on its ripple.
+# Edge runs. A run holds one delay and starts the filter off its settled level, on the far side of
+# the flag's threshold, so the flag flips on the way. It gives the window share at which the flag
+# flipped (between two decisions) and, from three cycles by Aitken's extrapolation, the share at
+# which the run settles. The edge is where the settled share meets the flip share, found by linear
+# extrapolation from the run's delay. This assumes that
+# - the settled share rises linearly with the delay over REACH, at the same slope for every seed
+#   (the slope is measured on seed_01 from two runs about its edge),
+# - the flip share is the same for a share moving at a few thousandths a cycle as for a settled one,
+# - the filter settles like one pole after its first cycle, which is left out because the mixer
+#   starts it from its operating point rather than on its ripple.
+# A run is repeated, aimed afresh, when the flip is not bracketed to within WIDTH of delay or the
+# extrapolation reaches further than REACH.
 CYCLES = 4
 FIRST_CYCLES = 6
-KICK = 10e-3
-FIRST_KICK = 20e-3
-NEAR_KICK = 3e-3
-# Where the next run aims past a flip share that is bounded on one side only
-OPEN_STEP = 0.04
-TRIES = 6
-REACH = 20e-12
+TRIES = 5
+REACH = 35e-12
 WIDTH = 10e-12
-# Largest move from one run's delay to the next
-STRIDE = 0.3e-9
-# Settled runs this far either side of seed_01's edge give g when its own runs are closer
-SLOPE_STEP = 0.05e-9
-# Priors for the first seed: centre 0.1 ns either side of quadrature at 45 and 55 % duty, edges
-# 0.26 ns either side of it (g = 1), the window share rising 0.5 a nanosecond of delay and the
-# filter falling 83 mV a nanosecond, from vrep at the centre
+# Runs are aimed this far inside the expected edge, so the flag flips on the way in
+MARGIN = 20e-12
+# seed_01's slope runs, either side of its first estimate of the edge
+SLOPE_STEP = 25e-12
+# seed_01's first run starts this far outside its settled level
+FIRST_KICK = 15e-3
+# The smallest and largest start offset of the filter
+KICK_RANGE = (1e-3, 20e-3)
+# Spread assumed for a seed's flip share before there are two seeds
+SHARE_SPREAD = 0.005
+# Flip shares aimed at when seed_01's flag has not flipped yet (schematic at typical)
+FLIP_PRIOR = {"lo": 0.38, "hi": 0.66}
+# Priors for seed_01 (schematic at typical): centre 0.1 ns either side of quadrature at 45 and 55 %
+# duty, edges 0.2 ns either side of it, the settled share rising 0.65 a nanosecond of delay, the
+# filter falling 84 mV a nanosecond from vrep at the centre, the share falling 10 a volt of vfilt and
+# the filter settling to 0.68 of its distance a cycle
 CENTRE_PRIOR = {0.45: QUADRATURE - 0.1e-9, 0.55: QUADRATURE + 0.1e-9}
-EDGE_PRIOR = 0.26e-9
-SLOPE_PRIOR = 0.5e9
-LEVEL_PRIOR = -83e6
+EDGE_PRIOR = 0.2e-9
+SLOPE_PRIOR = 0.65e9
+LEVEL_PRIOR = -84e6
+SHARE_PER_VOLT_PRIOR = -10.0
+RATIO_PRIOR = 0.68
 # Largest drift of vrep over a run from the replica level it starts at
 VREP_DRIFT = 0.3e-3
 # Direct check of the worst edge: runs this far either side of it
@@ -228,15 +238,20 @@ class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.netlist = corner.netlist.read_text()
-        # settled points by duty and flag: delay, window share, vfilt, the seed's vrep and the seed
-        self.points = {}
+        # settled runs by duty: delay, vfilt less vrep and the seed
+        self.levels = {}
+        # by duty and side: share slope, g, flip shares and edges found, per-run settling figures
         self.slopes = {}
         self.gains = {}
-        self.found = []
-        self.thresholds = {side: [] for side in SIDES}
+        self.flips = {}
+        self.edges = {}
+        self.ratios = []
+        self.share_per_volt = []
         self.drift = 0.0
         self.runs = 0
-        self.reach = 0.0
+        self.reaches = []
+        self.reruns = 0
+        self.limit = 0
         self.fallbacks = []
         self.lock = threading.Lock()
 
@@ -247,8 +262,10 @@ class Bench:
         return path
 
     def simulate(self, name, text, saved, starts):
-        for index, limit in enumerate(MAX_STEPS):
-            run = name if index == 0 else f"{name}_{limit * 1e12:.0f}ps"
+        index = self.limit
+        while True:
+            limit = MAX_STEPS[index]
+            run = f"{name}_{limit * 1e12:.0f}ps"
             try:
                 self.corner.run(run, text.replace(LIMIT, f"{limit:.1e}"))
                 break
@@ -256,21 +273,22 @@ class Bench:
                 raise BenchError(str(error)) from None
             except fit.FitError as error:
                 log = (self.corner.folder / f"{run}.log").read_text().lower()
-                if "timestep too small" not in log or limit == MAX_STEPS[-1]:
+                if "timestep too small" not in log or index == len(MAX_STEPS) - 1:
                     raise BenchError(str(error)) from None
+                index += 1
                 with self.lock:
                     self.fallbacks.append(run)
-        name = run
+                    self.limit = max(self.limit, index)
         with self.lock:
             self.runs += 1
         try:
-            time, columns = measure.read_wrdata(self.corner.folder / f"{name}.data", saved)
+            time, columns = measure.read_wrdata(self.corner.folder / f"{run}.data", saved)
         except measure.MeasureError as error:
             raise BenchError(str(error)) from None
         # ngspice goes on when gmin stepping fails, with the .ic nodes anywhere, so the start is checked
         for node, level in starts.items():
             if abs(columns[node][0] - level) > 1e-3:
-                raise BenchError(f"{name}: {node} starts at {columns[node][0] * 1e3:.2f} mV, "
+                raise BenchError(f"{run}: {node} starts at {columns[node][0] * 1e3:.2f} mV, "
                                  f"not at its {level * 1e3:.2f} mV")
         return time, columns
 
@@ -289,119 +307,154 @@ class Bench:
         text = deck(self.corner.header, cells, self.corner.vdd, duty, delay, vfilt, vrep, count, name)
         time, columns = self.simulate(name, text, SAVED, {"v(vfilt)": vfilt, "v(vrep)": vrep})
         run = detector.cycles(time, columns, FIRST_EDGE, PERIOD, count, self.corner.vdd, SAMPLE_AFTER, READ_AFTER)
-        self.drift = max(self.drift, abs(run.vrep[-1] - vrep))
+        with self.lock:
+            self.drift = max(self.drift, abs(run.vrep[-1] - vrep))
         return run
 
     # Aim
 
-    def level_at(self, duty, delay, vrep):
-        """Settled vfilt at a delay, from every settled run at this duty, less each run's vrep."""
-        points = [(point[0], point[1] - point[3]) for point in self.points.get(duty, [])]
+    def level_at(self, duty, delay, vrep, seed):
+        """Settled vfilt at a delay, from the seed's own nearest run where it has one, with the slope
+        of the seed's own runs where they lie 40 ps apart, else of seed_01's."""
+        with self.lock:
+            points = list(self.levels.get(duty, []))
         if not points:
             return vrep + LEVEL_PRIOR * (delay - CENTRE_PRIOR[duty])
-        delays = np.array([point[0] for point in points])
-        levels = np.array([point[1] for point in points])
-        near = np.argsort(np.abs(delays - delay))[:4]
-        if np.ptp(delays[near]) < 20e-12:
-            slope, offset = LEVEL_PRIOR, levels[near[0]] - LEVEL_PRIOR * delays[near[0]]
-        else:
-            slope, offset = np.polyfit(delays[near], levels[near], 1)
-        return vrep + offset + slope * delay
+        slope = LEVEL_PRIOR
+        for owner in (seed, points[0][2]):
+            own = [point for point in points if point[2] == owner]
+            if len(own) > 1 and np.ptp([point[0] for point in own]) >= 40e-12:
+                slope = float(np.polyfit([point[0] for point in own], [point[1] for point in own], 1)[0])
+                break
+        own = [point for point in points if point[2] == seed] or points
+        anchor = min(own, key=lambda point: abs(point[0] - delay))
+        return vrep + anchor[1] + slope * (delay - anchor[0])
 
-    def edge_guess(self, duty, side):
-        found = [edge for edge in self.found if edge.duty == duty and edge.side == side]
-        if found:
-            return float(np.mean([edge.delay for edge in found]))
-        return CENTRE_PRIOR[duty] + (EDGE_PRIOR if side == "hi" else -EDGE_PRIOR)
+    def ratio(self):
+        with self.lock:
+            return float(np.median(self.ratios)) if self.ratios else RATIO_PRIOR
 
-    def slope_of(self, duty, side):
-        return self.slopes.get((duty, side), SLOPE_PRIOR)
+    def gain_per_volt(self):
+        with self.lock:
+            return float(np.median(self.share_per_volt)) if self.share_per_volt else SHARE_PER_VOLT_PRIOR
+
+    def start_level(self, duty, delay, vrep, seed, distance, spread):
+        """vfilt at the start of a run whose settled share is expected `distance` above the flip share,
+        known to within `spread`: off its settled level on the other side of the flip, by about the
+        distance the filter covers in two cycles, so the flag flips in the middle of the run."""
+        ratio = self.ratio()
+        share = abs(distance) / ratio ** 2 + spread / ratio
+        kick = float(np.clip(share / abs(self.gain_per_volt()), *KICK_RANGE))
+        # a higher vfilt is a lower share
+        return self.level_at(duty, delay, vrep, seed) + (kick if distance >= 0 else -kick)
+
+    def expected(self, duty, side):
+        """Expected edge, flip share and spread of the flip share for a seed not yet run."""
+        with self.lock:
+            edges = list(self.edges.get((duty, side), []))
+            flips = list(self.flips.get((duty, side), []))
+        slope = self.slopes.get((duty, side), SLOPE_PRIOR)
+        if not edges:
+            return None
+        spread = SHARE_SPREAD
+        if len(edges) > 1:
+            spread = max(SHARE_SPREAD, 2 * float(np.std(edges)) * slope)
+        return float(np.mean(edges)), float(np.mean(flips)), spread
 
     # Search
 
-    def find_edge(self, seed, cells, duty, side, vrep, first):
-        """Delay at which this seed's flag flips in lock at one duty."""
-        above = side == "hi"
-        # start outside the window: a higher vfilt is a lower share
-        sign = 1.0 if side == "lo" else -1.0
-        delay = self.edge_guess(duty, side)
-        own, low, high = [], -np.inf, np.inf
-        for attempt in range(TRIES):
-            kick = (FIRST_KICK if first else KICK) if attempt == 0 or not np.isfinite(high - low) else NEAR_KICK
-            vfilt = self.level_at(duty, delay, vrep) + sign * kick
-            count = FIRST_CYCLES if first and attempt == 0 else CYCLES
-            run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, count, f"run{attempt}")
-            flags = run.fine_hi if above else run.fine_lo
-            bounds = detector.threshold(run.window[1:], flags[1:], above)
-            low, high = max(low, bounds.low), min(high, bounds.high)
-            if not low < high:
-                raise BenchError(f"{seed} at {100 * duty:g} %: the runs of fine_{side} disagree on its threshold")
-            share = detector.settled(run.window[1:], within=2e-4)
-            ring = detector.settled(run.share[1:], within=2e-4)
-            level = detector.settled(run.vfilt[1:], within=1e-5)
-            own.append((delay, share, ring))
-            with self.lock:
-                self.points.setdefault(duty, []).append((delay, level, share, vrep, seed))
-
-            # where the settled share meets the threshold, or its bound
-            if np.isfinite(low) and np.isfinite(high):
-                target = 0.5 * (low + high)
-            elif np.isfinite(low):
-                target = max(low, max(point[1] for point in own)) + OPEN_STEP
-            else:
-                target = min(high, min(point[1] for point in own)) - OPEN_STEP
-            slope = self.local_slope(own, target) or self.slope_of(duty, side)
-            nearest = min(own, key=lambda point: abs(point[1] - target))
-            edge = detector.edge_delay(nearest[0], nearest[1], target, slope)
-            width = (high - low) / 2 / slope
-            if np.isfinite(width) and width <= WIDTH and abs(edge - nearest[0]) <= REACH:
-                with self.lock:
-                    self.reach = max(self.reach, abs(edge - nearest[0]))
-                return {"edge": edge, "delay": nearest[0], "share": nearest[1], "threshold": detector.Threshold(low, high),
-                        "tries": attempt + 1, "runs": own, "slope": slope}
-            delay = float(np.clip(edge, delay - STRIDE, delay + STRIDE))
-        raise BenchError(f"{seed} at {100 * duty:g} % duty: fine_{side} not pinned in {TRIES} runs "
-                         f"(flip share {low:.4f} to {high:.4f}, last delay {delay * 1e9:.4f} ns)")
-
-    @staticmethod
-    def local_slope(own, target):
-        """Slope of the settled share through the two runs nearest the target share, if they are apart
-        and the share rises."""
-        if len(own) < 2:
-            return None
-        first, second = sorted(own, key=lambda point: abs(point[1] - target))[:2]
-        if abs(second[0] - first[0]) < 5e-12:
-            return None
-        slope = (second[1] - first[1]) / (second[0] - first[0])
-        return slope if slope > 0 else None
-
-    def gain(self, seed, cells, duty, side, vrep, found):
-        """g and the settled share's slope from two runs about the edge, one more run if needed."""
-        runs = sorted(found["runs"], key=lambda point: abs(point[0] - found["edge"]))
-        pair = None
-        for other in runs[1:]:
-            if abs(other[0] - runs[0][0]) >= SLOPE_STEP / 2:
-                pair = (runs[0], other)
-                break
-        if pair is None:
-            delay = found["edge"] + (SLOPE_STEP if runs[0][0] <= found["edge"] else -SLOPE_STEP)
-            vfilt = self.level_at(duty, delay, vrep)
-            run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, "slope")
-            point = (delay, detector.settled(run.window[1:], within=2e-4), detector.settled(run.share[1:], within=2e-4))
-            with self.lock:
-                self.points[duty].append((delay, detector.settled(run.vfilt[1:], within=1e-5), point[1], vrep, seed))
-            pair = (runs[0], point)
-        (delay_a, share_a, ring_a), (delay_b, share_b, ring_b) = pair
+    def one_run(self, seed, cells, duty, side, delay, vfilt, vrep, count, tag, runs):
+        run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, count, tag)
+        flags = run.fine_hi if side == "hi" else run.fine_lo
+        bounds = detector.threshold(run.window[1:], flags[1:], side == "hi")
+        share = detector.settled(run.window[1:], within=2e-4)
+        ring = detector.settled(run.share[1:], within=2e-4)
+        level = detector.settled(run.vfilt[1:], within=1e-5)
+        figures = detector.settling(run.window[1:], run.vfilt[1:])
         with self.lock:
-            self.slopes[(duty, side)] = detector.slope([delay_a, delay_b], [share_a, share_b])
-            self.gains[(duty, side)] = detector.fine_gain([delay_a, delay_b], [ring_a, ring_b], duty)
+            self.levels.setdefault(duty, []).append((delay, level - vrep, seed))
+            if figures is not None:
+                self.ratios.append(figures[0])
+                self.share_per_volt.append(figures[1])
+        runs.append({"delay": delay, "share": share, "ring": ring, "bounds": bounds})
+        return runs[-1]
+
+    def find_edge(self, seed, cells, duty, side, vrep):
+        """Delay at which this seed's flag flips in lock at one duty."""
+        inward = 1.0 if side == "lo" else -1.0
+        runs = []
+        expected = self.expected(duty, side)
+        first = expected is None
+        if first:
+            # seed_01: a long run with a large start offset finds the flip roughly, then two runs
+            # either side of the edge so found give the slope and g
+            delay = CENTRE_PRIOR[duty] - inward * EDGE_PRIOR + inward * MARGIN
+            vfilt = self.level_at(duty, delay, vrep, seed) + inward * FIRST_KICK
+            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, FIRST_CYCLES, "first", runs)
+            slope = SLOPE_PRIOR
+        else:
+            edge, flip, spread = expected
+            slope = self.slopes[(duty, side)]
+            delay = edge + inward * MARGIN
+            vfilt = self.start_level(duty, delay, vrep, seed, inward * MARGIN * slope, spread)
+            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, "run0", runs)
+
+        for attempt in range(1, TRIES + 1):
+            low = max(run["bounds"].low for run in runs)
+            high = min(run["bounds"].high for run in runs)
+            if not low < high:
+                raise BenchError(f"{seed} at {100 * duty:g} %: the runs of fine_{side} disagree on its flip share")
+            bounds = detector.Threshold(low, high)
+            if first and len(runs) >= 3:
+                slope = detector.slope([run["delay"] for run in runs[1:]], [run["share"] for run in runs[1:]])
+            if bounds.found:
+                flip = bounds.middle
+                nearest = min(runs, key=lambda run: abs(run["share"] - flip))
+                edge = detector.edge_delay(nearest["delay"], nearest["share"], flip, slope)
+                reach = abs(edge - nearest["delay"])
+                if (high - low) / 2 / slope <= WIDTH and reach <= REACH and (not first or len(runs) >= 3):
+                    break
+                spread = (high - low) / 2
+            else:
+                # the flag did not flip within the run: aim past the bound it gives, at the flip share
+                # of the seeds so far where that lies beyond it
+                nearest = runs[-1]
+                prior = FLIP_PRIOR[side] if first else expected[1]
+                flip = max(low + SHARE_SPREAD, prior) if np.isfinite(low) else min(high - SHARE_SPREAD, prior)
+                edge = detector.edge_delay(nearest["delay"], nearest["share"], flip, slope)
+                spread = 4 * SHARE_SPREAD
+            if attempt == TRIES:
+                raise BenchError(f"{seed} at {100 * duty:g} % duty: fine_{side} not pinned in {TRIES} runs "
+                                 f"(flip share {low:.4f} to {high:.4f}, last delay {runs[-1]['delay'] * 1e9:.4f} ns)")
+            if first and len(runs) < 3:
+                delay = edge - inward * SLOPE_STEP if len(runs) == 1 else edge + inward * SLOPE_STEP
+                tag = "slope"
+            else:
+                delay = edge + inward * MARGIN
+                tag = f"run{attempt}"
+                with self.lock:
+                    self.reruns += 0 if first else 1
+            distance = slope * (delay - edge)
+            vfilt = self.start_level(duty, delay, vrep, seed, distance, spread)
+            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, f"{tag}{len(runs)}", runs)
+
+        with self.lock:
+            self.reaches.append(reach)
+            self.flips.setdefault((duty, side), []).append(flip)
+            self.edges.setdefault((duty, side), []).append(edge)
+            if first:
+                self.slopes[(duty, side)] = slope
+                pair = runs[1:3]
+                self.gains[(duty, side)] = detector.fine_gain([run["delay"] for run in pair], [run["ring"] for run in pair], duty)
+        return {"edge": edge, "delay": nearest["delay"], "share": nearest["share"], "threshold": bounds,
+                "tries": len(runs), "reach": reach}
 
     def check(self, seed, cells, duty, side, found, vrep):
         """Runs started settled either side of an edge: the flag must differ between them."""
         readings = []
         for offset in (-CHECK_OFFSET, CHECK_OFFSET):
             delay = found["edge"] + offset
-            vfilt = self.level_at(duty, delay, vrep)
+            vfilt = self.level_at(duty, delay, vrep, seed)
             tag = "check_before" if offset < 0 else "check_after"
             run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, CHECK_CYCLES, tag)
             flags = run.fine_hi if side == "hi" else run.fine_lo
@@ -422,52 +475,43 @@ def main():
     edges, rows, replicas, cells_of = [], [], {}, {}
     vrep = REPLICA_START
 
-    # Each seed's two duties run side by side, one ngspice run each at a time
-    for number, seed in enumerate(mismatch.SEEDS):
+    # Each seed's two duties run side by side in two threads, one ngspice run each at a time
+    for seed in mismatch.SEEDS:
         cells = cells_of[seed] = bench.cells(seed)
         vrep = replicas[seed] = bench.replica_level(seed, cells, vrep)
 
-        def one_duty(duty, seed=seed, cells=cells, vrep=vrep, number=number):
-            found_here = []
-            for side in SIDES:
-                first = number == 0
-                found = bench.find_edge(seed, cells, duty, side, vrep, first)
-                if number == 0:
-                    bench.gain(seed, cells, duty, side, vrep, found)
-                found_here.append((side, found))
-            return duty, found_here
+        def one_duty(duty, seed=seed, cells=cells, vrep=vrep):
+            return duty, [(side, bench.find_edge(seed, cells, duty, side, vrep)) for side in SIDES]
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = list(pool.map(one_duty, DUTIES))
         for duty, found_here in results:
             for side, found in found_here:
-                bench.thresholds[side].append(found["threshold"].middle)
                 edges.append(detector.Edge(seed, duty, side, found["edge"]))
-                bench.found.append(edges[-1])
                 rows.append((seed, duty, side, found))
 
     # Table
-    print(f"{'seed':8} {'duty %':>6} {'edge':>4} {'vrep mV':>8} {'run ns':>8} {'threshold':>17} "
-          f"{'settled':>8} {'flip ns':>8} {'tries':>5}")
+    print(f"{'seed':8} {'duty %':>6} {'edge':>4} {'vrep mV':>8} {'run ns':>8} {'flip share':>17} "
+          f"{'settled':>8} {'edge ns':>8} {'reach ps':>8} {'runs':>4}")
     for seed, duty, side, found in rows:
         threshold = found["threshold"]
         print(f"{seed:8} {100 * duty:6.0f} {side:>4} {replicas[seed] * 1e3:8.3f} {found['delay'] * 1e9:8.4f} "
               f"{threshold.low:8.4f}-{threshold.high:8.4f} {found['share']:8.4f} {found['edge'] * 1e9:8.4f} "
-              f"{found['tries']:5d}")
+              f"{found['reach'] * 1e12:8.1f} {found['tries']:4d}")
 
     # Figures
     middles = detector.centres(edges)
     for duty in DUTIES:
         label = f"{100 * duty:.0f}"
         values = [value for (seed, at), value in middles.items() if at == duty]
-        print(f"centre_middle_ns_{label} = {np.mean(values) * 1e9:.4f}")
+        print(f"centre_ns_{label} = {np.mean(values) * 1e9:.4f}")
         for side in SIDES:
             group = [edge.delay for edge in edges if edge.duty == duty and edge.side == side]
             print(f"edge_{side}_ns_{label} = {np.mean(group) * 1e9:.4f}")
             print(f"edge_{side}_sd_ns_{label} = {np.std(group) * 1e9:.4f}")
             print(f"g_{side}_{label} = {bench.gains[(duty, side)]:.4f}")
-    for side in SIDES:
-        print(f"flip_share_{side}_mean = {np.mean(bench.thresholds[side]):.4f}")
+            print(f"slope_{side}_per_ns_{label} = {bench.slopes[(duty, side)] * 1e-9:.4f}")
+            print(f"flip_share_{side}_{label} = {np.mean(bench.flips[(duty, side)]):.4f}")
     distance, edge = detector.spread(edges)
     print(f"spread_ns = {distance * 1e9:.4f}")
     print(f"spread_at = {edge.seed} {100 * edge.duty:.0f} % {edge.side}")
@@ -477,6 +521,9 @@ def main():
     print(f"worst_seed = {list(mismatch.SEEDS).index(worst.seed) + 1}")
     print(f"worst_duty_pct = {100 * worst.duty:.0f}")
     print(f"worst_edge_hi = {int(worst.side == 'hi')}")
+    print(f"reach_max_ps = {max(bench.reaches) * 1e12:.1f}")
+    print(f"reach_mean_ps = {np.mean(bench.reaches) * 1e12:.1f}")
+    print(f"reruns = {bench.reruns}")
 
     # The worst edge again, directly
     found = next(found for seed, duty, side, found in rows
@@ -484,8 +531,8 @@ def main():
     agrees = bench.check(worst.seed, cells_of[worst.seed], worst.duty, worst.side, found, replicas[worst.seed])
     print(f"direct_check = {int(agrees)}")
     print(f"vrep_drift_max_mv = {bench.drift * 1e3:.4f}")
-    print(f"reach_max_ns = {bench.reach * 1e9:.4f}")
     print(f"runs = {bench.runs}")
+    print(f"step_limit_ps = {MAX_STEPS[bench.limit] * 1e12:.0f}")
     print(f"shorter_step_reruns = {len(bench.fallbacks)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if not agrees:

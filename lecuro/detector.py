@@ -129,6 +129,25 @@ def settled(values, within=1e-5):
     return float(third + step_b * ratio / (1 - ratio))
 
 
+def settling(window, vfilt, least=2e-3):
+    """Settling figures of a run from its last three cycles: the part of its distance that the window
+    share keeps each cycle, and the share's change per volt of vfilt. None where the share moved less
+    than `least` or not like one pole."""
+    window = np.asarray(window, dtype=float)
+    vfilt = np.asarray(vfilt, dtype=float)
+    if window.ndim != 1 or window.shape != vfilt.shape or window.size < 3:
+        raise DetectorError(f"{window.size} shares and {vfilt.size} levels, settling needs three of each")
+    if not np.all(np.isfinite(window)) or not np.all(np.isfinite(vfilt)):
+        raise DetectorError("a share or level is not finite")
+    first, second, third = window[-3:]
+    if abs(third - first) < least or second == first:
+        return None
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 1 or vfilt[-1] == vfilt[-3]:
+        return None
+    return float(ratio), float((third - first) / (vfilt[-1] - vfilt[-3]))
+
+
 # Window edges
 
 def edge_delay(delay, settled_share, threshold_share, slope):

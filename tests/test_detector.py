@@ -254,3 +254,34 @@ def test_fb_stage_fails_on_a_changed_counter():
         bench.fb_stage(COUNTER.replace("NM143 fb fbd", "NM143 fb t"))
     with pytest.raises(bench.BenchError):
         bench.fb_stage(COUNTER.replace(".subckt counter", ".subckt divider"))
+
+
+# Settling figures
+
+def test_settling_gives_ratio_and_share_per_volt():
+    cycles = np.arange(5)
+    vfilt = 0.090 + 0.004 * 0.7 ** cycles
+    window = 0.40 - 10.0 * (vfilt - 0.090)
+    ratio, per_volt = detector.settling(window, vfilt)
+    assert ratio == pytest.approx(0.7, rel=1e-9)
+    assert per_volt == pytest.approx(-10.0, rel=1e-9)
+    # a share rising towards its level, and the filter falling, as on the way into fine_lo's edge
+    rising = 0.5 - 0.02 * 0.6 ** np.arange(3)
+    falling = 0.1 + 0.002 * 0.6 ** np.arange(3)
+    ratio, per_volt = detector.settling(rising, falling)
+    assert ratio == pytest.approx(0.6, rel=1e-9)
+    assert per_volt == pytest.approx(-10.0, rel=1e-9)
+
+
+def test_settling_declines_a_still_or_ringing_run():
+    assert detector.settling([0.4, 0.4005, 0.4008], [0.09, 0.0899, 0.0898]) is None
+    assert detector.settling([0.40, 0.42, 0.41], [0.092, 0.090, 0.091]) is None
+
+
+def test_settling_fails_on_garbled_input():
+    with pytest.raises(DetectorError):
+        detector.settling([0.4, 0.42], [0.09, 0.088])
+    with pytest.raises(DetectorError):
+        detector.settling([0.4, 0.42, 0.43], [0.09, 0.088])
+    with pytest.raises(DetectorError):
+        detector.settling([0.4, float("nan"), 0.43], [0.09, 0.088, 0.087])
