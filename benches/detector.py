@@ -282,7 +282,7 @@ class Bench:
         with self.lock:
             self.runs += 1
         try:
-            time, columns = measure.read_wrdata(self.corner.folder / f"{run}.data", saved)
+            time, columns = measure.read_wrdata(self.corner.folder / f"{name}.data", saved)
         except measure.MeasureError as error:
             raise BenchError(str(error)) from None
         # ngspice goes on when gmin stepping fails, with the .ic nodes anywhere, so the start is checked
