@@ -25,8 +25,10 @@ FIRST_EDGE = 0.1e-9
 STEP = 1e-12
 # ngspice stops with "timestep too small" at node ref in the first reference edges when its step may
 # grow to 10 ps or more, at every corner, and at ff even at 5 ps. A run that stops is run again at the
-# next limit, and later runs start at the limit that last ran through.
+# next limit. A limit that has stopped STOPS runs is not tried again, since each stop costs the
+# operating point and the first edges.
 MAX_STEPS = (5e-12, 3e-12, 2e-12)
+STOPS = 3
 
 # Each cycle's window share is sampled at the middle of the reference edge, and the flags are read
 # late in the cycle, after wincmp has set them on that edge.
@@ -251,7 +253,7 @@ class Bench:
         self.runs = 0
         self.reaches = []
         self.reruns = 0
-        self.limit = 0
+        self.stops = [0] * len(MAX_STEPS)
         self.fallbacks = []
         self.lock = threading.Lock()
 
@@ -262,7 +264,8 @@ class Bench:
         return path
 
     def simulate(self, name, text, saved, starts):
-        index = self.limit
+        with self.lock:
+            index = next((index for index, count in enumerate(self.stops) if count < STOPS), len(MAX_STEPS) - 1)
         while True:
             limit = MAX_STEPS[index]
             run = f"{name}_{limit * 1e12:.0f}ps"
@@ -275,10 +278,10 @@ class Bench:
                 log = (self.corner.folder / f"{run}.log").read_text().lower()
                 if "timestep too small" not in log or index == len(MAX_STEPS) - 1:
                     raise BenchError(str(error)) from None
-                index += 1
                 with self.lock:
                     self.fallbacks.append(run)
-                    self.limit = max(self.limit, index)
+                    self.stops[index] += 1
+                index += 1
         with self.lock:
             self.runs += 1
         try:
@@ -532,7 +535,7 @@ def main():
     print(f"direct_check = {int(agrees)}")
     print(f"vrep_drift_max_mv = {bench.drift * 1e3:.4f}")
     print(f"runs = {bench.runs}")
-    print(f"step_limit_ps = {MAX_STEPS[bench.limit] * 1e12:.0f}")
+    print(f"step_stops = {' '.join(f'{limit * 1e12:.0f}ps:{count}' for limit, count in zip(MAX_STEPS, bench.stops))}")
     print(f"shorter_step_reruns = {len(bench.fallbacks)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     if not agrees:
