@@ -42,40 +42,45 @@ REPLICA_START = 0.08
 
 # Edge runs. A run holds one delay and starts the filter off its settled level, on the far side of
 # the flag's threshold, so the flag flips on the way. It gives the window share at which the flag
-# flipped (between two decisions) and, from three cycles by Aitken's extrapolation, the share at
-# which the run settles. The edge is where the settled share meets the flip share, found by linear
-# extrapolation from the run's delay. This assumes that
+# flipped (between two decisions) and, from its last three cycles by Aitken's extrapolation, the
+# share at which the run settles. The edge is where the settled share meets the flip share, found by
+# linear extrapolation from the run's delay. This assumes that
 # - the settled share rises linearly with the delay over REACH, at the same slope for every seed
 #   (the slope is measured on seed_01 from two runs about its edge),
-# - the flip share is the same for a share moving at a few thousandths a cycle as for a settled one,
+# - the flip share is the same for a share moving by a few hundredths a cycle as for a settled one,
 # - the filter settles like one pole after its first cycle, which is left out because the mixer
 #   starts it from its operating point rather than on its ripple.
-# A run is repeated, aimed afresh, when the flip is not bracketed to within WIDTH of delay or the
-# extrapolation reaches further than REACH.
+# The seeds differ by up to 0.1 in both the settled share and the flip share (0.15 ns of delay), so
+# each seed's first run lies MARGIN inside the mean edge so far and starts SEED_KICK outside, which
+# lets the flag flip within its six cycles over that range. A run is repeated, aimed afresh, when the
+# flip is not bracketed to within WIDTH of delay or the extrapolation reaches further than REACH.
 CYCLES = 4
 FIRST_CYCLES = 6
 TRIES = 5
-REACH = 35e-12
-WIDTH = 10e-12
-# Runs are aimed this far inside the expected edge, so the flag flips on the way in
-MARGIN = 20e-12
+REACH = 150e-12
+WIDTH = 20e-12
+MARGIN = 80e-12
+SEED_KICK = 12e-3
+# A run that repeats an edge is aimed this far inside it, with a start offset to suit
+AIM = 20e-12
 # seed_01's slope runs, either side of its first estimate of the edge
 SLOPE_STEP = 25e-12
 # seed_01's first run starts this far outside its settled level
 FIRST_KICK = 15e-3
 # The smallest and largest start offset of the filter
 KICK_RANGE = (1e-3, 20e-3)
-# Spread assumed for a seed's flip share before there are two seeds
-SHARE_SPREAD = 0.005
+# Spread assumed for a flip share bounded on one side only
+SHARE_SPREAD = 0.01
 # Flip shares aimed at when seed_01's flag has not flipped yet (schematic at typical)
-FLIP_PRIOR = {"lo": 0.38, "hi": 0.66}
-# Priors for seed_01 (schematic at typical): centre 0.1 ns either side of quadrature at 45 and 55 %
-# duty, edges 0.2 ns either side of it, the settled share rising 0.65 a nanosecond of delay, the
-# filter falling 84 mV a nanosecond from vrep at the centre, the share falling 10 a volt of vfilt and
-# the filter settling to 0.68 of its distance a cycle
-CENTRE_PRIOR = {0.45: QUADRATURE - 0.1e-9, 0.55: QUADRATURE + 0.1e-9}
+FLIP_PRIOR = {"lo": 0.41, "hi": 0.69}
+# Priors for seed_01 (schematic at typical): window centre 0.975 ns at 45 % duty and 1.175 ns at
+# 55 %, edges 0.2 ns either side of it, the settled share rising 0.65 a nanosecond of delay, vfilt
+# at vrep 0.06 ns before the centre and falling 84 mV a nanosecond, the share falling 10 a volt of
+# vfilt and the filter settling to 0.68 of its distance a cycle
+CENTRE_PRIOR = {0.45: 0.975e-9, 0.55: 1.175e-9}
 EDGE_PRIOR = 0.2e-9
 SLOPE_PRIOR = 0.65e9
+LEVEL_ZERO = {0.45: 0.915e-9, 0.55: 1.115e-9}
 LEVEL_PRIOR = -84e6
 SHARE_PER_VOLT_PRIOR = -10.0
 RATIO_PRIOR = 0.68
@@ -322,7 +327,7 @@ class Bench:
         with self.lock:
             points = list(self.levels.get(duty, []))
         if not points:
-            return vrep + LEVEL_PRIOR * (delay - CENTRE_PRIOR[duty])
+            return vrep + LEVEL_PRIOR * (delay - LEVEL_ZERO[duty])
         slope = LEVEL_PRIOR
         for owner in (seed, points[0][2]):
             own = [point for point in points if point[2] == owner]
@@ -399,8 +404,8 @@ class Bench:
             edge, flip, spread = expected
             slope = self.slopes[(duty, side)]
             delay = edge + inward * MARGIN
-            vfilt = self.start_level(duty, delay, vrep, seed, inward * MARGIN * slope, spread)
-            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, "run0", runs)
+            vfilt = self.level_at(duty, delay, vrep, seed) + inward * SEED_KICK
+            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, FIRST_CYCLES, "run0", runs)
 
         for attempt in range(1, TRIES + 1):
             low = max(run["bounds"].low for run in runs)
@@ -431,15 +436,15 @@ class Bench:
                                  f"(flip share {low:.4f} to {high:.4f}, last delay {runs[-1]['delay'] * 1e9:.4f} ns)")
             if first and len(runs) < 3:
                 delay = edge - inward * SLOPE_STEP if len(runs) == 1 else edge + inward * SLOPE_STEP
-                tag = "slope"
+                tag = f"slope{len(runs)}"
             else:
-                delay = edge + inward * MARGIN
-                tag = f"run{attempt}"
+                delay = edge + inward * AIM
+                tag = f"run{len(runs)}"
                 with self.lock:
                     self.reruns += 0 if first else 1
             distance = slope * (delay - edge)
             vfilt = self.start_level(duty, delay, vrep, seed, distance, spread)
-            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, f"{tag}{len(runs)}", runs)
+            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, tag, runs)
 
         with self.lock:
             self.reaches.append(reach)
