@@ -50,23 +50,23 @@ REPLICA_START = 0.08
 # - the flip share is the same for a share moving by a few hundredths a cycle as for a settled one,
 # - the filter settles like one pole after its first cycle, which is left out because the mixer
 #   starts it from its operating point rather than on its ripple.
-# The seeds differ by up to 0.1 in both the settled share and the flip share (0.15 ns of delay), so
-# each seed's first run lies MARGIN inside the mean edge so far and starts SEED_KICK outside, which
-# lets the flag flip within its six cycles over that range. A run is repeated, aimed afresh, when the
-# flip is not bracketed to within WIDTH of delay or the extrapolation reaches further than REACH.
+# The seeds differ by up to 0.13 in the settled share at one delay and by 0.07 in the flip share
+# (together 0.25 ns of delay), so each seed's first run at a low edge lies MARGIN inside the mean edge
+# so far and starts far outside it (FIRST_KICK, with FIRST_CYCLES), so that the flag flips within the
+# run over that whole range. Its high edge is then aimed from the mean high edge shifted as its low
+# edge is. A run is repeated, aimed afresh with a start offset to suit, when the flip is not bracketed
+# to within WIDTH of delay or the extrapolation reaches further than REACH.
 CYCLES = 4
-FIRST_CYCLES = 6
+FIRST_CYCLES = {"lo": 8, "hi": 6}
+FIRST_KICK = {"lo": 30e-3, "hi": 20e-3}
 TRIES = 5
-REACH = 150e-12
+REACH = 100e-12
 WIDTH = 20e-12
-MARGIN = 80e-12
-SEED_KICK = 12e-3
-# A run that repeats an edge is aimed this far inside it, with a start offset to suit
+MARGIN = 50e-12
+# A run that repeats an edge is aimed this far inside it
 AIM = 20e-12
 # seed_01's slope runs, either side of its first estimate of the edge
 SLOPE_STEP = 25e-12
-# seed_01's first run starts this far outside its settled level
-FIRST_KICK = 15e-3
 # The smallest and largest start offset of the filter
 KICK_RANGE = (1e-3, 20e-3)
 # Spread assumed for a flip share bounded on one side only
@@ -387,25 +387,22 @@ class Bench:
         runs.append({"delay": delay, "share": share, "ring": ring, "bounds": bounds})
         return runs[-1]
 
-    def find_edge(self, seed, cells, duty, side, vrep):
-        """Delay at which this seed's flag flips in lock at one duty."""
+    def find_edge(self, seed, cells, duty, side, vrep, shift=0.0):
+        """Delay at which this seed's flag flips in lock at one duty. `shift` is how far this seed's
+        edges are expected to lie from the mean of the seeds so far."""
         inward = 1.0 if side == "lo" else -1.0
         runs = []
         expected = self.expected(duty, side)
         first = expected is None
         if first:
-            # seed_01: a long run with a large start offset finds the flip roughly, then two runs
-            # either side of the edge so found give the slope and g
+            # seed_01: after the first run, two runs either side of the edge give the slope and g
             delay = CENTRE_PRIOR[duty] - inward * EDGE_PRIOR + inward * MARGIN
-            vfilt = self.level_at(duty, delay, vrep, seed) + inward * FIRST_KICK
-            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, FIRST_CYCLES, "first", runs)
             slope = SLOPE_PRIOR
         else:
-            edge, flip, spread = expected
+            delay = expected[0] + shift + inward * MARGIN
             slope = self.slopes[(duty, side)]
-            delay = edge + inward * MARGIN
-            vfilt = self.level_at(duty, delay, vrep, seed) + inward * SEED_KICK
-            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, FIRST_CYCLES, "run0", runs)
+        vfilt = self.level_at(duty, delay, vrep, seed) + inward * FIRST_KICK[side]
+        self.one_run(seed, cells, duty, side, delay, vfilt, vrep, FIRST_CYCLES[side], "first", runs)
 
         for attempt in range(1, TRIES + 1):
             low = max(run["bounds"].low for run in runs)
@@ -489,7 +486,10 @@ def main():
         vrep = replicas[seed] = bench.replica_level(seed, cells, vrep)
 
         def one_duty(duty, seed=seed, cells=cells, vrep=vrep):
-            return duty, [(side, bench.find_edge(seed, cells, duty, side, vrep)) for side in SIDES]
+            before = bench.expected(duty, "lo")
+            low = bench.find_edge(seed, cells, duty, "lo", vrep)
+            shift = 0.0 if before is None else low["edge"] - before[0]
+            return duty, [("lo", low), ("hi", bench.find_edge(seed, cells, duty, "hi", vrep, shift))]
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = list(pool.map(one_duty, DUTIES))
