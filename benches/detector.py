@@ -63,8 +63,9 @@ TRIES = 5
 REACH = 100e-12
 WIDTH = 20e-12
 MARGIN = 50e-12
-# A run that repeats an edge is aimed this far inside it
+# A run that repeats an edge settles this far inside it, or COVER of share past a one-sided bound
 AIM = 20e-12
+COVER = 0.06
 # seed_01's slope runs, either side of its first estimate of the edge
 SLOPE_STEP = 25e-12
 # The smallest and largest start offset of the filter
@@ -434,13 +435,17 @@ class Bench:
             if first and len(runs) < 3:
                 delay = edge - inward * SLOPE_STEP if len(runs) == 1 else edge + inward * SLOPE_STEP
                 tag = f"slope{len(runs)}"
+                vfilt = self.start_level(duty, delay, vrep, seed, slope * (delay - edge), spread)
             else:
-                delay = edge + inward * AIM
+                # start outside what is known of the flip share and settle past it, so the flag either
+                # flips within the run or moves the bound by most of the way
+                start, target = detector.aim_shares(low, high, inward, slope * AIM, COVER)
+                nearest = min(runs, key=lambda run: abs(run["share"] - target))
+                delay = nearest["delay"] + (target - nearest["share"]) / slope
+                vfilt = self.level_at(duty, delay, vrep, seed) + (start - target) / self.gain_per_volt()
                 tag = f"run{len(runs)}"
                 with self.lock:
                     self.reruns += 0 if first else 1
-            distance = slope * (delay - edge)
-            vfilt = self.start_level(duty, delay, vrep, seed, distance, spread)
             self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, tag, runs)
 
         with self.lock:

@@ -148,6 +148,28 @@ def settling(window, vfilt, least=2e-3):
     return float(ratio), float((third - first) / (vfilt[-1] - vfilt[-3]))
 
 
+def aim_shares(low, high, inward, settle, cover, outside=0.005):
+    """Start and settled window shares for a run that is to find a flip share known to lie between
+    low and high (either may be infinite). `inward` is +1 where the window lies above the flip share
+    (fine_lo) and -1 where it lies below (fine_hi). A bracketed flip gets a run that starts `outside`
+    beyond the bracket's outer end and settles `settle` inside the middle (at least past the inner end);
+    a one-sided bound gets a run that starts `outside` before the bound and settles `cover` beyond it."""
+    values = (low, high, inward, settle, cover, outside)
+    if any(math.isnan(value) for value in values) or inward not in (1, -1) or not low < high:
+        raise DetectorError(f"no aim from {values}")
+    if not settle > 0 or not cover > 0 or not outside >= 0:
+        raise DetectorError(f"no aim from {values}")
+    if math.isfinite(low) and math.isfinite(high):
+        middle, half = 0.5 * (low + high), 0.5 * (high - low)
+        outer = low if inward > 0 else high
+        return outer - inward * outside, middle + inward * max(settle, half + outside)
+    if math.isfinite(low):
+        return low - outside, low + cover
+    if math.isfinite(high):
+        return high + outside, high - cover
+    raise DetectorError("the flip share is bounded on neither side")
+
+
 # Window edges
 
 def edge_delay(delay, settled_share, threshold_share, slope):

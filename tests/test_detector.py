@@ -285,3 +285,36 @@ def test_settling_fails_on_garbled_input():
         detector.settling([0.4, 0.42, 0.43], [0.09, 0.088])
     with pytest.raises(DetectorError):
         detector.settling([0.4, float("nan"), 0.43], [0.09, 0.088, 0.087])
+
+
+# Aim of a repeated run
+
+def test_aim_shares_crosses_a_bracket_from_outside():
+    # fine_lo: the window lies above the flip, so the run starts below the bracket and settles above
+    start, target = detector.aim_shares(0.36, 0.38, 1, 0.013, 0.06)
+    assert start == pytest.approx(0.355)
+    assert target == pytest.approx(0.385)
+    # fine_hi: the other way round
+    start, target = detector.aim_shares(0.68, 0.70, -1, 0.013, 0.06)
+    assert start == pytest.approx(0.705)
+    assert target == pytest.approx(0.675)
+    # a wide bracket settles past its inner end
+    _, target = detector.aim_shares(0.30, 0.40, 1, 0.013, 0.06)
+    assert target == pytest.approx(0.405)
+
+
+def test_aim_shares_steps_past_a_one_sided_bound():
+    assert detector.aim_shares(0.318, math.inf, -1, 0.013, 0.06) == pytest.approx((0.313, 0.378))
+    assert detector.aim_shares(-math.inf, 0.6734, -1, 0.013, 0.06) == pytest.approx((0.6784, 0.6134))
+    assert detector.aim_shares(-math.inf, 0.6734, 1, 0.013, 0.06) == pytest.approx((0.6784, 0.6134))
+
+
+def test_aim_shares_fails_on_garbled_input():
+    with pytest.raises(DetectorError):
+        detector.aim_shares(-math.inf, math.inf, 1, 0.013, 0.06)
+    with pytest.raises(DetectorError):
+        detector.aim_shares(0.4, 0.3, 1, 0.013, 0.06)
+    with pytest.raises(DetectorError):
+        detector.aim_shares(0.3, 0.4, 0, 0.013, 0.06)
+    with pytest.raises(DetectorError):
+        detector.aim_shares(float("nan"), 0.4, 1, 0.013, 0.06)
