@@ -37,3 +37,5 @@ fine_lo flips near a sampled window share of 0.42 and fine_hi near 0.69 for seed
 Run tt_e (typical) gave no figure: fine_lo of seed_03 at 45 % was not pinned in five runs, flip share between 0.4247 and 0.4641. The repeated runs were meant to start just below 0.4247, but each started from vfilt about 4 mV above its settled level and the window share had already reached 0.464 to 0.466 at the first sampled cycle, inside the bracket, so every run read the same decisions. Across the runs of tt_e, vfilt loses about 3.5 mV in the first cycle beyond its settling (seed_03's first run: started 28 mV above its level, 11.5 mV of share equivalent left at cycle 1; its second: started 4.2 mV above, 0.4 mV left). The aim takes the start offset at its face value, which holds for the large first-run offsets and fails for the small offsets of repeated runs.
 
 The fix not yet made is to aim the share at the first sampled cycle rather than the start level, with the offset that reaches it fitted from the bench's own runs (start offset against share offset at cycle 1). Until then the bench gives no figure at any corner. ss_0p665v_125c and ff_0p735v_m40c were not run with this version.
+
+The bench is not in the signoff configuration yet, since it gives no figure and its cost is past what CI can carry, so row lock_phase stays on the pending list.
