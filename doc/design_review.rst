@@ -25,7 +25,8 @@ is named as such, and the part stands on ``signoff/pending``.
        The fine amplifier compares against a replica mixer and filter fed with fb against a high input,
        which sits at d = 0.5 exactly.
      - Bench ``loop`` prints ``settled_delay_ns`` and ``delay_from_quadrature_ns`` (quadrature is
-       1.0 ns). The detector bench and row ``lock_phase`` are not built yet.
+       1.0 ns). Bench ``detector`` (``benches/detector.py``) runs but its search does not converge
+       yet, so row ``lock_phase`` has no figure (``doc/failures/detector-bench-step-and-search.md``).
    * - 2
      - Band width and loop bandwidth came from one gain, so at 14 MHz a band is 4.6 % wide and at 7 MHz
        a linear DAC leaves 24 % overlap. Code 0 at 4.8 GHz left too little margin against the resistor
@@ -89,8 +90,9 @@ is named as such, and the part stands on ``signoff/pending``.
    * - 9
      - A window comparator sampled on ref sees the ripple peak, which costs about 0.06 ns of phase.
      - minor
-     - Carried in the phase budget.
-     - Detector bench, not built yet.
+     - Carried in the phase budget. Runs of the detector bench at typical show the flags flipping at
+       a sampled share near 0.42 and 0.69 against 0.37 and 0.63 with static inputs (seed_01).
+     - Bench ``detector``, no figure yet (``doc/failures/detector-bench-step-and-search.md``)
    * - 10
      - The duty loop pushes the live port clock about 2 % either side of 50 % each time it looks for the
        two flip codes, and the bench judges only the final midpoint.
@@ -118,7 +120,8 @@ is named as such, and the part stands on ``signoff/pending``.
      - serious
      - Run the detector bench over fixed mismatch seeds, budget reference duty and mismatch explicitly,
        and raise the lowest gain.
-     - Detector bench over seeds, not built yet; the rule is on ``signoff/pending``.
+     - Bench ``detector`` over the 12 seeds of ``lecuro/mismatch.py``, no figure yet; row
+       ``lock_phase`` is on ``signoff/pending``.
    * - 13
      - The replica mixer compares fb with a constant high, so its output is a 250 MHz square wave, and a
        replica filter with the main 20 MHz pole leaves a 250 MHz spur near -26 dBc.
@@ -152,15 +155,15 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
        its gate already drives whenever the stack is off, so none fights a driver. They are in the counter
        (18), the mixer and its replica and dummy (12), tspc2 (14), wincmp (4), the dcc (bit inverters and
        12 keepers) and the dutydet tail (1), and the cdac's segment decode pulls every output up or down.
-       Still open: ss, -40 °C, code 63 with search set and clear. Its cause is a fold on ngspice's
-       gmin-stepping path, where the cdac runs several times its current into wincmp and the latch
-       half-sets against its one-fin precharge devices (see the failure note on the core's operating
-       point at cold). Four-fin precharge with a larger clock inverter passed every case, but the loop
-       bench's open-loop runs at ff then stopped on trapezoidal ringing at node ref, so the change waits
-       for the loop bench's integration to be settled at every corner (on ``signoff/pending``).
+       The last cases (ss, -40 °C, code 63) came from a fold on ngspice's gmin-stepping path, where the
+       cdac runs several times its current into wincmp and the latch half-sets against its one-fin
+       precharge devices (see the failure note on the core's operating point at cold). wincmp's p and q
+       precharge devices are now 4 fins on a 6/4-fin clock inverter, with 4 fF on each flag output
+       (case M6).
      - Bench ``opcheck`` at -40 °C at every corner (``make opcheck``): 0 of 10 cases fail at tt (run ``l1b_tt``) and ff (``l1b_ff``), 2 of 10
        at ss (``l1b_ss``), against 7 of 30 before the keepers (``l1_base_*``); ``doc/runs/opcheck.md``.
-       With the wincmp change, 0 of 30 (scratch runs of ``make opcheck``, schematic)
+       With wincmp's loaded flags, wider precharge and the window changes of case M2, 0 of 30 cases
+       fail (bench ``opcheck`` at -40 °C at every corner, ``doc/runs/opcheck.md``).
    * - L2
      - The bands missed the temperature ends. Code 0 ran at 6.61 GHz at ff, 125 °C and code 63 at
        7.73 GHz at ss, -40 °C, and a fixed code moved +23 % from 25 to 125 °C at tt.
@@ -175,15 +178,17 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - serious
      - The fineamp was redesigned: flipped followers set x - 0.5 as a resistor ratio times
        (vrep - vfilt)/vrep, both tail drains sit on low diodes and the ifine side is mirrored out to
-       ictl. g runs from 0.89 to 1.29 over every corner, -40 to 125 °C and tails of 5 to 40 µA.
+       ictl. The share curve was widened and the ifine mirrors self-cascoded (case M2), so g is now
+       measured at x = 0.37, 0.5 and 0.63 for both the ring's share and wincmp's share.
      - Bench ``gain``, rows ``fine_gain_least`` and ``fine_gain_most`` at -40 and 125 °C at every
-       corner
+       corner; ``make window`` adds 25 °C (``doc/runs/window.md``)
    * - L4
      - At tt the loop settles 1.008 ns after ref at 45 % duty and 1.213 ns at 55 %.
      - serious
      - The detector bench runs at 45 and 55 % and takes the worst.
-     - Bench ``detector``, not built yet (on ``signoff/pending``). The gain bench shows the window share
-       at quadrature already at 0.52 to 0.61 at 45 % duty, which the detector bench must budget.
+     - Bench ``detector`` runs both duties but gives no figure yet (row ``lock_phase`` on
+       ``signoff/pending``). In its runs at typical each edge at 55 % duty sits about 0.2 ns after the
+       same edge at 45 % (seed_01). The gain bench now measures the centre with a 50 % reference.
    * - L5
      - The loop bench's start codes were typed in per corner, and at ff the typed code locked 0.22 ns
        from quadrature.
@@ -327,8 +332,18 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
      - The window centre sits 0.04 to 0.14 ns early of quadrature, and g at x = 0.37 falls to 0.57 to
        0.69 at 125 °C.
      - serious
-     - Centre the window over temperature and widen the share curve. Not built yet.
-     - Bench ``detector``, not built yet; gain bench at three window positions
+     - The mixer's high level comes from NMOS followers on both polarities, the follower bias is a
+       quarter of the source current with two-device followers and 8-fin shunts, so the share curve
+       ends near 0.125 and 0.875, and the ifine mirrors are self-cascoded
+       (``doc/failures/mixer-high-level-mismatch.md``, ``fineamp-share-curve-edges.md``,
+       ``fineamp-fold-mirror.md``). With a 50 % reference wincmp's share crosses 0.5 within 0.001 ns
+       of quadrature at every corner and at -40, 25 and 125 °C. The ring's share crosses it up to
+       0.061 ns early (ff, 125 °C, 5 µA tail; 0.044 ns at tt), which moves the ring's current at a
+       given phase and not the window edges. g is 0.96 to 1.26 at x = 0.37, 0.5 and 0.63 for both
+       shares. The locked phase at the edges waits for bench ``detector``.
+     - ``make window`` (bench gain at every corner at -40, 25 and 125 °C, ``doc/runs/window.md``,
+       schematic); rows ``fine_gain_least`` and ``fine_gain_most``; bench ``detector`` gives no figure
+       yet
    * - M3
      - A larger α costs phase margin at ff, -40 °C, where g is 1.34.
      - serious
@@ -349,8 +364,15 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
    * - M5
      - The phase budget left 0.06 ns for mismatch, less than one 8-fin mirror pair in wincmp takes.
      - serious
-     - Output mirrors sized for σ(δx) of 0.012 or less. Not built yet.
-     - Bench ``detector`` over 12 seeds, not built yet
+     - Output mirrors sized for σ(δx) of 0.012 or less. Not met. Over the 12 seeds wincmp's edges
+       spread by σ 0.050 and 0.066 as drawn, 0.039 and 0.055 of it from the input mirrors and 0.011 to
+       0.013 from the latch pairs, and the fineamp's window copies add σ 0.019. Three sizings were
+       tried (``doc/failures/wincmp-mirror-mismatch.md``). The best, stacks of eight 16 to 48-fin
+       devices, gave about 0.017 and 0.015 together at tt, 25 °C, but its gain run at ff put the ring
+       share's centre 0.059 ns early and bench bands found no operating point with it at -40 °C, so
+       the cells stay as drawn (on ``signoff/pending``).
+     - ``benches/aid/wincmp_mismatch.py`` and ``benches/aid/fineamp_mismatch.py`` by hand at tt,
+       25 °C (schematic); bench ``detector`` runs but gives no figure yet
    * - M6
      - A whole-core run at ff, -40 °C stops or not with its start level, at node ref.
      - serious
@@ -360,11 +382,13 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        flag now carries 4 fF for the controller's input and route, and the p and q precharge devices
        and clock inverter are wider (``doc/failures/wincmp-flag-output-load.md``). Over 16 scan decks
        and 34 open-loop decks (codes 16 to 32 from both first levels) that stopped 8 and 8 times
-       before, none stopped after. Closed at ff; bench ``fullloop`` itself still leaves the flags
-       unloaded and was not rerun.
-     - Open-loop runs at ff, codes 16 to 32 from 73.5 and 102.9 mV, 34 of 34 to the end (scratch runs
-       beside bench ``fullloop``, schematic); bench ``loop`` at ff locked (run ``loop_ff`` on the
-       changed cell); make opcheck on the tree of eb5f545 (``doc/runs/opcheck.md``)
+       before, none stopped after. The loop and whole-loop benches now load fb, both flags and
+       duty_hi with the controller's input pins and ref with its wire
+       (``doc/failures/loop-settling-operating-point.md``).
+     - Open-loop runs of bench ``fullloop`` at ff, codes 16 to 32 from 73.5 and 102.9 mV, with the
+       window changes of case M2: 34 of 34 to the end, 66 to 90 CPU s each (scratch runs, schematic);
+       bench ``loop`` at ff locked; bench ``opcheck`` at -40 °C, 0 of 30 cases fail
+       (``doc/runs/opcheck.md``)
    * - M7
      - CI has no margin for a machine that runs every deck 1.9 times slower: the whole transistor loop
        took 3,134 to 3,449 CPU s a corner there, against a 60-minute limit.

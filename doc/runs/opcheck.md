@@ -2,6 +2,6 @@ Operating point of the whole core at -40 C with search set and clear, schematic:
 
 | run | op_code0_search1 | op_code0_search0 | op_code21_search1 | op_code21_search0 | op_code40_search1 | op_code40_search0 | op_code48_search1 | op_code48_search0 | op_code63_search1 | op_code63_search0 | op_failures | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_0p735v_m40c_temp_-40.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 52.7 |
-| ss_0p665v_125c_temp_-40.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 1 | 54.8 |
-| tt_0p70v_25c_temp_-40.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 49.4 |
+| ff_0p735v_m40c_temp_-40.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 45.4 |
+| ss_0p665v_125c_temp_-40.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 40.5 |
+| tt_0p70v_25c_temp_-40.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 44.4 |
