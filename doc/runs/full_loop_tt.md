@@ -2,4 +2,4 @@ Whole loop on transistors at typical from a 20 degree phase error, schematic: ma
 
 | run | locked | settled_delay_ns | delay_from_quadrature_ns | worst_delay_move_ps | start_code | start_code_f_ghz | spur_250_dbc | spur_500_dbc | power_mw | port_duty_pct | longest_window_flag_cycles | lock_cpu_s | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1 | 1.0239 | 0.0239 | 0.080 | 39 | 7.9482 | -37.83 | -44.65 | 1.6380 | 48.67 | 4 | 1506.0 | 1977.7 |
+| tt_0p70v_25c | 1 | 0.9493 | -0.0507 | 0.113 | 39 | 7.9828 | -36.81 | -44.21 | 1.6420 | 48.67 | 0 | 1392.9 | 1671.0 |
