@@ -324,8 +324,8 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        and the steps miss the planned 1.45 % floor at the top of the last segment when hot, so the
        band map itself stays on ``signoff/pending`` (band_map). The cdac is still a generated
        schematic, because its segments differ in their unit fins. Closed for the band rows.
-     - Bench ``bands`` in the CI run of 5e6d519, schematic: every band row met at every corner and
-       both temperature ends, least overlap 40.1 % (ss, -40 °C, codes 48 to 49); ``make centres`` on
+     - Bench ``bands`` in the CI run of ab5139d, schematic: every band row met at every corner and
+       both temperature ends, least overlap 44.0 % (ss, -40 °C, codes 48 to 49); ``make centres`` on
        the tree of bb5c109 (``doc/runs/centres.md``): fastest code 0 5.17 GHz, slowest code 63
        9.43 GHz, range 2.84 at tt, 25 °C
    * - M2
@@ -352,15 +352,15 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        temperature. With the tail at a sixth of the coarse current the margin is short of 45° at ss,
        where the filter pole fits at 11.8 to 14.0 MHz
        (``doc/failures/phase-margin-slow-corner.md``). Open.
-     - Bench ``model`` in the CI run of 5e6d519, model: least margin 52.5° at tt, 41.7° at ss and 62.3° at
-       ff (25 °C, x = 0.5, ratio 24)
+     - Bench ``model`` in the CI run of ab5139d, model: least margin 51.8° at tt, 39.8° at ss and 62.6° at
+       ff (25 °C, x = 0.5, ratio 24), after the wider share curve raised g at ss to about 1.26
    * - M4
      - With the larger α, spur_250 at ff comes within 1 dB of the row at today's 234 MHz fineamp pole.
      - serious
      - An input RC of 36k and 50 fF put the pole at 113 MHz at ff, -40 °C, and spur_250 at ff came to
        -31.78 dBc with the tail at a fifth (run ``int5_loop_ff``, schematic). It went back with the tail,
        since α stays where it was, and the pole is 234 MHz again. Open until α is raised.
-     - Bench ``loop``, rows ``spur_250`` and ``spur_500`` in the CI run of 5e6d519: -30.30 and -37.01 dBc at ff
+     - Bench ``loop``, rows ``spur_250`` and ``spur_500`` in the CI run of ab5139d: -31.22 and -37.33 dBc at ff
    * - M5
      - The phase budget left 0.06 ns for mismatch, less than one 8-fin mirror pair in wincmp takes.
      - serious
@@ -404,7 +404,9 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        corner at tt, ss and ff (717 to 795 s in the CI run of ba0143f), against 1,757 to 1,978 s for
        bench ``fullloop``. The ff figure is over the 900 s aimed at and stands on ``signoff/pending``
        (loop_cpu). In the CI run of 5e6d519 the loop bench took 702 to 731 CPU s a corner, under the 900 s
-       aimed at, and the whole CI run 1,709 s of wall time. ``.ci/run`` prints each bench's CPU time and its wall time
+       aimed at, and the whole CI run 1,709 s of wall time. In the CI run of ab5139d, which shared the
+       machine with other simulations, it took 947 to 1,066 s and CI 2,289 s, so loop_cpu is on
+       ``signoff/pending`` again. ``.ci/run`` prints each bench's CPU time and its wall time
    * - M8
      - The model's duty detector takes its time constant from one 50 kΩ, 300 fF section, while dutydet
        has two sections of 25 kΩ and 150 fF.

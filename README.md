@@ -40,20 +40,20 @@ Every row of the specification and the project's own rows. Unless a row names an
 
 | Row | Limit | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c | Run |
 |---|---|---|---|---|---|
-| band_bottom | at most 5.8 GHz at -40 and 125 °C | 3.981, 4.203 GHz | 3.401, 3.480 GHz | 4.674, 5.090 GHz | bench bands, schematic (-40 °C, then 125 °C) |
-| band_top | at least 8.0 GHz at -40 and 125 °C | 12.051, 11.348 GHz | 10.259, 9.479 GHz | 13.999, 13.543 GHz | bench bands, as above |
-| band_width | at most 4.0 % | 2.870, 2.743 % | 2.864, 2.731 % | 2.967, 2.765 % | bench bands, as above |
-| band_overlap | at least 30 % | 40.70, 51.00 % | 40.08, 48.16 % | 45.86, 53.57 % | bench bands, as above: the least overlap of adjacent bands as a share of the step between their centres, at codes 48 to 49 in every run |
+| band_bottom | at most 5.8 GHz at -40 and 125 °C | 3.967, 4.173 GHz | 3.392, 3.459 GHz | 4.655, 5.052 GHz | bench bands, schematic (-40 °C, then 125 °C) |
+| band_top | at least 8.0 GHz at -40 and 125 °C | 12.051, 11.319 GHz | 10.262, 9.467 GHz | 13.978, 13.497 GHz | bench bands, as above |
+| band_width | at most 4.0 % | 2.888, 2.638 % | 2.896, 2.722 % | 2.823, 2.564 % | bench bands, as above |
+| band_overlap | at least 30 % | 46.45, 49.78 % | 43.96, 51.42 % | 44.75, 47.79 % | bench bands, as above: the least overlap of adjacent bands as a share of the step between their centres, least at codes 32 to 33 in most runs and at 48 to 49 at ss, -40 °C |
 | lock_phase | at most 0.6 ns | no figure | | | bench detector (`benches/detector.py`) runs over the 12 seeds at 45 and 55 % reference duty, but its search does not converge yet and it is not in the signoff configuration (`doc/failures/detector-bench-step-and-search.md`) |
 | lock_typical, lock | 1 | 1 | 1 | 1 | bench loop: both settling runs settled (behavioural ring and dividers, every other block schematic) and the ten-cycle run on transistors counted 32 ring cycles in every fb cycle with a correction of the right sign. The whole transistor loop locks at every corner too (bench fullloop, `doc/runs`) |
-| spur_250 | at most -28 dBc | -37.18 dBc | -46.66 dBc | -30.30 dBc | bench loop, ten-cycle run on transistors (schematic): ripple on ictl over the ten cycles with a straight line taken out, times the fitted ring gain. Whole transistor loop before the cdac's whole-fin steps: -37.83, -46.64 and -30.47 dBc at codes 39, 51 and 31 (bench fullloop) |
-| spur_500 | at most -28 dBc | -44.27 dBc | -53.96 dBc | -37.01 dBc | bench loop, ten-cycle run, as above. Whole transistor loop before the cdac's whole-fin steps: -44.65, -53.87 and -36.90 dBc |
-| power | under 14 mW | 1.644 mW | | | bench loop, ten-cycle run on transistors (schematic). Whole transistor loop before the cdac's whole-fin steps: 1.638 mW at code 39 |
-| agree_phase_step, agree_band_step | at most 20 % | 2.46 %, 9.19 % | 1.73 %, 2.97 % | 13.82 %, 14.13 % | bench loop: the model's settling time against the settling run's, after a 20° phase step and a one-band step |
+| spur_250 | at most -28 dBc | -36.63 dBc | -43.77 dBc | -31.22 dBc | bench loop, ten-cycle run on transistors (schematic): ripple on ictl over the ten cycles with a straight line taken out, times the fitted ring gain. Whole transistor loop at typical on this design (make loop): -36.81 dBc at code 39, and before the cdac's whole-fin steps -46.64 and -30.47 dBc at ss and ff (bench fullloop) |
+| spur_500 | at most -28 dBc | -44.30 dBc | -53.58 dBc | -37.33 dBc | bench loop, ten-cycle run, as above. Whole transistor loop: -44.21 dBc at typical on this design, and before the cdac's whole-fin steps -53.87 and -36.90 dBc at ss and ff |
+| power | under 14 mW | 1.642 mW | | | bench loop, ten-cycle run on transistors (schematic). Whole transistor loop at typical on this design: 1.642 mW at code 39 |
+| agree_phase_step, agree_band_step | at most 20 % | 2.17 %, 9.69 % | 4.58 %, 9.09 % | 14.07 %, 17.97 % | bench loop: the model's settling time against the settling run's, after a 20° phase step and a one-band step |
 | duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
-| cold_start | under 5 µs | 2.964 µs | 2.964 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
-| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.16 ps | 0, 2.22 ps | 0, 2.41 ps | bench model, as above |
+| cold_start | under 5 µs | 2.964 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
+| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.41 ps | 0, 2.22 ps | 0, 2.49 ps | bench model, as above |
 | logic_bench | 0 failures | 0 | | | bench logic, RTL through d_cosim around the model at the typical fits in `tests/cases` |
 | logic_reset | 0 unknowns | 0 | | | bench logic, Icarus reset test |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | | bench flow |
@@ -61,7 +61,7 @@ Every row of the specification and the project's own rows. Unless a row names an
 | divide_32_fastest | 32 with a 14 GHz tap at about 40 % high | 32 | 32 | 32 | bench divider, schematic |
 | divide_after_ratio_change | 24 after ratio 1 to 0 | 24 | 24 | 24 | bench divider, schematic |
 | divide_32_top, divide_after_ratio_change_top | 32 and 24 with an 18 GHz tap, ff at 125 °C | | | 32, 24 | bench divider at ff with temp = 125, schematic |
-| fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.041 to 1.240 (-40 °C), 0.923 to 1.075 (125 °C) | 0.999 to 1.204, 0.887 to 1.038 | 1.083 to 1.286, 0.964 to 1.124 | bench gain, schematic, tails of 5, 14 and 40 µA |
+| fine_gain_least, fine_gain_most | g from 0.8 to 1.3 at -40 and 125 °C | 1.057 to 1.218 (-40 °C), 0.962 to 1.151 (125 °C) | 1.024 to 1.230, 0.961 to 1.172 | 1.061 to 1.212, 0.959 to 1.138 | bench gain, schematic, tails of 5, 14 and 40 µA, at x = 0.37, 0.5 and 0.63 for the ring's share and wincmp's share; `make window` adds 25 °C and the window centre, within 0.001 ns of quadrature at every corner and temperature (`doc/runs/window.md`) |
 | dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
 
 The whole transistor loop takes over 30 CPU minutes a corner (1,757 to 1,978 s in bench `fullloop`), so bench `loop` runs the specification's two runs in its place at every corner. It first fits what those runs need, at the corner's own temperature: the detector curve and the replica's settled level, the cdac currents at every fourth code and then at every code near 8 GHz, the ring's frequency against its input current (the ring alone, with tspc2 and dcc as loads) and the fine share and fineamp pole at the codes it uses. The code nearest 8 GHz and the lock point at each code follow from these fits: code 39 at tt, 52 at ss and 30 at ff.
@@ -74,9 +74,9 @@ Bench `fullloop` keeps the whole transistor lock: open-loop band search with sea
 
 Bench `bands` measures the 64 coarse bands at both edges of the fine window, at every corner at -40 and 125 °C. The edges are where wincmp flips: a scan of the filter level, one step a reference cycle with wincmp clocked by ref at code 31, gives the fine share of each edge (to ±0.0025), and sweeps at codes 0, 31, 63 and the code nearest 8 GHz carry those shares to every code. The ring's input current at each code and edge comes from operating points of bias, cdac, fineamp and ring, and its frequency from a fit through transients of seven free rings loaded by tspc2 and dcc. Four direct transients through the whole chain check the method in the same run, and it read 0.1 to 0.6 % low. The centre of a band is the middle of its edges, and the overlap of adjacent bands is (f_high(k) - f_low(k+1)) / (f_centre(k+1) - f_centre(k)). In the CI run every band row was met at every corner and both temperature ends, with the least overlap 40.1 % (ss, -40 °C, codes 48 to 49). The cdac steps by a unit of whole fins in each segment, at most 2.4 % of its base, so the steps between band centres are 1.41 to 1.98 % cold and 1.32 to 1.78 % hot; before, a rounded 8-fin step at codes 9 to 10 and segment starts of 2.6 % of the current left 24.5 to 28 % overlap cold (`doc/failures/band-overlap-cold-segment-steps.md`). The scan integrates with first-order gear, which runs through a stop at ff, -40 °C that trapezoidal and second-order gear integration met at a slow decision (`doc/failures/bands-scan-ff-cold.md`). α at the codes of the three ratios is 0.087 to 0.106. The tuning curves are in `doc/plots/tuning_curves.png` and the table in `doc/runs/bands.md`, both from the CI run. Raising α with a tail of a fifth of the coarse current parted the model's band step from the transistors' at ff (`doc/failures/fifth-tail-model-agreement-ff.md`), so the tail stays a sixth (band_map on `signoff/pending`). `make centres` checks coverage with the band centres at codes 0 and 63 at every corner at -40, 25 and 125 °C (`doc/runs/centres.md`): the fastest code 0 is 5.17 GHz (ff, 125 °C) and the slowest code 63 is 9.43 GHz (ss, 125 °C), and the range f(63)/f(0) is 2.84 at tt, 25 °C.
 
-The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt and at ss. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt and ss two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop stepped twice at tt (leaving code 40 and coming back), three times at ss (codes 49 to 52) and once at ff (30 to 29), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.16 ps at tt, 2.22 ps at ss and 2.41 ps at ff (the largest step taken was 2.12 ps at tt, 1.92 ps at ss and 2.41 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The bench prints the phase margin, 90° less the phase of the fitted filter and fineamp poles at f_c, at each temperature end, window position and ratio: at least 52.5° at tt, 41.7° at ss and 62.3° at ff in the CI run, so ss is short of the plan's 45° (phase_margin on `signoff/pending`). The fitted loop bandwidth at the window centre is 9.9 MHz at tt, 25 °C, and falls to 6.8 to 7.5 MHz at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 619 to 708 CPU s a corner (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
+The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ss and ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop stepped twice at tt (leaving code 40 and coming back), three times at ss (codes 49 to 52) and once at ff (30 to 29), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.41 ps at tt, 2.22 ps at ss and 2.49 ps at ff (the largest step taken was 2.41 ps at tt, 1.88 ps at ss and 2.49 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The bench prints the phase margin, 90° less the phase of the fitted filter and fineamp poles at f_c, at each temperature end, window position and ratio: at least 51.8° at tt, 39.8° at ss and 62.6° at ff in the CI run, so ss is short of the plan's 45° (phase_margin on `signoff/pending`); the wider share curve raised g at ss to about 1.26, and with it α·g to 0.137. The fitted loop bandwidth at the window centre is 10.3 MHz at tt, 25 °C, and falls to 7.4 to 8.7 MHz across the window at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 797 to 1,078 CPU s a corner (619 to 708 s in the CI run before, with the machine to itself) (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
-The CI run of this tree (5e6d519; the commit after it changes only documents and records) on a clean clone with an empty HOME exited 0 in 1,709 s on 8 cores: 242 tests passed, and `signoff run` ended SIGNOFF OPEN with 25 of 32 spec items passed, the logic fault and the counter fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 156 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 702 to 731 s a corner, model 619 to 708 s, bands 262 to 381 s a corner and temperature, dutydet 183 to 252 s, gain 117 to 121 s, logic 52 s, divider 41 to 44 s. The model bench is aimed at under 480 s a corner and the bands bench at under 300 s, and neither is there yet (faults and bands_cpu on `signoff/pending`).
+The CI run of ab5139d (the commits after it change only documents and records) on a clean clone with an empty HOME exited 0 in 2,289 s on 8 cores: 285 tests passed, and `signoff run` ended SIGNOFF OPEN with 25 of 32 spec items passed, the logic fault and the counter fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The whole run used 214 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 947 to 1,066 s a corner, model 797 to 1,078 s, bands 320 to 469 s a corner and temperature, dutydet 259 to 378 s, gain 187 to 218 s, logic 62 s, divider 50 to 57 s. A whole-loop run and other simulations shared the machine during this CI run, and the model bench, whose decks did not change, took 13 to 52 % more CPU than in the run before (619 to 708 s), so every bench's CPU time is inflated by about that much. Even so the loop bench's time is over the 900 s aimed at, and the model bench is aimed at under 480 s a corner and the bands bench at under 300 s (loop_cpu, faults and bands_cpu on `signoff/pending`).
 
 ## Running it
 
