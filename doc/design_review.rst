@@ -350,7 +350,7 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
      - The model bench prints the phase margin (90° less the phase of the fitted filter and fineamp
        poles at f_c) at each temperature end and window position, from fineamp poles fitted at each
        temperature. With the tail at a sixth of the coarse current the margin is short of 45° at ss,
-       where the filter pole fits at 11.8 to 14.0 MHz
+       where the filter pole fits at 9.8 to 12.3 MHz
        (``doc/failures/phase-margin-slow-corner.md``). Open.
      - Bench ``model`` in the CI run of ab5139d, model: least margin 51.8° at tt, 39.8° at ss and 62.6° at
        ff (25 °C, x = 0.5, ratio 24), after the wider share curve raised g at ss to about 1.26
