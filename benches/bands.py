@@ -44,12 +44,9 @@ LEVEL_RAMP = 20e-12
 SAMPLE_BEFORE = 50e-12
 READ_AFTER = 1.5e-9
 # ngspice stops with "timestep too small" during the decision when its step is allowed past
-# 5 ps there, and a 5 ps limit everywhere took 23 ms a step, so ref is a pwl with a corner every
-# DENSE_STEP through each decision and precharge, and the step is free up to SCAN_STEP_MAX between.
+# 5 ps there, and a 5 ps limit everywhere took 23 ms a step, so ref is a pwl with dense corners
+# through each decision and precharge (fit.dense_clock), and the step is free up to SCAN_STEP_MAX between.
 SCAN_STEP_MAX = 40e-12
-DENSE_STEP = 4e-12
-DENSE_AFTER_RISE = 400e-12
-DENSE_AFTER_FALL = 120e-12
 
 # Ring frequency against input current
 RING_POINTS = 7
@@ -149,17 +146,8 @@ def one_code_deck(corner, vbp, code, span, clock):
 
 def ref_source(cycles, vdd):
     """ref at REF_DUTY behind 200 ohm, as a pwl whose flat parts carry dense corners after each edge."""
-    def edge(start, low, high, after):
-        ramp = int(round(REF_EDGE / DENSE_STEP))
-        return ([(start - DENSE_STEP, low)] + [(start + k * DENSE_STEP, low + (high - low) * k / ramp) for k in range(ramp)]
-                + [(start + REF_EDGE + k * DENSE_STEP, high) for k in range(int(after / DENSE_STEP) + 1)])
-
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        rise = FIRST_EDGE + cycle * PERIOD - REF_EDGE / 2
-        points += edge(rise, 0.0, vdd, DENSE_AFTER_RISE) + edge(rise + REF_DUTY * PERIOD, vdd, 0.0, DENSE_AFTER_FALL)
-    pairs = [f"{time:.5e} {level:.4f}" for time, level in points]
-    wave = "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+    starts = [FIRST_EDGE + cycle * PERIOD - REF_EDGE / 2 for cycle in range(cycles)]
+    wave = fit.dense_clock(starts, REF_DUTY * PERIOD, vdd)
     return f"vref refsrc 0 pwl {wave}\nrref refsrc ref {{200*rscale}}\ncw_ref ref 0 {{cwire}}\n"
 
 

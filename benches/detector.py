@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Locked phase at both window edges: refbuf and the counter's output stage into mixer, filter,
-fineamp and wincmp, over 12 mismatch seeds at 45 and 55 % reference duty."""
+"""Locked phase at both window edges over 12 mismatch seeds at 45 and 55 % reference duty, composed
+from three short parts of the chain and corrected by whole-chain runs on the worst seed."""
 
+import argparse
 import resource
 import sys
 import threading
@@ -12,98 +13,126 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "cells"))
+import gain  # noqa: E402
 from lecuro import detector, fit, measure, mismatch  # noqa: E402
 
 PERIOD = fit.REF_PERIOD
 EDGE = fit.REF_EDGE
-QUADRATURE = detector.QUADRATURE
 DUTIES = (0.45, 0.55)
-SIDES = ("lo", "hi")
-# Mid-range code, in use at every corner (near 7 GHz at typical)
-CODE = 32
+SIDES = detector.SIDES
+# wincmp's static thresholds, where each seed's scan starts
+WINDOW = dict(zip(SIDES, fit.WINDOW))
+# Both clocks are low until ref's first edge, so the mixer's output sits high and charges the filter.
+# A first edge 1 ns in put 3.4 mV more on vfilt than its settling carried (tt, schematic), so it
+# comes as soon as ref's ramp allows.
 FIRST_EDGE = 0.1e-9
-STEP = 1e-12
-# ngspice stops with "timestep too small" at node ref in the first reference edges when its step may
-# grow to 10 ps or more, at every corner, and at ff even at 5 ps. A run that stops is run again at the
-# next limit. A limit that has stopped STOPS runs is not tried again, since each stop costs the
-# operating point and the first edges.
-MAX_STEPS = (5e-12, 3e-12, 2e-12)
-STOPS = 3
+WORKERS = 2
+UNDRAWN = "undrawn"
 
-# Each cycle's window share is sampled at the middle of the reference edge, and the flags are read
-# late in the cycle, after wincmp has set them on that edge.
-SAMPLE_AFTER = EDGE / 2
-READ_AFTER = 3.5e-9
+# Tail and coarse current from PMOS mirrors as in the gain bench, at its middle tail
+TAIL = 14e-6
 
-# Replica level: single-cycle averages 5 cycles apart at the end of the run
-REPLICA_CYCLES = 16
-REPLICA_SPACING = 5
+# Level runs: refbuf and the counter's output stage into the mixer and filter, which the fineamp
+# loads. The fineamp's outputs go into the input devices of the ring and of wincmp, which hold
+# their DC levels, so that a cycle costs half as much as with both cells. The cells without mismatch
+# give the shape of the level against delay; each seed adds its own offset from one run at each
+# duty near the window centre. The settled level is Aitken's extrapolation of three cycle averages,
+# and the replica's from averages REPLICA_SPACING cycles apart in each seed's first run.
+# The mixer share folds 0.1 ns inside each end of the half period at 45 % duty, and 0.2 ns at 55 %,
+# so the level runs span what lies between.
+LEVEL_DELAYS = {0.45: (0.15e-9, 0.47e-9, 0.79e-9, 1.11e-9, 1.43e-9, 1.75e-9),
+                0.55: (0.25e-9, 0.57e-9, 0.89e-9, 1.21e-9, 1.53e-9, 1.85e-9)}
+CENTRE_DELAY = {0.45: 0.9e-9, 0.55: 1.1e-9}
+LEVEL_CYCLES = 5
+SEED_CYCLES = 4
+REPLICA_CYCLES = {UNDRAWN: 16, "seed": 9}
+REPLICA_SPACING = {UNDRAWN: 5, "seed": 3}
 REPLICA_START = 0.08
+# vfilt - vrep before any run: falling 80 mV a nanosecond, through zero at the window centre
+LEVEL_SLOPE = -80e6
 
-# Edge runs. A run holds one delay and starts the filter off its settled level, on the far side of
-# the flag's threshold, so the flag flips on the way. It gives the window share at which the flag
-# flipped (between two decisions) and, from its last three cycles by Aitken's extrapolation, the
-# share at which the run settles. The edge is where the settled share meets the flip share, found by
-# linear extrapolation from the run's delay. This assumes that
-# - the settled share rises linearly with the delay over REACH, at the same slope for every seed
-#   (the slope is measured on seed_01 from two runs about its edge),
-# - the flip share is the same for a share moving by a few hundredths a cycle as for a settled one,
-# - the filter settles like one pole after its first cycle, which is left out because the mixer
-#   starts it from its operating point rather than on its ripple.
-# The seeds differ by up to 0.13 in the settled share at one delay and by 0.07 in the flip share
-# (together 0.25 ns of delay), so each seed's first run at a low edge lies MARGIN inside the mean edge
-# so far and starts far outside it (FIRST_KICK, with FIRST_CYCLES), so that the flag flips within the
-# run over that whole range. Its high edge is then aimed from the mean high edge shifted as its low
-# edge is. A run is repeated, aimed afresh with a start offset to suit, when the flip is not bracketed
-# to within WIDTH of delay or the extrapolation reaches further than REACH.
-CYCLES = 4
-FIRST_CYCLES = {"lo": 8, "hi": 6}
-FIRST_KICK = {"lo": 30e-3, "hi": 20e-3}
-TRIES = 5
-REACH = 100e-12
-WIDTH = 20e-12
-MARGIN = 50e-12
-# A run that repeats an edge settles this far inside it, or COVER of share past a one-sided bound
-AIM = 20e-12
-COVER = 0.06
-# seed_01's slope runs, either side of its first estimate of the edge
-SLOPE_STEP = 25e-12
-# The smallest and largest start offset of the filter
-KICK_RANGE = (1e-3, 20e-3)
-# Spread assumed for a flip share bounded on one side only
-SHARE_SPREAD = 0.01
-# Flip shares aimed at when seed_01's flag has not flipped yet (schematic at typical)
-FLIP_PRIOR = {"lo": 0.41, "hi": 0.69}
-# Priors for seed_01 (schematic at typical): window centre 0.975 ns at 45 % duty and 1.175 ns at
-# 55 %, edges 0.2 ns either side of it, the settled share rising 0.65 a nanosecond of delay, vfilt
-# at vrep 0.06 ns before the centre and falling 84 mV a nanosecond, the share falling 10 a volt of
-# vfilt and the filter settling to 0.68 of its distance a cycle
-CENTRE_PRIOR = {0.45: 0.975e-9, 0.55: 1.175e-9}
-EDGE_PRIOR = 0.2e-9
-SLOPE_PRIOR = 0.65e9
-LEVEL_ZERO = {0.45: 0.915e-9, 0.55: 1.115e-9}
-LEVEL_PRIOR = -84e6
-SHARE_PER_VOLT_PRIOR = -10.0
-RATIO_PRIOR = 0.68
-# Largest drift of vrep over a run from the replica level it starts at
-VREP_DRIFT = 0.3e-3
-# Direct check of the worst edge: runs this far either side of it
-CHECK_OFFSET = 20e-12
-CHECK_CYCLES = 4
+# Share sweep: fineamp on its real loads, wincmp held in precharge, vfilt swept about vrep
+SWEEP_SPAN = 0.08
+SWEEP_STEP = 0.5e-3
+
+# Flip scans: wincmp clocked by ref while vfilt steps once a cycle, LEVEL_MOVE after each decision.
+# The levels lie about each edge's static threshold, closest near it, and a scan whose bracket is
+# wider than FINE_HALF is followed by one across that bracket (or past its end, where every decision
+# fell on one side). A stop with ngspice's Newton iterations after an altered source ruled out a
+# search that moves the level from the decisions within one run.
+LADDER = (0.0, 1.5e-3, 3e-3, 5e-3, 8e-3, 13e-3)
+FINE_HALF = 0.8e-3
+FINE_POINTS = 5
+SCANS = 3
+LEVEL_MOVE = 0.6e-9
+LEVEL_RAMP = 20e-12
+SAMPLE_BEFORE = 50e-12
+WARM = 1
+
+# Whole-chain runs: the chain started settled at one delay, the flags read after its last decision.
+# Bisection to 10 ps from the composed edge, stepping out 20 ps at first.
+CHAIN_CYCLES = 3
+READ_AFTER = 1.5e-9
+RESOLUTION = 10e-12
+FIRST_STEP = 20e-12
+REACH = 0.4e-9
+SHIFT_BUDGET = 0.06e-9
+
+# Largest step between clock edges. ngspice stops with "timestep too small" at node ref while
+# wincmp decides unless ref's pwl keeps corners 4 ps apart for 400 ps after it rises, growing by at
+# most about 10 % a corner; elsewhere each gap may triple, which cut a level run's CPU to a third
+# with the same cycle averages to 0.3 uV (tt, schematic). A run that stops runs again with ref's
+# corners evenly spaced, then with gear of first order, which the bands bench's scan needed at ff.
+MAX_STEP = 40e-12
+SETTLED = 3.0
+ATTEMPTS = ((1.1, "method=trap"), (1.0, "method=trap"), (1.0, "method=gear maxord=1"))
 
 
-LIMIT = "MAXSTEP"
+# Device groups of make offsets, each drawn alone over the seeds. A group's parts run with its draw,
+# and the parts that it can't move come from the cells without mismatch: the level from refbuf, the
+# counter's output stage, mixer and filter, the share from the fineamp, the flips from wincmp.
+FINEAMP_GROUPS = {
+    "fineamp_sources": "20|21|24|25",
+    "fineamp_followers": "22|23",
+    "fineamp_diodes": "32|33|34",
+    "fineamp_mirrors": "26|27|28|29",
+    "fineamp_window": "37|38",
+}
+WINCMP_GROUPS = {"wincmp_mirrors": "1|2|7|8|33|34", "wincmp_latches": "11|12|13|14|37|38|39|40"}
+
+
+def device_numbers(numbers):
+    return f"N?M({numbers})[a-z]?"
+
+
+def other_devices(groups):
+    return f"(?!{device_numbers('|'.join(groups.values()))}$).*"
+
+
+GROUPS = {
+    "mixer": ["mixer/.*"],
+    "front": ["refbuf/.*", "counter/.*", "filter/.*"],
+    **{name: [f"fineamp/{device_numbers(numbers)}"] for name, numbers in FINEAMP_GROUPS.items()},
+    "fineamp_rest": [f"fineamp/{other_devices(FINEAMP_GROUPS)}"],
+    **{name: [f"wincmp/{device_numbers(numbers)}"] for name, numbers in WINCMP_GROUPS.items()},
+    "wincmp_rest": [f"wincmp/{other_devices(WINCMP_GROUPS)}"],
+    "whole": ["mixer/.*", "refbuf/.*", "counter/.*", "filter/.*", "fineamp/.*", "wincmp/.*"],
+}
+LEVEL_CELLS = ("mixer", "refbuf", "counter", "filter")
 
 
 class BenchError(RuntimeError):
-    """A run or a search that can't give a figure."""
+    """A run or a composition that can't give a figure."""
 
+
+# Decks
 
 def fb_stage(text):
     """The counter's last two inverters (t to fbd to fb) as a subcircuit of their own, with the
     devices' mismatch draws as the counter carries them."""
-    lines, inside, body = text.splitlines(), False, []
-    for line in lines:
+    inside, body = False, []
+    for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
@@ -122,10 +151,21 @@ def fb_stage(text):
     return "\n".join([".subckt detector_fb_stage t fb vdd vss", *body, ".ends detector_fb_stage", ""])
 
 
-def clock(name, node, first, high):
-    """A clock from 0 V to vdd behind 200 ohm with 40 ps edges, rising at first + k PERIOD."""
-    return (f"v{name} {name}src 0 pulse(0 {{vdd}} {first:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})\n"
-            f"r{name} {name}src {node} {{200*rscale}}")
+def clock(name, node, first, high, cycles, vdd, growth):
+    """A clock behind 200 ohm whose rising edges are centred on first + k PERIOD."""
+    starts = [first + k * PERIOD - EDGE / 2 for k in range(cycles + 1)]
+    return (f"v{name} {name}src 0 pwl {fit.dense_clock(starts, high, vdd, growth=growth)}\n"
+            f"r{name} {name}src {node} {{200*rscale}}\n")
+
+
+def staircase(levels):
+    """pwl points holding levels[j] through the decision at FIRST_EDGE + j PERIOD."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        move = FIRST_EDGE + (index - 1) * PERIOD + LEVEL_MOVE
+        points += [(move, levels[index - 1]), (move + LEVEL_RAMP, levels[index])]
+    pairs = [f"{time:.6e} {level:.7e}" for time, level in points]
+    return "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
 
 
 def wincmp_precharged(prefix, vdd):
@@ -137,340 +177,350 @@ def wincmp_precharged(prefix, vdd):
     return " ".join(f"v({prefix}{node})={level:g}" for node, level in levels.items())
 
 
-SAVED = ["v(vfilt)", "v(vrep)", "v(fine_hi)", "v(fine_lo)", "i(vwa)", "i(vwb)", "i(vifine)", "i(vtail)"]
-WIRED = ("ref", "vbp", "vbn", "ictl", "itail", "a", "t", "fb", "x", "xr", "vfilt", "vrep", "wa", "wb",
-         "fine_hi", "fine_lo", "refb", "fbb", "hib", "lob")
-
-
-def deck(header, cells, vdd, duty, delay, vfilt, vrep, cycles, name):
-    high = duty * PERIOD - EDGE
-    fb_high = 0.5 * PERIOD - EDGE
-    stop = FIRST_EDGE + cycles * PERIOD
-    codes = "\n".join(f"vcode{bit} code{bit} 0 {{vdd*{(CODE >> bit) & 1}}}" for bit in range(6))
-    wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in WIRED)
-    return f"""* detector run {name}: ref at {100 * duty:g} % duty, fb {delay * 1e9:.4f} ns after it
+def head(title, header, cells):
+    return f"""* {title}
 .include {header}
 .include {cells}
-
+.param tail1={TAIL:.4g}
 vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vfast bias_fast 0 0
 vsearch search 0 0
 vringen ring_en 0 0
-{codes}
+"""
 
-* ref and fb behind 200 ohm with 40 ps edges
-{clock("ref", "ref", FIRST_EDGE, high)}
-{clock("fb", "t", FIRST_EDGE + delay, fb_high)}
 
-xrefbuf ref a vdd 0 refbuf
+FRONT = """xrefbuf ref a vdd 0 refbuf
 xfbstage t fb vdd 0 detector_fb_stage
 xmixer a fb x xr vdd 0 mixer
 xfilter x xr vfilt vrep vdd 0 filter
-xbias en bias_fast vbp vbn vdd 0 bias
-xcdac code5 code4 code3 code2 code1 code0 vbp ictl itail_out vdd 0 cdac
-vtail itail_out itail 0
-xfineamp vfilt vrep search itail ifine wa wb vdd 0 fineamp
-vifine ifine ictl 0
-vwa wa wa_in 0
-vwb wb wb_in 0
-xwincmp wa_in wb_in ref fine_hi fine_lo vdd 0 wincmp
-* the ring stopped: its input diode is the same as when it runs
-xring ictl ring_en out1 out2 out3 vdd 0 ring
-
-* next stages: dutydet's ref inverter, logic inputs on fb and both flags
-nrefb_p refb ref vdd vdd pmos_lvt l=20n nfin=3
-nrefb_n refb ref 0 0 nmos_lvt l=20n nfin=2
+* fb's next stage is the controller's input
 nfbb_p fbb fb vdd vdd pmos_lvt l=20n nfin=1
 nfbb_n fbb fb 0 0 nmos_lvt l=20n nfin=1
+"""
+
+FINEAMP = gain.SOURCES.format(n=1, ratio=gain.COARSE_RATIO) + """xfineamp vfilt vrep search itail1 ifine wa wb vdd 0 fineamp
+vifine ifine ictl1 0
+vwa wa wa_in 0
+vwb wb wb_in 0
+"""
+
+# The ring stopped (its input diode is the same as when it runs), wincmp on the window currents,
+# and the controller's inputs on both flags
+LOADS = """xring ictl1 ring_en out1 out2 out3 vdd 0 ring
+xwincmp wa_in wb_in CLOCK fine_hi fine_lo vdd 0 wincmp
 nhib_p hib fine_hi vdd vdd pmos_lvt l=20n nfin=1
 nhib_n hib fine_hi 0 0 nmos_lvt l=20n nfin=1
 nlob_p lob fine_lo vdd vdd pmos_lvt l=20n nfin=1
 nlob_n lob fine_lo 0 0 nmos_lvt l=20n nfin=1
-{wires}
+"""
 
-.ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}
-.ic {wincmp_precharged('xwincmp.', vdd)}
-.options method=trap
+# The input devices of the ring (its stacked 64-fin diode) and of wincmp (4-fin diodes)
+INPUT_LOADS = """nring_d1 ictl1 ictl1 ring_mid 0 nmos_slvt l=20n nfin=64
+nring_d2 ring_mid ictl1 0 0 nmos_slvt l=20n nfin=64
+nwa_d wa_in wa_in 0 0 nmos_slvt l=20n nfin=4
+nwb_d wb_in wb_in 0 0 nmos_slvt l=20n nfin=4
+"""
 
+# wincmp alone for the flip scans, on sources that give the window currents of the fineamp's sweep
+WINDOW_ALONE = """xwincmp wa wb ref fine_hi fine_lo vdd 0 wincmp
+nhib_p hib fine_hi vdd vdd pmos_lvt l=20n nfin=1
+nhib_n hib fine_hi 0 0 nmos_lvt l=20n nfin=1
+nlob_p lob fine_lo vdd vdd pmos_lvt l=20n nfin=1
+nlob_n lob fine_lo 0 0 nmos_lvt l=20n nfin=1
+"""
+
+# dutydet's reference inverter is ref's other load
+REF_LOAD = """nrefb_p refb ref vdd vdd pmos_lvt l=20n nfin=3
+nrefb_n refb ref 0 0 nmos_lvt l=20n nfin=2
+"""
+
+WIRED_FRONT = ("ref", "a", "t", "fb", "x", "xr", "fbb", "refb")
+WIRED_BACK = ("vfilt", "vrep", "ictl1", "itail1", "wa", "wb", "fine_hi", "fine_lo", "hib", "lob")
+WIRED_INPUTS = ("vfilt", "vrep", "ictl1", "itail1", "wa", "wb", "ring_mid")
+
+
+def wires(nets):
+    return "".join(f"cw_{net} {net} 0 {{cwire}}\n" for net in nets)
+
+
+def control(method, analysis, saved, name, extra=""):
+    return f""".options {method}
 .control
 set num_threads=1
 optran 1 1 1 1p 1p 0
-tran {STEP:.2e} {stop:.6e} 0 {LIMIT}
-set wr_singlescale
+{analysis}set wr_singlescale
 set wr_vecnames
-wrdata {name}.data {' '.join(SAVED)}
-echo analysis done
+wrdata {name}.data {' '.join(saved)}
+{extra}echo analysis done
 .endc
 .end
 """
 
 
-def replica_deck(header, cells, vdd, name, vrep, cycles):
-    """The replica path alone (fb through the counter's output stage into the mixer and filter), for
-    the level at which each seed's main runs start vrep."""
-    stop = FIRST_EDGE + cycles * PERIOD
-    high = fit.REF_DUTY * PERIOD - EDGE
-    fb_high = 0.5 * PERIOD - EDGE
-    wires = "\n".join(f"cw_{net} {net} 0 {{cwire}}" for net in ("ref", "a", "t", "fb", "x", "xr", "vfilt", "vrep"))
-    return f"""* detector replica level {name}
-.include {header}
-.include {cells}
+def level_deck(name, header, cells, vdd, duty, delay, cycles, vfilt, vrep, growth, method):
+    stop = FIRST_EDGE + cycles * PERIOD + 0.1e-9
+    return (head(f"detector level {name}", header, cells)
+            + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, cycles, vdd, SETTLED)
+            + clock("fb", "t", FIRST_EDGE + delay, 0.5 * PERIOD, cycles, vdd, SETTLED)
+            + FRONT + FINEAMP + INPUT_LOADS + REF_LOAD + wires(WIRED_FRONT + WIRED_INPUTS)
+            + f".ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}\n"
+            + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", LEVEL_SAVED, name))
 
-vdd vdd 0 {{vdd}}
-{clock("ref", "ref", FIRST_EDGE, high)}
-{clock("fb", "t", FIRST_EDGE + QUADRATURE, fb_high)}
-xrefbuf ref a vdd 0 refbuf
-xfbstage t fb vdd 0 detector_fb_stage
-xmixer a fb x xr vdd 0 mixer
-xfilter x xr vfilt vrep vdd 0 filter
-{wires}
 
-.ic v(vfilt)={vrep:.6f} v(vrep)={vrep:.6f}
-.options method=trap
+def chain_deck(name, header, cells, vdd, duty, delay, vfilt, vrep, growth, method):
+    stop = FIRST_EDGE + (CHAIN_CYCLES - 1) * PERIOD + READ_AFTER + 0.1e-9
+    return (head(f"detector chain {name}", header, cells)
+            + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, CHAIN_CYCLES, vdd, growth)
+            + clock("fb", "t", FIRST_EDGE + delay, 0.5 * PERIOD, CHAIN_CYCLES, vdd, SETTLED)
+            + FRONT + FINEAMP + LOADS.replace("CLOCK", "ref") + REF_LOAD + wires(WIRED_FRONT + WIRED_BACK)
+            + f".ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}\n"
+            + f".ic {wincmp_precharged('xwincmp.', vdd)}\n"
+            + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", CHAIN_SAVED, name))
 
-.control
-set num_threads=1
-optran 1 1 1 1p 1p 0
-tran {STEP:.2e} {stop:.6e} 0 {LIMIT}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.data v(vrep)
-echo analysis done
-.endc
-.end
-"""
+
+LEVEL_SAVED = ["v(vfilt)", "v(vrep)", "v(ref)", "v(fb)"]
+CHAIN_SAVED = ["v(vfilt)", "v(vrep)", "v(fine_hi)", "v(fine_lo)", "i(vwa)", "i(vwb)"]
+SEARCH_SAVED = ["v(fine_hi)", "v(fine_lo)"]
+SWEEP_SAVED = ["i(vwa)", "i(vwb)", "i(vifine)", "i(vitail1)"]
 
 
 class Bench:
-    def __init__(self, corner):
+    def __init__(self, corner, seeds):
         self.corner = corner
         self.netlist = corner.netlist.read_text()
-        # settled runs by duty: delay, vfilt less vrep and the seed
-        self.levels = {}
-        # by duty and side: share slope, g, flip shares and edges found, per-run settling figures
-        self.slopes = {}
-        self.gains = {}
-        self.flips = {}
-        self.edges = {}
-        self.ratios = []
-        self.share_per_volt = []
-        self.drift = 0.0
-        self.runs = 0
-        self.reaches = []
-        self.reruns = 0
-        self.stops = [0] * len(MAX_STEPS)
-        self.fallbacks = []
+        self.seeds = list(seeds)
         self.lock = threading.Lock()
+        self.runs = 0
+        self.fallbacks = []
+        self.unsettled = []
+        self.cells_of = {}
 
-    def cells(self, seed):
-        text, _ = mismatch.apply(self.netlist, seed)
-        path = self.corner.folder / f"cells_{seed}.spice"
+    def cells(self, seed, group=None, tag=None):
+        only = None if group is None else mismatch.group(GROUPS[group])
+        text = self.netlist if seed == UNDRAWN else mismatch.apply(self.netlist, seed, only)[0]
+        tag = tag or seed
+        path = self.corner.folder / f"cells_{tag}.spice"
         path.write_text(text + "\n" + fb_stage(text))
+        self.cells_of[tag] = path
         return path
 
-    def simulate(self, name, text, saved, starts):
-        with self.lock:
-            index = next((index for index, count in enumerate(self.stops) if count < STOPS), len(MAX_STEPS) - 1)
-        while True:
-            limit = MAX_STEPS[index]
-            run = f"{name}_{limit * 1e12:.0f}ps"
+    def simulate(self, name, build, saved, starts=None):
+        """Run a transient deck, with denser clock corners and then first-order gear if it stops on
+        its step, and read what it wrote."""
+        for growth, method in ATTEMPTS:
             try:
-                self.corner.run(run, text.replace(LIMIT, f"{limit:.1e}"))
+                log = self.corner.run(name, build(growth, method))
                 break
             except fit.OperatingPointError as error:
                 raise BenchError(str(error)) from None
             except fit.FitError as error:
-                log = (self.corner.folder / f"{run}.log").read_text().lower()
-                if "timestep too small" not in log or index == len(MAX_STEPS) - 1:
+                text = (self.corner.folder / f"{name}.log").read_text().lower()
+                if "timestep too small" not in text or (growth, method) == ATTEMPTS[-1]:
                     raise BenchError(str(error)) from None
                 with self.lock:
-                    self.fallbacks.append(run)
-                    self.stops[index] += 1
-                index += 1
+                    self.fallbacks.append(f"{name} ({growth:g}, {method})")
         with self.lock:
             self.runs += 1
         try:
             time, columns = measure.read_wrdata(self.corner.folder / f"{name}.data", saved)
         except measure.MeasureError as error:
-            raise BenchError(str(error)) from None
+            raise BenchError(f"{name}: {error}") from None
         # ngspice goes on when gmin stepping fails, with the .ic nodes anywhere, so the start is checked
-        for node, level in starts.items():
+        for node, level in (starts or {}).items():
             if abs(columns[node][0] - level) > 1e-3:
-                raise BenchError(f"{run}: {node} starts at {columns[node][0] * 1e3:.2f} mV, "
-                                 f"not at its {level * 1e3:.2f} mV")
-        return time, columns
+                raise BenchError(f"{name}: {node} starts at {columns[node][0] * 1e3:.2f} mV, not at {level * 1e3:.2f} mV")
+        return log, time, columns
 
-    def replica_level(self, seed, cells, start):
-        name = f"{seed}_replica"
-        time, columns = self.simulate(name, replica_deck(self.corner.header, cells, self.corner.vdd, name, start, REPLICA_CYCLES),
-                                      ["v(vrep)"], {"v(vrep)": start})
-        last = REPLICA_CYCLES - 1
-        averages = [measure.mean_value(time, columns["v(vrep)"], FIRST_EDGE + k * PERIOD,
-                                       min(FIRST_EDGE + (k + 1) * PERIOD, time[-1]))
-                    for k in (last - 2 * REPLICA_SPACING, last - REPLICA_SPACING, last)]
-        return detector.settled(averages, within=1e-5)
+    # Part 1: the filter level against delay
 
-    def edge_run(self, seed, cells, duty, side, delay, vfilt, vrep, count, tag):
-        name = f"{seed}_{round(100 * duty)}_{side}_{tag}"
-        text = deck(self.corner.header, cells, self.corner.vdd, duty, delay, vfilt, vrep, count, name)
-        time, columns = self.simulate(name, text, SAVED, {"v(vfilt)": vfilt, "v(vrep)": vrep})
-        run = detector.cycles(time, columns, FIRST_EDGE, PERIOD, count, self.corner.vdd, SAMPLE_AFTER, READ_AFTER)
-        with self.lock:
-            self.drift = max(self.drift, abs(run.vrep[-1] - vrep))
-        return run
+    def level_run(self, seed, duty, delay, vfilt, vrep, cycles):
+        """Cycle averages of vfilt and vrep, the ref-to-fb lag less the source delay, and the ripple
+        offset of each node at the start of its last cycle (its level there less the cycle's mean)."""
+        name = f"level_{seed}_{round(100 * duty)}_{delay * 1e12:.0f}"
+        _, time, columns = self.simulate(
+            name, lambda growth, method: level_deck(name, self.corner.header, self.cells_of[seed], self.corner.vdd,
+                                                    duty, delay, cycles, vfilt, vrep, growth, method),
+            LEVEL_SAVED, {"v(vfilt)": vfilt, "v(vrep)": vrep})
+        starts = FIRST_EDGE + PERIOD * np.arange(cycles)
+        try:
+            averages = {node: np.array([measure.mean_value(time, columns[node], a, a + PERIOD) for a in starts])
+                        for node in ("v(vfilt)", "v(vrep)")}
+            ref = measure.edge_times(time, columns["v(ref)"], self.corner.vdd / 2, True, starts[-3] - PERIOD / 2)
+            fb = measure.edge_times(time, columns["v(fb)"], self.corner.vdd / 2, True, starts[-3] - PERIOD / 2)
+            lag, _ = measure.feedback_delays(ref[:3], fb[:3], PERIOD)
+        except measure.MeasureError as error:
+            raise BenchError(f"{name}: {error}") from None
+        # t = 0 lies FIRST_EDGE before ref's first edge, so the same phase of the last cycle
+        phase = (cycles - 1) * PERIOD
+        ripple = {node: float(np.interp(phase, time, columns[node])) - averages[node][-1] for node in averages}
+        return averages, float(np.mean(lag)) - delay, ripple
 
-    # Aim
+    def replica_run(self, seed, duty, delay, vfilt, vrep):
+        kind = UNDRAWN if seed == UNDRAWN else "seed"
+        cycles, spacing = REPLICA_CYCLES[kind], REPLICA_SPACING[kind]
+        averages, pin, ripple = self.level_run(seed, duty, delay, vfilt, vrep, cycles)
+        last = cycles - 1
+        vrep = detector.settled(averages["v(vrep)"][[last - 2 * spacing, last - spacing, last]], within=2e-6)
+        return vrep, detector.settled(averages["v(vfilt)"], within=2e-6) - vrep, pin, ripple
 
-    def level_at(self, duty, delay, vrep, seed):
-        """Settled vfilt at a delay, from the seed's own nearest run where it has one, with the slope
-        of the seed's own runs where they lie 40 ps apart, else of seed_01's."""
-        with self.lock:
-            points = list(self.levels.get(duty, []))
-        if not points:
-            return vrep + LEVEL_PRIOR * (delay - LEVEL_ZERO[duty])
-        slope = LEVEL_PRIOR
-        for owner in (seed, points[0][2]):
-            own = [point for point in points if point[2] == owner]
-            if len(own) > 1 and np.ptp([point[0] for point in own]) >= 40e-12:
-                slope = float(np.polyfit([point[0] for point in own], [point[1] for point in own], 1)[0])
+    def start(self, duty, delay, vrep, curve):
+        """vfilt and vrep at t = 0 for a run that starts settled: the levels plus their ripple
+        offsets at that phase, from the runs without mismatch."""
+        delays, offsets, replica = self.ripple[duty]
+        return (vrep + curve(delay) + float(np.interp(delay, delays, offsets)),
+                vrep + float(np.interp(delay, delays, replica)))
+
+    def shape(self):
+        """Level curves of the cells without mismatch at both duties, the replica level, and the
+        ripple offsets with which later runs start."""
+        first = DUTIES[0]
+        delay = LEVEL_DELAYS[first][0]
+        guess = LEVEL_SLOPE * (delay - CENTRE_DELAY[first])
+        vrep, level, pin, ripple = self.replica_run(UNDRAWN, first, delay, REPLICA_START + guess, REPLICA_START)
+        curves, pins, self.ripple = {}, [pin], {}
+        for duty in DUTIES:
+            delays, levels, offsets, replica = (([LEVEL_DELAYS[first][0]], [level], [ripple["v(vfilt)"]], [ripple["v(vrep)"]])
+                                                if duty == first else ([], [], [], []))
+            for delay in LEVEL_DELAYS[duty][len(delays):]:
+                if levels:
+                    guess = levels[-1] + offsets[-1] + LEVEL_SLOPE * (delay - delays[-1])
+                else:
+                    guess = LEVEL_SLOPE * (delay - CENTRE_DELAY[duty])
+                averages, pin, ripple = self.level_run(UNDRAWN, duty, delay, vrep + guess, vrep, LEVEL_CYCLES)
+                delays.append(delay)
+                levels.append(detector.settled(averages["v(vfilt)"], within=2e-6) - vrep)
+                offsets.append(ripple["v(vfilt)"])
+                replica.append(ripple["v(vrep)"])
+                pins.append(pin)
+            curves[duty] = detector.level_curve(delays, levels)
+            self.ripple[duty] = (np.array(delays), np.array(offsets), np.array(replica))
+        return vrep, curves, pins
+
+    def offsets(self, seed, shape, vrep_shape):
+        """The seed's replica level and its level curves: the shape moved by the seed's own offset
+        at each duty's window centre."""
+        curves, pins = {}, []
+        vrep = vrep_shape
+        for duty in DUTIES:
+            delay = CENTRE_DELAY[duty]
+            vfilt_start, vrep_start = self.start(duty, delay, vrep, shape[duty])
+            if duty == DUTIES[0]:
+                vrep, level, pin, _ = self.replica_run(seed, duty, delay, vfilt_start, vrep_start)
+            else:
+                averages, pin, _ = self.level_run(seed, duty, delay, vfilt_start, vrep_start, SEED_CYCLES)
+                level = detector.settled(averages["v(vfilt)"], within=2e-6) - vrep
+            curves[duty] = detector.shift_curve(shape[duty], level - shape[duty](delay))
+            pins.append(pin)
+        return vrep, curves, pins
+
+    # Part 2: the window share against the level
+
+    def sweep(self, seed, vrep):
+        name = f"share_{seed}"
+        text = (head(f"detector share sweep {seed}", self.corner.header, self.cells_of[seed])
+                + f"vfiltsrc vfilt 0 {vrep:.6f}\nvrepsrc vrep 0 {vrep:.6f}\n"
+                + FINEAMP + LOADS.replace("CLOCK", "0") + wires(WIRED_BACK)
+                + fit.CONTROL_HEAD
+                + f"dc vfiltsrc {vrep - SWEEP_SPAN:.6f} {vrep + SWEEP_SPAN:.6f} {SWEEP_STEP:.6f}\n"
+                + f"wrdata {name}.data {' '.join(SWEEP_SAVED)}\n" + fit.CONTROL_TAIL)
+        self.corner.run(name, text)
+        try:
+            level, columns = fit.read_sweep(self.corner.folder / f"{name}.data", SWEEP_SAVED)
+        except fit.FitError as error:
+            raise BenchError(f"{name}: {error}") from None
+        wa, wb = columns["i(vwa)"], columns["i(vwb)"]
+        if np.any(wa <= 0) or np.any(wb <= 0):
+            raise BenchError(f"{name}: a window current is not positive")
+        return detector.share_curve(level - vrep, wa / (wa + wb)), (level - vrep, wa, wb)
+
+    # Part 3: the flip of each flag
+
+    def scan(self, seed, currents, ladders, tag):
+        """One staircase through each side's levels in turn, the high edge first, with wincmp taking
+        the window currents that the seed's fineamp gives at each level. Returns each side's
+        decisions as (level less vrep, flip above the level)."""
+        order = [side for side in ("hi", "lo") if side in ladders]
+        levels = np.concatenate([np.concatenate([[ladders[side][0]] * WARM, ladders[side]]) for side in order])
+        swept, wa, wb = currents
+        if levels.min() < swept[0] or levels.max() > swept[-1]:
+            raise BenchError(f"{seed}: scan levels {levels.min() * 1e3:.2f} to {levels.max() * 1e3:.2f} mV "
+                             f"leave the share sweep")
+        name = f"search_{seed}_{tag}"
+        count = levels.size
+        stop = FIRST_EDGE + (count - 1) * PERIOD + READ_AFTER + 0.1e-9
+        vdd = self.corner.vdd
+
+        def build(growth, method):
+            return (head(f"detector flip scan {name}", self.corner.header, self.cells_of[seed])
+                    + clock("ref", "ref", FIRST_EDGE, fit.REF_DUTY * PERIOD, count, vdd, growth)
+                    + f"iwa vdd wa pwl {staircase(np.interp(levels, swept, wa))}\n"
+                    + f"iwb vdd wb pwl {staircase(np.interp(levels, swept, wb))}\n"
+                    + WINDOW_ALONE + REF_LOAD + wires(("wa", "wb", "fine_hi", "fine_lo", "hib", "lob", "ref", "refb"))
+                    + f".ic {wincmp_precharged('xwincmp.', vdd)}\n"
+                    + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", SEARCH_SAVED, name))
+
+        _, time, columns = self.simulate(name, build, SEARCH_SAVED)
+        decided = FIRST_EDGE + np.arange(count) * PERIOD
+        decisions, first = {}, 0
+        for side in order:
+            part = slice(first + WARM, first + WARM + len(ladders[side]))
+            first = part.stop
+            try:
+                flagged = measure.logic_levels(time, columns[f"v(fine_{side})"], decided[part] + READ_AFTER, vdd)
+            except measure.MeasureError as error:
+                raise BenchError(f"{name}: {error}") from None
+            # fine_hi is asserted below its flip level, fine_lo above its own
+            above = flagged if side == "hi" else ~flagged
+            decisions[side] = list(zip(levels[part], above))
+        return decisions
+
+    def flips(self, seed, shares, currents):
+        """vfilt - vrep at which each flag flips, with half the bracket."""
+        starts = {side: detector.level_at_share(shares, WINDOW[side]) for side in SIDES}
+        ladders = {side: starts[side] + np.concatenate([-np.array(LADDER[:0:-1]), np.array(LADDER)]) for side in SIDES}
+        decisions = {side: [] for side in SIDES}
+        found = {}
+        for scan in range(SCANS):
+            for side, made in self.scan(seed, currents, ladders, f"{scan + 1}").items():
+                decisions[side] += made
+            ladders = {}
+            for side in SIDES:
+                levels = np.array([level for level, _ in decisions[side]])
+                above = np.array([flag for _, flag in decisions[side]], dtype=bool)
+                if above.all():
+                    ladders[side] = levels.max() + np.array(LADDER[1:]) * 2
+                elif not above.any():
+                    ladders[side] = levels.min() - np.array(LADDER[:0:-1]) * 2
+                else:
+                    middle, half = detector.flip_between(levels, above)
+                    found[side] = (middle, half)
+                    if half > FINE_HALF:
+                        ladders[side] = np.linspace(middle - half, middle + half, FINE_POINTS + 2)[1:-1]
+            if not ladders:
                 break
-        own = [point for point in points if point[2] == seed] or points
-        anchor = min(own, key=lambda point: abs(point[0] - delay))
-        return vrep + anchor[1] + slope * (delay - anchor[0])
+        if ladders:
+            raise BenchError(f"{seed}: the flip of fine_{next(iter(ladders))} is not bracketed to "
+                             f"{FINE_HALF * 1e3:g} mV in {SCANS} scans")
+        return found
 
-    def ratio(self):
-        with self.lock:
-            return float(np.median(self.ratios)) if self.ratios else RATIO_PRIOR
+    # Whole chain
 
-    def gain_per_volt(self):
-        with self.lock:
-            return float(np.median(self.share_per_volt)) if self.share_per_volt else SHARE_PER_VOLT_PRIOR
-
-    def start_level(self, duty, delay, vrep, seed, distance, spread):
-        """vfilt at the start of a run whose settled share is expected `distance` above the flip share,
-        known to within `spread`: off its settled level on the other side of the flip, by about the
-        distance the filter covers in two cycles, so the flag flips in the middle of the run."""
-        ratio = self.ratio()
-        share = abs(distance) / ratio ** 2 + spread / ratio
-        kick = float(np.clip(share / abs(self.gain_per_volt()), *KICK_RANGE))
-        # a higher vfilt is a lower share
-        return self.level_at(duty, delay, vrep, seed) + (kick if distance >= 0 else -kick)
-
-    def expected(self, duty, side):
-        """Expected edge, flip share and spread of the flip share for a seed not yet run."""
-        with self.lock:
-            edges = list(self.edges.get((duty, side), []))
-            flips = list(self.flips.get((duty, side), []))
-        slope = self.slopes.get((duty, side), SLOPE_PRIOR)
-        if not edges:
-            return None
-        spread = SHARE_SPREAD
-        if len(edges) > 1:
-            spread = max(SHARE_SPREAD, 2 * float(np.std(edges)) * slope)
-        return float(np.mean(edges)), float(np.mean(flips)), spread
-
-    # Search
-
-    def one_run(self, seed, cells, duty, side, delay, vfilt, vrep, count, tag, runs):
-        run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, count, tag)
-        flags = run.fine_hi if side == "hi" else run.fine_lo
-        bounds = detector.threshold(run.window[1:], flags[1:], side == "hi")
-        share = detector.settled(run.window[1:], within=2e-4)
-        ring = detector.settled(run.share[1:], within=2e-4)
-        level = detector.settled(run.vfilt[1:], within=1e-5)
-        figures = detector.settling(run.window[1:], run.vfilt[1:])
-        with self.lock:
-            self.levels.setdefault(duty, []).append((delay, level - vrep, seed))
-            if figures is not None:
-                self.ratios.append(figures[0])
-                self.share_per_volt.append(figures[1])
-        runs.append({"delay": delay, "share": share, "ring": ring, "bounds": bounds})
-        return runs[-1]
-
-    def find_edge(self, seed, cells, duty, side, vrep, shift=0.0):
-        """Delay at which this seed's flag flips in lock at one duty. `shift` is how far this seed's
-        edges are expected to lie from the mean of the seeds so far."""
-        inward = 1.0 if side == "lo" else -1.0
-        runs = []
-        expected = self.expected(duty, side)
-        first = expected is None
-        if first:
-            # seed_01: after the first run, two runs either side of the edge give the slope and g
-            delay = CENTRE_PRIOR[duty] - inward * EDGE_PRIOR + inward * MARGIN
-            slope = SLOPE_PRIOR
-        else:
-            delay = expected[0] + shift + inward * MARGIN
-            slope = self.slopes[(duty, side)]
-        vfilt = self.level_at(duty, delay, vrep, seed) + inward * FIRST_KICK[side]
-        self.one_run(seed, cells, duty, side, delay, vfilt, vrep, FIRST_CYCLES[side], "first", runs)
-
-        for attempt in range(1, TRIES + 1):
-            low = max(run["bounds"].low for run in runs)
-            high = min(run["bounds"].high for run in runs)
-            if not low < high:
-                raise BenchError(f"{seed} at {100 * duty:g} %: the runs of fine_{side} disagree on its flip share")
-            bounds = detector.Threshold(low, high)
-            if first and len(runs) >= 3:
-                slope = detector.slope([run["delay"] for run in runs[1:]], [run["share"] for run in runs[1:]])
-            if bounds.found:
-                flip = bounds.middle
-                nearest = min(runs, key=lambda run: abs(run["share"] - flip))
-                edge = detector.edge_delay(nearest["delay"], nearest["share"], flip, slope)
-                reach = abs(edge - nearest["delay"])
-                if (high - low) / 2 / slope <= WIDTH and reach <= REACH and (not first or len(runs) >= 3):
-                    break
-                spread = (high - low) / 2
-            else:
-                # the flag did not flip within the run: aim past the bound it gives, at the flip share
-                # of the seeds so far where that lies beyond it
-                nearest = runs[-1]
-                prior = FLIP_PRIOR[side] if first else expected[1]
-                flip = max(low + SHARE_SPREAD, prior) if np.isfinite(low) else min(high - SHARE_SPREAD, prior)
-                edge = detector.edge_delay(nearest["delay"], nearest["share"], flip, slope)
-                spread = 4 * SHARE_SPREAD
-            if attempt == TRIES:
-                raise BenchError(f"{seed} at {100 * duty:g} % duty: fine_{side} not pinned in {TRIES} runs "
-                                 f"(flip share {low:.4f} to {high:.4f}, last delay {runs[-1]['delay'] * 1e9:.4f} ns)")
-            if first and len(runs) < 3:
-                delay = edge - inward * SLOPE_STEP if len(runs) == 1 else edge + inward * SLOPE_STEP
-                tag = f"slope{len(runs)}"
-                vfilt = self.start_level(duty, delay, vrep, seed, slope * (delay - edge), spread)
-            else:
-                # start outside what is known of the flip share and settle past it, so the flag either
-                # flips within the run or moves the bound by most of the way
-                start, target = detector.aim_shares(low, high, inward, slope * AIM, COVER)
-                nearest = min(runs, key=lambda run: abs(run["share"] - target))
-                delay = nearest["delay"] + (target - nearest["share"]) / slope
-                vfilt = self.level_at(duty, delay, vrep, seed) + (start - target) / self.gain_per_volt()
-                tag = f"run{len(runs)}"
-                with self.lock:
-                    self.reruns += 0 if first else 1
-            self.one_run(seed, cells, duty, side, delay, vfilt, vrep, CYCLES, tag, runs)
-
-        with self.lock:
-            self.reaches.append(reach)
-            self.flips.setdefault((duty, side), []).append(flip)
-            self.edges.setdefault((duty, side), []).append(edge)
-            if first:
-                self.slopes[(duty, side)] = slope
-                pair = runs[1:3]
-                self.gains[(duty, side)] = detector.fine_gain([run["delay"] for run in pair], [run["ring"] for run in pair], duty)
-        return {"edge": edge, "delay": nearest["delay"], "share": nearest["share"], "threshold": bounds,
-                "tries": len(runs), "reach": reach}
-
-    def check(self, seed, cells, duty, side, found, vrep):
-        """Runs started settled either side of an edge: the flag must differ between them."""
-        readings = []
-        for offset in (-CHECK_OFFSET, CHECK_OFFSET):
-            delay = found["edge"] + offset
-            vfilt = self.level_at(duty, delay, vrep, seed)
-            tag = "check_before" if offset < 0 else "check_after"
-            run = self.edge_run(seed, cells, duty, side, delay, vfilt, vrep, CHECK_CYCLES, tag)
-            flags = run.fine_hi if side == "hi" else run.fine_lo
-            readings.append(bool(flags[-1]))
-        # fine_lo is asserted before its edge, fine_hi after it
-        return readings == ([True, False] if side == "lo" else [False, True])
+    def chain_state(self, seed, duty, side, delay, vrep, curve):
+        name = f"chain_{seed}_{round(100 * duty)}_{side}_{delay * 1e12:.0f}"
+        vfilt, vrep = self.start(duty, delay, vrep, curve)
+        _, time, columns = self.simulate(
+            name, lambda growth, method: chain_deck(name, self.corner.header, self.cells_of[seed], self.corner.vdd,
+                                                    duty, delay, vfilt, vrep, growth, method),
+            CHAIN_SAVED, {"v(vfilt)": vfilt, "v(vrep)": vrep})
+        decided = FIRST_EDGE + np.arange(CHAIN_CYCLES) * PERIOD
+        flag = columns["v(fine_hi)" if side == "hi" else "v(fine_lo)"]
+        try:
+            states = measure.logic_levels(time, flag, decided + READ_AFTER, self.corner.vdd)
+        except measure.MeasureError as error:
+            raise BenchError(f"{name}: {error}") from None
+        if states[-1] != states[-2]:
+            with self.lock:
+                self.unsettled.append(name)
+        return bool(states[-1])
 
 
 def cpu_seconds():
@@ -479,85 +529,194 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def spread(values):
+    """rms about zero and the value of largest magnitude with its index."""
+    values = np.asarray(values, dtype=float)
+    index = int(np.argmax(np.abs(values)))
+    return float(np.sqrt(np.mean(values ** 2))), float(values[index]), index
+
+
+def group_offsets(corner, seeds, workers):
+    """Each device group drawn alone over the seeds: how far it moves both window edges together,
+    as a level between vfilt and vrep, and each edge alone, as a share, at 45 % reference duty."""
+    bench = Bench(corner, seeds)
+    bench.cells(UNDRAWN)
+    vrep_shape, shape, _ = bench.shape()
+    shares_undrawn, currents_undrawn = bench.sweep(UNDRAWN, vrep_shape)
+    found = bench.flips(UNDRAWN, shares_undrawn, currents_undrawn)
+    flips_undrawn = {side: shares_undrawn(found[side][0]) for side in SIDES}
+    duty = DUTIES[0]
+    base = detector.compose(UNDRAWN, duty, shape[duty], shares_undrawn, flips_undrawn)
+    slope = abs(shape[duty].slope(CENTRE_DELAY[duty]))
+    # share per second of delay at each edge
+    rates = {side: detector.fine_gain(shape[duty], shares_undrawn, base[side].delay) * 2 / PERIOD for side in SIDES}
+
+    def one(job):
+        group, seed = job
+        tag = f"{group}_{seed}"
+        bench.cells(seed, group, tag)
+        cells = {pattern.split("/")[0] for pattern in GROUPS[group]}
+        vrep, curves = vrep_shape, shape
+        if cells & set(LEVEL_CELLS):
+            vrep, curves, _ = bench.offsets(tag, shape, vrep_shape)
+        shares, currents = shares_undrawn, currents_undrawn
+        if "fineamp" in cells:
+            shares, currents = bench.sweep(tag, vrep)
+        flips = flips_undrawn
+        if "wincmp" in cells:
+            levels = bench.flips(tag, shares, currents)
+            flips = {side: shares(levels[side][0]) for side in SIDES}
+        return group, seed, detector.compose(tag, duty, curves[duty], shares, flips)
+
+    jobs = [(group, seed) for group in GROUPS for seed in seeds]
+    moved = {group: {side: [] for side in SIDES} for group in GROUPS}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for group, seed, edges in pool.map(one, jobs):
+            for side in SIDES:
+                moved[group][side].append(edges[side].delay - base[side].delay)
+
+    print(f"# {len(seeds)} seeds, ref at {100 * duty:.0f} % duty, {TAIL * 1e6:g} uA tail; edges without mismatch "
+          f"{base['lo'].delay * 1e9:.4f} and {base['hi'].delay * 1e9:.4f} ns (source delay), flip shares "
+          f"{flips_undrawn['lo']:.4f} and {flips_undrawn['hi']:.4f}, level slope {slope * 1e-6:.1f} mV/ns")
+    print("| group | both edges, sigma (mV) | both edges, worst (mV) | low edge share, sigma | low edge share, worst "
+          "| high edge share, sigma | high edge share, worst | low edge, sigma (ps) | high edge, sigma (ps) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    names = list(seeds)
+    for group in GROUPS:
+        lo, hi = np.array(moved[group]["lo"]), np.array(moved[group]["hi"])
+        both_sigma, both_worst, both_at = spread((lo + hi) / 2 * slope)
+        lo_sigma, lo_worst, lo_at = spread(lo * rates["lo"])
+        hi_sigma, hi_worst, hi_at = spread(hi * rates["hi"])
+        print(f"| {group} | {both_sigma * 1e3:.2f} | {both_worst * 1e3:+.2f} ({names[both_at]}) | {lo_sigma:.4f} | "
+              f"{lo_worst:+.4f} ({names[lo_at]}) | {hi_sigma:.4f} | {hi_worst:+.4f} ({names[hi_at]}) | "
+              f"{spread(lo)[0] * 1e12:.1f} | {spread(hi)[0] * 1e12:.1f} |")
+        print(f"{group}_both_sigma_mv = {both_sigma * 1e3:.3f}")
+    print(f"runs = {bench.runs}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
 def main():
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="the first N seeds only, while designing")
+    options.add_argument("--groups", action="store_true", help="each device group drawn alone, without the whole-chain runs")
+    options.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    arguments = options.parse_args()
+    if not 2 <= arguments.seeds <= len(mismatch.SEEDS):
+        raise BenchError(f"--seeds {arguments.seeds}: from 2 to {len(mismatch.SEEDS)}")
+    if arguments.workers < 1:
+        raise BenchError(f"--workers {arguments.workers}: at least one")
     corner = fit.Corner.from_environment()
-    bench = Bench(corner)
-    edges, rows, replicas, cells_of = [], [], {}, {}
-    vrep = REPLICA_START
+    seeds = list(mismatch.SEEDS)[:arguments.seeds]
+    if arguments.groups:
+        group_offsets(corner, seeds, arguments.workers)
+        return
+    bench = Bench(corner, seeds)
 
-    # Each seed's two duties run side by side in two threads, one ngspice run each at a time
-    for seed in mismatch.SEEDS:
-        cells = cells_of[seed] = bench.cells(seed)
-        vrep = replicas[seed] = bench.replica_level(seed, cells, vrep)
+    # Level shape of the cells without mismatch
+    bench.cells(UNDRAWN)
+    vrep_shape, shape, shape_pins = bench.shape()
 
-        def one_duty(duty, seed=seed, cells=cells, vrep=vrep):
-            before = bench.expected(duty, "lo")
-            low = bench.find_edge(seed, cells, duty, "lo", vrep)
-            shift = 0.0 if before is None else low["edge"] - before[0]
-            return duty, [("lo", low), ("hi", bench.find_edge(seed, cells, duty, "hi", vrep, shift))]
+    def one_seed(seed):
+        bench.cells(seed)
+        vrep, curves, pins = bench.offsets(seed, shape, vrep_shape)
+        shares, currents = bench.sweep(seed, vrep)
+        found = bench.flips(seed, shares, currents)
+        flips = {side: shares(found[side][0]) for side in SIDES}
+        edges = {duty: detector.compose(seed, duty, curves[duty], shares, flips) for duty in DUTIES}
+        return seed, dict(vrep=vrep, curves=curves, pin=float(np.mean(pins)), shares=shares, found=found,
+                          flips=flips, edges=edges)
 
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(one_duty, DUTIES))
-        for duty, found_here in results:
-            for side, found in found_here:
-                edges.append(detector.Edge(seed, duty, side, found["edge"]))
-                rows.append((seed, duty, side, found))
+    parts = {}
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        for seed, found in pool.map(one_seed, bench.seeds):
+            parts[seed] = found
+
+    # Composed edges in source delay
+    composed = [edge for found in parts.values() for duty in DUTIES for edge in found["edges"][duty].values()]
+    _, furthest = detector.worst_offset(composed, detector.QUADRATURE - float(np.mean(shape_pins)))
+    chain_seed = furthest.seed
+    chained = parts[chain_seed]
+
+    # Clocked shift: the whole chain on that seed at both edges and duties
+    def one_edge(key):
+        duty, side = key
+        start = chained["edges"][duty][side].delay
+        found, runs = detector.bisect_edge(
+            lambda delay: bench.chain_state(chain_seed, duty, side, delay, chained["vrep"], chained["curves"][duty]),
+            start, side, RESOLUTION, FIRST_STEP, REACH)
+        return key, found - start, runs
+
+    shifts, bisections = {}, {}
+    keys = [(duty, side) for duty in DUTIES for side in SIDES]
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        for key, shift, runs in pool.map(one_edge, keys):
+            shifts[key], bisections[key] = shift, runs
+
+    # Edges from ref to fb at the pins: each seed's source delay plus its own lag
+    final = [detector.Edge(edge.seed, edge.duty, edge.side, edge.delay + parts[edge.seed]["pin"])
+             for edge in detector.shifted(composed, shifts)]
+    by_key = {(edge.seed, edge.duty, edge.side): edge.delay for edge in final}
 
     # Table
-    print(f"{'seed':8} {'duty %':>6} {'edge':>4} {'vrep mV':>8} {'run ns':>8} {'flip share':>17} "
-          f"{'settled':>8} {'edge ns':>8} {'reach ps':>8} {'runs':>4}")
-    for seed, duty, side, found in rows:
-        threshold = found["threshold"]
-        print(f"{seed:8} {100 * duty:6.0f} {side:>4} {replicas[seed] * 1e3:8.3f} {found['delay'] * 1e9:8.4f} "
-              f"{threshold.low:8.4f}-{threshold.high:8.4f} {found['share']:8.4f} {found['edge'] * 1e9:8.4f} "
-              f"{found['reach'] * 1e12:8.1f} {found['tries']:4d}")
+    print(f"{'seed':8} {'vrep mV':>8} {'lag ps':>7} {'lo mV':>8} {'hi mV':>8} {'lo x':>7} {'hi x':>7} "
+          + " ".join(f"{'lo ' + str(round(100 * d)):>7} {'hi ' + str(round(100 * d)):>7}" for d in DUTIES))
+    for seed, found in parts.items():
+        print(f"{seed:8} {found['vrep'] * 1e3:8.3f} {found['pin'] * 1e12:7.1f} {found['found']['lo'][0] * 1e3:8.3f} "
+              f"{found['found']['hi'][0] * 1e3:8.3f} {found['flips']['lo']:7.4f} {found['flips']['hi']:7.4f} "
+              + " ".join(f"{by_key[(seed, d, 'lo')] * 1e9:7.4f} {by_key[(seed, d, 'hi')] * 1e9:7.4f}" for d in DUTIES))
+    for (duty, side), runs in bisections.items():
+        print(f"# chain {chain_seed} at {100 * duty:.0f} %, fine_{side}: "
+              + ", ".join(f"{delay * 1e9:.4f} ns {'set' if state else 'clear'}" for delay, state in runs))
+    for name in bench.fallbacks:
+        print(f"# ran again: {name}")
 
     # Figures
-    middles = detector.centres(edges)
+    middles = detector.centres(final)
     for duty in DUTIES:
         label = f"{100 * duty:.0f}"
-        values = [value for (seed, at), value in middles.items() if at == duty]
-        print(f"centre_ns_{label} = {np.mean(values) * 1e9:.4f}")
+        values = np.array([value for (seed, at), value in middles.items() if at == duty])
+        print(f"centre_ns_{label} = {values.mean() * 1e9:.4f}")
+        print(f"centre_sd_ns_{label} = {values.std() * 1e9:.4f}")
+        print(f"centre_range_ns_{label} = {np.ptp(values) * 1e9:.4f}")
         for side in SIDES:
-            group = [edge.delay for edge in edges if edge.duty == duty and edge.side == side]
+            group = [edge.delay for edge in final if edge.duty == duty and edge.side == side]
             print(f"edge_{side}_ns_{label} = {np.mean(group) * 1e9:.4f}")
             print(f"edge_{side}_sd_ns_{label} = {np.std(group) * 1e9:.4f}")
-            print(f"g_{side}_{label} = {bench.gains[(duty, side)]:.4f}")
-            print(f"slope_{side}_per_ns_{label} = {bench.slopes[(duty, side)] * 1e-9:.4f}")
-            print(f"flip_share_{side}_{label} = {np.mean(bench.flips[(duty, side)]):.4f}")
-    distance, edge = detector.spread(edges)
-    print(f"spread_ns = {distance * 1e9:.4f}")
-    print(f"spread_at = {edge.seed} {100 * edge.duty:.0f} % {edge.side}")
-    distance, worst = detector.worst_offset(edges)
-    print(f"worst_at = {worst.seed} {100 * worst.duty:.0f} % {worst.side}")
-    print(f"worst_delay_ns = {worst.delay * 1e9:.4f}")
-    print(f"worst_seed = {list(mismatch.SEEDS).index(worst.seed) + 1}")
-    print(f"worst_duty_pct = {100 * worst.duty:.0f}")
-    print(f"worst_edge_hi = {int(worst.side == 'hi')}")
-    print(f"reach_max_ps = {max(bench.reaches) * 1e12:.1f}")
-    print(f"reach_mean_ps = {np.mean(bench.reaches) * 1e12:.1f}")
-    print(f"reruns = {bench.reruns}")
-
-    # The worst edge again, directly
-    found = next(found for seed, duty, side, found in rows
-                 if (seed, duty, side) == (worst.seed, worst.duty, worst.side))
-    agrees = bench.check(worst.seed, cells_of[worst.seed], worst.duty, worst.side, found, replicas[worst.seed])
-    print(f"direct_check = {int(agrees)}")
-    print(f"vrep_drift_max_mv = {bench.drift * 1e3:.4f}")
+            gains = [detector.fine_gain(found["curves"][duty], found["shares"], found["edges"][duty][side].delay)
+                     for found in parts.values()]
+            print(f"g_{side}_{label} = {np.mean(gains):.4f}")
+            print(f"g_{side}_least_{label} = {min(gains):.4f}")
+            print(f"clocked_shift_ns_{side}_{label} = {shifts[(duty, side)] * 1e9:.4f}")
+    for side in SIDES:
+        print(f"flip_share_{side}_mean = {np.mean([found['flips'][side] for found in parts.values()]):.4f}")
+        print(f"flip_share_{side}_sd = {np.std([found['flips'][side] for found in parts.values()]):.4f}")
+        print(f"flip_level_{side}_sd_mv = {np.std([found['found'][side][0] for found in parts.values()]) * 1e3:.3f}")
+    middle = [0.5 * (found["found"]["lo"][0] + found["found"]["hi"][0]) for found in parts.values()]
+    print(f"window_middle_level_sd_mv = {np.std(middle) * 1e3:.3f}")
+    print(f"vrep_shape_mv = {vrep_shape * 1e3:.3f}")
+    print(f"lag_ps = {np.mean([found['pin'] for found in parts.values()]) * 1e12:.2f}")
+    shift_worst = max(abs(value) for value in shifts.values())
+    print(f"clocked_shift_max_ns = {shift_worst * 1e9:.4f}")
+    print(f"clocked_shift_within_budget = {int(shift_worst <= SHIFT_BUDGET)}")
+    print(f"chain_seed = {list(mismatch.SEEDS).index(chain_seed) + 1}")
+    print(f"chain_unsettled_runs = {len(bench.unsettled)}")
     print(f"runs = {bench.runs}")
-    print(f"step_stops = {' '.join(f'{limit * 1e12:.0f}ps:{count}' for limit, count in zip(MAX_STEPS, bench.stops))}")
-    print(f"shorter_step_reruns = {len(bench.fallbacks)}")
+    print(f"reruns = {len(bench.fallbacks)}")
+    distance, edge = detector.worst_offset(final)
+    print(f"worst_seed = {list(mismatch.SEEDS).index(edge.seed) + 1}")
+    print(f"worst_duty_pct = {100 * edge.duty:.0f}")
+    print(f"worst_edge_hi = {int(edge.side == 'hi')}")
+    print(f"worst_delay_ns = {edge.delay * 1e9:.4f}")
+    for part in ("level", "share", "search", "chain"):
+        spent = sum(seconds for name, seconds in corner.runs if name.startswith(part + "_"))
+        print(f"cpu_{part}_s = {spent:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    if not agrees:
-        raise BenchError(f"the flag did not flip between {CHECK_OFFSET * 1e12:g} ps either side of the worst edge")
-    if bench.drift > VREP_DRIFT:
-        raise BenchError(f"vrep drifted {bench.drift * 1e3:.3f} mV in a run from its replica level")
     print(f"phase_offset_max_ns = {distance * 1e9:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, detector.DetectorError, mismatch.MismatchError) as error:
+    except (BenchError, detector.DetectorError, mismatch.MismatchError, fit.FitError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         sys.exit(1)

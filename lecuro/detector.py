@@ -1,112 +1,30 @@
-"""Window-edge phases of the detector bench: the flip of each window flag within a run, the settled
-share, the delay at which a flag flips in lock, and the worst of them."""
+"""Window-edge phases of the detector bench, composed from three short parts of the chain: the
+filter level against the feedback delay, the window share against the filter level, and the share at
+which each window flag flips. The clocked shift that whole-chain runs find is added before the worst
+edge is taken."""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from lecuro import fit, measure
+from lecuro import fit
 
 QUADRATURE = fit.REF_PERIOD / 4
+SIDES = ("lo", "hi")
 
 
 class DetectorError(ValueError):
-    """A run or a set of edges that can't give a window-edge phase."""
+    """Parts or edges that can't give a window-edge phase."""
 
 
-# One run, cycle by cycle
-
-@dataclass
-class Cycles:
-    """Each reference cycle of a run: the window share wa / (wa + wb) at the reference edge, both
-    flags as wincmp set them on that edge, and the cycle's averages."""
-
-    edges: np.ndarray
-    window: np.ndarray
-    fine_hi: np.ndarray
-    fine_lo: np.ndarray
-    share: np.ndarray
-    vfilt: np.ndarray
-    vrep: np.ndarray
-
-
-def cycles(time, columns, first_edge, period, count, supply, sample_after, read_after):
-    """Cycle figures of a run whose reference rises at first_edge + k period, k = 0 .. count - 1.
-    The window share is sampled `sample_after` each edge, the flags are read `read_after` it, and
-    the ring's share i(vifine) / (i(vtail) - i(vwa) - i(vwb)) is averaged over the cycle."""
-    needed = ("v(vfilt)", "v(vrep)", "v(fine_hi)", "v(fine_lo)", "i(vwa)", "i(vwb)", "i(vifine)", "i(vtail)")
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise DetectorError(f"the run has no column {', '.join(missing)}")
-    if count < 1 or not 0 <= sample_after < read_after < period:
-        raise DetectorError(f"{count} cycles, sample at {sample_after:g} s and read at {read_after:g} s "
-                            f"do not fit a {period:g} s cycle")
-    time = np.asarray(time, dtype=float)
-    edges = first_edge + period * np.arange(count)
-    if time.size < 2 or time[0] > first_edge or time[-1] < edges[-1] + period * (1 - 1e-9):
-        raise DetectorError(f"the run covers {time[0]:g} to {time[-1]:g} s, short of {count} cycles "
-                            f"from {first_edge:g} s")
-    try:
-        wa = np.interp(edges + sample_after, time, columns["i(vwa)"])
-        wb = np.interp(edges + sample_after, time, columns["i(vwb)"])
-        if not np.all(wa > 0) or not np.all(wb > 0):
-            raise DetectorError("a window current is not positive at a reference edge")
-        hi = measure.logic_levels(time, columns["v(fine_hi)"], edges + read_after, supply)
-        lo = measure.logic_levels(time, columns["v(fine_lo)"], edges + read_after, supply)
-        tail = columns["i(vtail)"] - columns["i(vwa)"] - columns["i(vwb)"]
-        if not np.all(tail > 0):
-            raise DetectorError("the tail's steered current is not positive")
-        ring = columns["i(vifine)"] / tail
-        stop = np.minimum(edges + period, time[-1])
-        share = np.array([measure.mean_value(time, ring, a, b) for a, b in zip(edges, stop)])
-        vfilt = np.array([measure.mean_value(time, columns["v(vfilt)"], a, b) for a, b in zip(edges, stop)])
-        vrep = np.array([measure.mean_value(time, columns["v(vrep)"], a, b) for a, b in zip(edges, stop)])
-    except measure.MeasureError as error:
-        raise DetectorError(str(error)) from None
-    window = wa / (wa + wb)
-    if not np.all(np.isfinite(window)):
-        raise DetectorError("a window share is not finite")
-    return Cycles(edges, window, hi, lo, share, vfilt, vrep)
-
-
-# Threshold of a window flag
-
-@dataclass
-class Threshold:
-    low: float
-    high: float
-
-    @property
-    def found(self):
-        return math.isfinite(self.low) and math.isfinite(self.high)
-
-    @property
-    def middle(self):
-        if not self.found:
-            raise DetectorError(f"the threshold is bounded only from {self.low:g} to {self.high:g}")
-        return 0.5 * (self.low + self.high)
-
-
-def threshold(window, flags, asserted_above):
-    """Bounds on the window share at which a flag flips, from the shares and the flag's decisions
-    of one run. fine_hi is asserted above its threshold, fine_lo below its own. Every decision must
-    agree with one threshold; a bound that no decision sets is infinite."""
-    window = np.asarray(window, dtype=float)
-    flags = np.asarray(flags)
-    if window.ndim != 1 or window.shape != flags.shape or window.size == 0:
-        raise DetectorError(f"{window.size} shares and {flags.size} decisions")
-    if flags.dtype != bool:
-        raise DetectorError(f"decisions must be booleans, not {flags.dtype}")
-    if not np.all(np.isfinite(window)):
-        raise DetectorError("a window share is not finite")
-    above = flags if asserted_above else ~flags
-    low = float(window[~above].max()) if np.any(~above) else -math.inf
-    high = float(window[above].min()) if np.any(above) else math.inf
-    if not low < high:
-        raise DetectorError(f"the decisions follow no single threshold: share {low:.5f} reads below it "
-                            f"and {high:.5f} above it")
-    return Threshold(low, high)
+def _finite(name, values, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise DetectorError(f"{name}: {values.size} values, at least {least} needed")
+    if not np.all(np.isfinite(values)):
+        raise DetectorError(f"{name}: a value is not finite")
+    return values
 
 
 # Settling
@@ -114,11 +32,7 @@ def threshold(window, flags, asserted_above):
 def settled(values, within=1e-5):
     """Where three equally spaced samples of a first-order settling end, by Aitken's extrapolation
     of the last three. Samples that move by no more than `within` have settled already."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 3:
-        raise DetectorError(f"{values.size} samples, the settled value needs three")
-    if not np.all(np.isfinite(values)):
-        raise DetectorError("a sample is not finite")
+    values = _finite("settling samples", values, 3)
     first, second, third = values[-3:]
     step_a, step_b = second - first, third - second
     if max(abs(step_a), abs(step_b)) <= within:
@@ -129,83 +43,125 @@ def settled(values, within=1e-5):
     return float(third + step_b * ratio / (1 - ratio))
 
 
-def settling(window, vfilt, least=2e-3):
-    """Settling figures of a run from its last three cycles: the part of its distance that the window
-    share keeps each cycle, and the share's change per volt of vfilt. None where the share moved less
-    than `least` or not like one pole."""
-    window = np.asarray(window, dtype=float)
-    vfilt = np.asarray(vfilt, dtype=float)
-    if window.ndim != 1 or window.shape != vfilt.shape or window.size < 3:
-        raise DetectorError(f"{window.size} shares and {vfilt.size} levels, settling needs three of each")
-    if not np.all(np.isfinite(window)) or not np.all(np.isfinite(vfilt)):
-        raise DetectorError("a share or level is not finite")
-    first, second, third = window[-3:]
-    if abs(third - first) < least or second == first:
-        return None
-    ratio = (third - second) / (second - first)
-    if not 0 < ratio < 1 or vfilt[-1] == vfilt[-3]:
-        return None
-    return float(ratio), float((third - first) / (vfilt[-1] - vfilt[-3]))
+# Part 1: filter level against delay
+
+@dataclass
+class LevelCurve:
+    """vfilt - vrep against the feedback delay (cubic), over the delays measured."""
+
+    poly: np.polynomial.Polynomial
+    low: float
+    high: float
+
+    def __call__(self, delay):
+        return self.poly(delay)
+
+    def slope(self, delay):
+        return float(self.poly.deriv()(delay))
 
 
-def aim_shares(low, high, inward, settle, cover, outside=0.005):
-    """Start and settled window shares for a run that is to find a flip share known to lie between
-    low and high (either may be infinite). `inward` is +1 where the window lies above the flip share
-    (fine_lo) and -1 where it lies below (fine_hi). A bracketed flip gets a run that starts `outside`
-    beyond the bracket's outer end and settles `settle` inside the middle (at least past the inner end);
-    a one-sided bound gets a run that starts `outside` before the bound and settles `cover` beyond it."""
-    values = (low, high, inward, settle, cover, outside)
-    if any(math.isnan(value) for value in values) or inward not in (1, -1) or not low < high:
-        raise DetectorError(f"no aim from {values}")
-    if not settle > 0 or not cover > 0 or not outside >= 0:
-        raise DetectorError(f"no aim from {values}")
-    if math.isfinite(low) and math.isfinite(high):
-        middle, half = 0.5 * (low + high), 0.5 * (high - low)
-        outer = low if inward > 0 else high
-        return outer - inward * outside, middle + inward * max(settle, half + outside)
-    if math.isfinite(low):
-        return low - outside, low + cover
-    if math.isfinite(high):
-        return high + outside, high - cover
-    raise DetectorError("the flip share is bounded on neither side")
+def level_curve(delays, levels, tolerance=1e-3):
+    """Fit of the settled vfilt - vrep against delay. The level must fall as the delay grows at every
+    point, and the fit must pass within `tolerance` volts of every point."""
+    delays = _finite("delays", delays, 4)
+    levels = _finite("levels", levels, 4)
+    if delays.shape != levels.shape:
+        raise DetectorError(f"{delays.size} delays and {levels.size} levels")
+    order = np.argsort(delays)
+    delays, levels = delays[order], levels[order]
+    if np.any(np.diff(delays) <= 0):
+        raise DetectorError("two level runs share a delay")
+    if not np.all(np.diff(levels) < 0):
+        raise DetectorError("the filter level does not fall as the delay grows")
+    degree = min(3, delays.size - 1)
+    poly = np.polynomial.Polynomial.fit(delays, levels, degree)
+    error = float(np.abs(poly(delays) - levels).max())
+    if error > tolerance:
+        raise DetectorError(f"the level fit misses a point by {error * 1e3:.2f} mV")
+    curve = LevelCurve(poly, float(delays[0]), float(delays[-1]))
+    grid = np.linspace(curve.low, curve.high, 401)
+    if not np.all(np.diff(curve(grid)) < 0):
+        raise DetectorError("the fitted level does not fall across the measured delays")
+    return curve
 
 
-# Window edges
-
-def edge_delay(delay, settled_share, threshold_share, slope):
-    """Delay at which the settled window share reaches the flag's threshold, from a run at `delay`
-    and the slope of the settled share against delay (per second)."""
-    values = (delay, settled_share, threshold_share, slope)
-    if not all(math.isfinite(value) for value in values):
-        raise DetectorError(f"edge from non-finite figures {values}")
-    if not slope > 0:
-        raise DetectorError(f"the window share falls or holds as the delay grows (slope {slope:g} per s)")
-    return delay + (threshold_share - settled_share) / slope
+def shift_curve(curve, offset):
+    """The same curve moved by `offset` volts."""
+    if not math.isfinite(offset):
+        raise DetectorError("the level offset is not finite")
+    return LevelCurve(curve.poly + offset, curve.low, curve.high)
 
 
-def slope(delays, shares):
-    """Least-squares slope of settled shares against delay (per second)."""
-    delays = np.asarray(delays, dtype=float)
-    shares = np.asarray(shares, dtype=float)
-    if delays.ndim != 1 or delays.shape != shares.shape or delays.size < 2:
-        raise DetectorError(f"{delays.size} delays and {shares.size} shares, a slope needs two of each")
-    if not np.all(np.isfinite(delays)) or not np.all(np.isfinite(shares)):
-        raise DetectorError("a delay or share is not finite")
-    if np.ptp(delays) == 0:
-        raise DetectorError("every run is at the same delay, so there is no slope")
-    return float(np.polyfit(delays, shares, 1)[0])
+def delay_at_level(curve, level):
+    """The delay at which the level curve passes `level`, inside the measured delays only."""
+    grid = np.linspace(curve.low, curve.high, 4001)
+    values = curve(grid)
+    if not values[-1] <= level <= values[0]:
+        raise DetectorError(f"level {level * 1e3:.2f} mV lies outside the measured {values[-1] * 1e3:.2f} "
+                            f"to {values[0] * 1e3:.2f} mV ({curve.low * 1e9:.3f} to {curve.high * 1e9:.3f} ns)")
+    return float(np.interp(level, values[::-1], grid[::-1]))
 
 
-def fine_gain(delays, shares, ref_duty):
-    """g = dx/dd between runs at two delays, with d the share of a period in which the ideal clocks
-    differ (d = 0.5 at quadrature, rising with the delay)."""
-    if len(delays) != 2 or len(shares) != 2:
-        raise DetectorError("the fine gain needs two delays and two shares")
-    d = [1 - fit.xnor_share(delay, ref_duty) for delay in delays]
-    if d[0] == d[1]:
-        raise DetectorError("both delays give the same XNOR share")
-    return (shares[1] - shares[0]) / (d[1] - d[0])
+# Part 2: window share against the filter level
 
+@dataclass
+class ShareCurve:
+    """The window share wa / (wa + wb) against vfilt - vrep, falling, from a DC sweep."""
+
+    level: np.ndarray
+    share: np.ndarray
+
+    def __call__(self, level):
+        return float(np.interp(level, self.level, self.share))
+
+    def slope(self, level):
+        return float(np.interp(level, self.level, np.gradient(self.share, self.level)))
+
+
+def share_curve(levels, shares):
+    """A swept window share that must fall as vfilt rises at every point."""
+    levels = _finite("sweep levels", levels, 3)
+    shares = _finite("window shares", shares, 3)
+    if levels.shape != shares.shape:
+        raise DetectorError(f"{levels.size} levels and {shares.size} shares")
+    if np.any(np.diff(levels) <= 0):
+        raise DetectorError("the sweep's levels do not rise")
+    if not np.all(np.diff(shares) < 0):
+        raise DetectorError("the window share does not fall as vfilt rises")
+    if np.any(shares <= 0) or np.any(shares >= 1):
+        raise DetectorError("a window share lies outside 0 to 1")
+    return ShareCurve(levels, shares)
+
+
+def level_at_share(curve, share):
+    """vfilt - vrep at which the window share passes `share`, inside the sweep only."""
+    if not curve.share[-1] <= share <= curve.share[0]:
+        raise DetectorError(f"share {share:.4f} lies outside the swept {curve.share[-1]:.4f} to {curve.share[0]:.4f}")
+    return float(np.interp(share, curve.share[::-1], curve.level[::-1]))
+
+
+# Part 3: the flip of a clocked flag
+
+def flip_between(levels, above):
+    """The flip level that a search's decisions bracket: `above[i]` says that the flip lies above
+    levels[i]. Returns the middle of the tightest bracket and half its width. Every decision must
+    agree with one flip level, and both sides must have one."""
+    levels = _finite("search levels", levels, 2)
+    above = np.asarray(above)
+    if above.shape != levels.shape:
+        raise DetectorError(f"{levels.size} levels and {above.size} decisions")
+    if above.dtype != bool:
+        raise DetectorError(f"decisions must be booleans, not {above.dtype}")
+    if above.all() or not above.any():
+        raise DetectorError("every decision puts the flip on the same side")
+    low, high = float(levels[above].max()), float(levels[~above].min())
+    if not low < high:
+        raise DetectorError(f"the decisions follow no single flip level: {low:.6g} reads below it and "
+                            f"{high:.6g} above it")
+    return 0.5 * (low + high), 0.5 * (high - low)
+
+
+# Composition
 
 @dataclass
 class Edge:
@@ -215,12 +171,94 @@ class Edge:
     delay: float
 
 
+def compose(seed, duty, levels, shares, flips):
+    """Both window edges of one seed at one duty: the delay at which the settled level gives the share
+    at which each flag flips. `flips` maps 'lo' and 'hi' to flip shares, and the low edge's share
+    must lie below the high edge's."""
+    if set(flips) != set(SIDES):
+        raise DetectorError(f"{seed}: flip shares for {sorted(flips)}, not for both edges")
+    if not flips["lo"] < flips["hi"]:
+        raise DetectorError(f"{seed}: the low edge flips at {flips['lo']:.4f}, not below the high edge's {flips['hi']:.4f}")
+    edges = {side: Edge(seed, duty, side, delay_at_level(levels, level_at_share(shares, flips[side])))
+             for side in SIDES}
+    if not edges["lo"].delay < edges["hi"].delay:
+        raise DetectorError(f"{seed} at {duty:g} duty: the low edge lies at or after the high edge")
+    return edges
+
+
+def fine_gain(levels, shares, delay, period=fit.REF_PERIOD):
+    """g = dx/dd at a delay: the share's slope against the level times the level's slope against the
+    mixer share d, which rises by 1 over half a period of delay."""
+    level = levels(delay)
+    dx_dv = shares.slope(level)
+    dv_dd = levels.slope(delay) * period / 2
+    g = dx_dv * dv_dd
+    if not g > 0:
+        raise DetectorError(f"g at {delay * 1e9:.3f} ns is {g:.3f}, not positive")
+    return float(g)
+
+
+def shifted(edges, shifts):
+    """Every edge moved by the clocked shift of its duty and side."""
+    moved = []
+    for edge in _checked(edges):
+        key = (edge.duty, edge.side)
+        if key not in shifts:
+            raise DetectorError(f"no clocked shift for the {edge.side} edge at {edge.duty:g} duty")
+        moved.append(Edge(edge.seed, edge.duty, edge.side, edge.delay + shifts[key]))
+    return moved
+
+
+# Whole-chain bisection
+
+def bisect_edge(state_at, start, side, resolution=10e-12, step=50e-12, reach=0.5e-9):
+    """The delay at which one window flag flips in whole-chain runs, to within `resolution`.
+    `state_at(delay)` runs the chain settled at a delay and says whether the flag is asserted at its
+    end. fine_lo is asserted before its edge (shorter delays) and fine_hi after it. The search steps
+    out from `start` by `step`, doubling, until the state changes, then halves the bracket. Returns the
+    middle of the last bracket and the list of (delay, state) runs."""
+    if side not in SIDES:
+        raise DetectorError(f"no edge '{side}'")
+    if not resolution > 0 or not step > 0:
+        raise DetectorError("resolution and step must be positive")
+    runs = []
+
+    def state(delay):
+        asserted = bool(state_at(delay))
+        runs.append((delay, asserted))
+        # True on the far side of the edge, that is after it
+        return asserted if side == "hi" else not asserted
+
+    after = state(start)
+    direction = -1.0 if after else 1.0
+    inner, outer, distance = start, None, step
+    while outer is None:
+        if distance > reach:
+            raise DetectorError(f"fine_{side} did not flip within {reach * 1e9:.2f} ns of {start * 1e9:.4f} ns")
+        probe = start + direction * distance
+        if state(probe) != after:
+            outer = probe
+        else:
+            inner = probe
+            distance *= 2
+    before_edge, after_edge = (inner, outer) if not after else (outer, inner)
+    while after_edge - before_edge > resolution:
+        middle = 0.5 * (before_edge + after_edge)
+        if state(middle):
+            after_edge = middle
+        else:
+            before_edge = middle
+    return 0.5 * (before_edge + after_edge), runs
+
+
+# Figures over the seeds
+
 def _checked(edges):
     edges = list(edges)
     if not edges:
         raise DetectorError("no window edges")
     for edge in edges:
-        if not isinstance(edge, Edge) or edge.side not in ("lo", "hi") or not math.isfinite(edge.delay):
+        if not isinstance(edge, Edge) or edge.side not in SIDES or not math.isfinite(edge.delay):
             raise DetectorError(f"not a window edge: {edge!r}")
     return edges
 
@@ -244,28 +282,10 @@ def centres(edges):
         pairs[key][edge.side] = edge.delay
     found = {}
     for key, sides in pairs.items():
-        if set(sides) != {"lo", "hi"}:
+        if set(sides) != set(SIDES):
             raise DetectorError(f"seed {key[0]} at {key[1]:g} duty has only its {next(iter(sides))} edge")
         if not sides["lo"] < sides["hi"]:
             raise DetectorError(f"seed {key[0]} at {key[1]:g} duty has its low edge at or after its high edge")
         found[key] = 0.5 * (sides["lo"] + sides["hi"])
     return found
 
-
-def spread(edges):
-    """Largest distance of an edge from the mean of its duty and side over the seeds, which leaves
-    out the error that every seed shares, and that edge."""
-    edges = _checked(edges)
-    groups = {}
-    for edge in edges:
-        groups.setdefault((edge.duty, edge.side), []).append(edge)
-    worst = None
-    for group in groups.values():
-        if len(group) < 2:
-            raise DetectorError(f"one seed alone at {group[0].duty:g} duty, {group[0].side} edge gives no spread")
-        mean = np.mean([edge.delay for edge in group])
-        for edge in group:
-            distance = abs(edge.delay - mean)
-            if worst is None or distance > worst[0]:
-                worst = (float(distance), edge)
-    return worst

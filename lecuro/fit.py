@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -266,11 +265,8 @@ class Corner:
         """Run one deck in the run folder. The deck must echo 'analysis done' after its analyses."""
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log, code, stopped = run_until_transient_op(["ngspice", "-b", path.name], self.folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log, code, stopped, seconds = run_measured(["ngspice", "-b", path.name], self.folder)
         (self.folder / f"{name}.log").write_text(log)
-        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.cpu += seconds
         self.runs.append((name, seconds))
         # The transient operating point is cut short in every deck (CONTROL_HEAD), so its answer is
@@ -293,6 +289,14 @@ TRANSIENT_OP = "Transient op started"
 def run_until_transient_op(command, folder):
     """Run a command with its output and errors as one log, and stop it when it prints
     TRANSIENT_OP. Returns the log, the exit code and whether the run was stopped."""
+    log, code, stopped, _ = run_measured(command, folder)
+    return log, code, stopped
+
+
+def run_measured(command, folder):
+    """run_until_transient_op, with the CPU seconds of the command's own process tree. The process
+    is reaped with wait4, because the change in this process's children's time also counts runs
+    that other threads reaped meanwhile."""
     process = subprocess.Popen(["stdbuf", "-oL", "-eL"] + command, cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     lines, stopped = [], False
@@ -303,10 +307,11 @@ def run_until_transient_op(command, folder):
             stopped = True
             break
     process.stdout.close()
-    code = process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
     if stopped:
         lines.append(f"stopped by the fit at '{TRANSIENT_OP}'\n")
-    return "".join(lines), code, stopped
+    return "".join(lines), code, stopped, usage.ru_utime + usage.ru_stime
 
 
 def run_window_either(corner, name, build):
@@ -356,6 +361,47 @@ def deck_head(corner, title, temperature):
 vdd vdd 0 {{vdd}}
 vhigh high 0 {{vdd}}
 """
+
+
+# Clock sources for decks whose step is free between edges. ngspice stops with "timestep too small"
+# at node ref when its step may pass about 5 ps through a clock edge, and a 5 ps limit everywhere is
+# slow, so a pwl clock carries a corner every `dense` seconds through each edge and for a while after.
+DENSE_STEP = 4e-12
+DENSE_AFTER_RISE = 400e-12
+DENSE_AFTER_FALL = 120e-12
+
+
+def dense_clock(starts, high, vdd, edge=REF_EDGE, dense=DENSE_STEP, after_rise=DENSE_AFTER_RISE,
+                after_fall=DENSE_AFTER_FALL, growth=1.0):
+    """pwl points of a clock from 0 V to vdd whose rising edges start at `starts` and whose falling
+    edges start `high` later, each edge `edge` long, as the text after 'pwl'. After each edge the
+    corners lie `dense` apart at first, and each gap is `growth` times the one before."""
+    if not 0 < edge < high or dense <= 0 or growth < 1:
+        raise FitError(f"a clock high for {high:g} s with {edge:g} s edges and corners every {dense:g} s "
+                       f"growing {growth:g} times")
+
+    def after_edge(after):
+        # every ngspice breakpoint restarts the step short, so the corners thin out where the
+        # circuit has settled
+        offsets, gap = [0.0], dense
+        while offsets[-1] + gap <= after * (1 + 1e-9):
+            offsets.append(offsets[-1] + gap)
+            gap *= growth
+        return offsets
+
+    def ramp(start, low, top, after):
+        count = int(round(edge / dense))
+        return ([(start - dense, low)] + [(start + k * dense, low + (top - low) * k / count) for k in range(count)]
+                + [(start + edge + offset, top) for offset in after_edge(after)])
+
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += ramp(start, 0.0, vdd, after_rise) + ramp(start + high, vdd, 0.0, after_fall)
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FitError("the clock's edges overlap")
+    pairs = [f"{time:.5e} {level:.4f}" for time, level in points]
+    return "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
 
 
 # ngspice's last resort for an operating point is a 10 us transient, which took up to 300 CPU s on

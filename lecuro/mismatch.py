@@ -44,6 +44,26 @@ class MismatchError(ValueError):
     """A netlist that can't take a mismatch draw."""
 
 
+def group(patterns):
+    """A test on device keys: each pattern is 'subcircuit/regex' and matches a device of that
+    subcircuit whose whole name the regex matches, case aside."""
+    compiled = []
+    for pattern in patterns:
+        if pattern.count("/") != 1:
+            raise MismatchError(f"group pattern '{pattern}' is not 'subcircuit/regex'")
+        subcircuit, name = pattern.split("/")
+        try:
+            compiled.append((subcircuit.lower(), re.compile(name, re.IGNORECASE)))
+        except re.error as error:
+            raise MismatchError(f"group pattern '{pattern}': {error}") from None
+
+    def test(key):
+        subcircuit, name = key.split("/", 1)
+        return any(subcircuit.lower() == own and regex.fullmatch(name) for own, regex in compiled)
+
+    return test
+
+
 def sigma(nfin):
     """Threshold sigma in volts for a device of `nfin` fins."""
     if not nfin > 0:
@@ -99,10 +119,11 @@ def _transistor(fields, number):
     return fields
 
 
-def apply(text, seed):
+def apply(text, seed, only=None):
     """The netlist with a delvtrand on every transistor, and the draws by device key.
 
-    A device key is the subcircuit name and the device name, as 'dutydet/M1'.
+    A device key is the subcircuit name and the device name, as 'dutydet/M1'. With `only`, a test
+    on the key, just the devices that pass it take their draw, the same draw as without it.
     """
     if not text.strip():
         raise MismatchError("the netlist is empty")
@@ -142,12 +163,16 @@ def apply(text, seed):
         if key.lower() in seen:
             raise MismatchError(f"line {number}: device {key} appears twice")
         seen.add(key.lower())
+        if only is not None and not only(key):
+            continue
         shift = sigma(nfin) * unit_draw(seed, key)
         draws[key] = shift
         last = indices[-1]
         lines[last] = lines[last].rstrip() + f" delvtrand={shift:.6e}"
 
-    if not draws:
+    if not seen:
         raise MismatchError("the netlist holds no transistor")
+    if not draws:
+        raise MismatchError("no transistor of the netlist is in the group drawn")
     ending = "\n" if text.endswith("\n") else ""
     return "\n".join(lines) + ending, draws

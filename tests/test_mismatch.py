@@ -173,3 +173,42 @@ print i(vd1) i(vd3) i(vd2) i(vd4)
     assert current["vd1"] == pytest.approx(current["vd3"], rel=1e-4)
     assert current["vd2"] == pytest.approx(current["vd4"], rel=1e-4)
 
+
+
+# Groups of devices
+
+GROUPED = """.subckt amp in out vdd vss
+M20a out in m20 vss nmos_lvt l=20n nfin=2
+M20b m20 in vss vss nmos_lvt l=20n nfin=2
+M22 out in vdd vdd pmos_lvt l=20n nfin=4
+M120 x in vss vss nmos_lvt l=20n nfin=1
+.ends amp
+.subckt other in out vdd vss
+M20a out in vss vss nmos_lvt l=20n nfin=2
+.ends other
+"""
+
+
+def test_group_draws_only_its_devices_with_the_whole_draw():
+    whole, every = mismatch.apply(GROUPED, "seed_03")
+    text, some = mismatch.apply(GROUPED, "seed_03", only=mismatch.group(["amp/M20[a-z]?"]))
+    assert sorted(some) == ["amp/M20a", "amp/M20b"]
+    for key, value in some.items():
+        assert value == every[key]
+    assert text.count("delvtrand=") == 2
+    assert "M22 out in vdd vdd pmos_lvt l=20n nfin=4\n" in text
+
+
+def test_group_patterns_match_whole_names_in_their_own_subcircuit():
+    test = mismatch.group(["amp/M2[02][a-z]?", "OTHER/m20a"])
+    assert test("amp/M20b") and test("amp/M22") and test("other/M20a")
+    assert not test("amp/M120") and not test("other/M20b")
+
+
+def test_a_group_that_draws_nothing_or_a_garbled_pattern_fails():
+    with pytest.raises(MismatchError):
+        mismatch.apply(GROUPED, "seed_01", only=mismatch.group(["amp/M99"]))
+    with pytest.raises(MismatchError):
+        mismatch.group(["M20"])
+    with pytest.raises(MismatchError):
+        mismatch.group(["amp/M20("])

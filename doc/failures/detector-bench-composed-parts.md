@@ -1,0 +1,46 @@
+# Detector bench from short parts: start charge, ripple and the cost of a decision
+
+The detector bench now composes each seed's window edges from three parts (the filter level against
+delay, the window share against the level, and the share at which each flag flips) and runs the whole
+chain only on the worst composed seed. Three faults of the first version and one tool limit are
+recorded here, with the runs at tt_0p70v_25c, schematic, 2 seeds, under /tmp/dev.
+
+## The first reference edge came 1 ns in
+
+Both clocks are low before the first reference edge, so the XNOR output sits at its high level and
+charges the filter for that whole time. With the first edge 1 ns in, the first cycle's mean of vfilt
+lay 3.4 mV above the start beyond what its settling carried (run level_undrawn_45_1000 of run1, start
+74.92 mV, cycle means 78.33, 76.55, 75.40, 74.63 and 74.12 mV, settled 73.05 mV). Whole-chain runs of
+three and four cycles then gave different edges for the same seed and delay (45 % duty, fine_hi, set
+at 1.4358 ns after four cycles and clear after three). The first edge now comes 0.1 ns in. The settled
+levels did not move (to 1 uV at every delay of runs 3 and 4), because Aitken's extrapolation had
+already taken the extra charge out; only the short runs that start settled were wrong.
+
+## Each run must start on its ripple
+
+vfilt ripples by about ±5 mV and vrep by ±1 mV in each reference cycle, so a run started at the cycle
+mean moves by the ripple's offset at that phase in its first cycle (about -3 mV on vfilt in run3).
+The ripple's phase follows the feedback delay for both nodes, since the replica sees fb against a high
+input. The runs without mismatch now record each node's offset at the start of its last cycle, at
+every delay, and every later run starts at its level plus that offset. In run4 a seed's level run then
+sat within 0.05 mV of its settled level from the first cycle, and no whole-chain run read a flag
+that changed between its last two decisions (four of them did in run3).
+
+## A search within one run stopped ngspice
+
+A bisection that moves vfilt after each decision (ngspice's stop, alter and resume) would need about
+nine decisions an edge. ngspice stopped at the first resume in every variant tried ("Too many
+iterations without convergence", then "Timestep too small" at node ref 4 ps after the stop, with or
+without the alter, with trapezoidal or first-order gear integration, and with vfilt behind 1 kOhm and
+230 fF), while the same commands ran on an RC circuit. The scans therefore hold a ladder of levels
+that is densest about each static threshold, with a second scan across a bracket wider than 0.8 mV.
+
+## The cost of a decision
+
+wincmp's decision stops ngspice with "timestep too small" at node ref unless ref's pwl keeps corners
+4 ps apart for 400 ps after it rises, growing by at most about 10 % a corner (every variant of
+tolerance, gmin, rshunt, iteration limit, integration method and 0.5 to 2 fF more on ref stopped at
+the same 1.111 ns with gaps growing threefold). A cycle of the flip scan with the fineamp driving
+wincmp cost 1.0 CPU s and one of wincmp alone 0.42 s, with the same flip levels to 1 uV for both
+seeds of run1 and run2, so the scan runs wincmp from sources that give the currents of the seed's
+own fineamp sweep at each level.
