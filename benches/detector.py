@@ -53,7 +53,7 @@ REPLICA_START = 0.08
 LEVEL_SLOPE = -80e6
 
 # Share sweep: fineamp on its real loads, wincmp held in precharge, vfilt swept about vrep
-SWEEP_SPAN = 0.08
+SWEEP_SPAN = 0.12
 SWEEP_STEP = 0.5e-3
 
 # Flip scans: wincmp clocked by ref while vfilt steps once a cycle, LEVEL_MOVE after each decision.
@@ -474,7 +474,8 @@ class Bench:
         return decisions
 
     def flips(self, seed, shares, currents):
-        """vfilt - vrep at which each flag flips, with half the bracket."""
+        """vfilt - vrep at which each flag flips, with half the bracket, or None for a flag that does
+        not flip anywhere in the share sweep."""
         starts = {side: detector.level_at_share(shares, WINDOW[side]) for side in SIDES}
         ladders = {side: starts[side] + np.concatenate([-np.array(LADDER[:0:-1]), np.array(LADDER)]) for side in SIDES}
         decisions = {side: [] for side in SIDES}
@@ -484,12 +485,20 @@ class Bench:
                 decisions[side] += made
             ladders = {}
             for side in SIDES:
+                if side in found and found[side] is None:
+                    continue
                 levels = np.array([level for level, _ in decisions[side]])
                 above = np.array([flag for _, flag in decisions[side]], dtype=bool)
-                if above.all():
-                    ladders[side] = levels.max() + np.array(LADDER[1:]) * 2
-                elif not above.any():
-                    ladders[side] = levels.min() - np.array(LADDER[:0:-1]) * 2
+                if above.all() or not above.any():
+                    further = (levels.max() + np.array(LADDER[1:]) * 2 if above.all()
+                               else levels.min() - np.array(LADDER[:0:-1]) * 2)
+                    swept = currents[0]
+                    further = further[(further >= swept[0]) & (further <= swept[-1])]
+                    if further.size:
+                        ladders[side] = further
+                    else:
+                        # the flag does not flip anywhere in the fineamp's sweep
+                        found[side] = None
                 else:
                     middle, half = detector.flip_between(levels, above)
                     found[side] = (middle, half)
@@ -621,7 +630,7 @@ def main():
         vrep, curves, pins = bench.offsets(seed, shape, vrep_shape)
         shares, currents = bench.sweep(seed, vrep)
         found = bench.flips(seed, shares, currents)
-        flips = {side: shares(found[side][0]) for side in SIDES}
+        flips = {side: None if found[side] is None else shares(found[side][0]) for side in SIDES}
         edges = {duty: detector.compose(seed, duty, curves[duty], shares, flips) for duty in DUTIES}
         return seed, dict(vrep=vrep, curves=curves, pin=float(np.mean(pins)), shares=shares, found=found,
                           flips=flips, edges=edges)
@@ -633,7 +642,13 @@ def main():
 
     # Composed edges in source delay
     composed = [edge for found in parts.values() for duty in DUTIES for edge in found["edges"][duty].values()]
-    _, furthest = detector.worst_offset(composed, detector.QUADRATURE - float(np.mean(shape_pins)))
+    # The whole chain can't find an edge that lies past the measured delays, so its seed is the worst
+    # of those whose four edges lie within them
+    bound = [edge for edge in composed if edge.bound]
+    whole = [edge for edge in composed if not any(other.bound for other in composed if other.seed == edge.seed)]
+    if not whole:
+        raise BenchError("every seed has an edge past the measured delays, so no seed can run the whole chain")
+    _, furthest = detector.worst_offset(whole, detector.QUADRATURE - float(np.mean(shape_pins)))
     chain_seed = furthest.seed
     chained = parts[chain_seed]
 
@@ -661,37 +676,45 @@ def main():
     print(f"{'seed':8} {'vrep mV':>8} {'lag ps':>7} {'lo mV':>8} {'hi mV':>8} {'lo x':>7} {'hi x':>7} "
           + " ".join(f"{'lo ' + str(round(100 * d)):>7} {'hi ' + str(round(100 * d)):>7}" for d in DUTIES))
     for seed, found in parts.items():
-        print(f"{seed:8} {found['vrep'] * 1e3:8.3f} {found['pin'] * 1e12:7.1f} {found['found']['lo'][0] * 1e3:8.3f} "
-              f"{found['found']['hi'][0] * 1e3:8.3f} {found['flips']['lo']:7.4f} {found['flips']['hi']:7.4f} "
+        level = {side: "none" if found["found"][side] is None else f"{found['found'][side][0] * 1e3:.3f}" for side in SIDES}
+        share = {side: "none" if found["flips"][side] is None else f"{found['flips'][side]:.4f}" for side in SIDES}
+        print(f"{seed:8} {found['vrep'] * 1e3:8.3f} {found['pin'] * 1e12:7.1f} {level['lo']:>8} {level['hi']:>8} "
+              f"{share['lo']:>7} {share['hi']:>7} "
               + " ".join(f"{by_key[(seed, d, 'lo')] * 1e9:7.4f} {by_key[(seed, d, 'hi')] * 1e9:7.4f}" for d in DUTIES))
     for (duty, side), runs in bisections.items():
         print(f"# chain {chain_seed} at {100 * duty:.0f} %, fine_{side}: "
               + ", ".join(f"{delay * 1e9:.4f} ns {'set' if state else 'clear'}" for delay, state in runs))
     for name in bench.fallbacks:
         print(f"# ran again: {name}")
+    for edge in bound:
+        print(f"# {edge.seed} at {100 * edge.duty:.0f} %: fine_{edge.side} flips past the measured delays, "
+              f"so its edge is bound at {edge.delay * 1e9:.4f} ns (source delay)")
 
     # Figures
+    # Spreads over the seeds whose edges lie within the measured delays
     middles = detector.centres(final)
+    within = {seed for seed in parts if not any(edge.bound for edge in final if edge.seed == seed)}
+    print(f"seeds_within = {len(within)}")
     for duty in DUTIES:
         label = f"{100 * duty:.0f}"
-        values = np.array([value for (seed, at), value in middles.items() if at == duty])
+        values = np.array([value for (seed, at), value in middles.items() if at == duty and seed in within])
         print(f"centre_ns_{label} = {values.mean() * 1e9:.4f}")
         print(f"centre_sd_ns_{label} = {values.std() * 1e9:.4f}")
         print(f"centre_range_ns_{label} = {np.ptp(values) * 1e9:.4f}")
         for side in SIDES:
-            group = [edge.delay for edge in final if edge.duty == duty and edge.side == side]
+            group = [edge.delay for edge in final if edge.duty == duty and edge.side == side and edge.seed in within]
             print(f"edge_{side}_ns_{label} = {np.mean(group) * 1e9:.4f}")
             print(f"edge_{side}_sd_ns_{label} = {np.std(group) * 1e9:.4f}")
-            gains = [detector.fine_gain(found["curves"][duty], found["shares"], found["edges"][duty][side].delay)
-                     for found in parts.values()]
+            gains = [detector.fine_gain(parts[seed]["curves"][duty], parts[seed]["shares"],
+                                        parts[seed]["edges"][duty][side].delay) for seed in within]
             print(f"g_{side}_{label} = {np.mean(gains):.4f}")
             print(f"g_{side}_least_{label} = {min(gains):.4f}")
             print(f"clocked_shift_ns_{side}_{label} = {shifts[(duty, side)] * 1e9:.4f}")
     for side in SIDES:
-        print(f"flip_share_{side}_mean = {np.mean([found['flips'][side] for found in parts.values()]):.4f}")
-        print(f"flip_share_{side}_sd = {np.std([found['flips'][side] for found in parts.values()]):.4f}")
-        print(f"flip_level_{side}_sd_mv = {np.std([found['found'][side][0] for found in parts.values()]) * 1e3:.3f}")
-    middle = [0.5 * (found["found"]["lo"][0] + found["found"]["hi"][0]) for found in parts.values()]
+        print(f"flip_share_{side}_mean = {np.mean([parts[seed]['flips'][side] for seed in within]):.4f}")
+        print(f"flip_share_{side}_sd = {np.std([parts[seed]['flips'][side] for seed in within]):.4f}")
+        print(f"flip_level_{side}_sd_mv = {np.std([parts[seed]['found'][side][0] for seed in within]) * 1e3:.3f}")
+    middle = [0.5 * (parts[seed]["found"]["lo"][0] + parts[seed]["found"]["hi"][0]) for seed in within]
     print(f"window_middle_level_sd_mv = {np.std(middle) * 1e3:.3f}")
     print(f"vrep_shape_mv = {vrep_shape * 1e3:.3f}")
     print(f"lag_ps = {np.mean([found['pin'] for found in parts.values()]) * 1e12:.2f}")
@@ -703,6 +726,8 @@ def main():
     print(f"runs = {bench.runs}")
     print(f"reruns = {len(bench.fallbacks)}")
     distance, edge = detector.worst_offset(final)
+    print(f"bound_edges = {len(bound)}")
+    print(f"worst_is_bound = {int(edge.bound)}")
     print(f"worst_seed = {list(mismatch.SEEDS).index(edge.seed) + 1}")
     print(f"worst_duty_pct = {100 * edge.duty:.0f}")
     print(f"worst_edge_hi = {int(edge.side == 'hi')}")

@@ -165,22 +165,39 @@ def flip_between(levels, above):
 
 @dataclass
 class Edge:
+    """A window edge. A bound edge lies beyond the end of the measured delays on its own side (or its
+    flag never flips within the share sweep), and its delay is that end."""
+
     seed: str
     duty: float
     side: str
     delay: float
+    bound: bool = False
 
 
 def compose(seed, duty, levels, shares, flips):
     """Both window edges of one seed at one duty: the delay at which the settled level gives the share
-    at which each flag flips. `flips` maps 'lo' and 'hi' to flip shares, and the low edge's share
-    must lie below the high edge's."""
+    at which each flag flips. `flips` maps 'lo' and 'hi' to flip shares, or to None for a flag that
+    never flips within the share sweep; the low edge's share must lie below the high edge's. An edge
+    past the measured delays on its own side is bound there."""
     if set(flips) != set(SIDES):
         raise DetectorError(f"{seed}: flip shares for {sorted(flips)}, not for both edges")
-    if not flips["lo"] < flips["hi"]:
+    if None not in flips.values() and not flips["lo"] < flips["hi"]:
         raise DetectorError(f"{seed}: the low edge flips at {flips['lo']:.4f}, not below the high edge's {flips['hi']:.4f}")
-    edges = {side: Edge(seed, duty, side, delay_at_level(levels, level_at_share(shares, flips[side])))
-             for side in SIDES}
+    edges = {}
+    for side in SIDES:
+        end = levels.low if side == "lo" else levels.high
+        share = flips[side]
+        if share is None or not shares.share[-1] <= share <= shares.share[0]:
+            edges[side] = Edge(seed, duty, side, end, True)
+            continue
+        level = level_at_share(shares, share)
+        # the low edge lies at higher levels, so at shorter delays
+        beyond = level > levels(levels.low) if side == "lo" else level < levels(levels.high)
+        if beyond:
+            edges[side] = Edge(seed, duty, side, end, True)
+        else:
+            edges[side] = Edge(seed, duty, side, delay_at_level(levels, level))
     if not edges["lo"].delay < edges["hi"].delay:
         raise DetectorError(f"{seed} at {duty:g} duty: the low edge lies at or after the high edge")
     return edges
@@ -199,13 +216,13 @@ def fine_gain(levels, shares, delay, period=fit.REF_PERIOD):
 
 
 def shifted(edges, shifts):
-    """Every edge moved by the clocked shift of its duty and side."""
+    """Every edge moved by the clocked shift of its duty and side; a bound edge stays at its bound."""
     moved = []
     for edge in _checked(edges):
         key = (edge.duty, edge.side)
         if key not in shifts:
             raise DetectorError(f"no clocked shift for the {edge.side} edge at {edge.duty:g} duty")
-        moved.append(Edge(edge.seed, edge.duty, edge.side, edge.delay + shifts[key]))
+        moved.append(Edge(edge.seed, edge.duty, edge.side, edge.delay + (0.0 if edge.bound else shifts[key]), edge.bound))
     return moved
 
 

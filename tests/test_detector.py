@@ -272,3 +272,22 @@ def test_dense_clock_corners_thin_out_after_each_edge():
         fit.dense_clock([1e-9, 2e-9], 1.8e-9, 0.7)
     with pytest.raises(fit.FitError):
         fit.dense_clock([1e-9], 1.8e-9, 0.7, growth=0.5)
+
+
+def test_an_edge_past_the_measured_delays_is_bound_there():
+    curve = detector.level_curve(*linear_levels())
+    shares = logistic_curve()
+    # a flag that never flips, and one whose share lies past the sweep (0.04 to 0.96)
+    edges = detector.compose("seed_05", 0.55, curve, shares, {"lo": 0.37, "hi": None})
+    assert edges["hi"].bound and edges["hi"].delay == pytest.approx(1.7e-9)
+    assert not edges["lo"].bound
+    edges = detector.compose("seed_05", 0.55, curve, shares, {"lo": 0.01, "hi": 0.63})
+    assert edges["lo"].bound and edges["lo"].delay == pytest.approx(0.3e-9)
+    # levels of +-14 mV over the delays, and the high edge's flip at -21 mV past them
+    steep = detector.level_curve(*linear_levels(slope=-20e6))
+    edges = detector.compose("seed_05", 0.55, steep, shares, {"lo": 0.45, "hi": 0.7})
+    assert edges["hi"].bound and edges["hi"].delay == pytest.approx(1.7e-9)
+    assert not edges["lo"].bound
+    moved = detector.shifted(list(edges.values()), {(0.55, "lo"): 10e-12, (0.55, "hi"): 10e-12})
+    assert moved[1].delay == pytest.approx(1.7e-9) and moved[1].bound
+    assert moved[0].delay == pytest.approx(edges["lo"].delay + 10e-12)
