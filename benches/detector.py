@@ -64,7 +64,7 @@ SWEEP_STEP = 0.5e-3
 LADDER = (0.0, 1.5e-3, 3e-3, 5e-3, 8e-3, 13e-3)
 FINE_HALF = 0.8e-3
 FINE_POINTS = 5
-SCANS = 3
+SCANS = 5
 LEVEL_MOVE = 0.6e-9
 LEVEL_RAMP = 20e-12
 SAMPLE_BEFORE = 50e-12
@@ -87,6 +87,9 @@ SHIFT_BUDGET = 0.06e-9
 MAX_STEP = 40e-12
 SETTLED = 3.0
 ATTEMPTS = ((1.1, "method=trap"), (1.0, "method=trap"), (1.0, "method=gear maxord=1"))
+# A way of running that has stopped this many runs is not tried first again. At ff, -40 C the growth
+# of 1.1 stopped 31 of 79 runs (and 1.05 stopped in the first decision of a scan that 1.0 ran through).
+STOPS = 2
 
 
 # Device groups of make offsets, each drawn alone over the seeds. A group's parts run with its draw,
@@ -291,6 +294,7 @@ class Bench:
         self.lock = threading.Lock()
         self.runs = 0
         self.fallbacks = []
+        self.stops = [0] * len(ATTEMPTS)
         self.unsettled = []
         self.cells_of = {}
 
@@ -306,7 +310,10 @@ class Bench:
     def simulate(self, name, build, saved, starts=None):
         """Run a transient deck, with denser clock corners and then first-order gear if it stops on
         its step, and read what it wrote."""
-        for growth, method in ATTEMPTS:
+        with self.lock:
+            first = next((index for index, count in enumerate(self.stops) if count < STOPS), len(ATTEMPTS) - 1)
+        for index in range(first, len(ATTEMPTS)):
+            growth, method = ATTEMPTS[index]
             try:
                 log = self.corner.run(name, build(growth, method))
                 break
@@ -314,10 +321,11 @@ class Bench:
                 raise BenchError(str(error)) from None
             except fit.FitError as error:
                 text = (self.corner.folder / f"{name}.log").read_text().lower()
-                if "timestep too small" not in text or (growth, method) == ATTEMPTS[-1]:
+                if "timestep too small" not in text or index == len(ATTEMPTS) - 1:
                     raise BenchError(str(error)) from None
                 with self.lock:
                     self.fallbacks.append(f"{name} ({growth:g}, {method})")
+                    self.stops[index] += 1
         with self.lock:
             self.runs += 1
         try:

@@ -39,3 +39,9 @@ Run tt_e (typical) gave no figure: fine_lo of seed_03 at 45 % was not pinned in 
 The fix not yet made is to aim the share at the first sampled cycle rather than the start level, with the offset that reaches it fitted from the bench's own runs (start offset against share offset at cycle 1). Until then the bench gives no figure at any corner. ss_0p665v_125c and ff_0p735v_m40c were not run with this version.
 
 The bench is not in the signoff configuration yet, since it gives no figure and its cost is past what CI can carry, so row lock_phase stays on the pending list.
+
+## Outcome
+
+The search and its priors are gone. The bench now composes each seed's edges from three short parts
+of the chain and runs the whole chain only on the worst composed seed, with clocks whose pwl corners
+are dense only through the edges (failure note on the composed detector bench).
