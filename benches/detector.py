@@ -56,11 +56,13 @@ LEVEL_SLOPE = -80e6
 SWEEP_SPAN = 0.12
 SWEEP_STEP = 0.5e-3
 
-# Flip scans: wincmp clocked by ref while vfilt steps once a cycle, LEVEL_MOVE after each decision.
-# The levels lie about each edge's static threshold, closest near it, and a scan whose bracket is
-# wider than FINE_HALF is followed by one across that bracket (or past its end, where every decision
-# fell on one side). A stop with ngspice's Newton iterations after an altered source ruled out a
-# search that moves the level from the decisions within one run.
+# Flip scans: wincmp clocked by ref on the window currents that the seed's fineamp gives at a level
+# of vfilt - vrep (from its share sweep), one level a cycle, moved LEVEL_MOVE after each decision.
+# With the fineamp itself in the scan a cycle cost 2.4 times as much, with the same decisions (tt,
+# two seeds). The levels lie about each edge's static threshold, closest near it, and a scan whose
+# bracket is wider than FINE_HALF is followed by one across that bracket (or past its end, where
+# every decision fell on one side). ngspice stopped at the first resume after a stop, so the levels
+# can't follow the decisions within one run.
 LADDER = (0.0, 1.5e-3, 3e-3, 5e-3, 8e-3, 13e-3)
 FINE_HALF = 0.8e-3
 FINE_POINTS = 5
@@ -206,15 +208,17 @@ vwa wa wa_in 0
 vwb wb wb_in 0
 """
 
-# The ring stopped (its input diode is the same as when it runs), wincmp on the window currents,
-# and the controller's inputs on both flags
-LOADS = """xring ictl1 ring_en out1 out2 out3 vdd 0 ring
-xwincmp wa_in wb_in CLOCK fine_hi fine_lo vdd 0 wincmp
-nhib_p hib fine_hi vdd vdd pmos_lvt l=20n nfin=1
+# The controller's inputs on both flags
+FLAG_LOADS = """nhib_p hib fine_hi vdd vdd pmos_lvt l=20n nfin=1
 nhib_n hib fine_hi 0 0 nmos_lvt l=20n nfin=1
 nlob_p lob fine_lo vdd vdd pmos_lvt l=20n nfin=1
 nlob_n lob fine_lo 0 0 nmos_lvt l=20n nfin=1
 """
+
+# The ring stopped (its input diode is the same as when it runs) and wincmp on the window currents
+LOADS = """xring ictl1 ring_en out1 out2 out3 vdd 0 ring
+xwincmp wa_in wb_in CLOCK fine_hi fine_lo vdd 0 wincmp
+""" + FLAG_LOADS
 
 # The input devices of the ring (its stacked 64-fin diode) and of wincmp (4-fin diodes)
 INPUT_LOADS = """nring_d1 ictl1 ictl1 ring_mid 0 nmos_slvt l=20n nfin=64
@@ -224,12 +228,7 @@ nwb_d wb_in wb_in 0 0 nmos_slvt l=20n nfin=4
 """
 
 # wincmp alone for the flip scans, on sources that give the window currents of the fineamp's sweep
-WINDOW_ALONE = """xwincmp wa wb ref fine_hi fine_lo vdd 0 wincmp
-nhib_p hib fine_hi vdd vdd pmos_lvt l=20n nfin=1
-nhib_n hib fine_hi 0 0 nmos_lvt l=20n nfin=1
-nlob_p lob fine_lo vdd vdd pmos_lvt l=20n nfin=1
-nlob_n lob fine_lo 0 0 nmos_lvt l=20n nfin=1
-"""
+WINDOW_ALONE = "xwincmp wa wb ref fine_hi fine_lo vdd 0 wincmp\n" + FLAG_LOADS
 
 # dutydet's reference inverter is ref's other load
 REF_LOAD = """nrefb_p refb ref vdd vdd pmos_lvt l=20n nfin=3
@@ -245,7 +244,7 @@ def wires(nets):
     return "".join(f"cw_{net} {net} 0 {{cwire}}\n" for net in nets)
 
 
-def control(method, analysis, saved, name, extra=""):
+def control(method, analysis, saved, name):
     return f""".options {method}
 .control
 set num_threads=1
@@ -253,7 +252,7 @@ optran 1 1 1 1p 1p 0
 {analysis}set wr_singlescale
 set wr_vecnames
 wrdata {name}.data {' '.join(saved)}
-{extra}echo analysis done
+echo analysis done
 .endc
 .end
 """
@@ -261,9 +260,11 @@ wrdata {name}.data {' '.join(saved)}
 
 def level_deck(name, header, cells, vdd, duty, delay, cycles, vfilt, vrep, growth, method):
     stop = FIRST_EDGE + cycles * PERIOD + 0.1e-9
+    # wincmp is not clocked here, so both clocks thin out unless a run stopped that way
+    growth = SETTLED if growth == ATTEMPTS[0][0] else growth
     return (head(f"detector level {name}", header, cells)
-            + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, cycles, vdd, SETTLED)
-            + clock("fb", "t", FIRST_EDGE + delay, 0.5 * PERIOD, cycles, vdd, SETTLED)
+            + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, cycles, vdd, growth)
+            + clock("fb", "t", FIRST_EDGE + delay, 0.5 * PERIOD, cycles, vdd, growth)
             + FRONT + FINEAMP + INPUT_LOADS + REF_LOAD + wires(WIRED_FRONT + WIRED_INPUTS)
             + f".ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}\n"
             + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", LEVEL_SAVED, name))
@@ -294,7 +295,8 @@ class Bench:
         self.lock = threading.Lock()
         self.runs = 0
         self.fallbacks = []
-        self.stops = [0] * len(ATTEMPTS)
+        # stops of each way of running, by the kind of run (level, search, chain)
+        self.stops = {}
         self.unsettled = []
         self.cells_of = {}
 
@@ -310,8 +312,10 @@ class Bench:
     def simulate(self, name, build, saved, starts=None):
         """Run a transient deck, with denser clock corners and then first-order gear if it stops on
         its step, and read what it wrote."""
+        kind = name.split("_")[0]
         with self.lock:
-            first = next((index for index, count in enumerate(self.stops) if count < STOPS), len(ATTEMPTS) - 1)
+            stops = self.stops.setdefault(kind, [0] * len(ATTEMPTS))
+            first = next((index for index, count in enumerate(stops) if count < STOPS), len(ATTEMPTS) - 1)
         for index in range(first, len(ATTEMPTS)):
             growth, method = ATTEMPTS[index]
             try:
@@ -325,7 +329,7 @@ class Bench:
                     raise BenchError(str(error)) from None
                 with self.lock:
                     self.fallbacks.append(f"{name} ({growth:g}, {method})")
-                    self.stops[index] += 1
+                    stops[index] += 1
         with self.lock:
             self.runs += 1
         try:
