@@ -17,11 +17,11 @@ Window share as drawn, tt_0p70v_25c at 25 °C, 14 µA tail, vrep 81.57 mV (the g
 | window copies M37, M38 | 2.73 | -6.28 |
 | whole fineamp | 12.47 | +25.23 |
 
-The ring share gives the same figures for the first four groups, 12.79 mV σ (worst +27.84 mV) for the whole cell, and nothing for the window copies. The signs are those of vfilt - vrep at the matching point, the opposite of the sign used in the architecture's mismatch paragraph, whose magnitudes this run reproduces.
+The ring share gives the same figures for the first four groups, 12.79 mV σ (worst +27.84 mV) for the whole cell, and nothing for the window copies. The signs are those of vfilt - vrep at the matching point, the opposite of the sign in the mismatch paragraph of Lecuro architecture, section Loop equations, whose magnitudes this run reproduces.
 
 ## Sizing that reaches the budget
 
-Every device from the reference followers to the diodes (M8 to M34) has 32 times its fins, and R3 and R4 a 32nd of their resistance (312.5 Ω and 650 Ω). The current in each branch grows with its fins at the same density, so node voltages, g and gm/C hold, and the threshold spread falls by the square root of the area. The window copies are stacks of three slvt devices of 128 fins, about the current of one 40-fin device with nine times the area. M32, the diode common to both sides, has 272 fins rather than 256, which lifts va and the tail node by about 2 mV. C1 is 48f rather than 50f for the larger followers' gate load. The tail pair, the low diodes and the ifine mirror are as drawn.
+Every device from the reference followers to the diodes (M8 to M34) has 32 times its fins, and R3 and R4 a 32nd of their resistance (312.5 Ω and 650 Ω). The current in each branch grows with its fins at the same density, so node voltages, g and gm/C hold, and the threshold spread falls by the square root of the area. The window copies are stacks of three slvt devices of 128 fins, about the current of one 40-fin device with nine times the area. M32, the diode common to both sides, has 272 fins rather than 256, which lifts va and the tail node by about 2 mV. C1 is 48f rather than 50f for the larger followers' gate load. The tail pair, the low diodes and the ifine mirror are as drawn in attempt 3, and attempt 6 gives the low diodes' lower pairs 32 fins instead of 48 for the ring share's centre when hot.
 
 Window share with this sizing (attempt 3 below), same conditions, on the cell netlist of run /tmp/runs-fineamp/gain_a3_tt_0p70v_25c at 25 °C (folder /tmp/runs-fineamp/a3):
 
@@ -34,7 +34,7 @@ Window share with this sizing (attempt 3 below), same conditions, on the cell ne
 | window copies | 0.96 | +1.72 |
 | whole fineamp | 2.30 | +5.20 |
 
-The ring share of the whole cell is 4.33 mV σ (worst +8.37 mV). Most of it is the output devices (tail pair, low diodes and ifine mirror, 3.59 mV), which the window edges do not see. The fineamp's supply current in the aid's operating deck (which counts the tail and the ring's coarse source as well) rises from 0.46 to 0.65 mA to 1.41 to 2.31 mA over the corners and temperature ends, about 0.9 mW more at typical.
+The ring share of the whole cell is 4.33 mV σ (worst +8.37 mV). Most of it is the output devices (tail pair, low diodes and ifine mirror, 3.59 mV), which the window edges do not see. The supply current of the aid's operating deck (fineamp, tail source and the ring's coarse source) is 1.41 to 2.31 mA over the corners and temperature ends against 0.46 to 0.65 mA as drawn, about 0.9 mW more at typical.
 
 ## Attempts
 
@@ -70,21 +70,46 @@ Figures as drawn are in parentheses (runs gain_base_*). The window share's g ris
 
 The window currents stay within -8.6 % to +2.1 % of the cell as drawn. Bench loop on this sizing is in the section below.
 
-4. Attempt 3 with window copies of 132 fins, the ifine copy's lvt pair (M41b, M41c) at 47 fins against 48 to pull the ring share down by 0.01, and the input network changed to 43k into a 400-fin lvt PMOS gate capacitor held from vdd (M44, in place of C1). The scratch pole was 114.9 to 120.1 MHz at all six corner and temperature ends, because the gate capacitance is larger where the supply is higher and the threshold lower, which offsets the spread of the resistor, while 16k into a capacitor spreads 1.8 to 1 with the passives. Bench gain at tt_0p70v_25c gave g_least 0.927, the ring share at x = 0.63 with a 40 µA tail at 125 °C, because the trim moves that point further out on the share curve where it flattens (run gain_a5_tt_0p70v_25c). opcheck at tt, -40 °C gave no failure (opcheck_a5_tt).
-5. Attempt 4 without the trim and with the low diodes' lvt pairs (M39 to M41, b and c) at 24 fins instead of 48, which raises the diode voltage and brings the ring share at vrep at ff, 125 °C with a 5 µA tail from 0.534 to 0.524 (scratch). Window share 2.30 mV σ (folder /tmp/runs-fineamp/a6), but the ring share's own spread rises from 4.33 to 5.06 mV with the smaller lower pairs. Bench gain passed at tt (0.954 to 1.238, centre -0.042) and ff (0.962 to 1.238, centre -0.048), and failed at ss: g_least 0.942 at -40 °C and 0.936 at 125 °C (ring share at 40 µA), and centre_error_ns +0.052 and +0.061, both the in-line window share (runs gain_a6_*). opcheck gave no failure at any corner (opcheck_a6_*). In scratch the lvt pairs of 24 fins lifted wa by 7 % at ss, -40 °C and 40 µA, so the tail pair's drains sit higher and its share slope falls there (dx/dvfilt 6.76 against 7.28 /V as drawn).
+4. Attempt 3 with window copies of 132 fins, the ifine copy's lvt pair (M41b, M41c) at 47 fins against 48 to pull the ring share down by 0.01, and the input network changed to 43k into a 400-fin lvt PMOS gate capacitor held from vdd (M44, in place of C1). The scratch pole was 114.9 to 120.1 MHz at all six corner and temperature ends, because the gate capacitance is larger where the supply is higher and the threshold lower, which offsets the spread of the resistor, while 16k into a capacitor gave 231 MHz at ff, -40 °C against 118 MHz at ss, 125 °C. Bench gain at tt_0p70v_25c gave g_least 0.927, the ring share at x = 0.63 with a 40 µA tail at 125 °C, because the trim moves that point further out on the share curve where it flattens (run gain_a5_tt_0p70v_25c). opcheck at tt, -40 °C gave no failure (opcheck_a5_tt).
+5. Attempt 4 without the trim and with the low diodes' lvt pairs (M39 to M41, b and c) at 24 fins instead of 48, which raises the diode voltage and brings the ring share at vrep at ff, 125 °C with a 5 µA tail from 0.534 to 0.524 (scratch). Window share 2.30 mV σ (folder /tmp/runs-fineamp/a6), but the ring share's own spread rises from 4.33 to 5.06 mV with the smaller lower pairs. Bench gain passed at tt (0.954 to 1.238, centre -0.042) and ff (0.962 to 1.238, centre -0.048), and failed at ss: g_least 0.942 at -40 °C and 0.936 at 125 °C (ring share at 40 µA), and centre_error_ns +0.052 and +0.061, both the in-line window share (runs gain_a6_*). opcheck gave no failure at any corner (opcheck_a6_*). The smaller lower pairs raise the low diodes' voltage at every current, so at ss, -40 °C and 40 µA the tail pair's drains sit higher, wa rises to 6.9 % above the cell as drawn (2.1 % with attempt 3) and the ring share's slope at x = 0.5 falls to 6.76 /V against 7.28 /V as drawn (scratch).
+
+6. Attempt 3 with the low diodes' lvt pairs (M39 to M41, b and c) at 32 fins instead of 48, the best sizing reached (schematic). The window share is as in attempt 3 (2.30 mV σ, worst +5.20 mV) and the ring share is 4.75 mV σ, 4.03 mV of it from the output devices (folder /tmp/runs-fineamp/b32). Bench gain:
+
+| Corner, temperature | g_least | g_most | centre_error_ns |
+|---|---|---|---|
+| tt, -40 °C | 1.050 | 1.247 | -0.015 |
+| tt, 125 °C | 0.964 | 1.164 | -0.034 |
+| ss, -40 °C | 0.998 | 1.261 | -0.009 |
+| ss, 125 °C | 0.956 | 1.188 | -0.023 |
+| ff, -40 °C | 1.063 | 1.242 | -0.017 |
+| ff, 125 °C | 0.970 | 1.149 | -0.047 |
+
+(runs gain_b32_*). The ring share's centre at ff, 125 °C with a 5 µA tail is now inside ±0.05 ns, with little room, and so is g_least at ss, 125 °C. opcheck at -40 °C gives op_failures 0 at all three corners (opcheck_b32_*). The window currents are within -7.4 % (ff, 125 °C, 5 µA) and +4.4 % (ss, -40 °C, 40 µA) of the cell as drawn, and the tail node at 40 µA and -40 °C is 387.62, 361.55 and 412.83 mV at tt, ss and ff, above the figures as drawn (/tmp/runs-fineamp/exp/b32_op_check.out). The input network is that of attempt 3, so the scratch pole is again 230 MHz at ff, -40 °C and 119 MHz at ss, 125 °C.
 
 The in-line centre error at ss comes from the input network, not from the sizing. The in-line deck at ss_0p665v_125c, 125 °C on attempt 5's netlist gave the window share's centre at +0.061 ns with 43k and the PMOS capacitor, -0.040 ns with 43k and a 42f capacitor, and -0.006 ns with 16k and 48f (scratch runs exp/q0, q1 and q2). The filter level at quadrature moved by up to 2 mV against vrep, in opposite directions for the two capacitors, while the DC drop across R1 from the gate leakage of the PMOS capacitor was under 20 µV. The filter node sees less of the capacitor at the reference frequency behind the larger resistor, and the mechanism was not pinned down further.
 
-## Bench loop on attempt 3
+## Bench loop on attempts 3 and 6
 
-Bench loop at ff_0p735v_m40c (run /tmp/runs-fineamp/loop_a3_ff, schematic) fitted the fineamp pole at 231.3 MHz at -40 °C.
+Bench loop ran once at ff and at ss on each of attempts 3 and 6 (runs /tmp/runs-fineamp/loop_a3_ff, loop_a3_ss, loop_b32_ff and loop_b32_ss, schematic, 959 to 1,009 CPU s each). The loop locks in all four. Figures as drawn from the Results table of the Lecuro README are in parentheses where it has them.
+
+| Figure | ff, attempt 3 | ff, attempt 6 | ss, attempt 3 | ss, attempt 6 |
+|---|---|---|---|---|
+| fit_fineamp_pole_mhz | 231.3 | 231.4 | 119.2 | 119.2 |
+| fit_filter_pole_mhz | 24.35 | 24.35 | 9.49 | 9.49 |
+| spur_250_dbc | -31.22 (-31.22) | -31.28 | -43.68 (-43.77) | -43.73 |
+| spur_500_dbc | -37.14 (-37.33) | -37.20 | -52.82 (-53.58) | -52.85 |
+| power_mw | 3.116 | 3.116 | 1.959 | 1.959 |
+| agree_phase_step_pct | 15.36 (14.07) | 14.07 | 2.43 (4.58) | 3.08 |
+| agree_band_step_pct | 19.39 (17.97) | 19.46 | 6.58 (9.09) | 7.18 |
+| fine_gain_at_lock | 1.295 | 1.290 | 1.244 | 1.239 |
+
+The fitted pole at ss is where it was as drawn (about 120 MHz), and at ff it still misses 120 MHz. agree_band_step at ff is within 0.6 % of its 20 % row. The model bench, which prints the phase margin, was not run.
 
 ## Outcome
 
-The cell stays as drawn, since no sizing passed every hold condition. Attempt 3 meets the offset budget with 2.30 mV σ for the window share (worst seed 5.2 mV) and holds every condition that the cell as drawn holds, but it shares its two misses: the second pole at ff, -40 °C and the ring share's centre at ff, 125 °C with a 5 µA tail. A sizing can be kept once both are mended.
+The cell stays as drawn, since no sizing passed every hold condition. Attempt 6 meets the offset budget with 2.30 mV σ for the window share (worst seed 5.2 mV) and passes bench gain, opcheck, the window currents and the tail node at every corner. Its only miss is the second pole at ff, -40 °C (231 MHz against at most 120 MHz), which the cell as drawn misses by the same amount, so a sizing can be kept once the input network is mended.
 
 What stays open:
 - The second pole needs an input network whose pole holds from ss to ff without moving the filter level in line. The PMOS gate capacitor gives a flat pole, so the in-line shift with the larger resistor is the part to understand.
-- The ring share at 5 µA when hot. Lower pairs of 32 fins in the low diodes gave 0.528 at ff, 125 °C (against 0.534) with share slopes within 3 % of attempt 3 at ss, -40 °C and 40 µA (scratch exp/b32, about -0.048 ns estimated from the ring share), but that was not run through the gain bench.
-- With attempt 3 the output devices (tail pair, low diodes and ifine mirror) give 3.59 mV σ on the ring share. The ring share does not move the window edges, but it sets where the loop sits inside the window.
+- With attempt 6 the output devices (tail pair, low diodes and ifine mirror) give 4.03 mV σ on the ring share. The ring share does not move the window edges, but it sets where the loop sits inside the window.
 - The mixer and refbuf offsets (0.8 mV σ) and wincmp's share errors at each edge are outside this cell.
