@@ -413,3 +413,64 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
      - minor
      - Not built yet.
      - Bench ``model``; logic bench case ``duty_loop_offset``
+
+Review of the lock phase
+------------------------
+
+The window, the fine gain and the detector bench were read again, and the lock-phase offset was split
+by device group. The change to the plan that followed was reviewed with the specification and the
+whole plan (cases R1 to R6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The phase budget counted mismatch only in the window mirrors, while the fineamp's offset referred
+       to its input dominates: 12.6 mV σ over the 12 seeds at tt, 25 °C, so the window centre spreads
+       by 0.16 ns σ against 0.12 ns left for all mismatch.
+     - serious
+     - The budget names both kinds of offset: 2.6 mV σ that moves both edges, σ(δx) 0.013 at each
+       edge. Bench ``detector`` composes each seed's edges from three short parts of the chain with
+       every device drawn, and ``make offsets`` splits the offset by device group. The fineamp and
+       wincmp sizings are recorded in ``doc/failures/lock-phase-sizing.md``. RESULT_R1
+     - Bench ``detector`` at every corner (row ``lock_phase``); ``make offsets``
+       (``doc/runs/offsets.md``)
+   * - R2
+     - The phase row took g = 0.96 from a measurement while the gain row allowed 0.8, which leaves
+       1.2σ for mismatch at the low edge at 125 °C.
+     - serious
+     - Row ``fine_gain_least`` is raised to 0.95, at x = 0.37, 0.5 and 0.63 and both temperature ends.
+     - Bench ``gain``, row ``fine_gain_least``; RESULT_R2
+   * - R3
+     - Sizing the fineamp for a fifth of its offset at fixed current takes about 19 times the gate
+       area, which would pull its second pole to 25 to 53 MHz and the phase margin at ff, -40 °C to
+       29 to 42°.
+     - serious
+     - A larger device keeps its overdrive, so its current grows with its fins, and the ring copy keeps
+       α. The second pole and the margin are printed after each change. RESULT_R3
+     - Bench ``loop`` (``fit_fineamp_pole_mhz``), bench ``model`` (phase margin)
+   * - R4
+     - A bench of static parts leaves out the clocked terms (sampled ripple, the flags' dynamic
+       offset), which one wide confirmation run would pass.
+     - serious
+     - At each corner the whole chain runs on the worst composed seed at both edges and both duties,
+       bisected to 10 ps, and each signed difference is added to every seed's edge of that edge and
+       duty and printed against its 0.06 ns budget. RESULT_R4
+     - Bench ``detector`` (``clocked_shift_ns_*``)
+   * - R5
+     - A worst-of-12 figure exactly on budget misses the row 8.5 to 16 % of the time.
+     - minor
+     - σ at an edge is held to 0.042 ns, so the worst stays inside about 93 % of the time. RESULT_R5
+     - Bench ``detector`` (``edge_*_sd_ns_*``)
+   * - R6
+     - The window copies M37 and M38 move both edges, not one.
+     - minor
+     - They are booked with the common offset. In ``make offsets`` group ``fineamp_window`` moves both
+       edges alike. RESULT_R6
+     - ``make offsets`` (``doc/runs/offsets.md``)
