@@ -66,12 +66,12 @@ Every figure below is from runs in /tmp/runs-wincmp at tt_0p70v_25c, 25 °C, sch
 
 5. Single slvt devices of 64, 112 and 192 fins on source resistors of 17, 9.71 and 5.67 kΩ (4:7:12 in fins and in conductance), latch pairs of 8 and 4 fins. The resistor drop takes the gate voltage that the width saves, so wa stays below today's (0.2035, 0.2220 and 0.1874 V at tt, ss and ff, if_a9_*), and at about 2.8 µA the degeneration (gm R near 2) should cut each mirror's threshold error about threefold. Note that lecuro's mismatch draws give the resistors no spread. The edges without mismatch came out at 0.622 and 0.378 (nom_a5_tt25), and they turned out to follow the capacitance on the in_a nodes closely: 0.25 fF on in_a_hi and in_a_lo gave 0.632, 0.5 fF gave 0.642, 1 fF 0.658, and an 80-fin device held off 0.650. With 0.25 fF the coarse pass gave σ 0.015 and 0.017 (wc_a7_tt25, fine pass stopped). Three variants stopped with "timestep too small" in trapezoidal runs without mismatch: latch pairs of 16 and 8 fins, and the same mirrors at 128, 224 and 384 fins on 20 kΩ, or at 96, 168 and 288 fins on 19 kΩ with 0.35 fF.
 
-6. Attempt 5 with the cascodes M9, M10, M35 and M36 as 4-fin rvt devices instead of 12-fin lvt, and no added capacitance. in_a and in_b then sit low enough that the cascodes stay saturated until the latch fires, so the copies' drains no longer load p and q: the edges without mismatch came back to 0.632 and 0.368. The edges gave σ 0.0131 (high) and 0.0140 (low), worst -0.026 and +0.024 (wc_a9_tt25), the best figure reached. One draw at a time in this cell: +5 mV on latch NMOS M11 (8 fins) moved the high edge by -0.008, and +5 mV on latch PMOS M39 (4 fins) the low edge by -0.002. The NMOS pair (σ 5 mV of difference at 8 fins) is therefore the largest term left, next to the mirrors. With 8-fin rvt latch NMOS the same step moved the edge by -0.006, but the edges without mismatch fell inward to 0.622 and 0.378; with 32-fin lvt NMOS it moved it by -0.010 (σ 2.5 mV there, so about 0.005), with edges of 0.628 and 0.372. At ff_0p735v_m40c, -40 °C the edges without mismatch were 0.628 and 0.372, and the flags' decision time was 250.3 ps on average and 261.4 ps at most (dec_a9_ff_m40), 47 % slower than as drawn, against the 20 % allowed.
+6. Attempt 5 with the cascodes M9, M10, M35 and M36 as 4-fin rvt devices instead of 12-fin lvt, and no added capacitance. in_a and in_b then sit low enough that the cascodes stay saturated until the latch fires, so the copies' drains no longer load p and q: the edges without mismatch came back to 0.632 and 0.368. The edges gave σ 0.0131 (high) and 0.0140 (low), worst -0.026 and +0.024 (wc_a9_tt25), the best figure reached. One draw at a time in this cell: +5 mV on latch NMOS M11 (8 fins) moved the high edge by -0.008, and +5 mV on latch PMOS M39 (4 fins) the low edge by -0.002. The NMOS pair (σ 5 mV of difference at 8 fins) is therefore the largest term left, next to the mirrors. With 8-fin rvt latch NMOS the same step moved the edge by -0.006, but the edges without mismatch fell inward to 0.622 and 0.378; with 32-fin lvt NMOS it moved it by -0.010 (σ 2.5 mV there, so about 0.005), with edges of 0.628 and 0.372. At ff_0p735v_m40c, -40 °C the edges without mismatch were 0.628 and 0.372, and the flags' decision time was 250.3 ps on average and 261.4 ps at most (dec_a9_ff_m40), 47 % slower than as drawn, against the 20 % allowed. The whole-cell spread was σ 0.0133 and 0.0134 (worst +0.020 and -0.022) at ss_0p665v_125c, 125 °C, about edges of 0.652 and 0.348 (wc_a9_ss125), and σ 0.0143 and 0.0159 (worst -0.030 and +0.028) at ff_0p735v_m40c, -40 °C, about 0.628 and 0.372 (wc_a9_ffm40). The edges at ss, 125 °C are 0.022 outside 0.63 and 0.37.
 
 7. Mirrors of 96, 168 and 288 fins on 19, 10.86 and 6.33 kΩ, the rvt cascodes of attempt 6, latch pairs of 32 (NMOS) and 8 (PMOS) fins. wa sat at 0.2019, 0.2211 and 0.1851 V (if_a10b_*), and the edges without mismatch at 0.632 and 0.368. The whole-cell spread never finished: both halves of the coarse pass stopped with "timestep too small" (57 and 45 ns in, at state_n_hi and reset_lo, wc_a10b_tt25), and so did the coarse pass with first-order gear (wc_a10b_tt25_euler) and the decision deck without mismatch at ff_0p735v_m40c, -40 °C, with either integration (dec_a10b_ff_m40, dec_a10b_ff_m40_euler). Attempt 6's mirrors with these latch pairs stopped in the fine pass without mismatch as well, and so did attempt 7 with 4-fin latch PMOS, at tt_0p70v_25c, 25 °C (nom_a11_tt25) and in the decision deck at ff_0p735v_m40c, -40 °C (dec_a11_ff_m40).
 
 ## Outcome
 
-No change in the cell. The best spread of wincmp alone is attempt 6's, σ 0.0131 and 0.0140 against 0.013, with wa below today's at every corner and the edges without mismatch at 0.632 and 0.368 at tt_0p70v_25c, 25 °C. It also slows the flags' decision at ff_0p735v_m40c, -40 °C by 47 %. Its edges at the other corners and temperatures, its operating point at -40 °C and bench bands were not run, because its spread and decision time already miss. Attempt 7, sized to meet 0.013 by estimate, does not run through ngspice near an edge, and a cell that stops a transient in a slow decision would stop the project's trapezoidal loop decks as well.
+No change in the cell. The best spread of wincmp alone is attempt 6's, σ 0.0131 and 0.0140 against 0.013, with wa below today's at every corner and the edges without mismatch at 0.632 and 0.368 at tt_0p70v_25c, 25 °C. It misses 0.013 at ss and ff too, moves the edges at ss_0p665v_125c, 125 °C out to 0.652 and 0.348, and slows the flags' decision at ff_0p735v_m40c, -40 °C by 47 %. Its edges at the other corners and temperatures, its operating point at -40 °C and bench bands were not run, because it had already missed. Attempt 7, sized to meet 0.013 by estimate, does not run through ngspice near an edge, and a cell that stops a transient in a slow decision would stop the project's trapezoidal loop decks as well.
 
 What is left: the latch NMOS pair moves its edge by 0.0016 to 0.002 for each mV, and the pair can't grow past 8 fins until we know why larger pairs stop the simulator in slow decisions (the set-reset stage and the flag outputs, where the 4 fF load cured an earlier stop, are the first place to look). Letting p and q fall further before the latch engages would cut that figure, because the edge error is the pair's difference over the fall. The in_a nodes set the edges to 0.04 a femtofarad once the cascodes leave saturation before the decision, so wider copies need cascodes that stay saturated through it. Attempt 6 did that with 4-fin rvt cascodes but decided 47 % slower at ff, -40 °C, and which of its changes costs the time was not separated. The source resistors need a matching estimate of their own before they are counted on, because the draws leave them out. Stacks of 12 at half the width were not tried. The fineamp's window copies reach 0.008 only with 200 fins a side, and the tail pair that keeps their sixth of the tail then needs a check of its ring centre at 5 µA when hot.
