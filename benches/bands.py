@@ -113,9 +113,10 @@ def sweep_name(corner, code):
     return f"sweep_{corner.temperature:g}_{code}"
 
 
-def sweep_text(corner, code, span):
+def sweep_text(corner, code, span, downward=False):
     low, high, step = span
-    return f"dc vfilt {low:.6f} {high:.6f} {step:.6f}\nwrdata {sweep_name(corner, code)}.data {' '.join(SWEPT)}\n"
+    sweep = f"{high:.6f} {low:.6f} {-step:.6f}" if downward else f"{low:.6f} {high:.6f} {step:.6f}"
+    return f"dc vfilt {sweep}\nwrdata {sweep_name(corner, code)}.data {' '.join(SWEPT)}\n"
 
 
 def sweep_circuit(corner, vbp, clock, title):
@@ -136,10 +137,10 @@ def codes_deck(corner, vbp, spans):
     return sweep_circuit(corner, vbp, "0", f"vfilt sweeps, {corner.temperature:g} C") + "".join(control) + fit.CONTROL_TAIL
 
 
-def one_code_deck(corner, vbp, code, span, clock):
+def one_code_deck(corner, vbp, code, span, clock, downward=False):
     control = [fit.CONTROL_HEAD]
     control += [f"alter vcode{bit} dc = {level:.6f}\n" for bit, level in code_levels(code, corner.vdd).items()]
-    control.append(sweep_text(corner, code, span))
+    control.append(sweep_text(corner, code, span, downward))
     return (sweep_circuit(corner, vbp, clock, f"vfilt sweep at code {code}, {corner.temperature:g} C")
             + "".join(control) + fit.CONTROL_TAIL)
 
@@ -230,6 +231,11 @@ def read_code(corner, code, span):
     points = round((span[1] - span[0]) / span[2]) + 1
     if vfilt.size != points:
         raise BenchError(f"code {code}: the sweep has {vfilt.size} points, not {points}")
+    # a sweep that ran downward is turned round
+    if vfilt[0] > vfilt[-1]:
+        vfilt, columns = vfilt[::-1], {name: values[::-1] for name, values in columns.items()}
+    if np.any(np.diff(vfilt) <= 0):
+        raise BenchError(f"code {code}: the sweep's levels do not rise")
     wa, wb = columns["i(vwa)"], columns["i(vwb)"]
     if np.any(wa <= 0) or np.any(wb <= 0):
         raise BenchError(f"code {code}: a window current is not positive")
@@ -250,8 +256,16 @@ def sweep_codes(corner, vbp, name, spans):
         except (fit.FitError, BenchError):
             alone.append(code)
     for code in alone:
-        fit.run_window_either(corner, f"sweep_{corner.temperature:g}_{code}_alone",
-                              lambda clock, code=code: one_code_deck(corner, vbp, code, spans[code], clock))
+        name = f"sweep_{corner.temperature:g}_{code}_alone"
+        try:
+            fit.run_window_either(corner, name, lambda clock, code=code: one_code_deck(corner, vbp, code, spans[code], clock))
+        except fit.FitError:
+            # The sweep's operating point is found at its first level. At tt, -40 C code 31 found none
+            # at the lowest level in either phase and did at the highest (and with the sweep or vbp
+            # moved by half a millivolt), so the sweep runs downward.
+            corner.retried.append(name)
+            fit.run_window_either(corner, f"{name}_downward",
+                                  lambda clock, code=code: one_code_deck(corner, vbp, code, spans[code], clock, True))
         sweeps[code] = read_code(corner, code, spans[code])
     if "analysis done" not in log and not alone:
         raise BenchError(f"the sweep deck {name} did not finish; see {corner.folder}")

@@ -6,6 +6,7 @@ import argparse
 import resource
 import sys
 import threading
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -88,10 +89,16 @@ SHIFT_BUDGET = 0.06e-9
 # corners evenly spaced, then with gear of first order, which the bands bench's scan needed at ff.
 MAX_STEP = 40e-12
 SETTLED = 3.0
-ATTEMPTS = ((1.1, "method=trap"), (1.0, "method=trap"), (1.0, "method=gear maxord=1"))
+Way = namedtuple("Way", "growth options step")
+# At ff, -40 C a scan stopped with all three of the first ways, and ran through with a 10 ps step.
+ATTEMPTS = (Way(1.1, "method=trap", MAX_STEP), Way(1.0, "method=trap", MAX_STEP),
+            Way(1.0, "method=gear maxord=1", MAX_STEP), Way(1.0, "method=trap", 10e-12))
 # A way of running that has stopped this many runs is not tried first again. At ff, -40 C the growth
 # of 1.1 stopped 31 of 79 runs (and 1.05 stopped in the first decision of a scan that 1.0 ran through).
 STOPS = 2
+# vfilt's start for a run whose operating point failed. At ff, -40 C a level deck found none from one
+# start and did from starts 1 mV either side of it (gmin and source stepping, schematic).
+NUDGES = (0.0, 1e-3, -1e-3, 2e-3)
 
 
 # Device groups of make offsets, each drawn alone over the seeds. A group's parts run with its draw,
@@ -258,27 +265,27 @@ echo analysis done
 """
 
 
-def level_deck(name, header, cells, vdd, duty, delay, cycles, vfilt, vrep, growth, method):
+def level_deck(name, header, cells, vdd, duty, delay, cycles, vfilt, vrep, way):
     stop = FIRST_EDGE + cycles * PERIOD + 0.1e-9
     # wincmp is not clocked here, so both clocks thin out unless a run stopped that way
-    growth = SETTLED if growth == ATTEMPTS[0][0] else growth
+    growth = SETTLED if way.growth == ATTEMPTS[0].growth else way.growth
     return (head(f"detector level {name}", header, cells)
             + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, cycles, vdd, growth)
             + clock("fb", "t", FIRST_EDGE + delay, 0.5 * PERIOD, cycles, vdd, growth)
             + FRONT + FINEAMP + INPUT_LOADS + REF_LOAD + wires(WIRED_FRONT + WIRED_INPUTS)
             + f".ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}\n"
-            + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", LEVEL_SAVED, name))
+            + control(way.options, f"tran 1p {stop:.6e} 0 {way.step:.1e}\n", LEVEL_SAVED, name))
 
 
-def chain_deck(name, header, cells, vdd, duty, delay, vfilt, vrep, growth, method):
+def chain_deck(name, header, cells, vdd, duty, delay, vfilt, vrep, way):
     stop = FIRST_EDGE + (CHAIN_CYCLES - 1) * PERIOD + READ_AFTER + 0.1e-9
     return (head(f"detector chain {name}", header, cells)
-            + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, CHAIN_CYCLES, vdd, growth)
+            + clock("ref", "ref", FIRST_EDGE, duty * PERIOD, CHAIN_CYCLES, vdd, way.growth)
             + clock("fb", "t", FIRST_EDGE + delay, 0.5 * PERIOD, CHAIN_CYCLES, vdd, SETTLED)
             + FRONT + FINEAMP + LOADS.replace("CLOCK", "ref") + REF_LOAD + wires(WIRED_FRONT + WIRED_BACK)
             + f".ic v(vfilt)={vfilt:.6f} v(vrep)={vrep:.6f}\n"
             + f".ic {wincmp_precharged('xwincmp.', vdd)}\n"
-            + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", CHAIN_SAVED, name))
+            + control(way.options, f"tran 1p {stop:.6e} 0 {way.step:.1e}\n", CHAIN_SAVED, name))
 
 
 LEVEL_SAVED = ["v(vfilt)", "v(vrep)", "v(ref)", "v(fb)"]
@@ -298,6 +305,8 @@ class Bench:
         # stops of each way of running, by the kind of run (level, search, chain)
         self.stops = {}
         self.unsettled = []
+        self.nudged = []
+        self.logs = {}
         self.cells_of = {}
 
     def cells(self, seed, group=None, tag=None):
@@ -311,27 +320,22 @@ class Bench:
 
     def simulate(self, name, build, saved, starts=None):
         """Run a transient deck, with denser clock corners and then first-order gear if it stops on
-        its step, and read what it wrote."""
+        its step, and read what it wrote. A deck that starts vfilt from a level and finds no
+        operating point runs again with that level nudged (`build` takes the nudge in volts)."""
         kind = name.split("_")[0]
-        with self.lock:
-            stops = self.stops.setdefault(kind, [0] * len(ATTEMPTS))
-            first = next((index for index, count in enumerate(stops) if count < STOPS), len(ATTEMPTS) - 1)
-        for index in range(first, len(ATTEMPTS)):
-            growth, method = ATTEMPTS[index]
+        starts = dict(starts or {})
+        nudges = NUDGES if "v(vfilt)" in starts else (0.0,)
+        for turn, nudge in enumerate(nudges):
             try:
-                log = self.corner.run(name, build(growth, method))
+                self.run_ways(name, lambda way: build(way, nudge), kind)
                 break
             except fit.OperatingPointError as error:
-                raise BenchError(str(error)) from None
-            except fit.FitError as error:
-                text = (self.corner.folder / f"{name}.log").read_text().lower()
-                if "timestep too small" not in text or index == len(ATTEMPTS) - 1:
+                if turn == len(nudges) - 1:
                     raise BenchError(str(error)) from None
                 with self.lock:
-                    self.fallbacks.append(f"{name} ({growth:g}, {method})")
-                    stops[index] += 1
-        with self.lock:
-            self.runs += 1
+                    self.nudged.append(name)
+        if "v(vfilt)" in starts:
+            starts["v(vfilt)"] += nudge
         try:
             time, columns = measure.read_wrdata(self.corner.folder / f"{name}.data", saved)
         except measure.MeasureError as error:
@@ -340,7 +344,30 @@ class Bench:
         for node, level in (starts or {}).items():
             if abs(columns[node][0] - level) > 1e-3:
                 raise BenchError(f"{name}: {node} starts at {columns[node][0] * 1e3:.2f} mV, not at {level * 1e3:.2f} mV")
-        return log, time, columns
+        return self.logs.pop(name), time, columns
+
+    def run_ways(self, name, build, kind):
+        """One deck, each way of running in turn from the first that has not stopped STOPS runs."""
+        with self.lock:
+            stops = self.stops.setdefault(kind, [0] * len(ATTEMPTS))
+            first = next((index for index, count in enumerate(stops) if count < STOPS), len(ATTEMPTS) - 1)
+        for index in range(first, len(ATTEMPTS)):
+            way = ATTEMPTS[index]
+            try:
+                log = self.corner.run(name, build(way))
+                break
+            except fit.OperatingPointError:
+                raise
+            except fit.FitError as error:
+                text = (self.corner.folder / f"{name}.log").read_text().lower()
+                if "timestep too small" not in text or index == len(ATTEMPTS) - 1:
+                    raise BenchError(str(error)) from None
+                with self.lock:
+                    self.fallbacks.append(f"{name} ({way.growth:g}, {way.options}, {way.step * 1e12:g} ps)")
+                    stops[index] += 1
+        with self.lock:
+            self.runs += 1
+            self.logs[name] = log
 
     # Part 1: the filter level against delay
 
@@ -349,8 +376,8 @@ class Bench:
         offset of each node at the start of its last cycle (its level there less the cycle's mean)."""
         name = f"level_{seed}_{round(100 * duty)}_{delay * 1e12:.0f}"
         _, time, columns = self.simulate(
-            name, lambda growth, method: level_deck(name, self.corner.header, self.cells_of[seed], self.corner.vdd,
-                                                    duty, delay, cycles, vfilt, vrep, growth, method),
+            name, lambda way, nudge: level_deck(name, self.corner.header, self.cells_of[seed], self.corner.vdd,
+                                                duty, delay, cycles, vfilt + nudge, vrep, way),
             LEVEL_SAVED, {"v(vfilt)": vfilt, "v(vrep)": vrep})
         starts = FIRST_EDGE + PERIOD * np.arange(cycles)
         try:
@@ -461,14 +488,14 @@ class Bench:
         stop = FIRST_EDGE + (count - 1) * PERIOD + READ_AFTER + 0.1e-9
         vdd = self.corner.vdd
 
-        def build(growth, method):
+        def build(way, nudge):
             return (head(f"detector flip scan {name}", self.corner.header, self.cells_of[seed])
-                    + clock("ref", "ref", FIRST_EDGE, fit.REF_DUTY * PERIOD, count, vdd, growth)
+                    + clock("ref", "ref", FIRST_EDGE, fit.REF_DUTY * PERIOD, count, vdd, way.growth)
                     + f"iwa vdd wa pwl {staircase(np.interp(levels, swept, wa))}\n"
                     + f"iwb vdd wb pwl {staircase(np.interp(levels, swept, wb))}\n"
                     + WINDOW_ALONE + REF_LOAD + wires(("wa", "wb", "fine_hi", "fine_lo", "hib", "lob", "ref", "refb"))
                     + f".ic {wincmp_precharged('xwincmp.', vdd)}\n"
-                    + control(method, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n", SEARCH_SAVED, name))
+                    + control(way.options, f"tran 1p {stop:.6e} 0 {way.step:.1e}\n", SEARCH_SAVED, name))
 
         _, time, columns = self.simulate(name, build, SEARCH_SAVED)
         decided = FIRST_EDGE + np.arange(count) * PERIOD
@@ -529,8 +556,8 @@ class Bench:
         name = f"chain_{seed}_{round(100 * duty)}_{side}_{delay * 1e12:.0f}"
         vfilt, vrep = self.start(duty, delay, vrep, curve)
         _, time, columns = self.simulate(
-            name, lambda growth, method: chain_deck(name, self.corner.header, self.cells_of[seed], self.corner.vdd,
-                                                    duty, delay, vfilt, vrep, growth, method),
+            name, lambda way, nudge: chain_deck(name, self.corner.header, self.cells_of[seed], self.corner.vdd,
+                                                duty, delay, vfilt + nudge, vrep, way),
             CHAIN_SAVED, {"v(vfilt)": vfilt, "v(vrep)": vrep})
         decided = FIRST_EDGE + np.arange(CHAIN_CYCLES) * PERIOD
         flag = columns["v(fine_hi)" if side == "hi" else "v(fine_lo)"]
@@ -737,6 +764,7 @@ def main():
     print(f"chain_unsettled_runs = {len(bench.unsettled)}")
     print(f"runs = {bench.runs}")
     print(f"reruns = {len(bench.fallbacks)}")
+    print(f"nudged_starts = {len(bench.nudged)}")
     distance, edge = detector.worst_offset(final)
     print(f"bound_edges = {len(bound)}")
     print(f"worst_is_bound = {int(edge.bound)}")

@@ -218,3 +218,47 @@ def test_plot_reads_the_band_table(tmp_path):
     (tmp_path / "command.log").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(SystemExit):
         plot.read_run(tmp_path)
+
+
+def bands_bench():
+    import importlib.util
+    from pathlib import Path
+
+    script = Path(__file__).resolve().parents[1] / "benches" / "bands.py"
+    spec = importlib.util.spec_from_file_location("bands_bench", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_sweep(path, levels):
+    share = 0.5 - 8 * (levels - 0.08)
+    rows = ["v(vfilt) i(vring) i(vtail) i(vfine) i(vwa) i(vwb)"]
+    for level, x in zip(levels, share):
+        rows.append(f"{level:.6e} {50e-6 + x * 1e-6:.6e} 14e-6 {x * 9e-6:.6e} {x * 2e-6:.6e} {(1 - x) * 2e-6:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("downward", [False, True])
+def test_a_sweep_read_either_way_rises(tmp_path, downward):
+    from types import SimpleNamespace
+
+    bench = bands_bench()
+    corner = SimpleNamespace(folder=tmp_path, temperature=-40.0)
+    levels = np.arange(0.06, 0.1 + 1e-9, 0.01)
+    write_sweep(tmp_path / f"{bench.sweep_name(corner, 31)}.data", levels[::-1] if downward else levels)
+    found = bench.read_code(corner, 31, (0.06, 0.1, 0.01))
+    assert np.all(np.diff(found["vfilt"]) > 0)
+    assert found["replica"][0] == pytest.approx(0.66) and found["replica"][-1] == pytest.approx(0.34)
+    text = bench.sweep_text(corner, 31, (0.06, 0.1, 0.01), downward)
+    assert ("0.100000 0.060000 -0.010000" in text) == downward
+
+
+def test_a_garbled_sweep_fails(tmp_path):
+    from types import SimpleNamespace
+
+    bench = bands_bench()
+    corner = SimpleNamespace(folder=tmp_path, temperature=-40.0)
+    write_sweep(tmp_path / f"{bench.sweep_name(corner, 31)}.data", np.array([0.06, 0.08, 0.07, 0.09, 0.1]))
+    with pytest.raises(bench.BenchError):
+        bench.read_code(corner, 31, (0.06, 0.1, 0.01))

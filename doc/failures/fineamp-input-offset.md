@@ -107,7 +107,7 @@ The fitted pole at ss is where it was as drawn (about 120 MHz), and at ff it sti
 
 ## Outcome
 
-The cell stays as drawn, since no sizing passed every hold condition. Attempt 6 meets the offset budget with 2.30 mV σ for the window share (worst seed 5.2 mV) and passes bench gain, opcheck, the window currents and the tail node at every corner. Its only miss is the second pole at ff, -40 °C (231 MHz against at most 120 MHz), which the cell as drawn misses by the same amount, so a sizing can be kept once the input network is mended.
+Attempt 6 is in the cell. It meets the offset budget with 2.30 mV σ for the window share (worst seed 5.2 mV) and passes bench gain, opcheck, the window currents and the tail node at every corner. Its only miss is the second pole at ff, -40 °C (231 MHz against at most 120 MHz), which the cell as drawn misses by the same amount, and that stays on the pending list (fineamp_pole). The model bench and bench loop at tt ran first in the CI run that took the cell.
 
 What stays open:
 - The second pole needs an input network whose pole holds from ss to ff without moving the filter level in line. The PMOS gate capacitor gives a flat pole, so the in-line shift with the larger resistor is the part to understand.
