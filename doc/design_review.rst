@@ -25,8 +25,8 @@ is named as such, and the part stands on ``signoff/pending``.
        The fine amplifier compares against a replica mixer and filter fed with fb against a high input,
        which sits at d = 0.5 exactly.
      - Bench ``loop`` prints ``settled_delay_ns`` and ``delay_from_quadrature_ns`` (quadrature is
-       1.0 ns). Bench ``detector`` (``benches/detector.py``) runs but its search does not converge
-       yet, so row ``lock_phase`` has no figure (``doc/failures/detector-bench-step-and-search.md``).
+       1.0 ns). Bench ``detector`` holds the window edges to the row ``lock_phase`` over 12 mismatch
+       seeds at every corner (case R1).
    * - 2
      - Band width and loop bandwidth came from one gain, so at 14 MHz a band is 4.6 % wide and at 7 MHz
        a linear DAC leaves 24 % overlap. Code 0 at 4.8 GHz left too little margin against the resistor
@@ -340,10 +340,9 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        of quadrature at every corner and at -40, 25 and 125 °C. The ring's share crosses it up to
        0.061 ns early (ff, 125 °C, 5 µA tail; 0.044 ns at tt), which moves the ring's current at a
        given phase and not the window edges. g is 0.96 to 1.26 at x = 0.37, 0.5 and 0.63 for both
-       shares. The locked phase at the edges waits for bench ``detector``.
+       shares. Bench ``detector`` measures the locked phase at the edges (case R1).
      - ``make window`` (bench gain at every corner at -40, 25 and 125 °C, ``doc/runs/window.md``,
-       schematic); rows ``fine_gain_least`` and ``fine_gain_most``; bench ``detector`` gives no figure
-       yet
+       schematic); rows ``fine_gain_least``, ``fine_gain_most`` and ``lock_phase``
    * - M3
      - A larger α costs phase margin at ff, -40 °C, where g is 1.34.
      - serious
@@ -370,9 +369,13 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        tried (``doc/failures/wincmp-mirror-mismatch.md``). The best, stacks of eight 16 to 48-fin
        devices, gave about 0.017 and 0.015 together at tt, 25 °C, but its gain run at ff put the ring
        share's centre 0.059 ns early and bench bands found no operating point with it at -40 °C, so
-       the cells stay as drawn (on ``signoff/pending``).
+       the cells stay as drawn (on ``signoff/pending``). Four more sizings followed (seven in all). The
+       best, mirrors on source resistors with 4-fin rvt cascodes, gave 0.0131 and 0.0140 at tt, 25 °C,
+       but decided 47 % slower at ff, -40 °C and moved the edges without mismatch to 0.652 and 0.348
+       at ss, 125 °C, and larger latch pairs stop ngspice in slow decisions, so wincmp stays as drawn.
+       The fineamp's window copies are now stacks of three 128-fin devices (case R1).
      - ``benches/aid/wincmp_mismatch.py`` and ``benches/aid/fineamp_mismatch.py`` by hand at tt,
-       25 °C (schematic); bench ``detector`` runs but gives no figure yet
+       25 °C (schematic); ``make offsets``; bench ``detector`` (edges' spread)
    * - M6
      - A whole-core run at ff, -40 °C stops or not with its start level, at node ref.
      - serious
@@ -438,7 +441,12 @@ whole plan (cases R1 to R6).
      - The budget names both kinds of offset: 2.6 mV σ that moves both edges, σ(δx) 0.013 at each
        edge. Bench ``detector`` composes each seed's edges from three short parts of the chain with
        every device drawn, and ``make offsets`` splits the offset by device group. The fineamp and
-       wincmp sizings are recorded in ``doc/failures/lock-phase-sizing.md``. RESULT_R1
+       wincmp sizings are recorded in ``doc/failures/fineamp-input-offset.md`` and
+       ``doc/failures/wincmp-mirror-mismatch.md``. The fineamp's front end now runs at 32 times its fins
+       at the same current density, with stacked window copies: 2.3 mV σ of offset on the window share
+       (12.5 mV as first drawn). wincmp's input mirrors are not sized (seven sizings recorded), so the
+       edges still spread by 0.10 to 0.15 ns σ. Row ``lock_phase`` is met: 0.537, 0.531 and 0.593 ns at
+       tt, ss and ff (0.707, 0.709 and 0.788 ns on the cells as first drawn, scratch runs).
      - Bench ``detector`` at every corner (row ``lock_phase``); ``make offsets``
        (``doc/runs/offsets.md``)
    * - R2
@@ -446,14 +454,18 @@ whole plan (cases R1 to R6).
        1.2σ for mismatch at the low edge at 125 °C.
      - serious
      - Row ``fine_gain_least`` is raised to 0.95, at x = 0.37, 0.5 and 0.63 and both temperature ends.
-     - Bench ``gain``, row ``fine_gain_least``; RESULT_R2
+       It is met, least 0.956 at ss, 125 °C.
+     - Bench ``gain``, row ``fine_gain_least``
    * - R3
      - Sizing the fineamp for a fifth of its offset at fixed current takes about 19 times the gate
        area, which would pull its second pole to 25 to 53 MHz and the phase margin at ff, -40 °C to
        29 to 42°.
      - serious
      - A larger device keeps its overdrive, so its current grows with its fins, and the ring copy keeps
-       α. The second pole and the margin are printed after each change. RESULT_R3
+       α. The second pole and the margin are printed after each change. The fineamp's front end grew
+       32 times in fins and current, so its poles held: the second pole is 231 MHz at ff, -40 °C and
+       119 MHz at ss, as before, which still misses the 120 MHz planned at ff (fineamp_pole on
+       ``signoff/pending``).
      - Bench ``loop`` (``fit_fineamp_pole_mhz``), bench ``model`` (phase margin)
    * - R4
      - A bench of static parts leaves out the clocked terms (sampled ripple, the flags' dynamic
@@ -461,16 +473,19 @@ whole plan (cases R1 to R6).
      - serious
      - At each corner the whole chain runs on the worst composed seed at both edges and both duties,
        bisected to 10 ps, and each signed difference is added to every seed's edge of that edge and
-       duty and printed against its 0.06 ns budget. RESULT_R4
+       duty and printed against its 0.06 ns budget. The shift was at most 0.005, 0.015 and 0.015 ns at
+       tt, ss and ff.
      - Bench ``detector`` (``clocked_shift_ns_*``)
    * - R5
      - A worst-of-12 figure exactly on budget misses the row 8.5 to 16 % of the time.
      - minor
-     - σ at an edge is held to 0.042 ns, so the worst stays inside about 93 % of the time. RESULT_R5
+     - σ at an edge is held to 0.042 ns, so the worst stays inside about 93 % of the time. Not met: the
+       edges spread by 0.10 to 0.15 ns σ, mostly from wincmp's input mirrors (window_mirrors on
+       ``signoff/pending``), and ff has 7 ps of room.
      - Bench ``detector`` (``edge_*_sd_ns_*``)
    * - R6
      - The window copies M37 and M38 move both edges, not one.
      - minor
      - They are booked with the common offset. In ``make offsets`` group ``fineamp_window`` moves both
-       edges alike. RESULT_R6
+       edges alike, by 2.6 mV σ as first drawn, 1.0 mV in the aid's run of the resized cell.
      - ``make offsets`` (``doc/runs/offsets.md``)

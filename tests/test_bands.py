@@ -198,14 +198,18 @@ def test_value_at_rejects_no_or_many_crossings():
 
 # Tuning-curve table
 
-def load_plot_script():
+def load_script(name):
     import importlib.util
     from pathlib import Path
-    script = Path(__file__).resolve().parents[1] / "benches" / "plot_tuning.py"
-    spec = importlib.util.spec_from_file_location("plot_tuning", script)
+    script = Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_script", script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_plot_script():
+    return load_script("plot_tuning")
 
 
 def test_plot_reads_the_band_table(tmp_path):
@@ -221,14 +225,7 @@ def test_plot_reads_the_band_table(tmp_path):
 
 
 def bands_bench():
-    import importlib.util
-    from pathlib import Path
-
-    script = Path(__file__).resolve().parents[1] / "benches" / "bands.py"
-    spec = importlib.util.spec_from_file_location("bands_bench", script)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("bands")
 
 
 def write_sweep(path, levels):

@@ -3,7 +3,8 @@
 The detector bench now composes each seed's window edges from three parts (the filter level against
 delay, the window share against the level, and the share at which each flag flips) and runs the whole
 chain only on the worst composed seed. Three faults of the first version and one tool limit are
-recorded here, with the runs at tt_0p70v_25c, schematic, 2 seeds, under /tmp/dev.
+recorded here, with the runs at tt_0p70v_25c, schematic, 2 seeds, under /tmp/dev, unless a section
+names another corner.
 
 ## The first reference edge came 1 ns in
 
@@ -41,6 +42,20 @@ wincmp's decision stops ngspice with "timestep too small" at node ref unless ref
 4 ps apart for 400 ps after it rises, growing by at most about 10 % a corner (every variant of
 tolerance, gmin, rshunt, iteration limit, integration method and 0.5 to 2 fF more on ref stopped at
 the same 1.111 ns with gaps growing threefold). A cycle of the flip scan with the fineamp driving
-wincmp cost 1.0 CPU s and one of wincmp alone 0.42 s, with the same flip levels to 1 uV for both
-seeds of run1 and run2, so the scan runs wincmp from sources that give the currents of the seed's
-own fineamp sweep at each level.
+wincmp cost 1.0 CPU s and one of wincmp alone 0.42 s, and both seeds of run1 and run2 read the same
+decision at every level either way, so the scan runs wincmp from sources that give the currents of
+the seed's own fineamp sweep at each level.
+
+## At ff, -40 °C after the fineamp was resized
+
+In the CI run of 021c72a the bench stopped at ff_0p735v_m40c: a level deck of the cells without
+mismatch found no operating point (gmin and source stepping failed, "singular matrix" at an inner
+node of a window-copy stack). The same deck found one with vfilt started 1 mV higher or 2 mV lower,
+so a run whose operating point fails now starts vfilt 1 mV up, then 1 mV down, then 2 mV up, and the
+bench prints how many runs it nudged (6 of them at ff in run det_ff5). A level run settles from
+there by Aitken's extrapolation, and a whole-chain run carries about 0.45 mV of it into its last
+decision. The next run (det_ff4) stopped in a flip scan that every way of running stopped ("timestep
+too small" at node ref with trapezoidal and first-order gear integration at a 40 ps limit); the same
+deck ran through with a 10 ps limit either way and with second-order gear, so a 10 ps limit is the
+last way. Run det_ff5 then gave lock_phase 0.5926 ns at ff in 853.6 CPU s.
+
