@@ -487,5 +487,5 @@ whole plan (cases R1 to R6).
      - The window copies M37 and M38 move both edges, not one.
      - minor
      - They are booked with the common offset. In ``make offsets`` group ``fineamp_window`` moves both
-       edges alike, by 2.6 mV σ as first drawn, 1.0 mV in the aid's run of the resized cell.
+       edges alike, by 2.6 mV σ as first drawn and 0.92 mV on the resized cell.
      - ``make offsets`` (``doc/runs/offsets.md``)

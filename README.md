@@ -74,7 +74,7 @@ Bench `fullloop` keeps the whole transistor lock: open-loop band search with sea
 
 Bench `bands` measures the 64 coarse bands at both edges of the fine window, at every corner at -40 and 125 °C. The edges are where wincmp flips: a scan of the filter level, one step a reference cycle with wincmp clocked by ref at code 31, gives the fine share of each edge (to ±0.0025), and sweeps at codes 0, 31, 63 and the code nearest 8 GHz carry those shares to every code. The ring's input current at each code and edge comes from operating points of bias, cdac, fineamp and ring, and its frequency from a fit through transients of seven free rings loaded by tspc2 and dcc. Four direct transients through the whole chain check the method in the same run, and it read 0.1 to 0.6 % low. The centre of a band is the middle of its edges, and the overlap of adjacent bands is (f_high(k) - f_low(k+1)) / (f_centre(k+1) - f_centre(k)). In the CI run every band row was met at every corner and both temperature ends, with the least overlap 35.8 % (ss, -40 °C, codes 48 to 49; 40.1 % before the fineamp was sized for offset). The cdac steps by a unit of whole fins in each segment, at most 2.4 % of its base, so the steps between band centres are 1.41 to 1.98 % cold and 1.32 to 1.78 % hot; before, a rounded 8-fin step at codes 9 to 10 and segment starts of 2.6 % of the current left 24.5 to 28 % overlap cold (`doc/failures/band-overlap-cold-segment-steps.md`). The scan integrates with first-order gear, which runs through a stop at ff, -40 °C that trapezoidal and second-order gear integration met at a slow decision (`doc/failures/bands-scan-ff-cold.md`). α at the codes of the three ratios is 0.087 to 0.106. The tuning curves are in `doc/plots/tuning_curves.png` and the table in `doc/runs/bands.md`, both from the CI run. Raising α with a tail of a fifth of the coarse current parted the model's band step from the transistors' at ff (`doc/failures/fifth-tail-model-agreement-ff.md`), so the tail stays a sixth (band_map on `signoff/pending`). `make centres` checks coverage with the band centres at codes 0 and 63 at every corner at -40, 25 and 125 °C (`doc/runs/centres.md`): the fastest code 0 is 5.17 GHz (ff, 125 °C) and the slowest code 63 is 9.43 GHz (ss, 125 °C), and the range f(63)/f(0) is 2.84 at tt, 25 °C.
 
-Bench `detector` measures the locked phase at both window edges over the 12 seeds of `lecuro/mismatch.py` (10 mV on one fin over the square root of the fin count, on every device of refbuf, the counter's output stage, mixer, filter, fineamp and wincmp) at 45 and 55 % reference duty. Each seed's edges are composed from three short parts of the chain. Level runs of refbuf and the counter's output stage into the mixer and filter, with the fineamp as their load, give vfilt - vrep against the feedback delay: the cells without mismatch at six delays give the shape, and each seed one run a duty near the window centre for its own offset. Every run starts on its ripple, and the settled levels come from Aitken's extrapolation of three cycle means. A DC sweep of the fineamp on its real loads (the stopped ring and wincmp, with a 14 µA tail from PMOS mirrors) gives the window share against vfilt - vrep, and scans of wincmp, clocked by ref behind 200 Ω and fed the window currents of that sweep, give the level at which each flag flips, to ±0.8 mV or better. The whole chain then runs on the worst composed seed at both edges and both duties, bisected to 10 ps, and each signed difference (the clocked shift) is added to every seed's edge of that edge and duty. Edges are given from ref to fb at the core's pins, so the counter's output stage adds 14 to 17 ps to the source delay. An edge whose flag would flip past the measured delays is held at their end and counted. In the CI run the window centre spread by 0.09 to 0.13 ns σ over the seeds, the edges by 0.09 to 0.15 ns σ, and the clocked shift was at most 0.015 ns against its 0.06 ns budget, so the row is met at every corner with little room at ff. The edges' own spread comes mostly from wincmp's input mirrors, which are not sized yet (window_mirrors on `signoff/pending`). The bench took 674, 486 and 932 CPU s at tt, ss and ff, over the 10 minutes aimed at (detector_cpu on `signoff/pending`, failure note on the composed detector bench). `make offsets` runs the same three parts with one device group drawn at a time at typical and records each group's spread in `doc/runs/offsets.md`. On the fineamp as first drawn it gave 16.0 mV σ of offset that moves both edges, 12.5 mV of it from the fineamp's follower sources, followers, diodes and follower mirrors, so the fineamp's front end was sized by gate area at the same current density (`doc/failures/fineamp-input-offset.md`, attempt 6). The lock phase was 0.707, 0.709 and 0.788 ns at tt, ss and ff on the cells as first drawn (scratch runs of the bench, schematic).
+Bench `detector` measures the locked phase at both window edges over the 12 seeds of `lecuro/mismatch.py` (10 mV on one fin over the square root of the fin count, on every device of refbuf, the counter's output stage, mixer, filter, fineamp and wincmp) at 45 and 55 % reference duty. Each seed's edges are composed from three short parts of the chain. Level runs of refbuf and the counter's output stage into the mixer and filter, with the fineamp as their load, give vfilt - vrep against the feedback delay: the cells without mismatch at six delays give the shape, and each seed one run a duty near the window centre for its own offset. Every run starts on its ripple, and the settled levels come from Aitken's extrapolation of three cycle means. A DC sweep of the fineamp on its real loads (the stopped ring and wincmp, with a 14 µA tail from PMOS mirrors) gives the window share against vfilt - vrep, and scans of wincmp, clocked by ref behind 200 Ω and fed the window currents of that sweep, give the level at which each flag flips, to ±0.8 mV or better. The whole chain then runs on the worst composed seed at both edges and both duties, bisected to 10 ps, and each signed difference (the clocked shift) is added to every seed's edge of that edge and duty. Edges are given from ref to fb at the core's pins, so the counter's output stage adds 14 to 17 ps to the source delay. An edge whose flag would flip past the measured delays is held at their end and counted. In the CI run the window centre spread by 0.09 to 0.13 ns σ over the seeds, the edges by 0.09 to 0.15 ns σ, and the clocked shift was at most 0.015 ns against its 0.06 ns budget, so the row is met at every corner with little room at ff. The edges' own spread comes mostly from wincmp's input mirrors, which are not sized yet (window_mirrors on `signoff/pending`). The bench took 674, 486 and 932 CPU s at tt, ss and ff, over the 10 minutes aimed at (detector_cpu on `signoff/pending`, failure note on the composed detector bench). `make offsets` runs the same three parts with one device group drawn at a time at typical and records each group's spread in `doc/runs/offsets.md`. On the cells as first drawn (cells of commit 866270a) it gave 16.0 mV σ of offset that moves both edges, 12.5 mV of it from the fineamp's follower sources, followers, diodes and follower mirrors, so the fineamp's front end was sized by gate area at the same current density (`doc/failures/fineamp-input-offset.md`, attempt 6). On the cells of this tree it gives 8.6 mV σ, 6.3 mV of it from wincmp's input mirrors and about 1 mV from each fineamp group, and the edges spread by 0.124 and 0.103 ns σ at typical. The lock phase was 0.707, 0.709 and 0.788 ns at tt, ss and ff on the cells as first drawn (scratch runs of the bench, schematic).
 
 The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ss and ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop stepped twice at tt (leaving code 40 and coming back), three times at ss (codes 49 to 52) and once at ff (30 to 29), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.41 ps at tt, 2.22 ps at ss and 2.49 ps at ff (the largest step taken was 2.41 ps at tt, 1.88 ps at ss and 2.49 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The bench prints the phase margin, 90° less the phase of the fitted filter and fineamp poles at f_c, at each temperature end, window position and ratio: at least 51.2° at tt, 39.3° at ss and 61.5° at ff in the CI run (51.8°, 39.8° and 62.6° before the fineamp was sized for offset), so ss is short of the plan's 45° (phase_margin on `signoff/pending`); the wider share curve raised g at ss to about 1.26, and with it α·g to 0.137. The fitted loop bandwidth at the window centre is 10.3 MHz at tt, 25 °C, and falls to 7.4 to 8.7 MHz across the window at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 797 to 1,078 CPU s a corner (619 to 708 s in the CI run before, with the machine to itself) (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
