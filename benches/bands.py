@@ -215,10 +215,7 @@ def run_loose(corner, name, text):
     """Run a deck whose analyses may fail one by one; returns the log. The CPU counts to the corner."""
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log, _, _ = fit.run_until_transient_op(["ngspice", "-b", path.name], corner.folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    log, _, _, seconds = fit.run_measured(["ngspice", "-b", path.name], corner.folder)
     corner.cpu += seconds
     corner.runs.append((name, seconds))
     (corner.folder / f"{name}.log").write_text(log)

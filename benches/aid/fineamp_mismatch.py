@@ -93,16 +93,11 @@ def fineamp_subckt(text):
 
 def drawn(text, seed, numbers):
     """The fineamp with a draw on the transistors numbered in `numbers` (every one for None)."""
-    text, _ = mismatch.apply(text, seed)
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and "delvtrand=" in line and numbers is not None:
-            device = DEVICE.fullmatch(fields[0])
-            if not device or int(device.group(1)) not in numbers:
-                line = re.sub(r"\s+delvtrand=\S+", "", line)
-        lines.append(line)
-    return "\n".join(lines)
+    def numbered(key):
+        device = DEVICE.fullmatch(key.split("/", 1)[1])
+        return bool(device) and int(device.group(1)) in numbers
+
+    return mismatch.apply(text, seed, None if numbers is None else numbered)[0]
 
 
 def stage(index):

@@ -62,14 +62,7 @@ def drawn(base, seed, group):
     """wincmp with a draw on the devices of the group and none elsewhere."""
     if seed == "nominal":
         return base
-    text, _ = mismatch.apply(base, seed)
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and "delvtrand=" in line and not group.fullmatch(fields[0]):
-            line = re.sub(r"\s+delvtrand=\S+", "", line)
-        lines.append(line)
-    return "\n".join(lines)
+    return mismatch.apply(base, seed, lambda key: bool(group.fullmatch(key.split("/", 1)[1])))[0]
 
 
 def staircase(levels, scale):
