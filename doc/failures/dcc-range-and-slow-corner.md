@@ -1,7 +1,83 @@
-# Duty-cycle corrector range falls short and collapses at the slow corner
+# Duty-cycle corrector range set by absolute delay
 
-The dcc moves the duty of the ring tap through one binary bank of pull-up and pull-down legs on a node with 80 fF. At typical its range at 8 GHz is about 21 % (33.7 to 55.1 %), not the planned 30 %, and at ss_0p665v_125c the step grows to about 1 % a code and code 0 stops the output altogether.
+The dcc in the tree moves the duty of the ring tap through one binary bank of pull-up and pull-down legs on a node with 80 fF. Its range at 8 GHz is about 21 % at typical (33.7 to 55.1 %), not the planned 30 %, and at ss_0p665v_125c its step grows to about 1 % a code. The range is an absolute delay on one node, so it follows device speed and capacitor spread rather than the period. With one bank a wide range and steps below 0.5 % can't both be had, because the curve of delay against leg strength bends at its ends. A second bank in series gave 32 % but 0.7 % steps, and it was not monotonic at codes 31 to 32.
 
-Cause: the range is an absolute delay on one node, so it scales with device speed and capacitor spread rather than with the period. With one bank, a wide range and steps below 0.5 % can't both be had, because the curve of delay against leg strength bends at the ends. A second bank in series gave 32 % but 0.7 % steps and was not monotonic at code 31 to 32.
+## Planned fix
 
-Fix: not done yet. The planned fix sets the range as a share of the period, with legs biased from a current that tracks the ring.
+The range should be a share of the period. The ring's frequency follows the current into ictl, so an edge delay made by a ramp whose current is mirrored from ictl follows the period too. The dcc gains an ictl port for this (`.subckt dcc in ictl dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 out vdd vss`), which the core wires to the ring's ictl net.
+
+The design that came closest has two ramp stages in series, each a precharged node discharged by an NMOS current mirrored from ictl through a switch and then sensed by an inverter. Stage A delays the tap's one edge and stage B the other, and the port's high time grows by the difference of the two delays. The code switches NMOS gate capacitors on each ramp node, binary weighted from a 1-fin unit. A capacitor is on when its plate is low, so stage A has its capacitors on for the code's zeros and stage B for its ones. The delay of a ramp is the charge between the precharge level and the sense threshold over the current, and that charge adds up unit by unit, so the steps stay even whatever the current does along the ramp. Each plate is driven by an inverter of half its capacitor's fins, which keeps the same time constant on every bit.
+
+| Device | Fins | Reason |
+|---|---|---|
+| input inverters (three) | 2/3, 2/3, 4/5 | the tap sees the 2/3-fin input it had before |
+| ramp mirror, one a stage, nmos_slvt | 17 | sets the step near 0.4 % of the period, 1.36 fF on ictl for both at typical |
+| ramp switch, nmos_lvt | 8 | small drop beside the mirror |
+| precharge, pmos_lvt | 16 | the node must return to vdd before the next ramp, 4 fins left it at 0.59 V at ss |
+| capacitor units, nmos_slvt | 1, 2, 4, 8, 16, 32 | one code is one fin |
+| fixed capacitor on stage B, nmos_slvt | 36 | puts the port near 50 % at code 32 |
+| sense and output inverters | 2/2, 3/4 | |
+| plate drivers, two a bit | half the bit's capacitor fins, at least 1 | |
+
+The ring's own devices on ictl (the diode and the load mirror) load it with 4.10 fF at typical, 0.273 V, so the two ramp mirrors add a third to that (small-signal gate capacitance at 1 GHz).
+
+## Attempts
+
+Each attempt is a schematic in its run folder, netlisted by xschem and run through `benches/aid/dcc_curve.py` with the cdac's tail joined to its coarse current (so tt code 39 and ss code 52 ran at 8.54 GHz). The figures are the port duty at codes 0, 32 and 63, from runs in /tmp/runs-dcc.
+
+| Run | Change | tt | ss |
+|---|---|---|---|
+| a1 | PMOS ramps: 8-fin 4-stack sources from a PMOS diode fed by an 8-fin stacked mirror on ictl, 8-fin switch, 4-fin reset, 1-fin pmos_slvt capacitor unit, inverter sense | no output, the ramp never reached the threshold | not run |
+| a2 | mirror and sources 16 fins | 27.9, 41.3, 52.4 | not run |
+| a3 | sources 32 fins, switches 16 | 37.8, 41.4, 44.7 | not run |
+| a4 | a2 with a 46-fin fixed capacitor on stage A | 41.1, 53.1, 64.9 | 36.4, 53.5, 70.9 |
+| a5 | a2 sensed by an rvt NMOS with a current-source load, as the ring's stage | 19.3, 40.8, 57.1 | stopped at code 0, 33.4 at 32, 58.1 at 63 |
+| a6 | NMOS ramps, 26-fin stacked mirror on ictl, 4-fin precharge | 25.1, 40.3, 52.5 | 19.4, 31.7, 42.2 |
+| a7 | a6 with a 36-fin fixed capacitor on stage B | 32.0, 45.5, 57.6 | 21.3, 31.9, 41.5 |
+| a8 | a7 with a 16-fin precharge | 36.0, 53.9, 71.4 | 26.8, 47.9, 67.4 |
+| a9 | a8 with one 17-fin mirror a stage | 39.0, 51.3, 63.2 | 31.6, 45.7, 59.3 |
+
+The PMOS ramps (a4 and a5) had 1.45 to 1.5 times the range at ss that they had at typical at the same frequency. In a1 at typical the node between the 4-stack sources and the switch fell to 0.32 V during the ramp, which left the sources 0.38 V against the 0.44 V their diode takes, so they were likely out of saturation, and more so at the lower supply of ss. NMOS ramps mirrored straight from ictl have the headroom, and at ss their range came out 0.8 times that at typical at the dcc's output. The driver then widens the duty swing at ss by about 1.6 times, because its output does not reach the rail when the pulses are short (a7, code 31: 40.5 % at the dcc's output, 31.5 % at the port, peaking at 0.52 V). At ss the port is therefore more sensitive to the dcc code than at the other corners, and it sits below 50 % at code 32.
+
+## Full curves of a9
+
+Every curve steps through all 64 codes in one transient (runs a9/code35, code48, code27 and code10). The dcc output is the duty at the dcc's own output, ahead of the driver.
+
+| Corner | cdac code | Ring | Port at codes 0, 32, 63 | Reach down, up | Port step | dcc output at 0, 32, 63 | dcc output step | dcc power |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 35 | 8.003 GHz | 39.28, 51.30, 62.84 % | 12.01, 11.54 % | 0.362 to 0.397 % | 40.30, 51.07, 61.42 % | 0.322 to 0.351 % | 0.061 mW |
+| ss_0p665v_125c | 48 | 8.022 GHz | 32.73, 46.12, 58.88 % | 13.39, 12.76 % | 0.400 to 0.440 % | 40.26, 49.03, 57.33 % | 0.265 to 0.280 % | 0.051 mW |
+| ff_0p735v_m40c | 27 | 8.125 GHz | 38.61, 53.27, 67.40 % | 14.66, 14.13 % | 0.429 to 0.501 % | 38.14, 52.53, 66.26 % | 0.413 to 0.490 % | 0.080 mW |
+| ff_0p735v_m40c | 10 | 6.086 GHz | 37.87, 52.92, 67.37 % | 15.06, 14.45 % | 0.457 to 0.486 % | 37.34, 52.35, 66.73 % | 0.457 to 0.484 % | 0.060 mW |
+
+Every curve is monotonic. The dcc's own steps are even to within 9 % at typical and 6 % at ss, so the bend of the port curve there comes from the driver. At ff the steps scatter by about 0.03 % from one code to the next, alternating, probably from edges interpolated on a 1 ps time step, so the largest ff step is known to about that. As a share of the period, the dcc's mean step at ff is 1.33 times and at ss 0.81 times the mean step at typical, and that spread is what fails. At ff the largest step, 0.501 % at codes 4 to 5 and 61 to 62, is at the 0.5 % limit, while at typical the reach above code 32 is 11.54 %, short of 12 %. A range that meets 12 % at typical gives about 0.52 % steps at ff. The ramps mirror the ring's input current, but the ring's period is not set by that current alone, and at ff_0p735v_m40c the ramps take a larger share of it.
+
+With a9 as the load on out2, the ring ran at 8.5451 GHz at tt code 39 (dcc code 32), against 8.5446 GHz with the tree's dcc in the same deck, a change of 0.006 % (runs ringcheck_a9 and ringcheck_old). The tree's dcc gave 37.74, 49.02 and 61.99 % at codes 0, 32 and 63 in that deck, with a step of -0.04 % from code 31 to 32 and 0.43 mW.
+
+## Mismatch on a9
+
+The twelve fixed seeds drew the whole netlist (bias, cdac, ring, tspc2, dcc and driver) at ff_0p735v_m40c, cdac code 27, with the code stepped through the pairs 0 to 1, 15 to 16, 31 to 32, 47 to 48 and 61 to 62 only (runs a9_seeds_ff). The draw on the ring moved its frequency from 7.57 to 8.65 GHz. Seeds 01 and 06 found no operating point, so they count as failed. Every measured pair rose with the code.
+
+| Seed | Ring | Largest step | At codes |
+|---|---|---|---|
+| 02 | 8.385 GHz | 0.511 % | 0 to 1 |
+| 03 | 8.335 GHz | 0.511 % | 0 to 1 |
+| 04 | 8.647 GHz | 0.553 % | 0 to 1 |
+| 05 | 8.324 GHz | 0.514 % | 31 to 32 |
+| 07 | 7.687 GHz | 0.489 % | 31 to 32 |
+| 08 | 7.571 GHz | 0.491 % | 0 to 1 |
+| 09 | 7.983 GHz | 0.493 % | 61 to 62 |
+| 10 | 8.603 GHz | 0.530 % | 0 to 1 |
+| 11 | 7.576 GHz | 0.471 % | 47 to 48 |
+| 12 | 8.346 GHz | 0.499 % | 0 to 1 |
+
+Five of the ten seeds that ran exceed 0.5 %, so the step at ff needs room for mismatch as well as for the spread between corners.
+
+## What stays open
+
+The cell in the tree is unchanged, because a9 does not pass every check.
+
+- The range must track the period more closely between ff and typical. The largest port step at ff is now 1.35 times the mean step above code 32 at typical, and it must come down to 1.29 times for 12 % at typical with 0.5 % steps, or to 1.03 times for 15 %.
+- The whole core's operating point at ff_0p735v_m40c, -40 °C (bench opcheck, with a9 in the core) failed at code 21 with search clear and at code 40 with search set, with "timestep too small" at node ref. The recorded operating-point run of the tree's cell passed all ten points. The cause has not been found.
+- The 6 GHz codes at tt and ss were not run with a9, nor were the seeds run over every code.
+- The bias at ff_0p735v_m40c found no operating point in the aid's deck at cdac code 26, without the dcc as well, so 8 GHz at ff runs at code 27.
