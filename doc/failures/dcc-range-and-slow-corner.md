@@ -37,6 +37,8 @@ Each attempt is a schematic in its run folder, netlisted by xschem and run throu
 | a8 | a7 with a 16-fin precharge | 36.0, 53.9, 71.4 | 26.8, 47.9, 67.4 |
 | a9 | a8 with one 17-fin mirror a stage | 39.0, 51.3, 63.2 | 31.6, 45.7, 59.3 |
 
+Two checks of the tracking at ff_0p735v_m40c followed, with four codes each. With a8's stacked mirror, at cdac code 27 (8.12 GHz) the dcc's output ran 11.6, 55.7 and 75.8 % at codes 0, 32 and 63 and the port stopped at code 0 (1.8 %), so the stacked mirror tracks no better than the single one. In a10, a9 with its sense inverters at 1 nmos_lvt and 4 pmos_lvt fins so that the ramps end near the NMOS threshold, the dcc's output ran 40.9, 50.2 and 59.3 % at tt code 39 and 37.7, 51.2 and 64.1 % at ff code 10 (6.09 GHz), so the range at ff was 1.44 times that at typical against 1.41 times for a9, and ff code 27 found no operating point.
+
 The PMOS ramps (a4 and a5) had 1.45 to 1.5 times the range at ss that they had at typical at the same frequency. In a1 at typical the node between the 4-stack sources and the switch fell to 0.32 V during the ramp, which left the sources 0.38 V against the 0.44 V their diode takes, so they were likely out of saturation, and more so at the lower supply of ss. NMOS ramps mirrored straight from ictl have the headroom, and at ss their range came out 0.8 times that at typical at the dcc's output. The driver then widens the duty swing at ss by about 1.6 times, because its output does not reach the rail when the pulses are short (a7, code 31: 40.5 % at the dcc's output, 31.5 % at the port, peaking at 0.52 V). At ss the port is therefore more sensitive to the dcc code than at the other corners, and it sits below 50 % at code 32.
 
 ## Full curves of a9
