@@ -10,7 +10,7 @@ ANALYSIS_CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)
 
 
 def run_cpu(folder):
-    """CPU seconds of one run folder: a command bench's printed cpu_s, else ngspice's total analysis time."""
+    """CPU seconds of one run folder: a command bench's printed cpu_s, else the sum of ngspice's analysis times."""
     for name in ("command.log", "run.log"):
         path = folder / name
         if not path.is_file():
@@ -21,7 +21,8 @@ def run_cpu(folder):
             return float(printed[-1]), "CPU seconds printed by the bench"
         analyses = ANALYSIS_CPU.findall(text)
         if analyses:
-            return float(analyses[-1]), "ngspice total analysis time (it accumulates over the analyses of a run)"
+            # Each reset starts ngspice's count again, and our decks reset before every analysis
+            return sum(float(value) for value in analyses), f"sum of ngspice's analysis times ({len(analyses)} analyses)"
     return None, "no CPU figure in its log"
 
 
