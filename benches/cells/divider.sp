@@ -51,8 +51,9 @@ cload fb_load 0 {cwire}
 
 .control
 
-* 8 GHz, ratio 2
-tran 1p 9.5n
+* 8 GHz, ratio 2. The step is held to 50 or more a cycle of the tap: 2 ps up to 8 GHz,
+* 1 ps at 14 GHz and 0.5 ps at 18 GHz.
+tran 2p 9.5n
 rusage time
 meas tran vdd_level find v(vdd_count) at=1p
 let level = vdd_level / 2
@@ -99,7 +100,7 @@ alterparam ratio0a=1
 alterparam ratio1b=0
 alterparam ratio0b=1
 reset
-tran 1p 9.5n
+tran 2p 9.5n
 rusage time
 meas tran rise_b when v(fb)=$level rise=2
 meas tran fall_b when v(fb)=$level fall=1 td=$&rise_b
@@ -114,7 +115,7 @@ alterparam fclk=6e9
 alterparam ratio0a=0
 alterparam ratio0b=0
 reset
-tran 1p 9.5n
+tran 2p 9.5n
 rusage time
 meas tran rise_c when v(fb)=$level rise=2
 meas tran fall_c when v(fb)=$level fall=1 td=$&rise_c
@@ -153,7 +154,7 @@ alterparam ratio1b=0
 alterparam ratio0b=0
 alterparam tswitch=4n
 reset
-tran 1p 14n
+tran 2p 14n
 rusage time
 meas tran rise_e when v(fb)=$level rise=1 td=8n
 meas tran fall_e when v(fb)=$level fall=1 td=$&rise_e
