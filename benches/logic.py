@@ -64,8 +64,12 @@ CAL_FAIL_CYCLES = 1100
 DRIFT_END_REACH = 0.6
 DRIFT_START_SHARE = 0.55
 DRIFT_HOT = 125.0
-# detector offset in the duty case, in % of duty, against the 1.5 % row
+# detector offset in the duty cases, in % of duty, against the 1.5 % row
 DETECTOR_OFFSET = 0.9
+# Once trimmed, a live code lies within the detector's flip row (1 %) and one step of 50 %.
+TRIMMED_LIMIT = 1.0
+# The 8 GHz start runs through the duty loop's first pass and its repeat 4096 cycles later.
+DUTY_CYCLES = 6000
 CHANGE_CYCLE = 1200
 RESTART_CYCLE = 2300
 DRIFT_FROM = 1000
@@ -389,9 +393,11 @@ vrefsrc refsrc 0 pulse(0 {{vdd}} 0 {edge} {edge} {high} {period})
 rref refsrc ref 200
 
 xpll ref fb en bias_fast search ratio1 ratio0 code5 code4 code3 code2 code1 code0
-+ dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop fine_hi fine_lo duty_hi fout tdie vdd 0 lecuro_model
++ dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop zero trim5 trim4 trim3 trim2 trim1 trim0
++ fine_hi fine_lo duty_hi fout tdie vdd 0 lecuro_model
 xctrl ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
++ zero trim5 trim4 trim3 trim2 trim1 trim0
 + lock lol cal_fail searching vdd 0 lecuro_ctrl_xspice
 
 .options method=trap
@@ -453,7 +459,8 @@ def simulate(model_run, shared):
     return model_run
 
 
-EVENT_NAMES = {"en", "bias_fast", "search", "searching", "lock", "lol", "cal_fail", "chop", "code", "dcc"}
+EVENT_NAMES = {"en", "bias_fast", "search", "searching", "lock", "lol", "cal_fail", "chop", "zero", "code", "dcc",
+               "trim"}
 
 
 def parse_events(text):
@@ -543,12 +550,13 @@ def duty_loop(model_run, offset, step):
     chop_high = model_run.first("chop", 1, ENABLE_CYCLE)
     done = model_run.first("chop", 0, chop_high) if chop_high is not None else None
     if case.require(done is not None, "the duty loop never finished a pass"):
-        # The code after the pass is where the detector's offset is cancelled.
-        end_of_centre = max([cycle for cycle, _ in dcc] + [done])
-        stop = model_run.time[-1]
+        # The code after the pass, up to the next trim, is where the detector's offset is cancelled.
+        end_of_centre = max([cycle for cycle, _ in dcc if cycle <= done] + [done])
+        next_pass = model_run.first("zero", 1, done)
+        stop = model_run.time[-1] if next_pass is None else seconds(next_pass)
         case.require(seconds(end_of_centre) + 100e-9 < stop, "the pass ended too late to judge")
         duty = model_run.waves["v(xpll.duty)"]
-        after = model_run.time >= seconds(end_of_centre) + 100e-9
+        after = (model_run.time >= seconds(end_of_centre) + 100e-9) & (model_run.time <= stop)
         if after.any():
             final = float(np.mean(duty[after]))
             case.require(abs(final - 50) <= step + 0.05,
@@ -561,6 +569,81 @@ def duty_loop(model_run, offset, step):
         live = (model_run.time >= seconds(chop_high)) & (model_run.time <= seconds(done))
         worst = float(np.max(np.abs(duty[live] - 50))) if live.any() else math.inf
         case.require(worst <= DUTY_LIMIT, f"a live code put the port {worst:.2f} % from 50 %")
+    report(case)
+
+
+@dataclass
+class DutyPass:
+    zero: int                    # cycle zero rose
+    trimmed: int                 # cycle zero fell
+    chop: int                    # cycle chop rose
+    done: int                    # cycle chop fell, after the walk
+    trim: int
+    flips: tuple                 # sums of the two codes around each phase's flip
+    moves_in_zero: int
+
+
+def flip_sum(start, codes, same_direction=False):
+    """Sum of the two codes around a phase's flip, from the code the phase starts at and its moves.
+    With same_direction, only the moves up to the first turn count, because the walk to the midpoint
+    follows phase 1 with chop still high."""
+    path = [start]
+    for code in codes:
+        if same_direction and len(path) > 1 and (code - path[-1]) * (path[1] - path[0]) < 0:
+            break
+        path.append(code)
+    return 2 * path[0] if len(path) == 1 else path[-1] + path[-2]
+
+
+def duty_passes(model_run):
+    """Every complete pass of the duty loop in a run's event log."""
+    passes = []
+    dcc = model_run.values("dcc")
+    after = ENABLE_CYCLE
+    while True:
+        zero = model_run.first("zero", 1, after)
+        trimmed = model_run.first("zero", 0, zero) if zero is not None else None
+        chop = model_run.first("chop", 1, trimmed) if trimmed is not None else None
+        done = model_run.first("chop", 0, chop) if chop is not None else None
+        if done is None:
+            return passes
+        moves = sum(1 for cycle, _ in dcc if zero <= cycle < trimmed)
+        phase0 = [code for cycle, code in dcc if trimmed <= cycle < chop]
+        phase1 = [code for cycle, code in dcc if chop <= cycle < done]
+        start0 = model_run.level("dcc", trimmed)
+        start1 = phase0[-1] if phase0 else start0
+        passes.append(DutyPass(zero, trimmed, chop, done, model_run.level("trim", trimmed),
+                               (flip_sum(start0, phase0), flip_sum(start1, phase1, True)), moves))
+        after = done
+
+
+def duty_trim(model_run, offset, step):
+    case = Case("duty_trim")
+    if not case.require(step is not None, "the fits give no duty_step") or \
+            not case.require(not model_run.error, model_run.error):
+        report(case)
+        return
+    passes = duty_passes(model_run)
+    if case.require(len(passes) >= 2, f"{len(passes)} complete passes of the duty loop, not two"):
+        for number, found in enumerate(passes, 1):
+            case.require(found.moves_in_zero == 0,
+                         f"dcc moved {found.moves_in_zero} times in zero mode in pass {number}")
+            case.require(abs(found.flips[0] - found.flips[1]) <= 2,
+                         f"flips at codes {found.flips[0] / 2} and {found.flips[1] / 2} in pass {number}, "
+                         "more than a code apart after the trim")
+        duty = model_run.waves["v(xpll.duty)"]
+        live = model_run.time >= seconds(passes[0].done)
+        worst = float(np.max(np.abs(duty[live] - 50)))
+        case.require(worst <= TRIMMED_LIMIT + step,
+                     f"a live code after the first pass put the port {worst:.2f} % from 50 %")
+        settled = model_run.time >= seconds(passes[-1].done) + 100e-9
+        if case.require(settled.any(), "the last pass ended too late to judge"):
+            final = float(np.mean(duty[settled]))
+            case.require(abs(final - 50) <= step,
+                         f"duty {final:.2f} % after the last pass, more than one code from 50 %")
+            flips = ", ".join(f"{found.flips[0] / 2} and {found.flips[1] / 2}" for found in passes)
+            print(f"  {case.name}: trim {', '.join(str(found.trim) for found in passes)} for a {offset} % offset, "
+                  f"flips at codes {flips}, live codes within {worst:.2f} % of 50 %, duty {final:.2f} %")
     report(case)
 
 
@@ -625,7 +708,7 @@ def main():
     if shared is None:
         reason = "the model could not be prepared" if FITS_TT.is_file() else f"no typical fits in {FITS_TT}"
         for name in ("cold_start_8g", "cold_start_6g", "cold_start_7g", "search_far_8g", "search_far_6g",
-                     "duty_loop_offset", "ratio_change", "restart", "cal_fail", "drift_lol"):
+                     "duty_loop_offset", "duty_trim", "ratio_change", "restart", "cal_fail", "drift_lol"):
             report(Case(name, [reason]))
     else:
         offset = DETECTOR_OFFSET
@@ -633,7 +716,7 @@ def main():
         ramp = (f"pwl(0 25 {seconds(DRIFT_FROM):.4e} 25 {seconds(DRIFT_FROM + DRIFT_CYCLES):.4e} {DRIFT_HOT} "
                 f"{seconds(DRIFT_FROM + DRIFT_CYCLES + 1000):.4e} {DRIFT_HOT})")
         runs = [
-            ModelRun("cold_8g", [(1, 1, 0), (1, 2, 32), (ENABLE_CYCLE, 0, ctrl(ratio=2))], 1600,
+            ModelRun("cold_8g", [(1, 1, 0), (1, 2, 32), (ENABLE_CYCLE, 0, ctrl(ratio=2))], DUTY_CYCLES,
                      overrides={"duty_offset": offset}),
             ModelRun("cold_6g", [(1, 1, 63), (ENABLE_CYCLE, 0, ctrl(ratio=0))], 1000),
             ModelRun("cold_7g_change", [(ENABLE_CYCLE, 0, ctrl(ratio=1)), (CHANGE_CYCLE, 0, ctrl(ratio=2)),
@@ -654,6 +737,7 @@ def main():
         search_far(cold_8g, 0, "8g")
         search_far(cold_6g, 63, "6g")
         duty_loop(cold_8g, offset, step)
+        duty_trim(cold_8g, offset, step)
         ratio_and_restart(change, CHANGE_CYCLE, RESTART_CYCLE)
         cal_fail(failing)
         drift(drifting)

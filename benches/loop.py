@@ -349,7 +349,9 @@ def measure_blocks(corner):
               "coarse_m40": 1.0, "coarse_125": 1.0, "tail_m40": 1.0, "tail_125": 1.0,
               "ring_imin": near[0], "ring_imax": near[-1], "fine_pole": fine_pole,
               "bias_tau_fast": 50e-9, "bias_tau_slow": 1.6e-6,
-              "duty_open": 50.0, "duty_step": 0.0, "duty_tau": 15e-9}
+              "duty_open": 50.0, "duty_step": 0.0, "duty_trim_step": fit.DUTY_TRIM_STEP}
+    average = fit.dutydet_average(corner.netlist, corner.header)
+    params |= {f"duty_{name.lower()}": value for name, value in average.items()}
     centre_k, width_k, low_k, high_k, _ = share_fit[code]
     for label in fit.LABELS.values():
         params |= {f"filter_high_{label}": high, f"filter_low_{label}": low,
@@ -428,10 +430,11 @@ def model_deck(corner, name, steps, vfilt, vrep, fb_delay, stop):
     """The model with its codes held by sources, from the same start as a settling run."""
     osdi = [corner.folder / f"{module}.osdi" for module in MODEL_FILES if module != "lecuro_ring"]
     phase0 = (-fb_delay / REF_PERIOD) % 1.0
-    levels = {"en": 1, "bias_fast": 0, "search": 0, "ratio1": 1, "ratio0": 0, "chop": 0} | bits(0, 6, "dcc")
+    levels = {"en": 1, "bias_fast": 0, "search": 0, "ratio1": 1, "ratio0": 0, "chop": 0, "zero": 0}
+    levels |= bits(0, 6, "dcc") | bits(32, 6, "trim")
     controls = "\n".join(f"v{net} {net} 0 {{{'vdd' if level else '0'}}}" for net, level in levels.items())
     ports = ("ref fb en bias_fast search ratio1 ratio0 code5 code4 code3 code2 code1 code0 "
-             "dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop")
+             "dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop zero trim5 trim4 trim3 trim2 trim1 trim0")
     saved = ["v(ref)", "v(fb)", "v(xmodel.x)", "v(xmodel.vfilt)", "v(xmodel.vrep)", "v(xmodel.phase)"]
     return f"""* lecuro loop model run {name}
 .include {corner.folder / 'fits.sp'}

@@ -56,7 +56,7 @@ def model_deck(folder, name, fits_file, ratio, phase, stop, temperature):
     osdi = "\n".join(f"pre_osdi {folder / (module + '.osdi')}" for module in VERILOG_A)
     tdie = f"dc {temperature}" if isinstance(temperature, (int, float)) else temperature
     ports = ("ref fb en bias_fast search ratio1 ratio0 code5 code4 code3 code2 code1 code0 "
-             "dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop")
+             "dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop zero trim5 trim4 trim3 trim2 trim1 trim0")
     return f"""* lecuro model {name}: ratio {RATIOS[ratio]}, start phase {phase}
 .include {fits_file}
 .param vco_phase0={phase}
@@ -70,6 +70,7 @@ vtdie tdie 0 {tdie}
 xmodel {ports} fine_hi fine_lo duty_hi fout tdie vdd 0 lecuro_model
 xctrl ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
++ zero trim5 trim4 trim3 trim2 trim1 trim0
 + lock lol cal_fail searching vdd 0 lecuro_ctrl_xspice
 
 * Gear, because with trap the ramp at ff spent stretches of a nanosecond at 12 to 50 fs steps

@@ -911,6 +911,80 @@ cport{code} port{code} 0 150f
     return np.array(duties)
 
 
+# Duty detector as drawn
+
+# dutydet's comparator trim in % of duty a code, typed from bench dutydet at typical. It must follow
+# the cell until that bench prints its own figure.
+DUTY_TRIM_STEP = 0.07
+DUTY_AVERAGE = ("Ra1", "Ca1", "Ra2", "Ca2")
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+                "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number such as 25k, 150f or 1.5e-16, with any unit letters after the scale."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise FitError(f"'{text}' is not a number")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def header_params(header):
+    """The numeric .param values of a signoff header."""
+    params = {}
+    for line in Path(header).read_text().splitlines():
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.I)
+        if match:
+            try:
+                params[match.group(1).lower()] = spice_number(match.group(2))
+            except FitError:
+                pass
+    return params
+
+
+def device_value(text, params):
+    """A device value written as a number or as {number*name*...}, with names from the header."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        value = 1.0
+        for factor in text[1:-1].split("*"):
+            factor = factor.strip().lower()
+            if re.fullmatch(r"[a-z_]\w*", factor):
+                if factor not in params:
+                    raise FitError(f"the header gives no {factor} for {text}")
+                value *= params[factor]
+            else:
+                value *= spice_number(factor)
+        return value
+    return spice_number(text)
+
+
+def dutydet_average(netlist, header):
+    """dutydet's two RC sections (Ra1, Ca1, Ra2, Ca2) as drawn, in ohms and farads at the header's
+    rscale and cscale."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == "dutydet":
+            inside = True
+        elif inside and fields[:1] and fields[0].lower() == ".ends":
+            break
+        elif inside:
+            lines.append(fields)
+    if not inside:
+        raise FitError(f"{netlist} holds no dutydet")
+    params = header_params(header)
+    values = {}
+    for name in DUTY_AVERAGE:
+        found = [fields for fields in lines if fields and fields[0].lower() == name.lower()]
+        if len(found) != 1 or len(found[0]) != 4:
+            raise FitError(f"dutydet in {netlist} has {len(found)} devices {name} of the form '{name} a b value'")
+        values[name] = device_value(found[0][3], params)
+        if values[name] <= 0:
+            raise FitError(f"dutydet's {name} is {values[name]:g}")
+    return values
+
+
 # Whole fit at one corner
 
 LABELS = {-40.0: "m40", 25.0: "25", 125.0: "125"}
@@ -1153,10 +1227,14 @@ def measure_and_fit(corner, say=print):
     duties = measure_duty(corner, current)
     params["duty_open"] = duties[1]
     params["duty_step"] = (duties[2] - duties[0]) / 63
-    params["duty_tau"] = 15e-9
     for code, duty in zip(DUTY_CODES, duties):
         figures[f"port_duty_pct_dcc{code}"] = duty
-    notes.append("duty_tau is the dutydet RC (50 kohm, 300 fF) as drawn, not a measurement")
+    for name, value in dutydet_average(corner.netlist, corner.header).items():
+        params[f"duty_{name.lower()}"] = value
+    params["duty_trim_step"] = DUTY_TRIM_STEP
+    notes.append("duty_ra1 to duty_ca2 are dutydet's Ra1, Ca1, Ra2 and Ca2 as drawn at the corner's rscale and "
+                 "cscale, not a measurement")
+    notes.append(f"duty_trim_step is {DUTY_TRIM_STEP} % of duty a code, typed from bench dutydet at typical")
     figures["fit_cpu_s"] = corner.cpu
     return Fits(params, figures, notes)
 

@@ -4,16 +4,20 @@
 
 .subckt lecuro_ctrl_xspice ref fb fine_hi fine_lo duty_hi en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
++ zero trim5 trim4 trim3 trim2 trim1 trim0
 + lock lol cal_fail searching vdd vss
 
 ain [ref fb fine_hi fine_lo duty_hi] [ref_d fb_d fine_hi_d fine_lo_d duty_hi_d] ctrl_in
 actrl [ref_d fb_d fine_hi_d fine_lo_d duty_hi_d]
 + [en_d bias_fast_d search_d ratio1_d ratio0_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ dcc5_d dcc4_d dcc3_d dcc2_d dcc1_d dcc0_d chop_d lock_d lol_d cal_fail_d searching_d] ctrl_rtl
++ dcc5_d dcc4_d dcc3_d dcc2_d dcc1_d dcc0_d chop_d zero_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ lock_d lol_d cal_fail_d searching_d] ctrl_rtl
 aout [en_d bias_fast_d search_d ratio1_d ratio0_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ dcc5_d dcc4_d dcc3_d dcc2_d dcc1_d dcc0_d chop_d lock_d lol_d cal_fail_d searching_d]
++ dcc5_d dcc4_d dcc3_d dcc2_d dcc1_d dcc0_d chop_d zero_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ lock_d lol_d cal_fail_d searching_d]
 + [en bias_fast search ratio1 ratio0 code5 code4 code3 code2 code1 code0
-+ dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop lock lol cal_fail searching] ctrl_out
++ dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop zero trim5 trim4 trim3 trim2 trim1 trim0
++ lock lol cal_fail searching] ctrl_out
 
 * XSPICE defaults to 1 ns delays, a quarter of a ref cycle, so the bridges get 1 ps. The controller's
 * outputs follow their clock by 200 ps, longer than the benches' largest step of 100 ps: Icarus

@@ -4,6 +4,7 @@
 
 .subckt lecuro_model ref fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
++ zero trim5 trim4 trim3 trim2 trim1 trim0
 + fine_hi fine_lo duty_hi fout tdie vdd vss params: filter_start=-1 replica_start=-1
 
 * bias and oscillator
@@ -27,13 +28,22 @@ awindow_lo [x] [above_lo] window_lo
 aflag_hi above_hi ref_d null null hi_q null flag
 aflag_lo above_lo ref_d null null null lo_q flag
 
-* port duty from the dcc code, and the chopped duty detector
+* port duty from the dcc code, averaged by dutydet's two RC sections (in % of duty, 1 V a percent)
 bduty duty vss v = duty_open + duty_step * (32 * (v(dcc5, vss) > {vdd / 2}) + 16 * (v(dcc4, vss) > {vdd / 2})
 + + 8 * (v(dcc3, vss) > {vdd / 2}) + 4 * (v(dcc2, vss) > {vdd / 2}) + 2 * (v(dcc1, vss) > {vdd / 2})
 + + (v(dcc0, vss) > {vdd / 2}) - 32)
-rduty duty duty_avg 1k
-cduty duty_avg vss {duty_tau / 1k}
-bcompare compare vss v = v(duty_avg, vss) - 50 + duty_offset * (1 - 2 * (v(chop, vss) > {vdd / 2}))
+rduty1 duty duty_mid {duty_ra1}
+cduty1 duty_mid vss {duty_ca1}
+rduty2 duty_mid duty_avg {duty_ra2}
+cduty2 duty_avg vss {duty_ca2}
+
+* chopped comparator with its offset and trim in % of duty. A higher trim code lowers the reading in
+* chop phase 0 and raises it in phase 1, and zero takes the signal away and leaves offset and trim.
+btrim trim vss v = 32 * (v(trim5, vss) > {vdd / 2}) + 16 * (v(trim4, vss) > {vdd / 2})
++ + 8 * (v(trim3, vss) > {vdd / 2}) + 4 * (v(trim2, vss) > {vdd / 2}) + 2 * (v(trim1, vss) > {vdd / 2})
++ + (v(trim0, vss) > {vdd / 2})
+bcompare compare vss v = (v(duty_avg, vss) - 50) * (1 - (v(zero, vss) > {vdd / 2}))
++ + (duty_offset - duty_trim_step * (v(trim, vss) - 32)) * (1 - 2 * (v(chop, vss) > {vdd / 2}))
 aduty_in [compare] [above_50] duty_sign
 aflag_duty above_50 ref_d null null duty_q null flag
 aflags [hi_q lo_q duty_q] [fine_hi fine_lo duty_hi] bridge_out

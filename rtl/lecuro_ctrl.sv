@@ -18,6 +18,8 @@ module lecuro_ctrl (
     output logic [5:0] code,
     output logic [5:0] dcc_code,
     output logic       chop,
+    output logic       det_zero,
+    output logic [5:0] det_trim,
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
@@ -57,7 +59,8 @@ module lecuro_ctrl (
       .cal_fail   (cal_fail),
       .searching  (searching),
       .code       (code),
-      .dcc_code   (dcc_code)
+      .dcc_code   (dcc_code),
+      .det_trim   (det_trim)
   );
 
   lecuro_sync #(.WIDTH(3)) u_flag_sync (
@@ -104,7 +107,9 @@ module lecuro_ctrl (
       .dcc_set (dcc_set),
       .duty_hi (duty_hi_sync),
       .dcc_code(dcc_code),
-      .chop    (chop)
+      .chop    (chop),
+      .det_zero(det_zero),
+      .det_trim(det_trim)
   );
 
 endmodule

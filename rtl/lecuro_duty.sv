@@ -1,9 +1,10 @@
-// Duty loop: cancels the duty detector's offset by finding, in each chop
-// phase, the dcc code at which duty_hi flips, and settling on the midpoint of
-// the two flip codes. The live code only ever moves one step at a time, each
-// step followed by SETTLE_CYCLES for the detector's RC average (about 15 ns),
-// so the port stays near 50 % while the flip codes are found. The search is
-// repeated every 4096 cycles while the loop is tracking.
+// Duty loop. Each pass first trims the detector's comparator: with det_zero
+// high both comparator inputs see the half-supply average, and det_trim is
+// found by successive approximation while the port code holds. Then, in each
+// chop phase, it finds the dcc code at which duty_hi flips and walks to the
+// midpoint of the two flips. The live code only ever moves one step at a time,
+// each step followed by SETTLE_CYCLES for the detector's RC average, and the
+// pass repeats every REPEAT_CYCLES while the loop is tracking.
 module lecuro_duty #(
     parameter int SETTLE_CYCLES = 32,
     parameter int REPEAT_CYCLES = 4096
@@ -15,11 +16,14 @@ module lecuro_duty #(
     input  logic [5:0] dcc_set,
     input  logic       duty_hi,
     output logic [5:0] dcc_code,
-    output logic       chop
+    output logic       chop,
+    output logic       det_zero,
+    output logic [5:0] det_trim
 );
 
   typedef enum logic [2:0] {
     IDLE,
+    TRIM,
     FIRST,
     STEP,
     CHECK,
@@ -28,6 +32,9 @@ module lecuro_duty #(
 
   state_t        state;
   logic   [11:0] timer;
+  logic   [5:0]  trial;
+  logic   [5:0]  tested_trim;
+  logic   [5:0]  kept_trim;
   logic          start_level;
   logic   [5:0]  last_code;
   logic   [6:0]  flip_sum;
@@ -37,12 +44,20 @@ module lecuro_duty #(
   // A higher dcc code gives a longer high time at the port, so a high duty_hi steps down.
   assign at_limit = start_level ? dcc_code == 6'd0 : dcc_code == 6'd63;
 
+  // Successive approximation from bit 5 down: a high duty_hi keeps the trial
+  // bit, because the comparator still reads high and the code can rise.
+  assign tested_trim = duty_hi ? det_trim : det_trim & ~trial;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
       timer       <= '0;
       dcc_code    <= 6'd32;
       chop        <= 1'b0;
+      det_zero    <= 1'b0;
+      det_trim    <= 6'd32;
+      kept_trim   <= 6'd32;
+      trial       <= '0;
       start_level <= 1'b0;
       last_code   <= '0;
       flip_sum    <= '0;
@@ -52,19 +67,41 @@ module lecuro_duty #(
       timer    <= '0;
       dcc_code <= dcc_set;
       chop     <= 1'b0;
+      det_zero <= 1'b0;
+      det_trim <= kept_trim;
     end else if (!run) begin
-      state <= IDLE;
-      timer <= '0;
-      chop  <= 1'b0;
+      state    <= IDLE;
+      timer    <= '0;
+      chop     <= 1'b0;
+      det_zero <= 1'b0;
+      det_trim <= kept_trim;
     end else begin
       case (state)
         IDLE: begin
           if (timer != 0) begin
             timer <= timer - 12'd1;
           end else begin
-            state <= FIRST;
-            chop  <= 1'b0;
-            timer <= 12'(SETTLE_CYCLES - 1);
+            state    <= TRIM;
+            chop     <= 1'b0;
+            det_zero <= 1'b1;
+            det_trim <= 6'b100000;
+            trial    <= 6'b100000;
+            timer    <= 12'(SETTLE_CYCLES - 1);
+          end
+        end
+
+        TRIM: begin
+          if (timer != 0) begin
+            timer <= timer - 12'd1;
+          end else begin
+            det_trim <= tested_trim | (trial >> 1);
+            trial    <= trial >> 1;
+            timer    <= 12'(SETTLE_CYCLES - 1);
+            if (trial[0]) begin
+              kept_trim <= tested_trim;
+              det_zero  <= 1'b0;
+              state     <= FIRST;
+            end
           end
         end
 

@@ -23,7 +23,8 @@ module lecuro_regs (
     input  logic       cal_fail,
     input  logic       searching,
     input  logic [5:0] code,
-    input  logic [5:0] dcc_code
+    input  logic [5:0] dcc_code,
+    input  logic [5:0] det_trim
 );
 
   localparam logic [2:0] ADDR_CTRL = 3'h0;
@@ -32,6 +33,7 @@ module lecuro_regs (
   localparam logic [2:0] ADDR_STATUS = 3'h3;
   localparam logic [2:0] ADDR_CODE = 3'h4;
   localparam logic [2:0] ADDR_DCC = 3'h5;
+  localparam logic [2:0] ADDR_TRIM = 3'h6;
 
   logic write_ctrl;
   assign write_ctrl = we && addr == ADDR_CTRL;
@@ -72,6 +74,7 @@ module lecuro_regs (
         ADDR_STATUS:   rdata <= {4'b0000, searching, cal_fail, lol, lock};
         ADDR_CODE:     rdata <= {2'b00, code};
         ADDR_DCC:      rdata <= {2'b00, dcc_code};
+        ADDR_TRIM:     rdata <= {2'b00, det_trim};
         default:       rdata <= 8'd0;
       endcase
     end

@@ -5,8 +5,8 @@
 // writes from writes.txt in the working folder, none of them before cycle 8,
 // when the controller has left reset. Each line of that file is
 // "cycle address data": the ref cycle in decimal, address and data in hex,
-// with # starting a comment. Every change of the status pins is logged to
-// events.txt as "cycle name value".
+// with # starting a comment. Every change of the status pins, the codes and
+// the detector's zero and trim is logged to events.txt as "cycle name value".
 module lecuro_cosim (
     input  logic       \ref ,
     input  logic       fb,
@@ -20,6 +20,8 @@ module lecuro_cosim (
     output logic [5:0] code,
     output logic [5:0] dcc_code,
     output logic       chop,
+    output logic       det_zero,
+    output logic [5:0] det_trim,
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
@@ -55,6 +57,8 @@ module lecuro_cosim (
       .code     (code),
       .dcc_code (dcc_code),
       .chop     (chop),
+      .det_zero (det_zero),
+      .det_trim (det_trim),
       .lock     (lock),
       .lol      (lol),
       .cal_fail (cal_fail),
@@ -119,22 +123,25 @@ module lecuro_cosim (
   end
 
   // event log
-  logic [19:0] status, last_status;
-  assign status = {en, bias_fast, search, searching, lock, lol, cal_fail, chop, code, dcc_code};
+  logic [26:0] status, last_status;
+  assign status = {en, bias_fast, search, searching, lock, lol, cal_fail, chop, det_zero, code, dcc_code,
+                   det_trim};
 
   always @(posedge \ref ) begin
     last_status <= status;
     if (status !== last_status) begin
-      if (en !== last_status[19]) $fdisplay(events, "%0d en %0d", cycle, en);
-      if (bias_fast !== last_status[18]) $fdisplay(events, "%0d bias_fast %0d", cycle, bias_fast);
-      if (search !== last_status[17]) $fdisplay(events, "%0d search %0d", cycle, search);
-      if (searching !== last_status[16]) $fdisplay(events, "%0d searching %0d", cycle, searching);
-      if (lock !== last_status[15]) $fdisplay(events, "%0d lock %0d", cycle, lock);
-      if (lol !== last_status[14]) $fdisplay(events, "%0d lol %0d", cycle, lol);
-      if (cal_fail !== last_status[13]) $fdisplay(events, "%0d cal_fail %0d", cycle, cal_fail);
-      if (chop !== last_status[12]) $fdisplay(events, "%0d chop %0d", cycle, chop);
-      if (code !== last_status[11:6]) $fdisplay(events, "%0d code %0d", cycle, code);
-      if (dcc_code !== last_status[5:0]) $fdisplay(events, "%0d dcc %0d", cycle, dcc_code);
+      if (en !== last_status[26]) $fdisplay(events, "%0d en %0d", cycle, en);
+      if (bias_fast !== last_status[25]) $fdisplay(events, "%0d bias_fast %0d", cycle, bias_fast);
+      if (search !== last_status[24]) $fdisplay(events, "%0d search %0d", cycle, search);
+      if (searching !== last_status[23]) $fdisplay(events, "%0d searching %0d", cycle, searching);
+      if (lock !== last_status[22]) $fdisplay(events, "%0d lock %0d", cycle, lock);
+      if (lol !== last_status[21]) $fdisplay(events, "%0d lol %0d", cycle, lol);
+      if (cal_fail !== last_status[20]) $fdisplay(events, "%0d cal_fail %0d", cycle, cal_fail);
+      if (chop !== last_status[19]) $fdisplay(events, "%0d chop %0d", cycle, chop);
+      if (det_zero !== last_status[18]) $fdisplay(events, "%0d zero %0d", cycle, det_zero);
+      if (code !== last_status[17:12]) $fdisplay(events, "%0d code %0d", cycle, code);
+      if (dcc_code !== last_status[11:6]) $fdisplay(events, "%0d dcc %0d", cycle, dcc_code);
+      if (det_trim !== last_status[5:0]) $fdisplay(events, "%0d trim %0d", cycle, det_trim);
       $fflush(events);
     end
   end

@@ -2,7 +2,7 @@
 
 // Self-checking unit testbench of the controller against a behavioural loop:
 // geometric band centres, a fine range of 12.6 % with its window at x = 0.37
-// to 0.63, and a duty detector with an RC average and a chopped offset.
+// to 0.63, and a duty detector with an RC average and a chopped, trimmed offset.
 module lecuro_ctrl_tb;
 
   localparam real REF_PERIOD = 4000.0;
@@ -19,9 +19,9 @@ module lecuro_ctrl_tb;
   logic [7:0] wdata = '0;
   logic we = 1'b0;
   logic [7:0] rdata;
-  logic en, bias_fast, search, chop, lock, lol, cal_fail, searching;
+  logic en, bias_fast, search, chop, det_zero, lock, lol, cal_fail, searching;
   logic [1:0] ratio;
-  logic [5:0] code, dcc_code;
+  logic [5:0] code, dcc_code, det_trim;
 
   lecuro_ctrl dut (
       .\ref     (ref_clk),
@@ -41,6 +41,8 @@ module lecuro_ctrl_tb;
       .code     (code),
       .dcc_code (dcc_code),
       .chop     (chop),
+      .det_zero (det_zero),
+      .det_trim (det_trim),
       .lock     (lock),
       .lol      (lol),
       .cal_fail (cal_fail),
@@ -89,27 +91,42 @@ module lecuro_ctrl_tb;
   end
 
   // port duty and detector
+  // The comparator's offset and trim are in % of duty. A higher trim code lowers
+  // the reading in chop phase 0 and raises it in phase 1, and zero mode reads
+  // the offset and trim alone.
   real duty_at_32 = 48.7;
   real duty_per_code = 0.33;
+  real trim_step = 0.07;
   real detector_offset = 0.8;
-  real port_duty, duty_average = 50.0;
+  real port_duty, comparator_error, duty_average = 50.0;
   real worst_live_duty;
   bit  watch_duty = 0;
   int  dcc_jumps = 0;
+  int  zero_cycles = 0;
+  int  zero_moves = 0;
   logic [5:0] last_dcc;
 
   assign port_duty = duty_at_32 + duty_per_code * (real'(dcc_code) - 32.0);
+  assign comparator_error = detector_offset - trim_step * (real'(det_trim) - 32.0);
 
   always @(posedge ref_clk) begin
     duty_average <= duty_average + (port_duty - duty_average) * (1.0 - $exp(-4.0 / 15.0));
-    duty_hi <= duty_average + (chop ? -detector_offset : detector_offset) > 50.0;
+    duty_hi <= (det_zero ? 0.0 : duty_average - 50.0) + (chop ? -comparator_error : comparator_error) > 0.0;
     last_dcc <= dcc_code;
+    if (watch_duty && det_zero) begin
+      zero_cycles++;
+      if (dcc_code != last_dcc) zero_moves++;
+    end
     if (watch_duty && dcc_code != last_dcc) begin
       if (dcc_code != last_dcc + 6'd1 && dcc_code != last_dcc - 6'd1) dcc_jumps++;
       if ((port_duty - 50.0 > worst_live_duty) || (50.0 - port_duty > worst_live_duty))
         worst_live_duty = port_duty > 50.0 ? port_duty - 50.0 : 50.0 - port_duty;
     end
   end
+
+  function automatic bit trimmed();
+    return comparator_error <= trim_step && comparator_error >= -trim_step;
+  endfunction
 
   // checking
   int failures = 0;
@@ -208,6 +225,8 @@ module lecuro_ctrl_tb;
     check(value == 8'd32, "CODE_SET resets to 32");
     read_reg(3'h2, value);
     check(value == 8'd32, "DCC_SET resets to 32");
+    read_reg(3'h6, value);
+    check(value == 8'd32 && det_trim == 6'd32 && !det_zero, "TRIM resets to 32 with zero low");
     write_reg(3'h1, 8'd45);
     write_reg(3'h2, 8'd27);
     read_reg(3'h1, value);
@@ -220,6 +239,9 @@ module lecuro_ctrl_tb;
     write_reg(3'h3, 8'hff);
     read_reg(3'h3, value);
     check(value == 8'd0, "STATUS ignores writes");
+    write_reg(3'h6, 8'h05);
+    read_reg(3'h6, value);
+    check(value == 8'd32, "TRIM ignores writes");
     read_reg(3'h4, value);
     check(value == 8'd45, "CODE shows CODE_SET while off");
     read_reg(3'h5, value);
@@ -314,24 +336,37 @@ module lecuro_ctrl_tb;
     flag_chatter = 0;
     end_case("flag_ripple");
 
-    // duty loop
+    // duty loop: the trim cancels the offset, so the live codes stay within a
+    // step and a trim step of 50 %
     begin_case("duty_loop");
     write_reg(3'h0, ctrl_word(1, 2'd2, 0, 0, 1));
     worst_live_duty = 0.0;
     dcc_jumps = 0;
+    zero_cycles = 0;
+    zero_moves = 0;
     wait (!search);
     cycles(1200);
-    $display("  dcc at %0d, port duty %0.2f %%", dcc_code, port_duty);
+    $display("  dcc at %0d, port duty %0.2f %%, trim %0d leaves %0.3f %%", dcc_code, port_duty, det_trim,
+             comparator_error);
     check(port_duty > 49.75 && port_duty < 50.25, "first pass settles within half a step of 50 %");
+    check(trimmed(), "first trim cancels the offset to within one trim step");
+    read_reg(3'h6, value);
+    check(value == {2'b00, det_trim}, "TRIM reads back the trim code");
     watch_duty = 1;
     detector_offset = -0.7;
     cycles(3 * 4600);
     watch_duty = 0;
-    $display("  dcc at %0d, port duty %0.2f %%, live codes within %0.2f %% of 50 %%", dcc_code,
-             port_duty, worst_live_duty);
+    $display("  dcc at %0d, port duty %0.2f %%, trim %0d leaves %0.3f %%, live codes within %0.2f %% of 50 %%",
+             dcc_code, port_duty, det_trim, comparator_error, worst_live_duty);
     check(port_duty > 49.75 && port_duty < 50.25, "repeat settles within half a step");
-    check(worst_live_duty > 0.0 && worst_live_duty < 1.5, "every live code within 1.5 %");
+    check(trimmed(), "repeat trim cancels the new offset to within one trim step");
+    read_reg(3'h6, value);
+    check(value == {2'b00, det_trim}, "TRIM reads back the new trim code");
+    check(worst_live_duty > 0.0 && worst_live_duty < duty_per_code + trim_step + 0.05,
+          "every live code within a step and a trim step of 50 %");
     check(dcc_jumps == 0, "dcc moves one step at a time");
+    check(zero_cycles >= 3 * 6 * 32, $sformatf("zero high for %0d cycles over three passes", zero_cycles));
+    check(zero_moves == 0, "dcc holds while zero is high");
     detector_offset = 0.8;
     end_case("duty_loop");
 
@@ -410,7 +445,8 @@ module lecuro_ctrl_tb;
     write_reg(3'h0, ctrl_word(1, 2'd2, 1, 1, 0));
     cycles(5);
     check(!searching && !search && code == 6'd41, "manual band holds CODE_SET with the loop closed");
-    check(dcc_code == 6'd20 && !chop, "manual duty holds DCC_SET");
+    check(dcc_code == 6'd20 && !chop && !det_zero, "manual duty holds DCC_SET");
+    check(trimmed(), "manual duty keeps the last trim");
     band_scale = 0.985;
     cycles(600);
     check(code == 6'd41, "no tracking step in manual band");

@@ -4,14 +4,14 @@
 // and every output bit left at x or z is counted.
 module lecuro_reset_tb;
 
-  localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 2 + 6 + 6 + 1 + 4;
+  localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 2 + 6 + 6 + 1 + 1 + 6 + 4;
 
   logic ref_clk = 1'b0;
   logic rst_n;
   logic [7:0] rdata;
-  logic en, bias_fast, search, chop, lock, lol, cal_fail, searching;
+  logic en, bias_fast, search, chop, det_zero, lock, lol, cal_fail, searching;
   logic [1:0] ratio;
-  logic [5:0] code, dcc_code;
+  logic [5:0] code, dcc_code, det_trim;
 
   lecuro_ctrl dut (
       .\ref     (ref_clk),
@@ -31,6 +31,8 @@ module lecuro_reset_tb;
       .code     (code),
       .dcc_code (dcc_code),
       .chop     (chop),
+      .det_zero (det_zero),
+      .det_trim (det_trim),
       .lock     (lock),
       .lol      (lol),
       .cal_fail (cal_fail),
@@ -40,8 +42,8 @@ module lecuro_reset_tb;
   always #2000 ref_clk = ~ref_clk;
 
   logic [OUTPUT_BITS-1:0] outputs, unknown;
-  assign outputs = {rdata, en, bias_fast, search, ratio, code, dcc_code, chop, lock, lol, cal_fail,
-                    searching};
+  assign outputs = {rdata, en, bias_fast, search, ratio, code, dcc_code, chop, det_zero, det_trim,
+                    lock, lol, cal_fail, searching};
 
   int unknown_before, count;
 

@@ -8,7 +8,12 @@
 * whole-fin units), and copied from fits.sp in that run's folder. The logic bench sets its own duty_offset.
 * To make it again: run that command, then copy fits.sp from the tt_0p70v_25c run folder over this
 * file below these lines, and run python3 benches/logic.py --make-cases.
-* duty_tau is the dutydet RC (50 kohm, 300 fF) as drawn, not a measurement
+* The detector lines below (duty_ra1 to duty_ca2 and duty_trim_step, in place of duty_tau) and the
+* two notes that follow were edited into this file when the model took dutydet's two RC sections and
+* its trim, because making the file again needs the whole model bench. They are what lecuro/fit.py
+* writes at tt_0p70v_25c (rscale and cscale 1); every other line is as the bench made it.
+* duty_ra1 to duty_ca2 are dutydet's Ra1, Ca1, Ra2 and Ca2 as drawn at the corner's rscale and cscale, not a measurement
+* duty_trim_step is 0.07 % of duty a code, typed from bench dutydet at typical
 .param vdd=0.7
 .param vco_phase0=0.125
 .param vco_sharp=20
@@ -202,4 +207,8 @@
 .param bias_tau_slow=4.33247322e-06
 .param duty_open=49.2331892
 .param duty_step=0.332127797
-.param duty_tau=1.5e-08
+.param duty_ra1=25000
+.param duty_ca1=1.5e-13
+.param duty_ra2=25000
+.param duty_ca2=1.5e-13
+.param duty_trim_step=0.07
