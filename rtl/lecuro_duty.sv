@@ -1,10 +1,9 @@
-// Duty loop. Each pass first trims the detector's comparator: with det_zero
-// high both comparator inputs see the half-supply average, and det_trim is
-// found by successive approximation while the port code holds. Then, in each
-// chop phase, it finds the dcc code at which duty_hi flips and walks to the
-// midpoint of the two flips. The live code only ever moves one step at a time,
-// each step followed by SETTLE_CYCLES for the detector's RC average, and the
-// pass repeats every REPEAT_CYCLES while the loop is tracking.
+// Duty loop. Each pass first trims the detector's comparator by successive
+// approximation with det_zero high, which leaves the comparator its own offset
+// to read while the port code holds. It then finds the dcc code at which duty_hi
+// flips in each chop phase and walks to the midpoint of the two flips. The live
+// code only ever moves one step at a time, SETTLE_CYCLES apart, and the pass
+// repeats every REPEAT_CYCLES while the loop is tracking.
 module lecuro_duty #(
     parameter int SETTLE_CYCLES = 32,
     parameter int REPEAT_CYCLES = 4096
