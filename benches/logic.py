@@ -624,7 +624,8 @@ def duty_trim(model_run, offset, step):
         report(case)
         return
     passes = duty_passes(model_run)
-    if case.require(len(passes) >= 2, f"{len(passes)} complete passes of the duty loop, not two"):
+    case.require(len(passes) >= 2, f"{len(passes)} complete passes of the duty loop, not two")
+    if passes:
         for number, found in enumerate(passes, 1):
             case.require(found.moves_in_zero == 0,
                          f"dcc moved {found.moves_in_zero} times in zero mode in pass {number}")
