@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Duty detector offset: the port duty at which duty_hi flips in each chop phase, over 12 mismatch seeds."""
+"""Duty detector offset: the trim found in zero mode and the port duty at which duty_hi flips in each chop phase, over 12 mismatch seeds."""
 
 import os
 import resource
@@ -29,19 +29,27 @@ PORT_LOAD = 150e-15
 REF_PERIOD = 4e-9
 REF_EDGE = 40e-12
 REF_DUTY = 0.45
-REF_DELAY = 0.88e-9
+REF_DELAY = 0.755e-9
 SAMPLE = REF_DELAY + REF_EDGE / 2
-STOP = SAMPLE + 0.5e-9
+STOP = SAMPLE + 0.3e-9
 STEP = 2e-12
 AVERAGED_CYCLES = 4
 
+# A zero-mode decision compares vm with itself, so it needs no settled average and reads the
+# first ref edge
+ZERO_REF_DELAY = 0.2e-9
+
 # Search
+TRIM_MIDDLE = 32
+STEP_CODES = (24, 40)
 BRACKET_PCT = 2.0
 WIDER_BRACKET_PCT = 6.0
-TRIMMED_BRACKET_PCT = 0.4
+TRIMMED_BRACKET_PCT = 0.16
 MIRROR_BRACKET_PCT = 0.3
-RESOLUTION_PCT = 0.03
-START_TOLERANCE = 0.1e-3
+RESOLUTION_PCT = 0.06
+SLIDES = 3
+STEP_GUESS_PCT = 0.05
+START_TOLERANCE = 0.2e-3
 START_TRIES = 8
 HOLD_TOLERANCE_PCT = 0.1
 HOLD_TRIES = 6
@@ -52,10 +60,8 @@ AVERAGES = ("va_mid", "va")
 
 RETRIES = []
 
-# The detector's ports as this netlist has them, and its trim bits on each side (none without a trim)
-PORTS = []
-TRIM_BITS = 0
-PORT_NETS = {"clk": "clk", "ref": "ref", "chop": "chop", "duty_hi": "duty_hi", "vdd": "vdd_det", "vss": "0"}
+TRIM_BITS = 6
+PORTS = ["clk", "ref", "chop", "zero"] + [f"trim{bit}" for bit in reversed(range(TRIM_BITS))] + ["duty_hi", "vdd_det", "0"]
 
 
 class BenchError(RuntimeError):
@@ -72,18 +78,27 @@ class Point:
 
 
 def trim_sources(trim):
-    """Static trim bits for a signed code: a positive code loads p1 (trim_a), a negative one p2."""
-    lines = []
-    for side, code in (("a", max(trim, 0)), ("b", max(-trim, 0))):
-        for bit in range(TRIM_BITS):
-            lines.append(f"vtrim_{side}{bit} trim_{side}{bit} 0 {{vdd*{(code >> bit) & 1}}}")
-    return "\n".join(lines)
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd*{(trim >> bit) & 1}}}" for bit in range(TRIM_BITS))
 
 
-def deck(cells, chop, trim, source_pct, start_levels, step, latch, options):
+def timing(short):
+    """First ref edge and end of a run."""
+    ref_delay = ZERO_REF_DELAY if short else REF_DELAY
+    return ref_delay, ref_delay + REF_EDGE / 2 + (STOP - SAMPLE)
+
+
+def deck(cells, chop, zero, short, trim, source_pct, start_levels, step, latch, options):
     width = source_pct / 100 * PERIOD - SOURCE_EDGE
     ref_width = REF_DUTY * REF_PERIOD - REF_EDGE
+    ref_delay, stop = timing(short)
     ic_lines = " ".join(f"v(xdet.{node})={start_levels[node]:.7f}" for node in AVERAGES)
+    port = f"""vclk clk_src 0 pulse(0 {{vdd}} {SOURCE_DELAY} {SOURCE_EDGE} {SOURCE_EDGE} {width} {PERIOD})
+rclk clk_src clk_in {SOURCE_RESISTANCE}
+xdrv clk_in clk vdd_drv 0 driver"""
+    if short:
+        # Zero mode leaves va off the comparator, so the port can be held at its mean level,
+        # which saves the small steps of its edges
+        port = f"vclk clk 0 {start_levels['va']:.7f}"
     return f"""* dutydet offset point
 .include {os.environ['SIGNOFF_HEADER']}
 .include {cells}
@@ -92,14 +107,13 @@ vdrv vdd_drv 0 {{vdd}}
 vdet vdd_det 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}
 
-vclk clk_src 0 pulse(0 {{vdd}} {SOURCE_DELAY} {SOURCE_EDGE} {SOURCE_EDGE} {width} {PERIOD})
-rclk clk_src clk_in {SOURCE_RESISTANCE}
-xdrv clk_in clk vdd_drv 0 driver
+{port}
 cport clk 0 {PORT_LOAD}
 
-vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY} {REF_EDGE} {REF_EDGE} {ref_width} {REF_PERIOD})
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay} {REF_EDGE} {REF_EDGE} {ref_width} {REF_PERIOD})
 rref ref_src ref 200
 vchop chop 0 {{vdd*{chop}}}
+vzero zero 0 {{vdd*{zero}}}
 
 {trim_sources(trim)}
 xdet {' '.join(PORTS)} dutydet
@@ -113,8 +127,8 @@ nload_n duty_hi_b duty_hi 0 0 nmos_lvt l=20n nfin=1
 .ic {ic_lines} v(xdet.vm_mid)={{vdd/2}} v(xdet.vm)={{vdd/2}}
 
 * An operating point with the output latch at its balance point can fail the transient where
-* it resolves, and a latch hint can fail the operating point itself at ff, -40 C. The first
-* decision sets the latch anyway.
+* it resolves, and a latch hint can fail the operating point itself at ff, -40 C, so the hint
+* is only a retry. The first decision sets the latch anyway.
 {latch} v(xdet.q)=0 v(xdet.qb)={{vdd}}
 .options method=trap{options}
 
@@ -122,21 +136,23 @@ nload_n duty_hi_b duty_hi 0 0 nmos_lvt l=20n nfin=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step} {STOP}
+tran {step} {stop}
 wrdata point.txt v(clk) v(xdet.va_mid) v(xdet.va) v(xdet.vm) v(duty_hi)
 .endc
 .end
 """
 
 
-def simulate(cells, chop, trim, source_pct, start_levels, tag):
-    # A rare step failure just after the decision is retried at a quarter of the step. At
-    # ff, -40 C the operating point's first Newton pass can also fail on a deck that differs
-    # from a good one by microvolts, so the last attempts go straight to gmin stepping.
-    attempts = ((STEP, "*", ""), (STEP / 4, "*", ""), (STEP / 4, "*", " noopiter"), (STEP / 4, ".nodeset", " noopiter"))
+def simulate(cells, chop, zero, trim, source_pct, start_levels, tag, short=False):
+    # The transient's operating point can fail on a deck that differs from a good one by
+    # microvolts, so it is retried first with the latch held as an initial condition. A rare
+    # step failure just after the decision is retried at a quarter of the step, and the last
+    # attempts go straight to gmin stepping.
+    attempts = ((STEP, "*", ""), (STEP, ".ic", ""), (STEP / 4, "*", ""), (STEP / 4, "*", " noopiter"),
+                (STEP / 4, ".nodeset", " noopiter"))
     for step, latch, options in attempts:
         path = FOLDER / f"{tag}.sp"
-        path.write_text(deck(cells, chop, trim, source_pct, start_levels, step, latch, options))
+        path.write_text(deck(cells, chop, zero, short, trim, source_pct, start_levels, step, latch, options))
         waveform = FOLDER / "point.txt"
         waveform.unlink(missing_ok=True)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=FOLDER, capture_output=True, text=True)
@@ -153,14 +169,45 @@ def simulate(cells, chop, trim, source_pct, start_levels, tag):
 
     names = ["v(clk)", "v(xdet.vm)", "v(duty_hi)"] + [f"v(xdet.{node})" for node in AVERAGES]
     time, columns = measure.read_wrdata(waveform, names)
-    if time[-1] < STOP * (1 - 1e-6):
-        raise BenchError(f"{tag}: the run stopped at {time[-1]:g} s of {STOP:g} s")
+    _, stop = timing(short)
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{tag}: the run stopped at {time[-1]:g} s of {stop:g} s")
     return time, columns
 
 
-def run_point(cells, chop, trim, source_pct, start_levels, tag):
+def decision(level, tag):
+    if level > 0.8 * VDD:
+        return 1
+    if level < 0.2 * VDD:
+        return 0
+    raise BenchError(f"{tag}: duty_hi is at {level:.3f} V {STOP - SAMPLE:g} s after the sample")
+
+
+def zero_trim(cells, seed, calibration, source_pct):
+    """Trim code by successive approximation in zero mode, as the controller finds it."""
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        code |= 1 << bit
+        tag = f"{seed}_zero_{bit}"
+        start_levels = calibration.start_levels(source_pct)
+        if bit == TRIM_BITS - 1:
+            # The first decision runs the port too, so that the flip searches start from this
+            # seed's own driver shift and average levels
+            point = run_point(cells, 0, code, source_pct, start_levels, tag, zero=1)
+            calibration.add(point, start_levels)
+            reading = point.decision
+        else:
+            _, wave = simulate(cells, 0, 1, code, source_pct, start_levels, tag, short=True)
+            reading = decision(wave["v(duty_hi)"][-1], tag)
+        # A comparator that still reads high can take a higher code
+        if not reading:
+            code &= ~(1 << bit)
+    return code
+
+
+def run_point(cells, chop, trim, source_pct, start_levels, tag, zero=0):
     """One decision at a source duty, and what the port clock and the averages really were."""
-    time, wave = simulate(cells, chop, trim, source_pct, start_levels, tag)
+    time, wave = simulate(cells, chop, zero, trim, source_pct, start_levels, tag)
     clk = wave["v(clk)"]
 
     rising = measure.edge_times(time, clk, VDD / 2, rising=True, stop=SAMPLE)
@@ -177,14 +224,7 @@ def run_point(cells, chop, trim, source_pct, start_levels, tag):
     if abs(half - VDD / 2) > 0.2e-3:
         raise BenchError(f"{tag}: the half-supply node sits at {half * 1e3:.3f} mV")
 
-    level = wave["v(duty_hi)"][-1]
-    if level > 0.8 * VDD:
-        decision = 1
-    elif level < 0.2 * VDD:
-        decision = 0
-    else:
-        raise BenchError(f"{tag}: duty_hi is at {level:.3f} V {STOP - SAMPLE:g} s after the sample")
-    return Point(source_pct, duty, clk_mean, decision, errors)
+    return Point(source_pct, duty, clk_mean, decision(wave["v(duty_hi)"][-1], tag), errors)
 
 
 class Calibration:
@@ -222,7 +262,12 @@ class Calibration:
         return float(fitted[0]), [float(value) for value in fitted[1:]]
 
     def shift_pct(self, duty_pct):
-        return self.fit(duty_pct)[0]
+        """Port duty less source duty for a port duty. The fit is on the source duty, and the
+        driver's duty gain is not one at ss, so this takes a few fixed-point steps."""
+        source_pct = duty_pct
+        for _ in range(3):
+            source_pct = duty_pct - self.fit(source_pct)[0]
+        return duty_pct - source_pct
 
     def start_levels(self, source_pct):
         shift, excess = self.fit(source_pct)
@@ -232,7 +277,7 @@ class Calibration:
 class Search:
     """Flip of one seed and chop phase, found by bisection on the source duty."""
 
-    def __init__(self, cells, seed, chop, calibration, trim=0, label=None):
+    def __init__(self, cells, seed, chop, calibration, trim=TRIM_MIDDLE, label=None):
         self.cells, self.seed, self.chop, self.trim = cells, seed, chop, trim
         self.label = label or f"chop{chop}"
         self.calibration = calibration
@@ -258,11 +303,11 @@ class Search:
         """Trim code at which duty_hi flips while the port duty holds, by bisection.
 
         `below` is duty_hi at codes under the flip: 1 in chop phase 0 and 0 in phase 1,
-        because a positive code slows the comparator side that inp drives.
+        because a higher code slows the comparator side that inp drives.
         """
         # Find the source duty that holds the port there. The driver's duty gain is not one
         # where its edges are slow, so this takes a few secant steps.
-        self.trim = 0
+        self.trim = TRIM_MIDDLE
         source_pct = duty_pct - self.calibration.shift_pct(duty_pct)
         tried = []
         for _ in range(HOLD_TRIES):
@@ -278,15 +323,15 @@ class Search:
         else:
             raise BenchError(f"{self.seed}: the port did not hold within {HOLD_TOLERANCE_PCT} % of {duty_pct} %")
         top = 2 ** TRIM_BITS - 1
-        low, high = -top - 1, top + 1
+        low, high = -1, top + 1
         while high - low > 1:
             self.trim = (low + high) // 2
             if self.point(source_pct).decision == below:
                 low = self.trim
             else:
                 high = self.trim
-        if low < -top or high > top:
-            raise BenchError(f"{self.seed} chop {self.chop}: the offset is beyond the trim range of ±{top}")
+        if low < 0 or high > top:
+            raise BenchError(f"{self.seed} chop {self.chop}: the offset is beyond the trim range of 0 to {top}")
         return 0.5 * (low + high)
 
     def bracket(self, centre, half_width):
@@ -297,7 +342,24 @@ class Search:
         return low, high
 
     def flip(self, centre, half_width):
-        low, high = self.bracket(centre, half_width)
+        # One run where the flip is expected, and one a half width away on the side that its
+        # decision points to
+        source_pct = centre - self.calibration.shift_pct(centre)
+        first = self.point(source_pct)
+        if first.decision:
+            low, high = self.point(source_pct - half_width), first
+        else:
+            low, high = first, self.point(source_pct + half_width)
+        # A bracket that misses slides towards the flip, twice as far each time
+        width = half_width
+        for _ in range(SLIDES):
+            if low.decision != high.decision:
+                break
+            if low.decision:
+                low, high = self.point(low.source_pct - width), low
+            else:
+                low, high = high, self.point(high.source_pct + width)
+            width *= 2
         if not (low.decision == 0 and high.decision == 1):
             low, high = self.bracket(50.0, WIDER_BRACKET_PCT)
         if not (low.decision == 0 and high.decision == 1):
@@ -321,8 +383,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def read_ports(netlist):
-    global PORTS, TRIM_BITS
+def check_ports(netlist):
     lines = netlist.splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
@@ -334,84 +395,104 @@ def read_ports(netlist):
             break
     else:
         raise BenchError("the netlist has no subcircuit dutydet")
-    PORTS = []
-    for port in fields[2:]:
-        if port in PORT_NETS:
-            PORTS.append(PORT_NETS[port])
-        elif port.startswith(("trim_a", "trim_b")):
-            PORTS.append(port)
-        else:
-            raise BenchError(f"dutydet has a port '{port}' that this bench does not drive")
-    TRIM_BITS = sum(port.startswith("trim_a") for port in PORTS)
-    if sum(port.startswith("trim_b") for port in PORTS) != TRIM_BITS:
-        raise BenchError("dutydet has unequal trim banks")
+    expected = ["clk", "ref", "chop", "zero"] + [f"trim{bit}" for bit in reversed(range(TRIM_BITS))] + ["duty_hi", "vdd", "vss"]
+    if fields[2:] != expected:
+        raise BenchError(f"dutydet has ports '{' '.join(fields[2:])}', this bench drives '{' '.join(expected)}'")
+
+
+def held_seeds():
+    """Seeds whose trim is also found in normal mode with the port held at the untrimmed
+    midpoint, to compare with zero mode: DUTYDET_HELD_SEEDS=3 takes the first three."""
+    count = int(os.environ.get("DUTYDET_HELD_SEEDS", "0"))
+    return list(mismatch.SEEDS)[:count]
 
 
 def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    read_ports(netlist)
+    check_ports(netlist)
     calibration = None
     rows = []
     shapes = []
+    held = {}
     runs = 0
     midpoint = 50.0
+    step_pct = None
 
     for seed in mismatch.SEEDS:
         text, _ = mismatch.apply(netlist, seed)
         cells = FOLDER / f"cells_{seed}.spice"
         cells.write_text(text)
-
         calibration = Calibration(calibration)
-        trim = 0
-        bracket = BRACKET_PCT
-        if TRIM_BITS:
-            if not rows:
-                # The first seed's untrimmed midpoint is where the port holds for its trim
-                untrimmed = [Search(cells, seed, chop, calibration, label=f"untrimmed{chop}") for chop in (0, 1)]
-                flip_0 = untrimmed[0].flip(50.0, BRACKET_PCT)
-                flip_1 = untrimmed[1].flip(100.0 - flip_0, abs(flip_0 - 50.0) * 0.5 + MIRROR_BRACKET_PCT)
-                midpoint = 0.5 * (flip_0 + flip_1)
-                runs += untrimmed[0].runs + untrimmed[1].runs
 
-            # Cancel the comparator's offset with the port held at the last midpoint, as the
-            # controller does. There the signal is near zero, so both phases flip at about the
-            # same code and the trim's curvature does not bias their mean.
-            held = [Search(cells, seed, chop, calibration, label=f"trim{chop}") for chop in (0, 1)]
-            trim_0 = held[0].trim_flip(midpoint, below=1)
-            trim_1 = held[1].trim_flip(midpoint, below=0)
-            trim = int(np.floor(0.5 * (trim_0 + trim_1) + 0.5))
-            runs += held[0].runs + held[1].runs
-            bracket = TRIMMED_BRACKET_PCT
+        # Zero mode, with the port held where the last seed's loop would have left it
+        source_pct = midpoint - calibration.shift_pct(midpoint)
+        trim = zero_trim(cells, seed, calibration, source_pct)
+        runs += TRIM_BITS
 
         first = Search(cells, seed, 0, calibration, trim)
-        flip_0 = first.flip(midpoint, bracket)
+        flip_0 = first.flip(midpoint, TRIMMED_BRACKET_PCT)
         # The other phase flips about as far on the other side of the last seed's midpoint
         second = Search(cells, seed, 1, calibration, trim)
-        flip_1 = second.flip(2 * midpoint - flip_0, abs(flip_0 - midpoint) * 0.5 + MIRROR_BRACKET_PCT)
-        midpoint = 0.5 * (flip_0 + flip_1)
+        flip_1 = second.flip(2 * midpoint - flip_0, TRIMMED_BRACKET_PCT)
         runs += first.runs + second.runs
         rows.append((seed, flip_0, flip_1, trim))
         shapes += [first.shape_pct, second.shape_pct]
+
+        if step_pct is None:
+            # Trim step near the middle code, from chop phase 0 flips a few codes either side
+            ends = [Search(cells, seed, 0, calibration, code, label=f"step{code}") for code in STEP_CODES]
+            flips = [search.flip(flip_0 + (code - trim) * STEP_GUESS_PCT, TRIMMED_BRACKET_PCT)
+                     for search, code in zip(ends, STEP_CODES)]
+            step_pct = (flips[1] - flips[0]) / (STEP_CODES[1] - STEP_CODES[0])
+            runs += sum(search.runs for search in ends)
+
+        if seed in held_seeds():
+            untrimmed = [Search(cells, seed, chop, calibration, label=f"untrimmed{chop}") for chop in (0, 1)]
+            middle_0 = untrimmed[0].flip(50.0, BRACKET_PCT)
+            middle_1 = untrimmed[1].flip(100.0 - middle_0, abs(middle_0 - 50.0) * 0.5 + MIRROR_BRACKET_PCT)
+            untrimmed_midpoint = 0.5 * (middle_0 + middle_1)
+            searches = [Search(cells, seed, chop, calibration, label=f"held{chop}") for chop in (0, 1)]
+            code_0 = searches[0].trim_flip(untrimmed_midpoint, below=1)
+            code_1 = searches[1].trim_flip(untrimmed_midpoint, below=0)
+            held[seed] = (middle_0, middle_1, code_0, code_1)
+            runs += sum(search.runs for search in untrimmed + searches)
+
+        midpoint = 0.5 * (flip_0 + flip_1)
 
     print(f"{'seed':8} {'trim':>5} {'chop 0 flip %':>14} {'chop 1 flip %':>14} {'offset mV':>10} {'midpoint %':>11}")
     for seed, flip_0, flip_1, trim in rows:
         offset = (flip_0 - flip_1) / 2 / 100 * VDD * 1e3
         print(f"{seed:8} {trim:5d} {flip_0:14.3f} {flip_1:14.3f} {offset:10.3f} {(flip_0 + flip_1) / 2:11.3f}")
 
+    if held:
+        print()
+        print("Trim found in normal mode at the untrimmed midpoint, against zero mode")
+        print(f"{'seed':8} {'untrimmed 0 %':>14} {'untrimmed 1 %':>14} {'code chop 0':>12} {'code chop 1':>12} {'held code':>10} {'zero code':>10}")
+        for seed, (middle_0, middle_1, code_0, code_1) in held.items():
+            zero_code = next(row[3] for row in rows if row[0] == seed)
+            print(f"{seed:8} {middle_0:14.3f} {middle_1:14.3f} {code_0:12.1f} {code_1:12.1f} "
+                  f"{0.5 * (code_0 + code_1):10.2f} {zero_code:10d}")
+        print()
+
     flips = np.array([[flip_0, flip_1] for _, flip_0, flip_1, _ in rows])
     flip_error, _ = measure.worst_distance(flips, 50.0)
-    offset, _ = measure.worst_value(np.abs(flips[:, 0] - flips[:, 1]) / 2 / 100 * VDD * 1e3)
+    residual = np.abs(flips[:, 0] - flips[:, 1]) / 2
+    offset, _ = measure.worst_value(residual / 100 * VDD * 1e3)
     midpoint_error, _ = measure.worst_distance(flips.mean(axis=1), 50.0)
+    codes = [row[3] for row in rows]
 
     print(f"flip_error_max_pct = {flip_error:.4f}")
+    print(f"residual_offset_max_pct = {residual.max():.4f}")
     print(f"offset_max_mv = {offset:.4f}")
     print(f"midpoint_error_max_pct = {midpoint_error:.4f}")
     print(f"clock_shape_pct = {np.mean(shapes):.4f}")
-    if TRIM_BITS:
-        print(f"trim_code_max = {max(abs(row[3]) for row in rows)}")
+    print(f"trim_code_min = {min(codes)}")
+    print(f"trim_code_max = {max(codes)}")
+    print(f"trim_step_pct = {step_pct:.4f}")
+    print(f"trim_step_mv = {step_pct / 100 * VDD * 1e3:.4f}")
     print(f"runs = {runs}")
     print(f"step_retries = {len(RETRIES)}")
-    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -4,4 +4,4 @@ Without mismatch, duty_hi flips at 50.72 % port duty at ss_0p665v_125c in both c
 
 Cause: the average is the port clock's mean voltage, and the port clock is not a symmetric full-swing square wave. Its mean sits below the supply times its half-supply duty by 0.24 % (ff, -40 °C) to 0.52 % (tt, 125 °C) in short driver runs into 150 fF. At ss_0p665v_125c the driver's 10 to 90 % edges take 50 to 55 ps, so the clock swings only from 40 to 614 mV and its mean reads 0.7 % low near 50 % duty. The first design's single 50k, 300 fF section also left 1.5 mV of 8 GHz ripple, up to 0.1 % of duty depending on where ref samples it. Both terms are on the signal, so chopping keeps them, and the duty loop's midpoint carries them too.
 
-Fix: the ripple is gone with two sections of 25k and 150 fF on each side (under 0.05 mV). The edge-shape term is not fixed in the detector. With the comparator offset trimmed out, the live flips sit on it alone, at most 0.75 % at ss_0p665v_125c. Removing it needs a port clock that reaches both rails at ss, or a reference that carries the same shape.
+Fix: the ripple is gone with two sections of 25k and 150 fF on each side (under 0.05 mV). The edge-shape term is not fixed in the detector. With the comparator offset trimmed in zero mode, the worst live flip at ss_0p665v_125c is 0.83 %, which is 0.72 % of edge shape and the trim's residual (see "Comparator offset trimmed in zero mode"). Removing the edge-shape term needs a port clock that reaches both rails at ss, or a reference that carries the same shape.

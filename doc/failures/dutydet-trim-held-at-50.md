@@ -4,4 +4,4 @@ The first trim procedure held the port at 50 % duty, found the trim code at whic
 
 Cause: at 50 % port duty the averages differ by the edge-shape term (about 3 mV at tt and 5 mV at ss, see "The RC average reads the port clock low"), so the two phases flip at codes far apart. The varactor trim is compressive (63 codes give 9.6 mV at tt, one code 0.23 mV), so the mean of two distant codes is not the code that cancels the offset.
 
-Fix: the trim is found with the port held at the duty loop's untrimmed midpoint, where the averages are equal and both phases flip at nearly the same code.
+Fix: the trim is found with the port held at the duty loop's untrimmed midpoint, where the averages are equal and both phases flip at nearly the same code. That procedure has since been replaced by a trim found in zero mode, with both comparator inputs on the half-supply average, and a complementary trim that keeps the step even (see "Comparator offset trimmed in zero mode").
