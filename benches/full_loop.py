@@ -64,8 +64,8 @@ def bits(value, width, prefix):
 
 def deck(name, code, search, ref_delay, stop, level, saved=SAVED):
     """One run of the core: supplies, controls as static levels, ref behind 200 ohm, port load."""
-    levels = {"en": 1, "bias_fast": 0, "search": search, "ratio1": 1, "ratio0": 0, "chop": 0}
-    levels |= bits(code, 6, "code") | bits(32, 6, "dcc")
+    levels = {"en": 1, "bias_fast": 0, "search": search, "ratio1": 1, "ratio0": 0, "chop": 0, "zero": 0}
+    levels |= bits(code, 6, "code") | bits(32, 6, "dcc") | bits(32, 6, "trim")
     controls = "\n".join(f"v{net} {net} 0 {{{'vdd' if level else '0'}}}" for net, level in levels.items())
     high = REF_DUTY * REF_PERIOD - REF_EDGE
     return f"""* lecuro loop {name}
@@ -83,7 +83,7 @@ cw_ref ref 0 {{cwire}}
 
 xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
-+ fine_hi fine_lo duty_hi vdd 0 lecuro_core
++ zero trim5 trim4 trim3 trim2 trim1 trim0 fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
 {controller_inputs("fb", "fine_hi", "fine_lo", "duty_hi")}
 

@@ -514,8 +514,8 @@ def measure_steps(corner, label, time_delays, kind, blocks):
 # Ten cycles on transistors
 
 def core_deck(corner, name, code, ref_delay, stop, vfilt, vrep, saved):
-    levels = {"en": 1, "bias_fast": 0, "search": 0, "ratio1": 1, "ratio0": 0, "chop": 0}
-    levels |= bits(code, 6, "code") | bits(32, 6, "dcc")
+    levels = {"en": 1, "bias_fast": 0, "search": 0, "ratio1": 1, "ratio0": 0, "chop": 0, "zero": 0}
+    levels |= bits(code, 6, "code") | bits(32, 6, "dcc") | bits(32, 6, "trim")
     controls = "\n".join(f"v{net} {net} 0 {{{'vdd' if level else '0'}}}" for net, level in levels.items())
     return f"""* lecuro loop {name}: every block on transistors
 .include {corner.header}
@@ -528,7 +528,7 @@ vdd vdd 0 {{vdd}}
 {reference_source()}
 xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
-+ fine_hi fine_lo duty_hi vdd 0 lecuro_core
++ zero trim5 trim4 trim3 trim2 trim1 trim0 fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
 {controller_inputs("fb", "fine_hi", "fine_lo", "duty_hi")}
 

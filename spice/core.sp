@@ -3,7 +3,7 @@
 
 .subckt lecuro_core ref clk_out fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
-+ fine_hi fine_lo duty_hi vdd vss
++ zero trim5 trim4 trim3 trim2 trim1 trim0 fine_hi fine_lo duty_hi vdd vss
 
 * bias and coarse current
 xbias en bias_fast vbp vbn vdd vss bias
@@ -26,7 +26,7 @@ xcounter half ratio1 ratio0 fb vdd vss counter
 * output path and duty detector
 xdcc out2 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 trimmed vdd vss dcc
 xdriver trimmed clk_out vdd vss driver
-xdutydet clk_out ref chop duty_hi vdd vss dutydet
+xdutydet clk_out ref chop zero trim5 trim4 trim3 trim2 trim1 trim0 duty_hi vdd vss dutydet
 
 * wire loads
 cw_vbp vbp vss {cwire}

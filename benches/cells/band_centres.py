@@ -59,9 +59,10 @@ def largest_step(centres):
 # Decks
 
 def controls(code, search):
-    levels = {"en": 1, "bias_fast": 0, "search": search, "ratio1": 1, "ratio0": 0, "chop": 0}
+    levels = {"en": 1, "bias_fast": 0, "search": search, "ratio1": 1, "ratio0": 0, "chop": 0, "zero": 0}
     levels |= {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
     levels |= {f"dcc{bit}": (32 >> bit) & 1 for bit in range(6)}
+    levels |= {f"trim{bit}": (32 >> bit) & 1 for bit in range(6)}
     return "\n".join(f"v{net} {net} 0 {{{'vdd' if level else '0'}}}" for net, level in levels.items())
 
 
@@ -80,7 +81,7 @@ rref refsrc ref 200
 
 xcore ref clk_out fb en bias_fast search ratio1 ratio0
 + code5 code4 code3 code2 code1 code0 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 chop
-+ fine_hi fine_lo duty_hi vdd 0 lecuro_core
++ zero trim5 trim4 trim3 trim2 trim1 trim0 fine_hi fine_lo duty_hi vdd 0 lecuro_core
 cport clk_out 0 150f
 
 .ic v(xcore.vfilt)=0.08 v(xcore.vrep)=0.08 v(xcore.xring.stage1)=0
