@@ -913,9 +913,9 @@ cport{code} port{code} 0 150f
 
 # Duty detector as drawn
 
-# dutydet's comparator trim in % of duty a code, typed from bench dutydet at typical. It must follow
-# the cell until that bench prints its own figure.
-DUTY_TRIM_STEP = 0.07
+# dutydet's comparator trim in % of duty a code at code 32, typed from bench dutydet at typical
+# (0.39 mV, 0.056 %; 0.071 % at ss and 0.053 % at ff). It must follow the cell.
+DUTY_TRIM_STEP = 0.056
 DUTY_AVERAGE = ("Ra1", "Ca1", "Ra2", "Ca2")
 SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
                 "t": 1e12}

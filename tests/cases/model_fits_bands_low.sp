@@ -13,7 +13,7 @@
 * its trim, because making the file again needs the whole model bench. They are what lecuro/fit.py
 * writes at tt_0p70v_25c (rscale and cscale 1); every other line is as the bench made it.
 * duty_ra1 to duty_ca2 are dutydet's Ra1, Ca1, Ra2 and Ca2 as drawn at the corner's rscale and cscale, not a measurement
-* duty_trim_step is 0.07 % of duty a code, typed from bench dutydet at typical
+* duty_trim_step is 0.056 % of duty a code, typed from bench dutydet at typical
 .param vdd=0.7
 .param vco_phase0=0.125
 .param vco_sharp=20
@@ -211,4 +211,4 @@
 .param duty_ca1=1.5e-13
 .param duty_ra2=25000
 .param duty_ca2=1.5e-13
-.param duty_trim_step=0.07
+.param duty_trim_step=0.056
