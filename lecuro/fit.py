@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -303,7 +304,9 @@ def run_measured(command, folder):
     for line in process.stdout:
         lines.append(line)
         if TRANSIENT_OP in line:
-            process.kill()
+            # os.kill, because Popen.kill polls first and can reap a child that has just ended,
+            # which leaves wait4 nothing to read its CPU from
+            os.kill(process.pid, signal.SIGKILL)
             stopped = True
             break
     process.stdout.close()
