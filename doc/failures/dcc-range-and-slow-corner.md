@@ -36,6 +36,7 @@ Each attempt is a schematic in its run folder, netlisted by xschem and run throu
 | a7 | a6 with a 36-fin fixed capacitor on stage B | 32.0, 45.5, 57.6 | 21.3, 31.9, 41.5 |
 | a8 | a7 with a 16-fin precharge | 36.0, 53.9, 71.4 | 26.8, 47.9, 67.4 |
 | a9 | a8 with one 17-fin mirror a stage | 39.0, 51.3, 63.2 | 31.6, 45.7, 59.3 |
+| a11 | a9 with 18-fin mirrors (at tt code 35 and ss code 48, 8 GHz) | 39.4, 50.7, 61.6 | 33.0, 45.5, 57.4 |
 
 Two checks of the tracking at ff_0p735v_m40c followed, with four codes each. With a8's stacked mirror, at cdac code 27 (8.12 GHz) the dcc's output ran 11.6, 55.7 and 75.8 % at codes 0, 32 and 63 and the port stopped at code 0 (1.8 %), so the stacked mirror tracks no better than the single one. In a10, a9 with its sense inverters at 1 nmos_lvt and 4 pmos_lvt fins so that the ramps end near the NMOS threshold, the dcc's output ran 40.9, 50.2 and 59.3 % at tt code 39 and 37.7, 51.2 and 64.1 % at ff code 10 (6.09 GHz), so the range at ff was 1.44 times that at typical against 1.41 times for a9, and ff code 27 found no operating point.
 
@@ -56,6 +57,18 @@ Every curve is monotonic. The dcc's own steps are even to within 9 % at typical 
 
 With a9 as the load on out2, the ring ran at 8.5451 GHz at tt code 39 (dcc code 32), against 8.5446 GHz with the tree's dcc in the same deck, a change of 0.006 % (runs ringcheck_a9 and ringcheck_old). The tree's dcc gave 37.74, 49.02 and 61.99 % at codes 0, 32 and 63 in that deck, with a step of -0.04 % from code 31 to 32 and 0.43 mW.
 
+## Range traded for step
+
+a11 lowers the step by widening both mirrors from 17 to 18 fins, which scales every ramp delay by about 17/18 (the mean step at typical fell by 0.94 times). The aid ran the full curve at each corner at 8 GHz, nominal (runs in /tmp/runs-dcc2/a11).
+
+| Corner | cdac code | Ring | Port at codes 0, 32, 63 | Reach down, up | Port step | dcc power |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 35 | 8.004 GHz | 39.44, 50.75, 61.57 % | 11.31, 10.82 % | 0.340 to 0.375 % | 0.061 mW |
+| ss_0p665v_125c | 48 | 8.022 GHz | 33.04, 45.52, 57.40 % | 12.48, 11.88 % | 0.374 to 0.407 % | 0.051 mW |
+| ff_0p735v_m40c | 27 | 8.125 GHz | 38.89, 52.66, 65.95 % | 13.77, 13.29 % | 0.401 to 0.470 % | 0.079 mW |
+
+Every curve is monotonic and the largest step at ff is 0.470 % (codes 61 to 62). The price is range at typical, 10.82 % above code 32 against the 12 % asked as a least, which is 1.18 % short. Mismatch was not run on a11. On a9 the seeds raised the largest ff step by up to 0.052 % over its nominal 0.501 %, so a11 at ff may exceed 0.5 % on some seeds.
+
 ## Mismatch on a9
 
 The twelve fixed seeds drew the whole netlist (bias, cdac, ring, tspc2, dcc and driver) at ff_0p735v_m40c, cdac code 27, with the code stepped through the pairs 0 to 1, 15 to 16, 31 to 32, 47 to 48 and 61 to 62 only (runs a9_seeds_ff). The draw on the ring moved its frequency from 7.57 to 8.65 GHz. Seeds 01 and 06 found no operating point, so they count as failed. Every measured pair rose with the code.
@@ -75,11 +88,32 @@ The twelve fixed seeds drew the whole netlist (bias, cdac, ring, tspc2, dcc and 
 
 Five of the ten seeds that ran exceed 0.5 %, so the step at ff needs room for mismatch as well as for the spread between corners.
 
+## Operating point of the core at -40 °C
+
+The bench opcheck solves the whole core's operating point at ten points (cdac codes 0, 21, 40, 48 and 63, each with search set and clear), with the dcc and the trim at code 32. With main's dutydet (zero and trim ports) in the core, a9 failed one point at ff_0p735v_m40c, -40 °C in the bench's own run (code 63, search clear, run opcheck_a9_merged in /tmp/runs-dcc2). With the earlier dutydet the same bench had failed it at codes 21 and 40. The bench's ten decks from that run were then rerun by hand with each variant of the dcc put into the run's cells.spice, at ff and, with headers written in the same way, at tt_0p70v_25c and ss_0p665v_125c at -40 °C (runs in /tmp/runs-dcc2/diag). The table counts the points that solved, out of ten.
+
+| Run | dcc in the core | ff | tt | ss |
+|---|---|---|---|---|
+| a9 | as it stands | 9 (63 clear failed) | 7 (40 set, 48 set and clear) | 9 (21 set) |
+| a12 | a9 without its capacitor devices | 9 (40 clear) | 9 (40 clear) | not run |
+| a13 | a9 with both mirror gates on vss | 8 (40 set, 63 set) | not run | not run |
+| a14 | a12 and a13 together | 9 (48 set) | not run | not run |
+| a15 | a14 with the switches' sources on vss | 0 | 0 | 0 |
+| a16 | five inverters from in to out (2/3, 2/3, 4/5, 2/2 and 3/4 fins), nothing else | 10 | not run | not run |
+| a17 | a9 with its 2/3-fin input inverter driving s and the other two removed | 2 | 3 | 6 |
+| a18 | a15 without the wire capacitors on sa and sb, so each ramp stage is a plain 8/16-fin inverter | 10 | not run | not run |
+| a19 | a18 with a9's capacitor devices | 8 (40 set, 63 clear) | not run | not run |
+| tree's cell | with an unused ictl port | 10 | 10 | 10 |
+
+a13 and a14 leave sa and sb with no DC path while the switches are off, and a15 leaves them with only their wire capacitors (the solver reported a singular matrix at sa and sb), so these rows say little about the ramps themselves. a12, a18 and a19 are the clean tests.
+
+Every failure follows one pattern. Dynamic gmin stepping, true gmin stepping and source stepping fail in turn, and the transient operating point then stops with "timestep too small", at ref in 49 of the 61 failing decks and at vdd or one of the dcc's code inputs in the rest. Each failing log warns of a singular matrix during gmin stepping, at internal nodes of the dcc's capacitor devices or plate drivers and of the dutydet's trim capacitors, but such warnings also appear in passing runs, including 13 of the tree's cell's 30. The failing points move with small changes anywhere in the dcc. With a9's logic alone (a18) the core solves at every point at ff, and either the capacitor devices (a19) or the mirrored ramp current (a12) brings failures back, so both take part. The mechanism is not found, and with it no fix in the cell. The tree's cell and a plain chain of five inverters (a16) also solve at every point.
+
 ## What stays open
 
 The cell in the tree is unchanged, because a9 does not pass every check.
 
-- The range must track the period more closely between ff and typical. The largest port step at ff is now 1.35 times the mean step above code 32 at typical, and it must come down to 1.29 times for 12 % at typical with 0.5 % steps, or to 1.03 times for 15 %.
-- The whole core's operating point at ff_0p735v_m40c, -40 °C (bench opcheck, with a9 in the core) failed at code 21 with search clear and at code 40 with search set, with "timestep too small" at node ref. The recorded operating-point run of the tree's cell passed all ten points. The cause has not been found.
+- The range must track the period more closely between ff and typical. The largest port step at ff is now 1.35 times the mean step above code 32 at typical, and it must come down to 1.29 times for 12 % at typical with 0.5 % steps, or to 1.03 times for 15 %. a11 keeps every step at 0.47 % or less without mismatch, and reaches 10.82 % at typical.
+- The whole core's operating point at -40 °C fails at one to three of the ten points a corner with a9 in the core (see above), while the tree's cell passes all thirty. The cause is not found, so the cell can't go in until it is.
 - The 6 GHz codes at tt and ss were not run with a9, nor were the seeds run over every code.
 - The bias at ff_0p735v_m40c found no operating point in the aid's deck at cdac code 26, without the dcc as well, so 8 GHz at ff runs at code 27.
