@@ -44,7 +44,7 @@ The PMOS ramps (a4 and a5) had 1.45 to 1.5 times the range at ss that they had a
 
 ## Full curves of a9
 
-The schematic of a9 is kept as benches/aid/dcc_ramp_a9.sch (cell name dcc, with the ictl port). Netlist it with the project's xschemrc and pass the netlist to benches/aid/dcc_curve.py with --dcc.
+The schematic of a9 is kept as benches/aid/dcc_ramp_a9/dcc.sch (cell dcc, with the ictl port). Netlist it with the project's xschemrc and pass the netlist to benches/aid/dcc_curve.py with --dcc.
 
 Every curve steps through all 64 codes in one transient (runs a9/code35, code48, code27 and code10). The dcc output is the duty at the dcc's own output, ahead of the driver.
 
