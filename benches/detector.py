@@ -86,16 +86,22 @@ SHIFT_BUDGET = 0.06e-9
 # wincmp decides unless ref's pwl keeps corners 4 ps apart for 400 ps after it rises, growing by at
 # most about 10 % a corner; elsewhere each gap may triple, which cut a level run's CPU to a third
 # with the same cycle averages to 0.3 uV (tt, schematic). A run that stops runs again with ref's
-# corners evenly spaced, then with gear of first order, which the bands bench's scan needed at ff.
+# corners evenly spaced, then with a 10 ps step.
 MAX_STEP = 40e-12
 SETTLED = 3.0
 Way = namedtuple("Way", "growth options step")
-# At ff, -40 C a scan stopped with all three of the first ways, and ran through with a 10 ps step.
-ATTEMPTS = (Way(1.1, "method=trap", MAX_STEP), Way(1.0, "method=trap", MAX_STEP),
-            Way(1.0, "method=gear maxord=1", MAX_STEP), Way(1.0, "method=trap", 10e-12))
-# A way of running that has stopped this many runs is not tried first again. At ff, -40 C the growth
-# of 1.1 stopped 31 of 79 runs (and 1.05 stopped in the first decision of a scan that 1.0 ran through).
+# First-order gear at 40 ps is not among the ways. At ff, -40 C it stopped every run that evenly
+# spaced corners had stopped (a scan and two whole-chain runs in the CI run of eb4ff1e, one scan
+# before), and the 10 ps step ran each of them through.
+ATTEMPTS = (Way(1.1, "method=trap", MAX_STEP), Way(1.0, "method=trap", MAX_STEP), Way(1.0, "method=trap", 10e-12))
+# A way of running is not tried first again once it has stopped STOPS runs of a kind and more than
+# STOP_RATIO times as many as it ran through. Most stops come in the first or second decision, a few
+# CPU s in, while evenly spaced corners cost 1.4 to 2.5 times as much a run, and the growth of 1.1
+# read every flag the same wherever it ran through. It stopped about half the scans and whole-chain
+# runs at tt and nearly every scan at ff, -40 C (failure note on the detector bench). 1.05 stopped
+# in the first decision of a scan that 1.0 ran through.
 STOPS = 2
+STOP_RATIO = 2
 # vfilt's start for a run whose operating point failed. At ff, -40 C a level deck found none from one
 # start and did from starts 1 mV either side of it (gmin and source stepping, schematic).
 NUDGES = (0.0, 1e-3, -1e-3, 2e-3)
@@ -302,8 +308,8 @@ class Bench:
         self.lock = threading.Lock()
         self.runs = 0
         self.fallbacks = []
-        # stops of each way of running, by the kind of run (level, search, chain)
-        self.stops = {}
+        # runs that each way of running stopped and ran through, by the kind of run (level, search, chain)
+        self.tries = {}
         self.unsettled = []
         self.nudged = []
         self.logs = {}
@@ -319,7 +325,7 @@ class Bench:
         return path
 
     def simulate(self, name, build, saved, starts=None):
-        """Run a transient deck, with denser clock corners and then first-order gear if it stops on
+        """Run a transient deck, with denser clock corners and then a shorter step if it stops on
         its step, and read what it wrote. A deck that starts vfilt from a level and finds no
         operating point runs again with that level nudged (`build` takes the nudge in volts)."""
         kind = name.split("_")[0]
@@ -347,10 +353,11 @@ class Bench:
         return self.logs.pop(name), time, columns
 
     def run_ways(self, name, build, kind):
-        """One deck, each way of running in turn from the first that has not stopped STOPS runs."""
+        """One deck, each way of running in turn from the first that has not stopped too many runs."""
         with self.lock:
-            stops = self.stops.setdefault(kind, [0] * len(ATTEMPTS))
-            first = next((index for index, count in enumerate(stops) if count < STOPS), len(ATTEMPTS) - 1)
+            tries = self.tries.setdefault(kind, [[0, 0] for _ in ATTEMPTS])
+            first = next((index for index, (stopped, through) in enumerate(tries)
+                          if stopped < STOPS or stopped <= STOP_RATIO * through), len(ATTEMPTS) - 1)
         for index in range(first, len(ATTEMPTS)):
             way = ATTEMPTS[index]
             try:
@@ -364,8 +371,9 @@ class Bench:
                     raise BenchError(str(error)) from None
                 with self.lock:
                     self.fallbacks.append(f"{name} ({way.growth:g}, {way.options}, {way.step * 1e12:g} ps)")
-                    stops[index] += 1
+                    tries[index][0] += 1
         with self.lock:
+            tries[index][1] += 1
             self.runs += 1
             self.logs[name] = log
 
@@ -725,6 +733,8 @@ def main():
               + ", ".join(f"{delay * 1e9:.4f} ns {'set' if state else 'clear'}" for delay, state in runs))
     for name in bench.fallbacks:
         print(f"# ran again: {name}")
+    for name in bench.nudged:
+        print(f"# started vfilt nudged: {name}")
     for edge in bound:
         print(f"# {edge.seed} at {100 * edge.duty:.0f} %: fine_{edge.side} flips past the measured delays, "
               f"so its edge is bound at {edge.delay * 1e9:.4f} ns (source delay)")
@@ -772,6 +782,8 @@ def main():
     print(f"worst_duty_pct = {100 * edge.duty:.0f}")
     print(f"worst_edge_hi = {int(edge.side == 'hi')}")
     print(f"worst_delay_ns = {edge.delay * 1e9:.4f}")
+    for name, seconds in corner.runs:
+        print(f"# {name}: {seconds:.1f} CPU s")
     for part in ("level", "share", "search", "chain"):
         spent = sum(seconds for name, seconds in corner.runs if name.startswith(part + "_"))
         print(f"cpu_{part}_s = {spent:.1f}")

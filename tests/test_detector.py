@@ -291,3 +291,56 @@ def test_an_edge_past_the_measured_delays_is_bound_there():
     moved = detector.shifted(list(edges.values()), {(0.55, "lo"): 10e-12, (0.55, "hi"): 10e-12})
     assert moved[1].delay == pytest.approx(1.7e-9) and moved[1].bound
     assert moved[0].delay == pytest.approx(edges["lo"].delay + 10e-12)
+
+
+def test_a_way_of_running_that_stops_most_runs_is_not_tried_first(tmp_path):
+    from types import SimpleNamespace
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    tried = []
+    # thin corners stop the runs named in `stopping`, evenly spaced ones run everything through
+    stopping = set()
+
+    def run(name, way):
+        tried.append((name, way.growth, way.step))
+        stops = way.growth > 1 and name in stopping
+        (tmp_path / f"{name}.log").write_text("Timestep too small\n" if stops else "analysis done\n")
+        if stops:
+            raise fit.FitError(name)
+        return "analysis done\n"
+
+    corner = SimpleNamespace(netlist=netlist, folder=tmp_path, run=run)
+    runner = bench.Bench(corner, ["seed_01", "seed_02"])
+
+    def one(name):
+        tried.clear()
+        runner.run_ways(name, lambda way: way, "search")
+        return [growth for _, growth, _ in tried]
+
+    # two stops against one run through: thin corners still come first
+    stopping |= {"search_1", "search_3"}
+    assert one("search_1") == [1.1, 1.0]
+    assert one("search_2") == [1.1]
+    assert one("search_3") == [1.1, 1.0]
+    # a third stop outweighs twice the runs through, so evenly spaced corners come first from then on
+    stopping.add("search_4")
+    assert one("search_4") == [1.1, 1.0]
+    assert one("search_5") == [1.0]
+    assert runner.runs == 5 and len(runner.fallbacks) == 3
+    # the kinds keep their own counts
+    tried.clear()
+    runner.run_ways("chain_1", lambda way: way, "chain")
+    assert [growth for _, growth, _ in tried] == [1.1]
+
+    # a deck that every way stops fails at the 10 ps step, the last way
+    def stop_always(name, way):
+        tried.append((name, way.growth, way.step))
+        (tmp_path / f"{name}.log").write_text("Timestep too small\n")
+        raise fit.FitError(name)
+
+    corner.run = stop_always
+    tried.clear()
+    with pytest.raises(bench.BenchError):
+        runner.run_ways("level_1", lambda way: way, "level")
+    assert [(growth, step) for _, growth, step in tried] == [(1.1, 40e-12), (1.0, 40e-12), (1.0, 10e-12)]

@@ -59,3 +59,46 @@ too small" at node ref with trapezoidal and first-order gear integration at a 40
 deck ran through with a 10 ps limit either way and with second-order gear, so a 10 ps limit is the
 last way. Run det_ff5 then gave lock_phase 0.5926 ns at ff in 853.6 CPU s.
 
+## CPU of the ways of running
+
+In the CI run of eb4ff1e the bench took 674, 486 and 932 CPU s at tt, ss and ff, most of it in the
+flip scans (296, 151 and 347 s) and the level runs (214, 216 and 246 s). Every scan and whole-chain
+deck of that run was run again by hand with ref's corners growing 1.1 a corner (scratch runs, same
+decks otherwise). At tt the growth of 1.1 stopped 15 of the 28 scans and 7 of the 13 whole-chain
+runs, at ff 27 of 29 scans (and 8 of 13 whole-chain runs in run det_ff below), and wherever it ran
+through, every flag read the same as in the recorded run. A run with evenly spaced corners cost 2.5
+times as much for a scan (seed_03's first scan at tt, 21.4 against 8.6 CPU s) and 1.4 times for a
+whole-chain run (10.8 against 7.9 s), while most stops came in the first or second decision, 0.6 to
+4 CPU s in. The bench gave up the growth of 1.1 for a kind of run after its first two stops, which
+at tt were both seed_01's scans, so every later scan ran with evenly spaced corners. A way is now
+given up only when its stops reach two and outnumber twice the runs it ran through.
+
+First-order gear at a 40 ps limit is no longer among the ways. It stopped every run that evenly
+spaced corners had stopped at ff (search_seed_11_3 and the whole-chain runs at 607 and 612 ps in the
+CI run, and the scan of det_ff4 above), and the 10 ps limit then ran each of them through.
+
+With both changes (runs det_tt, det_ss and det_ff, schematic), every figure the
+bench prints other than CPU and the count of runs that ran again was the same as in the CI run at
+all three corners, and so were the chain lines, with lock_phase at 0.5372, 0.5310 and 0.5926 ns.
+
+| corner | CPU s, CI run of eb4ff1e | CPU s, unchanged bench here | CPU s, this bench here | scans, here | whole chain, here |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 674 | 882 | 671 | 262 (368 unchanged) | 139 (193 unchanged) |
+| ss_0p665v_125c | 486 | not run | 568 | 177 | 123 |
+| ff_0p735v_m40c | 932 | not run | 1084 | 403 | 312 |
+
+This machine ran the unchanged bench 1.3 times slower than CI, and its load moved between runs: the
+level runs, which no change touches, took 287 s in the unchanged run and 242 s in the changed one at
+tt. From the scans' own costs in det_tt, the growth of 1.1 saved about 60 CPU s of scans at tt. At
+ff the scan and the two whole-chain runs that went on to gear no longer run it (the CI run did not
+record their CPU). The whole chain at ff tried the growth of 1.1 in all 13 runs of det_ff: it
+stopped 8 (67 CPU s, 19 s of which the old rule spent as well) and ran 5 through at about 11 CPU s
+against 17 s, so there the new rule spent about 15 CPU s more than the old one on the whole chain.
+At ss nothing stopped, so nothing changed.
+
+Two costs stay. A whole-chain deck spends 3.9 CPU s on its operating point at ff (1.3 s at tt, 1.0 s
+at ss), and every rerun of a stopped deck finds the same one again, because ngspice can't take an
+operating point over exactly. At ff six runs found no operating point from their start and ran again
+nudged (level_undrawn at 470, 1430 and twice at 250 ps, level_seed_11_45_900 and the whole chain at
+401 ps), about 30 CPU s of failed attempts. A level run also goes 0.1 ns past its last averaged
+cycle, through ref's next rising edge, about 2 % of its time steps.
