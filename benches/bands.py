@@ -252,17 +252,28 @@ def sweep_codes(corner, vbp, name, spans):
             sweeps[code] = read_code(corner, code, span)
         except (fit.FitError, BenchError):
             alone.append(code)
+    # The deck stops at the first code whose upward sweep finds no operating point in precharge, and
+    # the codes after it never ran.
+    stopped = alone[0] if alone and fit.TRANSIENT_OP in log else None
     for code in alone:
         name = f"sweep_{corner.temperature:g}_{code}_alone"
-        try:
-            fit.run_window_either(corner, name, lambda clock, code=code: one_code_deck(corner, vbp, code, spans[code], clock))
-        except fit.FitError:
-            # The sweep's operating point is found at its first level. At tt, -40 C code 31 found none
-            # at the lowest level in either phase and did at the highest (and with the sweep or vbp
-            # moved by half a millivolt), so the sweep runs downward.
-            corner.retried.append(name)
-            fit.run_window_either(corner, f"{name}_downward",
-                                  lambda clock, code=code: one_code_deck(corner, vbp, code, spans[code], clock, True))
+        ways = [(name, False), (f"{name}_downward", True)]
+        # The sweep's operating point is found at its first level. At tt, -40 C code 31 found none
+        # at the lowest level in either phase and did at the highest (and with the sweep or vbp
+        # moved by half a millivolt), so the sweep runs downward. The code that stopped the deck
+        # goes downward first, since its upward sweep alone failed in both phases there too
+        # (15.3 and 10.0 CPU s in the CI run of eb4ff1e).
+        if code == stopped:
+            ways.reverse()
+        for turn, (label, downward) in enumerate(ways):
+            try:
+                fit.run_window_either(corner, label, lambda clock, code=code, downward=downward:
+                                      one_code_deck(corner, vbp, code, spans[code], clock, downward))
+                break
+            except fit.FitError:
+                if turn == len(ways) - 1:
+                    raise
+                corner.retried.append(label)
         sweeps[code] = read_code(corner, code, spans[code])
     if "analysis done" not in log and not alone:
         raise BenchError(f"the sweep deck {name} did not finish; see {corner.folder}")

@@ -259,3 +259,54 @@ def test_a_garbled_sweep_fails(tmp_path):
     write_sweep(tmp_path / f"{bench.sweep_name(corner, 31)}.data", np.array([0.06, 0.08, 0.07, 0.09, 0.1]))
     with pytest.raises(bench.BenchError):
         bench.read_code(corner, 31, (0.06, 0.1, 0.01))
+
+
+def test_the_code_that_stopped_the_sweep_deck_runs_downward_first(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from lecuro import fit
+
+    bench = bands_bench()
+    corner = SimpleNamespace(folder=tmp_path, temperature=-40.0, retried=[])
+    span = (0.06, 0.1, 0.01)
+    levels = np.arange(0.06, 0.1 + 1e-9, 0.01)
+    tried = []
+
+    def deck_run(corner, name, text):
+        write_sweep(tmp_path / f"{bench.sweep_name(corner, 0)}.data", levels)
+        return f"{fit.TRANSIENT_OP}\nstopped by the fit\n"
+
+    def either(corner, label, build):
+        tried.append(label)
+        code = int(label.split("_")[2])
+        # code 31 finds an operating point downward only, code 63 either way
+        if code == 31 and not label.endswith("_downward"):
+            raise fit.FitError(label)
+        write_sweep(tmp_path / f"{bench.sweep_name(corner, code)}.data", levels[::-1] if label.endswith("_downward") else levels)
+
+    monkeypatch.setattr(bench, "codes_deck", lambda *arguments: "")
+    monkeypatch.setattr(bench, "run_loose", deck_run)
+    monkeypatch.setattr(fit, "run_window_either", either)
+    sweeps, alone = bench.sweep_codes(corner, 0.4, "sweeps", {0: span, 31: span, 63: span})
+    assert alone == [31, 63]
+    assert tried == ["sweep_-40_31_alone_downward", "sweep_-40_63_alone"]
+    assert set(sweeps) == {0, 31, 63} and np.all(np.diff(sweeps[31]["vfilt"]) > 0)
+
+    # where the downward sweep fails too, the upward one is still tried before the bench gives up
+    tried.clear()
+
+    def never(corner, label, build):
+        tried.append(label)
+        raise fit.FitError(label)
+
+    monkeypatch.setattr(fit, "run_window_either", never)
+    with pytest.raises(fit.FitError):
+        bench.sweep_codes(corner, 0.4, "sweeps", {0: span, 31: span})
+    assert tried == ["sweep_-40_31_alone_downward", "sweep_-40_31_alone"]
+
+    # a deck that ran to its end left no code stopped, so a code missing from it goes upward first
+    tried.clear()
+    monkeypatch.setattr(bench, "run_loose", lambda corner, name, text: (deck_run(corner, name, text), "analysis done\n")[1])
+    monkeypatch.setattr(fit, "run_window_either", either)
+    bench.sweep_codes(corner, 0.4, "sweeps", {0: span, 63: span})
+    assert tried == ["sweep_-40_63_alone"]

@@ -15,3 +15,19 @@ The scan still costs about 120 CPU s at one code (tt_0p70v_25c, 125 °C, 19 cycl
 The direct transients through the whole chain first ran six chains (codes 0, the one nearest 8 GHz and 63, at both edges) for 2.5 ns at a 1 ps step, which took 376 CPU s at tt_0p70v_25c, 125 °C and 442 CPU s at -40 °C, where the deck with the bias in also found no operating point and ran again with vbp held (runs bands tt_0p70v_25c at -40 and 125 °C, schematic). They now run four chains (the lowest band edge, both edges at the 8 GHz code and the highest band edge) for 2.1 ns at 2 ps, with vbp held below 25 °C. A whole run still takes about 340 CPU s at ss_0p665v_125c, 125 °C, over the five minutes it was meant to stay under, mostly in the scan and the direct transients. This stays open.
 
 At ff_0p735v_m40c, -40 °C, the direct transients with vbp held found no operating point with wincmp in precharge (run bands ff_m40, schematic). As in the model's fit, the deck then runs again with wincmp evaluating, where its inputs conduct the same way. In evaluation the run stopped 67 ps in at a latch output (node lon_k0) as the latches fell out of their metastable point, so the direct decks now give the latches a start state with `.ic`, as the scan does. With it the deck found its operating point in precharge and the run went through (363 CPU s).
+
+In the CI run of eb4ff1e the bench took 317 to 513 CPU s a corner and temperature, most of it in the scan (119 to 158 s) and the direct transients (110 to 176 s). The direct transients spend much of theirs on the operating point, which gmin stepping finds over all four chains at once: 82 CPU s at tt_0p70v_25c, -40 °C and 32 s at ff_0p735v_m40c, 125 °C (the decks of that run stopped after their first 2 ps step, on a machine about 1.2 times slower than CI), while each chain alone took 11 to 12.5 s at tt, -40 °C. Started with a .nodeset on every node from that operating point, the deck at tt, -40 °C found it in 4.9 s, but its frequencies moved by up to 2.5e-6 of their value (the 8 GHz code's high edge, 8.1068095 against 8.1068301 GHz), which can change an error printed to 0.001 %, so that start was not taken and this cost stays. The scan's operating point takes 10 CPU s at -40 °C and 3 s at 125 °C.
+
+The one cut is in the vfilt sweeps (failure note on the sweep at tt, -40 °C). With it, every figure the bench printed other than CPU, the band table included, was the same as in the CI run at every corner and temperature (runs bands_tt_0p70v_25c_-40 to bands_ff_0p735v_m40c_125, schematic). The aim of 300 CPU s a run is not met:
+
+| corner, temperature | CPU s, CI run of eb4ff1e | CPU s, this bench here |
+|---|---|---|
+| tt_0p70v_25c, -40 °C | 513 | 577 |
+| tt_0p70v_25c, 125 °C | 331 | 391 |
+| ss_0p665v_125c, -40 °C | 435 | 570 |
+| ss_0p665v_125c, 125 °C | 317 | 435 |
+| ff_0p735v_m40c, -40 °C | 489 | 638 |
+| ff_0p735v_m40c, 125 °C | 348 | 440 |
+
+This machine's speed against CI's moved from run to run (the scan at tt, -40 °C took 157 CPU s here and 158 s in CI, the direct transients 203 and 158 s), so the saving is read from the runs that no longer happen: 25.3 CPU s of failed sweeps at tt, -40 °C, and none elsewhere.
+

@@ -23,3 +23,5 @@ Fix: the scan deck integrates with first-order gear. The scan reads only the sig
 The same stop is review case M6 (a whole-core run at ff, -40 °C that stops at node ref or not, depending on its start level). First-order integration was not a cure there, because the loop bench's transients carry the ring, whose waveforms it would damp.
 
 Later the cause was found in wincmp's flag outputs, which carried almost no capacitance, and with 4 fF on each the whole scan deck runs through with trapezoidal integration too (failure note on wincmp's flag outputs). The scan still integrates with first-order gear, which gives the same edges.
+
+In run bands_ff_0p735v_m40c_-40 (schematic) the scan with first-order gear took 174 CPU s (151 s in the CI run of eb4ff1e, on a faster machine) and gave the same edges, 0.3625 and 0.6374; at ff, 125 °C it took 158 CPU s (130 s in CI).
