@@ -94,14 +94,16 @@ Way = namedtuple("Way", "growth options step")
 # spaced corners had stopped (a scan and two whole-chain runs in the CI run of eb4ff1e, one scan
 # before), and the 10 ps step ran each of them through.
 ATTEMPTS = (Way(1.1, "method=trap", MAX_STEP), Way(1.0, "method=trap", MAX_STEP), Way(1.0, "method=trap", 10e-12))
-# A way of running is not tried first again once it has stopped STOPS runs of a kind and more than
-# STOP_RATIO times as many as it ran through. Most stops come in the first or second decision, a few
-# CPU s in, while evenly spaced corners cost 1.4 to 2.5 times as much a run, and the growth of 1.1
-# read every flag the same wherever it ran through. It stopped about half the scans and whole-chain
-# runs at tt and nearly every scan at ff, -40 C (failure note on the detector bench). 1.05 stopped
-# in the first decision of a scan that 1.0 ran through.
+# A way of running is not tried first again once it has stopped STOPS runs of a kind, and for flip
+# scans only once those are also more than STOP_RATIO times the runs it ran through. A scan mostly
+# stops in its first or second decision, a few CPU s in, while evenly spaced corners cost 2.5 times
+# as much a scan, and the growth of 1.1 read every flag the same wherever it ran through. It stopped
+# about half the scans at tt and nearly all at ff, -40 C. A whole-chain run stops later and costs
+# only 1.4 times as much with evenly spaced corners, and trying 1.1 on every one cost more than it
+# saved at ff (failure note on the detector bench). 1.05 stopped in the first decision of a scan
+# that 1.0 ran through.
 STOPS = 2
-STOP_RATIO = 2
+STOP_RATIO = {"search": 2}
 # vfilt's start for a run whose operating point failed. At ff, -40 C a level deck found none from one
 # start and did from starts 1 mV either side of it (gmin and source stepping, schematic).
 NUDGES = (0.0, 1e-3, -1e-3, 2e-3)
@@ -356,8 +358,9 @@ class Bench:
         """One deck, each way of running in turn from the first that has not stopped too many runs."""
         with self.lock:
             tries = self.tries.setdefault(kind, [[0, 0] for _ in ATTEMPTS])
+            ratio = STOP_RATIO.get(kind, 0)
             first = next((index for index, (stopped, through) in enumerate(tries)
-                          if stopped < STOPS or stopped <= STOP_RATIO * through), len(ATTEMPTS) - 1)
+                          if stopped < STOPS or (ratio and stopped <= ratio * through)), len(ATTEMPTS) - 1)
         for index in range(first, len(ATTEMPTS)):
             way = ATTEMPTS[index]
             try:

@@ -328,10 +328,17 @@ def test_a_way_of_running_that_stops_most_runs_is_not_tried_first(tmp_path):
     assert one("search_4") == [1.1, 1.0]
     assert one("search_5") == [1.0]
     assert runner.runs == 5 and len(runner.fallbacks) == 3
-    # the kinds keep their own counts
-    tried.clear()
-    runner.run_ways("chain_1", lambda way: way, "chain")
-    assert [growth for _, growth, _ in tried] == [1.1]
+    # the kinds keep their own counts, and a whole-chain run gives thin corners up after two stops
+    def chain(name):
+        tried.clear()
+        runner.run_ways(name, lambda way: way, "chain")
+        return [growth for _, growth, _ in tried]
+
+    assert chain("chain_1") == [1.1]
+    stopping |= {"chain_2", "chain_3"}
+    assert chain("chain_2") == [1.1, 1.0]
+    assert chain("chain_3") == [1.1, 1.0]
+    assert chain("chain_4") == [1.0]
 
     # a deck that every way stops fails at the 10 ps step, the last way
     def stop_always(name, way):

@@ -65,36 +65,40 @@ In the CI run of eb4ff1e the bench took 674, 486 and 932 CPU s at tt, ss and ff,
 flip scans (296, 151 and 347 s) and the level runs (214, 216 and 246 s). Every scan and whole-chain
 deck of that run was run again by hand with ref's corners growing 1.1 a corner (scratch runs, same
 decks otherwise). At tt the growth of 1.1 stopped 15 of the 28 scans and 7 of the 13 whole-chain
-runs, at ff 27 of 29 scans (and 8 of 13 whole-chain runs in run det_ff below), and wherever it ran
-through, every flag read the same as in the recorded run. A run with evenly spaced corners cost 2.5
-times as much for a scan (seed_03's first scan at tt, 21.4 against 8.6 CPU s) and 1.4 times for a
-whole-chain run (10.8 against 7.9 s), while most stops came in the first or second decision, 0.6 to
-4 CPU s in. The bench gave up the growth of 1.1 for a kind of run after its first two stops, which
-at tt were both seed_01's scans, so every later scan ran with evenly spaced corners. A way is now
-given up only when its stops reach two and outnumber twice the runs it ran through.
+runs, at ff 27 of 29 scans, and wherever it ran through, every flag read the same as in the recorded
+run. Evenly spaced corners cost 2.5 times as much for a scan (seed_03's first scan at tt, 21.4
+against 8.6 CPU s) and 1.4 times for a whole-chain run (10.8 against 7.9 s), while most scans that
+stopped did so in their first or second decision, 0.6 to 4 CPU s in. The bench gave up the growth of
+1.1 for a kind of run after its first two stops, which at tt were both seed_01's scans, so every
+later scan ran with evenly spaced corners. For the scans a way is now given up only when its stops
+reach two and outnumber twice the runs it ran through.
+
+The same rule for the whole-chain runs (run det_ff) tried 1.1 on all 13 of them at ff: it stopped 8,
+5 to 12.7 CPU s in, and the whole chain took 312 CPU s against 218 s for the unchanged bench (run
+det_ff_base), so the whole chain keeps the old rule.
 
 First-order gear at a 40 ps limit is no longer among the ways. It stopped every run that evenly
 spaced corners had stopped at ff (search_seed_11_3 and the whole-chain runs at 607 and 612 ps in the
-CI run, and the scan of det_ff4 above), and the 10 ps limit then ran each of them through.
+CI run and in det_ff_base, and the scan of det_ff4 above), and the 10 ps limit then ran each of them
+through.
 
-With both changes (runs det_tt, det_ss and det_ff, schematic), every figure the
-bench prints other than CPU and the count of runs that ran again was the same as in the CI run at
-all three corners, and so were the chain lines, with lock_phase at 0.5372, 0.5310 and 0.5926 ns.
+With these changes (runs det_ff2, det_tt2 and det_ss2, schematic), every figure the bench prints
+other than CPU and the count of runs that ran again was the same as in the CI run at all three
+corners, and so were the chain lines, with lock_phase at 0.5372, 0.5310 and 0.5926 ns.
 
-| corner | CPU s, CI run of eb4ff1e | CPU s, unchanged bench here | CPU s, this bench here | scans, here | whole chain, here |
+| corner | CPU s, CI run of eb4ff1e | unchanged bench here | this bench here | scans, unchanged and this | whole chain, unchanged and this |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 674 | 882 | 671 | 262 (368 unchanged) | 139 (193 unchanged) |
-| ss_0p665v_125c | 486 | not run | 568 | 177 | 123 |
-| ff_0p735v_m40c | 932 | not run | 1084 | 403 | 312 |
+| tt_0p70v_25c | 674 | 882 (det_tt_base) | 819 | 368, 329 | 193, 179 |
+| ss_0p665v_125c | 486 | not run | 518 | not run, 160 | not run, 77 |
+| ff_0p735v_m40c | 932 | 899 (det_ff_base) | 891 | 354, 360 | 218, 235 |
 
-This machine ran the unchanged bench 1.3 times slower than CI, and its load moved between runs: the
-level runs, which no change touches, took 287 s in the unchanged run and 242 s in the changed one at
-tt. From the scans' own costs in det_tt, the growth of 1.1 saved about 60 CPU s of scans at tt. At
-ff the scan and the two whole-chain runs that went on to gear no longer run it (the CI run did not
-record their CPU). The whole chain at ff tried the growth of 1.1 in all 13 runs of det_ff: it
-stopped 8 (67 CPU s, 19 s of which the old rule spent as well) and ran 5 through at about 11 CPU s
-against 17 s, so there the new rule spent about 15 CPU s more than the old one on the whole chain.
-At ss nothing stopped, so nothing changed.
+This machine's load moved between runs: the level runs, which no change touches, took 287 and 275 s
+at tt and 276 and 247 s at ff in the unchanged and the changed run. The scans' own costs give the
+saving best: in det_tt (the same rule for scans) the growth of 1.1 ran 13 scans through, which saved
+about 60 CPU s of scans at tt against evenly spaced corners. At ff the bench took 891 CPU s against
+899 s unchanged, within the load's spread, and the saving there is the gear runs that no longer run
+(a scan and two whole-chain runs in det_ff_base). At ss nothing stopped, so nothing changed. None of
+this brings a corner under 600 CPU s on this machine.
 
 Two costs stay. A whole-chain deck spends 3.9 CPU s on its operating point at ff (1.3 s at tt, 1.0 s
 at ss), and every rerun of a stopped deck finds the same one again, because ngspice can't take an
