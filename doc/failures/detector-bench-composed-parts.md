@@ -59,3 +59,50 @@ too small" at node ref with trapezoidal and first-order gear integration at a 40
 deck ran through with a 10 ps limit either way and with second-order gear, so a 10 ps limit is the
 last way. Run det_ff5 then gave lock_phase 0.5926 ns at ff in 853.6 CPU s.
 
+## CPU of the ways of running
+
+In the CI run of eb4ff1e the bench took 674, 486 and 932 CPU s at tt, ss and ff, most of it in the
+flip scans (296, 151 and 347 s) and the level runs (214, 216 and 246 s). Every scan and whole-chain
+deck of that run was run again by hand with ref's corners growing 1.1 a corner (scratch runs, same
+decks otherwise). At tt the growth of 1.1 stopped 15 of the 28 scans and 7 of the 13 whole-chain
+runs, at ff 27 of 29 scans, and wherever it ran through, every flag read the same as in the recorded
+run. Evenly spaced corners cost 2.5 times as much for a scan (seed_03's first scan at tt, 21.4
+against 8.6 CPU s) and 1.4 times for a whole-chain run (10.8 against 7.9 s), while most scans that
+stopped did so in their first or second decision, 0.6 to 4 CPU s in. The bench gave up the growth of
+1.1 for a kind of run after its first two stops, which at tt were both seed_01's scans, so every
+later scan ran with evenly spaced corners. For the scans a way is now given up only when its stops
+reach two and outnumber twice the runs it ran through.
+
+The same rule for the whole-chain runs (run det_ff) tried 1.1 on all 13 of them at ff: it stopped 8,
+5 to 12.7 CPU s in, and the whole chain took 312 CPU s against 218 s for the unchanged bench (run
+det_ff_base), so the whole chain keeps the old rule.
+
+First-order gear at a 40 ps limit is no longer among the ways. It stopped every run that evenly
+spaced corners had stopped at ff (search_seed_11_3 and the whole-chain runs at 607 and 612 ps in the
+CI run and in det_ff_base, and the scan of det_ff4 above), and the 10 ps limit then ran each of them
+through.
+
+With these changes (runs det_ff2, det_tt2 and det_ss2, schematic), every figure the bench prints
+other than CPU and the count of runs that ran again was the same as in the CI run at all three
+corners, and so were the chain lines, with lock_phase at 0.5372, 0.5310 and 0.5926 ns.
+
+| corner | CPU s, CI run of eb4ff1e | unchanged bench here | this bench here | scans, unchanged and this | whole chain, unchanged and this |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 674 | 882 (det_tt_base) | 819 | 368, 329 | 193, 179 |
+| ss_0p665v_125c | 486 | not run | 518 | not run, 160 | not run, 77 |
+| ff_0p735v_m40c | 932 | 899 (det_ff_base) | 891 | 354, 360 | 218, 235 |
+
+This machine's load moved between runs: the level runs, which no change touches, took 287 and 275 s
+at tt and 276 and 247 s at ff in the unchanged and the changed run. The scans' own costs give the
+saving best: in det_tt (the same rule for scans) the growth of 1.1 ran 13 scans through, which saved
+about 60 CPU s of scans at tt against evenly spaced corners. At ff the bench took 891 CPU s against
+899 s unchanged, within the load's spread, and the saving there is the gear runs that no longer run
+(a scan and two whole-chain runs in det_ff_base). At ss nothing stopped, so nothing changed. None of
+this brings a corner under 600 CPU s on this machine.
+
+Two costs stay. A whole-chain deck spends 3.9 CPU s on its operating point at ff (1.3 s at tt, 1.0 s
+at ss), and every rerun of a stopped deck finds the same one again, because ngspice can't take an
+operating point over exactly. At ff six runs found no operating point from their start and ran again
+nudged (level_undrawn at 470, 1430 and twice at 250 ps, level_seed_11_45_900 and the whole chain at
+401 ps), about 30 CPU s of failed attempts. A level run also goes 0.1 ns past its last averaged
+cycle, through ref's next rising edge, about 2 % of its time steps.
