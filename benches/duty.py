@@ -33,10 +33,11 @@ REF_DUTY = 0.45
 BIT_EDGE = 20e-12
 BIT_RESISTANCE = "1k"
 
-# Chain transients: the ring runs within 0.2 ns of its kick, and a code change reaches the port within
-# one cycle, so each code is held 3.3 periods and read over its last two whole cycles.
-START = 0.3e-9
-HOLD_PERIODS = 3.3
+# Chain transients: the ring runs within 0.2 ns of its kick and the port's duty settles within about two
+# cycles more (0.2 % high on the third cycle at ss_0p665v_125c, 8 GHz), and a code change reaches the
+# port within one cycle, so each code is held 3.4 periods and read over its last two whole cycles.
+START = 0.45e-9
+HOLD_PERIODS = 3.4
 SETTLE_PERIODS = 0.7
 CURVE_CODES = (0, 16, 24, 32, 40, 48, 63)
 # Ring frequency against its input current: currents of these codes, each held long enough for two
@@ -53,14 +54,16 @@ ROUNDS = 6
 DETECTOR_REF_DELAY = 0.1e-9
 DETECTOR_STOP = DETECTOR_REF_DELAY + REF_EDGE / 2 + 0.15e-9
 DETECTOR_STEP = 2e-12
-LADDER = 0.4e-3
+LADDER = 0.3e-3
 LADDER_STEPS = 8
-RESOLUTION = 0.05e-3
+RESOLUTION = 0.1e-3
 
-# Whole-chain runs: four port cycles before ref's first edge for the averages' start errors
+# Whole-chain runs: four port cycles after the start has settled and before ref's first edge, for the
+# averages' start errors
 WHOLE_CYCLES = 4
 WHOLE_READ = 0.15e-9
-START_TOLERANCE = 0.1e-3
+# va_mid reaches the comparator only through va, so its start may be further off
+START_TOLERANCE = np.array([0.5e-3, 0.1e-3])
 START_TRIES = 6
 WHOLE_STEPS_OUT = 3
 
@@ -383,6 +386,8 @@ class Bench:
         self.runner = Runner(folder, vdd)
         self.periods = {}
         self.curves = {}
+        self.nominal_currents = {}
+        self.stair = None
         # Start of each average less the port level, and how the start errors move with it. The port
         # sits at one rail until the ring runs, which puts the same error on every whole-chain run, so
         # what one run learns serves the next.
@@ -432,6 +437,7 @@ class Bench:
         # Frequency against current, and current against code, both through log-log lines between the
         # stair's points; then the current of the codes about each target from their own operating points
         logs = np.log(steps), np.log(frequencies)
+        self.stair = logs
         guess = {code: float(np.exp(np.interp(code, STAIR_CODES, np.log(steps)))) for code in range(duty.CODES)}
         near = set()
         for target in TARGETS:
@@ -448,8 +454,17 @@ class Bench:
 
     # Chain transients
 
-    def schedule(self, band, codes):
-        period = self.periods[band]
+    def seed_period(self, seed, band):
+        """The seed's period at a band: its readings' where it has some, else the nominal period moved
+        by the seed's own input current along the ring's frequency against current."""
+        readings = seed.readings.get(band)
+        if readings:
+            return float(np.mean([reading.period for reading in readings.values()]))
+        ratio = np.interp(np.log(seed.currents[band]), *self.stair) - np.interp(np.log(self.nominal_currents[band]),
+                                                                                 *self.stair)
+        return self.periods[band] * float(np.exp(-ratio))
+
+    def schedule(self, period, codes):
         hold = HOLD_PERIODS * period
         rows, start = [], 0.0
         for index, code in enumerate(codes):
@@ -458,19 +473,20 @@ class Bench:
             start = stop
         return rows
 
-    def chain(self, tag, cells, current, band, codes, start_level):
-        rows = self.schedule(band, codes)
+    def chain(self, tag, cells, current, period, codes, start_level):
+        rows = self.schedule(period, codes)
         name = f"chain_{tag}"
         text = chain_deck(name, self.header, cells, self.netlist, current, stepped_bits(rows), rows[-1][2], start_level)
         time, columns = self.runner.simulate(name, lambda hint, divider: text, "chain", ["v(clk_out)"])
         try:
-            return duty.code_readings(time, columns["v(clk_out)"], self.vdd, rows, SETTLE_PERIODS * self.periods[band])
+            return duty.code_readings(time, columns["v(clk_out)"], self.vdd, rows, SETTLE_PERIODS * period)
         except (duty.DutyError, measure.MeasureError) as error:
             raise BenchError(f"{name}: {error}") from None
 
     def nominal_curve(self, band, current, centre):
-        self.periods[band] = 1 / centre
-        readings = self.chain(f"nominal_{band}", self.nominal_cells, current, band, list(CURVE_CODES), self.vdd / 2)
+        self.nominal_currents[band] = current
+        readings = self.chain(f"nominal_{band}", self.nominal_cells, current, 1 / centre, list(CURVE_CODES),
+                              self.vdd / 2)
         self.periods[band] = float(np.mean([reading.period for reading in readings.values()]))
         self.curves[band] = readings
         return readings
@@ -490,9 +506,9 @@ class Bench:
 
     def margin(self, band):
         """How far from a flip level a code must lie for codes between it and its next reading to take
-        its decision: two mean steps of the nominal curve."""
+        its decision: half a mean step of the nominal curve."""
         curve = self.curves[band]
-        return 2 * (curve[max(curve)].mean - curve[min(curve)].mean) / (max(curve) - min(curve))
+        return 0.5 * (curve[max(curve)].mean - curve[min(curve)].mean) / (max(curve) - min(curve))
 
     def offset(self, seed, band):
         """The seed's level less the nominal curve's, over its readings at the band. A band without
@@ -514,7 +530,8 @@ class Bench:
         seed.chain_runs += 1
         tag = f"{seed.name}_{band}_{seed.chain_runs}"
         seed.first_runs.setdefault(band, f"chain_{tag}")
-        found = self.chain(tag, seed.cells, seed.currents[band], band, codes, self.start_level(band, codes[0]))
+        found = self.chain(tag, seed.cells, seed.currents[band], self.seed_period(seed, band), codes,
+                           self.start_level(band, codes[0]))
         seed.readings[band].update(found)
 
     def settle(self, seed, band):
@@ -617,8 +634,8 @@ class Bench:
     def whole(self, seed, band, dcc_code, chop):
         """One decision of the whole chain at a held dcc code. Returns the decision with the port's mean
         level and the average's level over the cycles before ref's edge."""
-        period = self.periods[band]
-        sample = START + (WHOLE_CYCLES + 1) * period
+        period = self.seed_period(seed, band)
+        sample = START + (WHOLE_CYCLES + 2) * period
         stop = sample + REF_EDGE / 2 + WHOLE_READ
         level = seed.readings[band][dcc_code].mean
         if self.last is None:
@@ -640,6 +657,8 @@ class Bench:
                     raise BenchError(f"{name}: {rising.size} port cycles before ref's edge")
                 window = rising[-WHOLE_CYCLES - 1], rising[-1]
                 clock = measure.mean_value(time, columns["v(clk_out)"], *window)
+                falling = measure.edge_times(time, columns["v(clk_out)"], self.vdd / 2, rising=False, stop=sample)
+                port_duty = measure.duty_cycle(rising[-WHOLE_CYCLES - 1:], falling).mean_pct
                 averages = [measure.mean_value(time, columns[f"v(xdet.{node})"], *window) for node in AVERAGES]
                 decided = measure.logic_levels(time, columns["v(duty_hi)"], [stop - 5 * STEP], self.vdd)[0]
             except measure.MeasureError as error:
@@ -652,21 +671,21 @@ class Bench:
                 if moved @ moved > 0:
                     self.jacobian += np.outer(changed - self.jacobian @ moved, moved) / (moved @ moved)
             self.last = (self.excess.copy(), errors)
-            if np.abs(errors).max() < START_TOLERANCE:
-                return dict(decision=int(decided), clock=clock, average=averages[1], name=name)
+            if np.all(np.abs(errors) < START_TOLERANCE):
+                return dict(decision=int(decided), clock=clock, average=averages[1], duty=port_duty, name=name)
             self.excess = self.excess - np.linalg.solve(self.jacobian, errors)
-        raise BenchError(f"{seed.name}: the averages started more than {START_TOLERANCE * 1e3:g} mV off their "
-                         f"trajectories after {START_TRIES} tries")
+        raise BenchError(f"{seed.name}: the averages started {errors[0] * 1e3:.3f} and {errors[1] * 1e3:.3f} mV off "
+                         f"their trajectories after {START_TRIES} tries")
 
     def first_start(self, seed, band, level, sample):
         """Starts for the first whole-chain run and how its start errors move with them, from the RC
         average driven by the port's start in the seed's first chain run at the band, then held at the
         code's level."""
         time, columns = measure.read_wrdata(self.folder / f"{seed.first_runs[band]}.data", ["v(clk_out)"])
-        inside = time <= sample + 10 * STEP
-        time = time[inside]
-        clock = np.where(time < START, columns["v(clk_out)"][inside], level)
-        window = (sample - WHOLE_CYCLES * self.periods[band], sample)
+        grid = np.arange(0.0, sample + 10 * STEP, STEP)
+        clock = np.where(grid < START, np.interp(grid, time, columns["v(clk_out)"]), level)
+        time = grid
+        window = (sample - WHOLE_CYCLES * self.seed_period(seed, band), sample)
         resistance = 25e3 * float(os.environ.get("SIGNOFF_RSCALE", 1.0))
         capacitance = 150e-15 * float(os.environ.get("SIGNOFF_CSCALE", 1.0))
         base = duty.ladder_errors(time, clock, (level, level), window, resistance, capacitance)
@@ -800,13 +819,16 @@ def main():
     worst_seed, worst_band = max(((seed, band) for seed in seeds for band in bands),
                                  key=lambda pair: pair[0].results[pair[1]]["error"])
     shifts, checks = bench.confirm(worst_seed, worst_band)
+    differences = []
     for chop, code, found, expected in checks:
         if found is None:
             print(f"# whole chain, chop {chop}: not run, the composed flip lies {expected}")
             continue
-        composed = worst_seed.readings[worst_band][code].mean
+        reading = worst_seed.readings[worst_band][code]
+        differences.append(found["duty"] - reading.duty_pct)
         print(f"# whole chain {worst_seed.name} band {worst_band} dcc {code} chop {chop}: duty_hi {found['decision']} "
-              f"(composition {expected}), port level {found['clock'] * 1e3:.3f} mV (chain {composed * 1e3:.3f} mV), "
+              f"(composition {int(reading.mean > worst_seed.flips[chop])}), port {found['duty']:.3f} % and "
+              f"{found['clock'] * 1e3:.3f} mV (chain {reading.duty_pct:.3f} % and {reading.mean * 1e3:.3f} mV), "
               f"average {found['average'] * 1e3:.3f} mV, flip level {worst_seed.flips[chop] * 1e3:.3f} mV")
     if any(shifts):
         for seed in seeds:
@@ -846,6 +868,8 @@ def main():
     print(f"whole_band_code = {worst_band}")
     for chop, shift in enumerate(shifts):
         print(f"whole_shift_mv_chop{chop} = {shift * 1e3:.4f}")
+    if differences:
+        print(f"whole_duty_difference_max_pct = {measure.worst_distance(differences, 0.0)[0]:.4f}")
     print(f"runs = {bench.runner.runs}")
     print(f"reruns = {len(bench.runner.retries)}")
     for name in bench.runner.retries:

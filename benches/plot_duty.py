@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 COLUMNS = ["seed", "band", "code", "duty_pct", "level_v", "live"]
 LIMIT = 1.5
+ORDER = ("tt", "ss", "ff")
 
 
 def read_run(folder):
@@ -36,7 +37,7 @@ def main(out_folders, output):
         if not found:
             raise SystemExit(f"no runs of bench duty under {out_folder}")
         runs += found
-    runs.sort(key=lambda folder: folder.name)
+    runs.sort(key=lambda folder: (ORDER.index(folder.name[:2]) if folder.name[:2] in ORDER else len(ORDER), folder.name))
     figure, axes = plt.subplots(2, len(runs), figsize=(4.0 * len(runs), 6.4), dpi=100, squeeze=False, sharey=True)
     for column, folder in enumerate(runs):
         rows = read_run(folder)
@@ -57,6 +58,7 @@ def main(out_folders, output):
                 axis.scatter(*zip(*live), s=12, color="tab:red", label="codes on the live port")
             axis.set_title(f"{folder.name}, band code {band}", fontsize=9)
             axis.set_xlim(-1, 64)
+            axis.set_ylim(30, 70)
             axis.grid(alpha=0.3)
             if row == 1:
                 axis.set_xlabel("dcc code")
