@@ -815,9 +815,20 @@ def main():
             bench.settle(seed, band)
         seeds.append(seed)
 
-    # Whole chain on the worst seed at its worst band
-    worst_seed, worst_band = max(((seed, band) for seed in seeds for band in bands),
-                                 key=lambda pair: pair[0].results[pair[1]]["error"])
+    # Whole chain on the worst seed at its worst band, of those whose flips both lie inside the codes
+    def inside(pair):
+        levels = [reading.mean for reading in pair[0].readings[pair[1]].values()]
+        return all(min(levels) < flip < max(levels) for flip in pair[0].flips)
+
+    pairs = sorted(((seed, band) for seed in seeds for band in bands),
+                   key=lambda pair: pair[0].results[pair[1]]["error"], reverse=True)
+    checked = [pair for pair in pairs if inside(pair)]
+    if not checked:
+        raise BenchError("no seed has both flips inside the dcc's range, so the whole chain can't check one")
+    worst_seed, worst_band = checked[0]
+    if checked[0] is not pairs[0]:
+        print(f"# whole chain: {pairs[0][0].name} at band {pairs[0][1]} has a flip beyond the dcc's range, so the "
+              f"worst seed and band with both flips inside it are checked")
     shifts, checks = bench.confirm(worst_seed, worst_band)
     differences = []
     for chop, code, found, expected in checks:
