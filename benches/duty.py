@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Corrected port duty over 12 mismatch seeds at the corner's lowest and highest bands: the port duty
-against the dcc code from chain transients, the detector's trim and flip levels from short runs, the
-duty loop's rule applied to both, and whole-chain runs on the worst seed that check the composition."""
+"""Corrected port duty over 12 mismatch seeds at the bands nearest 6 and 8 GHz."""
 
 import argparse
 import csv
@@ -43,8 +41,8 @@ CURVE_CODES = (0, 16, 24, 32, 40, 48, 63)
 # Ring frequency against its input current: currents of these codes, each held long enough for two
 # cycles of the slowest band after the ring's input node has settled
 STAIR_CODES = (0, 13, 26, 38, 51, 63)
-STAIR_HOLD = 0.7e-9
-STAIR_READ = 0.45e-9
+STAIR_HOLD = 0.8e-9
+STAIR_READ = 0.6e-9
 # Codes asked for around a code that the rule reached without a reading
 REACH = 2
 ROUNDS = 6
@@ -249,7 +247,11 @@ def currents_deck(name, header, cells, codes, vdd):
 
 def chain_deck(name, header, cells, netlist, current, bits, stop, start_level):
     """The ring fed at a seed's own input current, with tspc2 on out1, dcc from out2, the driver into the
-    port load and dutydet on the port, its averages started at `start_level`."""
+    port load and dutydet on the port, its averages started at `start_level`.
+
+    Bias, cdac and fineamp only hold their operating point through such a run, and they are about 460
+    of the chain's 640 transistors, so a current source carries each seed's own current from
+    `currents_deck` instead. The whole-chain runs keep them and check the difference."""
     if np.isscalar(current):
         feed = f"iring vdd ictl {current:.6e}\n"
     else:
