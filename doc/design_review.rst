@@ -414,8 +414,13 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
      - The model's duty detector takes its time constant from one 50 kΩ, 300 fF section, while dutydet
        has two sections of 25 kΩ and 150 fF.
      - minor
-     - Not built yet.
-     - Bench ``model``; logic bench case ``duty_loop_offset``
+     - The model's detector is two RC sections whose values lecuro/fit.py reads from the dutydet
+       netlist as drawn (Ra1, Ca1, Ra2 and Ca2, scaled by the corner's rscale and cscale), with the
+       comparator's offset, its trim (0.056 % of duty a code, from bench ``dutydet`` at typical) and
+       zero mode.
+     - Bench ``logic`` cases ``duty_loop_offset`` and ``duty_trim`` (run logic1, model: trim 48 for a
+       0.9 % offset, both chop phases flip at code 34.5, live codes within 0.23 % of 50 %); bench
+       ``model`` at tt with the new ports (figures as before within run-to-run noise)
 
 Review of the lock phase
 ------------------------
