@@ -58,18 +58,23 @@ is named as such, and the part stands on ``signoff/pending``.
      - Stepping the duty code only when both chop phases agree stops anywhere inside the comparator
        offset, a residual of 2.2 to 2.7 % against the 1.5 % row.
      - serious
-     - The duty loop settles on the midpoint of the flip codes of the two chop phases. The detector's
-       inputs have 8 fins or more.
-     - Bench ``logic``, case ``duty_loop_offset`` (a 0.9 % detector offset in the model; the loop settles
-       at dcc 34 with the port at 50.00 %) and the Icarus unit case ``duty_loop``. Bench ``dutydet`` gives
-       the detector's own flip over 12 seeds. Bench ``duty`` is not built yet.
+     - The duty loop settles on the midpoint of the flip codes of the two chop phases, after trimming the
+       comparator's offset in zero mode. The detector's inputs have 256 fins.
+     - Bench ``logic``, cases ``duty_loop_offset`` and ``duty_trim`` (a 0.9 % detector offset in the model;
+       the loop settles at dcc 35 with the port at 50.23 %) and the Icarus unit case ``duty_loop``. Bench
+       ``duty`` over 12 seeds, rows ``duty`` and ``duty_stretch``: met at tt (0.80 %), missed at ss (2.07 %)
+       and ff (1.99 %) because of the dcc's step and reach, not the detector (``signoff/pending``)
    * - 6
      - A duty bench that closes the loop in time costs many CPU-hours, and a 50 % source into the dcc is
        not what the chip has (the ring tap runs at 39 to 55 % and moves with code).
      - serious
      - The dcc is driven by the ring's own tap (out2), with tspc2 on another tap (out1). The duty bench
-       will use short open-loop runs per seed.
-     - The core netlist and bench ``loop`` drive dcc from the ring. Bench ``duty`` is not built yet.
+       uses short open-loop runs per seed at the band codes nearest 6 and 8 GHz at each corner.
+     - The core netlist and bench ``loop`` drive dcc from the ring. Bench ``duty`` prints its CPU time
+       and duty_uncorrected (5.0, 8.4 and 6.6 % at tt, ss and ff). Its stepped transients feed the ring
+       from a current source at each seed's own operating point of bias, cdac and fineamp, and only its
+       whole-chain runs on the worst seed keep the real feed (up to 0.17 % apart at ss), which stays on
+       ``signoff/pending`` (mismatch)
    * - 7
      - About 300 ns of whole-loop transistor transient at 8 GHz takes longer than a CI corner can.
      - serious
@@ -100,10 +105,12 @@ is named as such, and the part stands on ``signoff/pending``.
      - Trim the comparator offset with both inputs at one level, move the live code one step at a time,
        and count every code visited in the duty figure.
      - The controller's duty loop moves the live code one step at a time from the present code (never a
-       binary search), with 32 ref cycles of settling each step: Icarus unit case ``duty_loop`` checks
-       that every live code is within one step of the last. Bench ``dutydet`` (row ``dutydet_flip``)
-       bounds how far from 50 % a flip code lies: 0.89 % at tt and 0.58 % at ff, but 1.31 % at ss (see
-       C4). Bench ``duty``, which counts every live code in the duty figure, is not built yet.
+       binary search), with 32 ref cycles of settling each step, and each pass first trims the
+       comparator with both inputs on the half-supply average while the code holds. Icarus unit case
+       ``duty_loop`` checks that every live code is within one step of the last, through the trim too.
+       Bench ``dutydet`` (row ``dutydet_flip``) bounds how far from 50 % a trimmed flip lies: 0.53, 0.83
+       and 0.29 % at tt, ss and ff. Bench ``duty`` counts every code the loop puts on the live port
+       after its first pass (the trim's held code, both flip searches, the walk and a further pass).
    * - 11
      - A counter that divides by the wrong ratio, or sticks after power-up, still reports lock, because
        the search and the lock detector see only fb.
@@ -237,13 +244,14 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
      - The duty loop applies each chop phase's flip code to the live port, 1.6 to 1.9 % from 50 % with
        8-fin comparator inputs.
      - serious
-     - The detector has 256-fin slvt inputs, 64-fin latch devices, 16-fin input switches and a two-section
-       average. The worst flip over 12 seeds is 0.89 % at tt and 0.58 % at ff, but 1.31 % at ss, where
-       the port clock's unequal edges make the average read low (``doc/failures/dutydet-average-reads-low.md``).
-       A varactor trim on the comparator's integration nodes brought it to 0.75 % at ss in runs by hand
-       and is not in the cell yet. The duty loop moves the live code one step at a time.
-     - Bench ``dutydet``, row ``dutydet_flip`` (unmet at ss, on ``signoff/pending``); bench ``duty`` is
-       not built yet
+     - The detector has 256-fin slvt inputs, 64-fin latch devices, 16-fin input switches, a two-section
+       average, and a 6-bit complementary varactor trim on the comparator's integration nodes, found by
+       the controller in zero mode (both inputs on the half-supply average) before each pass. What is
+       left is the port clock's edge shape, which makes the average read about 0.7 % low at ss
+       (``doc/failures/dutydet-zero-mode-trim.md``). The duty loop moves the live code one step at a time.
+     - Bench ``dutydet``, row ``dutydet_flip``: 0.53, 0.83 and 0.29 % at tt, ss and ff; bench ``duty``,
+       whose flips lie within 0.53 and 0.82 % of 50 % at tt and ss (at ff the flip at 6 GHz lies beyond
+       the dcc's reach)
    * - C5
      - Code 63 ran at 14.95 GHz at ff, 125 °C, beyond what tspc2 was sized for.
      - minor

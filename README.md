@@ -30,7 +30,7 @@ bias (filtered mirror gates, bias_fast bypass) ──► cdac
 | wincmp | Two clocked current comparators for the fine window (x = 0.37 and 0.63), with 4 fF on each flag output for the controller's input and route |
 | dcc | Duty-cycle corrector with a 6-bit code |
 | driver | Tapered inverter chain into the port |
-| dutydet | Two-section RC average of the port clock against VDD/2, chopped clocked comparator with 256-fin inputs, so a flip code sits close to 50 % |
+| dutydet | Two-section RC average of the port clock against VDD/2, chopped clocked comparator with 256-fin inputs and a 6-bit trim, found with both inputs on the half-supply average (zero), so a flip code sits close to 50 % |
 
 The core netlist that wires them is `spice/core.sp`. The controller is SystemVerilog under `rtl/` (its behaviour and register map are in `rtl/README.md`), and the ngspice model of the loop, with the controller through d_cosim, is under `model/`. The design review of the plan and the runs that cover each case are in `doc/design_review.rst`, and each design failure met so far has a note under `doc/failures/`.
 
@@ -50,7 +50,7 @@ Every row of the specification and the project's own rows. Unless a row names an
 | spur_500 | at most -28 dBc | -44.01 dBc | -52.85 dBc | -37.20 dBc | bench loop, ten-cycle run, as above. Whole transistor loop: -44.21 dBc at typical before the fineamp was sized for offset, and before the cdac's whole-fin steps -53.87 and -36.90 dBc at ss and ff |
 | power | under 14 mW | 2.519 mW | | | bench loop, ten-cycle run on transistors (schematic). Whole transistor loop at typical before the fineamp was sized for offset: 1.642 mW at code 39. The fineamp's front end at 32 times its fins adds about 0.9 mW |
 | agree_phase_step, agree_band_step | at most 20 % | 0.36 %, 8.66 % | 3.08 %, 7.18 % | 14.07 %, 19.46 % | bench loop: the model's settling time against the settling run's, after a 20° phase step and a one-band step |
-| duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | not built | | | bench duty |
+| duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | 0.802 %, 0.802 % (stretch missed), 5.01 % | 2.071 % (unmet), 2.071 %, 8.42 % | 1.993 % (unmet), 1.993 %, 6.60 % | bench duty, schematic, 12 mismatch seeds at the band codes nearest 6 and 8 GHz, every live code after the first pass; misses come from the dcc's step at ss and its reach at ff, 6 GHz (`signoff/pending`); port duty before and after correction in `doc/plots/port_duty.png` from the same run |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not built | | | bench model |
 | cold_start | under 5 µs | 2.964 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
 | ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.30 ps | 0, 2.22 ps | 0, 2.48 ps | bench model, as above |
@@ -62,7 +62,7 @@ Every row of the specification and the project's own rows. Unless a row names an
 | divide_after_ratio_change | 24 after ratio 1 to 0 | 24 | 24 | 24 | bench divider, schematic |
 | divide_32_top, divide_after_ratio_change_top | 32 and 24 with an 18 GHz tap, ff at 125 °C | | | 32, 24 | bench divider at ff with temp = 125, schematic |
 | fine_gain_least, fine_gain_most | g from 0.95 to 1.3 at -40 and 125 °C | 1.050 to 1.247 (-40 °C), 0.964 to 1.164 (125 °C) | 0.998 to 1.261, 0.956 to 1.188 | 1.063 to 1.242, 0.970 to 1.149 | bench gain, schematic, tails of 5, 14 and 40 µA, at x = 0.37, 0.5 and 0.63 for the ring's share and wincmp's share; `make window` adds 25 °C and the window centre, within 0.001 ns of quadrature at every corner and temperature (`doc/runs/window.md`) |
-| dutydet_flip | at most 1.0 % | 0.893 % | 1.314 % (unmet) | 0.576 % | bench dutydet, schematic, 12 mismatch seeds |
+| dutydet_flip | at most 1.0 % | 0.533 % | 0.826 % | 0.293 % | bench dutydet, schematic, 12 mismatch seeds, comparator trimmed in zero mode |
 
 The whole transistor loop takes over 30 CPU minutes a corner (1,757 to 1,978 s in bench `fullloop`), so bench `loop` runs the specification's two runs in its place at every corner. It first fits what those runs need, at the corner's own temperature: the detector curve and the replica's settled level, the cdac currents at every fourth code and then at every code near 8 GHz, the ring's frequency against its input current (the ring alone, with tspc2 and dcc as loads) and the fine share and fineamp pole at the codes it uses. The code nearest 8 GHz and the lock point at each code follow from these fits: code 39 at tt, 52 at ss and 30 at ff.
 
@@ -78,7 +78,7 @@ Bench `detector` measures the locked phase at both window edges over the 12 seed
 
 The model bench fits the loop model at each corner from block runs of the cell netlists at -40, 25 and 125 °C, then runs the controller's RTL around it through d_cosim. It integrates with gear, because with trap the ramp at ff spent nanoseconds at a time on steps of 12 to 50 fs (see `doc/failures/model-ramp-cpu.md`). In the CI run every cold start at ss and ff locked 2.68 µs after en, at each ratio and start phase, and so did ten of the twelve at tt. That is the controller's own schedule (80 cycles of bias_fast, a 464-cycle search and a 128-cycle lock window), so the phase lock itself is shorter. At tt two of the four start phases at ratio 24 locked at 2.964 µs. The oscillator's start phases (0, 0.125, 0.25 and 0.375 of a cycle) reach the model only since OpenVAF's idt was found to drop its initial value in transient (`doc/failures/model-start-phase-lost.md`), and before that every cold start began at phase 0. In the -40 to 125 °C ramp at ratio 32 the loop stepped twice at tt (leaving code 40 and coming back), three times at ss (codes 49 to 52) and once at ff (30 to 29), with no slip at any corner. Because the ramp may take no step, step_period_ps is the larger of the steps it took and the step from each code it held to its neighbour at the window edge that calls for it, over the whole range: 2.41 ps at tt, 2.22 ps at ss and 2.49 ps at ff (the largest step taken was 2.41 ps at tt, 1.88 ps at ss and 2.49 ps at ff). At ff the bias settling comes from a run at 25 °C, because the cdac has no operating point with en low at -40 °C, and the detector decks ran again at 3 ps where 5 ps stopped. The bench prints the phase margin, 90° less the phase of the fitted filter and fineamp poles at f_c, at each temperature end, window position and ratio: at least 51.2° at tt, 39.3° at ss and 61.5° at ff in the CI run (51.8°, 39.8° and 62.6° before the fineamp was sized for offset), so ss is short of the plan's 45° (phase_margin on `signoff/pending`); the wider share curve raised g at ss to about 1.26, and with it α·g to 0.137. The fitted loop bandwidth at the window centre is 10.3 MHz at tt, 25 °C, and falls to 7.4 to 8.7 MHz across the window at 125 °C (loop_bandwidth_hot on `signoff/pending`). In the CI run the bench took 797 to 1,078 CPU s a corner (619 to 708 s in the CI run before, with the machine to itself) (`doc/failures/model-bench-cpu-floor.md` has where it goes and what was tried). The bias model switches smoothly on en and bias_fast, because a hard threshold stopped a cold start at ff (`doc/failures/model-bias-threshold.md`). The ring fault of the fault list reruns it at every corner, so that fault is entered for release runs only: on a patched tree the bench at ss gave no lock at any ratio (lock_time_us 999), 50,000 slips in the ramp and a 137 ps step.
 
-The CI run of eb4ff1e on a clean clone with an empty HOME exited 0 in 2,890 s on 8 cores: 297 tests passed, and `signoff run` ended SIGNOFF OPEN with 26 of 32 spec items passed, the logic fault and the counter fault caught (the ring fault is planted only in release runs), and every failure on `signoff/pending`. The commits after it change documents, records, pending text, the detector bench's time-out and one test helper. The whole run used 289 CPU minutes (user and system time of all that it ran). Its bench CPU times, from its log: loop 1,156 to 1,346 s a corner, model 894 to 1,294 s, detector 486 to 932 s, bands 317 to 513 s a corner and temperature, dutydet 349 to 456 s, gain 266 to 312 s, logic 60 to 65 s, divider 56 to 80 s. The spec items took 2,184 s and the faults 697 s, and `make offsets` shared the machine for the last 6 minutes. That is over the 45 minutes CI must end within (ci_time on `signoff/pending`): the benches are CPU-bound on 8 cores, every bench took 20 to 40 % more CPU than in the CI run of ab5139d, and bench detector added 35 CPU minutes. The loop, model, bands and detector benches are over their aims too (loop_cpu, faults, bands_cpu and detector_cpu on `signoff/pending`). The Results table takes this run's figures. The paragraphs below it keep the settling times, the model's cold starts and the whole-loop figures of the CI run of ab5139d and the runs they name, before the fineamp was sized for offset, unless they say otherwise.
+The CI run of 8c9f8b6 on a clean clone with an empty HOME exited 0 in 2,981 s on 8 cores, with `signoff run` ending SIGNOFF OPEN: 27 of 32 spec items passed in 2,380 s, the logic and counter faults caught, and every failure on `signoff/pending`. Its bench CPU times: loop 1,044 to 1,181 s a corner, model 843 to 898 s (tt, ss), duty 685 to 844 s, detector 465 to 818 s, bands 303 to 462 s, dutydet 249 to 289 s, gain 229 to 283 s, logic 86 s. That is still over the 45 minutes CI must end within (ci_time on `signoff/pending`). The commits after it change documents and the duty plot only. The Results table takes this run's figures.
 
 ## Running it
 
