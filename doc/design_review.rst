@@ -62,7 +62,7 @@ is named as such, and the part stands on ``signoff/pending``.
        comparator's offset in zero mode. The detector's inputs have 256 fins.
      - Bench ``logic``, cases ``duty_loop_offset`` and ``duty_trim`` (a 0.9 % detector offset in the model;
        the loop settles at dcc 35 with the port at 50.23 %) and the Icarus unit case ``duty_loop``. Bench
-       ``duty`` over 12 seeds, rows ``duty`` and ``duty_stretch``: met at tt (0.80 %), missed at ss (2.07 %)
+       ``duty`` over 12 seeds (CI run of 8c9f8b6, schematic), rows ``duty`` and ``duty_stretch``: met at tt (0.80 %), missed at ss (2.07 %)
        and ff (1.99 %) because of the dcc's step and reach, not the detector (``signoff/pending``)
    * - 6
      - A duty bench that closes the loop in time costs many CPU-hours, and a 50 % source into the dcc is
@@ -71,7 +71,7 @@ is named as such, and the part stands on ``signoff/pending``.
      - The dcc is driven by the ring's own tap (out2), with tspc2 on another tap (out1). The duty bench
        uses short open-loop runs per seed at the band codes nearest 6 and 8 GHz at each corner.
      - The core netlist and bench ``loop`` drive dcc from the ring. Bench ``duty`` prints its CPU time
-       and duty_uncorrected (5.0, 8.4 and 6.6 % at tt, ss and ff). Its stepped transients feed the ring
+       and duty_uncorrected (5.0, 8.4 and 6.6 % at tt, ss and ff in the CI run of 8c9f8b6, schematic). Its stepped transients feed the ring
        from a current source at each seed's own operating point of bias, cdac and fineamp, and only its
        whole-chain runs on the worst seed keep the real feed (up to 0.17 % apart at ss), which stays on
        ``signoff/pending`` (mismatch)
@@ -108,7 +108,7 @@ is named as such, and the part stands on ``signoff/pending``.
        binary search), with 32 ref cycles of settling each step, and each pass first trims the
        comparator with both inputs on the half-supply average while the code holds. Icarus unit case
        ``duty_loop`` checks that every live code is within one step of the last, through the trim too.
-       Bench ``dutydet`` (row ``dutydet_flip``) bounds how far from 50 % a trimmed flip lies: 0.53, 0.83
+       Bench ``dutydet`` (row ``dutydet_flip``) bounds how far from 50 % a trimmed flip lies (CI run of 8c9f8b6, schematic): 0.53, 0.83
        and 0.29 % at tt, ss and ff. Bench ``duty`` counts every code the loop puts on the live port
        after its first pass (the trim's held code, both flip searches, the walk and a further pass).
    * - 11
@@ -249,7 +249,7 @@ to C7). Each case names the run that covers it. A run named ``centres``, ``opche
        the controller in zero mode (both inputs on the half-supply average) before each pass. What is
        left is the port clock's edge shape, which makes the average read about 0.7 % low at ss
        (``doc/failures/dutydet-zero-mode-trim.md``). The duty loop moves the live code one step at a time.
-     - Bench ``dutydet``, row ``dutydet_flip``: 0.53, 0.83 and 0.29 % at tt, ss and ff; bench ``duty``,
+     - Bench ``dutydet``, row ``dutydet_flip``: 0.53, 0.83 and 0.29 % at tt, ss and ff (CI run of 8c9f8b6, schematic); bench ``duty``,
        whose flips lie within 0.53 and 0.82 % of 50 % at tt and ss (at ff the flip at 6 GHz lies beyond
        the dcc's reach)
    * - C5
@@ -426,7 +426,7 @@ were then worked through from the model bench's own fits (cases M1 to M8). M1 (f
        netlist as drawn (Ra1, Ca1, Ra2 and Ca2, scaled by the corner's rscale and cscale), with the
        comparator's offset, its trim (0.056 % of duty a code, from bench ``dutydet`` at typical) and
        zero mode.
-     - Bench ``logic`` cases ``duty_loop_offset`` and ``duty_trim`` (run logic1, model: trim 48 for a
+     - Bench ``logic`` cases ``duty_loop_offset`` and ``duty_trim`` (CI run of 8c9f8b6, model: trim 48 for a
        0.9 % offset, both chop phases flip at code 34.5, live codes within 0.23 % of 50 %); bench
        ``model`` at tt with the new ports (figures as before within run-to-run noise)
 
