@@ -2,11 +2,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lecuro_vco(code5, code4, code3, code2, code1, code0, x, tdie, bias, en, ratio1, ratio0, fb, fout, phase, vss);
-  input code5, code4, code3, code2, code1, code0, x, tdie, bias, en, ratio1, ratio0;
+module lecuro_vco(code5, code4, code3, code2, code1, code0, x, tdie, tgate, bias, en, ratio1, ratio0, fb, fout, phase, vss);
+  input code5, code4, code3, code2, code1, code0, x, tdie, tgate, bias, en, ratio1, ratio0;
   output fb, fout, phase;
   inout vss;
-  electrical code5, code4, code3, code2, code1, code0, x, tdie, bias, en, ratio1, ratio0, fb, fout, phase, vss;
+  electrical code5, code4, code3, code2, code1, code0, x, tdie, tgate, bias, en, ratio1, ratio0, fb, fout, phase, vss;
 
   parameter real vdd = 0.7;
   parameter real fref = 250e6;
@@ -39,7 +39,7 @@ module lecuro_vco(code5, code4, code3, code2, code1, code0, x, tdie, bias, en, r
   parameter real it56 = 1e-5, it57 = 1e-5, it58 = 1e-5, it59 = 1e-5, it60 = 1e-5, it61 = 1e-5, it62 = 1e-5, it63 = 1e-5;
 
   integer code, ratio;
-  real t, l1, l2, l3, coarse, tail, icoarse, itail, current, u, fm40, f25, f125, fring, divide, running, offset;
+  real t, l1, l2, l3, tg, g1, g2, g3, coarse, tail, icoarse, itail, current, u, fm40, f25, f125, fring, divide, running, offset;
 
   analog begin
     // inputs
@@ -122,8 +122,14 @@ module lecuro_vco(code5, code4, code3, code2, code1, code0, x, tdie, bias, en, r
       62: begin icoarse = ic62; itail = it62; end
       63: begin icoarse = ic63; itail = it63; end
     endcase
-    coarse = l1 * coarse_m40 + l2 + l3 * coarse_125;
-    tail = l1 * tail_m40 + l2 + l3 * tail_125;
+    // The coarse and tail currents follow the filtered mirror gates, which lag the die (tgate).
+    // All of their temperature change is carried by the lag, the slower case.
+    tg = V(tgate, vss);
+    g1 = (tg - 25) * (tg - 125) / ((-40 - 25) * (-40 - 125));
+    g2 = (tg + 40) * (tg - 125) / ((25 + 40) * (25 - 125));
+    g3 = (tg + 40) * (tg - 25) / ((125 + 40) * (125 - 25));
+    coarse = g1 * coarse_m40 + g2 + g3 * coarse_125;
+    tail = g1 * tail_m40 + g2 + g3 * tail_125;
     current = V(bias, vss) * (icoarse * coarse + V(x, vss) * itail * tail);
 
     // ring frequency, held linear below the fitted range

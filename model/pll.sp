@@ -9,7 +9,12 @@
 
 * bias and oscillator
 Nbias en bias_fast level vss lecuro_bias_fit
-Nvco code5 code4 code3 code2 code1 code0 x tdie level en ratio1 ratio0 fb fout phase vss lecuro_vco_fit
+Nvco code5 code4 code3 code2 code1 code0 x tdie tgate level en ratio1 ratio0 fb fout phase vss lecuro_vco_fit
+
+* The filtered mirror gates lag the die's temperature by the bias filter's settling time, taken at
+* the top of the passive spread (R and C each 15 % high).
+rlag tdie tgate {bias_tau_slow * 1.15 * 1.15 / 1n}
+clag tgate vss 1n
 
 * mixer and its replica, XNOR(fb, high) = fb
 aclocks [ref fb] [ref_d fb_d] bridge_in
