@@ -124,6 +124,8 @@ def loop_gain(f, f_c, poles=()):
     if not f_c > 0:
         raise ValueError(f"loop bandwidth {f_c!r} must be positive")
     f = np.asarray(f, dtype=float)
+    if not np.all(f > 0):
+        raise ValueError("loop gain is taken at positive offsets only")
     gain = f_c / (1j * f)
     for pole in poles:
         if not pole > 0:

@@ -63,6 +63,8 @@ def test_loop_gain_sign_and_poles():
     assert math.degrees(np.angle(gain)) == pytest.approx(-90 - math.degrees(math.atan(1 / 20) + math.atan(1 / 200)))
     with pytest.raises(ValueError):
         jitter.loop_gain(GRID, 10e6, (-1e6,))
+    with pytest.raises(ValueError):
+        jitter.high_pass(np.array([0.0, 1e6]), 10e6)
 
 
 def test_second_pole_at_f_c_peaks_the_loop():
