@@ -74,6 +74,9 @@ CHANGE_CYCLE = 1200
 RESTART_CYCLE = 2300
 DRIFT_FROM = 1000
 DRIFT_CYCLES = 2500
+# The cdac follows the die through the model's bias lag (bias_tau_slow at the top of the passive
+# spread, about 1,400 cycles), so the hot end is held for over four lags before lol is looked for.
+DRIFT_HOLD = 6000
 
 
 # results
@@ -296,7 +299,7 @@ def make_cases():
     # 8 GHz inside code 63's window at 25 C, and a cdac current that falls with heat until 8 GHz
     # needs a share beyond the window at 125 C
     start_level = bias_level(params, DRIFT_FROM)
-    end_level = bias_level(params, DRIFT_FROM + DRIFT_CYCLES)
+    end_level = bias_level(params, DRIFT_FROM + DRIFT_CYCLES + DRIFT_HOLD)
     factor = target / ring_ghz(params, 63, DRIFT_START_SHARE, 25, start_level)
     shifted = read_params_text(shift_bands(text, params, factor))
     low, high = 0.5, 2.0
@@ -715,7 +718,7 @@ def main():
         offset = DETECTOR_OFFSET
         step = read_params(FITS_TT).get("duty_step")
         ramp = (f"pwl(0 25 {seconds(DRIFT_FROM):.4e} 25 {seconds(DRIFT_FROM + DRIFT_CYCLES):.4e} {DRIFT_HOT} "
-                f"{seconds(DRIFT_FROM + DRIFT_CYCLES + 1000):.4e} {DRIFT_HOT})")
+                f"{seconds(DRIFT_FROM + DRIFT_CYCLES + DRIFT_HOLD):.4e} {DRIFT_HOT})")
         runs = [
             ModelRun("cold_8g", [(1, 1, 0), (1, 2, 32), (ENABLE_CYCLE, 0, ctrl(ratio=2))], DUTY_CYCLES,
                      overrides={"duty_offset": offset}),
@@ -723,7 +726,7 @@ def main():
             ModelRun("cold_7g_change", [(ENABLE_CYCLE, 0, ctrl(ratio=1)), (CHANGE_CYCLE, 0, ctrl(ratio=2)),
                                         (RESTART_CYCLE, 0, ctrl(ratio=2, restart=1))], RESTART_CYCLE + 1100),
             ModelRun("cal_fail", [(ENABLE_CYCLE, 0, ctrl(ratio=2))], CAL_FAIL_CYCLES, fits=FITS_LOW_BANDS),
-            ModelRun("drift", [(ENABLE_CYCLE, 0, ctrl(ratio=2))], DRIFT_FROM + DRIFT_CYCLES + 1000,
+            ModelRun("drift", [(ENABLE_CYCLE, 0, ctrl(ratio=2))], DRIFT_FROM + DRIFT_CYCLES + DRIFT_HOLD,
                      fits=FITS_DRIFT, tdie=ramp),
         ]
         for model_run in runs:

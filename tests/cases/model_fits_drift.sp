@@ -1,7 +1,7 @@
 * Lecuro model fits with every band 0.6907 times the typical fits and the cdac current at
-* 125 C scaled by 1.0262, so that 8 GHz needs x = 0.55 at code 63 and 25 C
+* 125 C scaled by 1.0250, so that 8 GHz needs x = 0.55 at code 63 and 25 C
 * and x = 0.739 at 125 C: heating exhausts the coarse code. The bias is
-* taken at 0.9885 and 0.9989 of its settled current at the two ends.
+* taken at 0.9885 and 1.0000 of its settled current at the two ends.
 * Made by python3 benches/logic.py --make-cases from tests/cases/model_fits_tt.sp (Lecuro loop model: typical fits kept for the logic bench).
 * Lecuro loop model: typical fits kept for the logic bench
 * Made by bench model (benches/model.py) at tt_0p70v_25c, schematic, by
@@ -46,7 +46,7 @@
 .param filter_offset=0
 .param replica_offset=0.00079926657
 .param coarse_m40=1.06972894
-.param coarse_125=0.8581982729754145
+.param coarse_125=0.8572233263090188
 .param coarse_0=5.56221531e-05
 .param coarse_1=5.69502322e-05
 .param coarse_2=5.82654014e-05
@@ -112,7 +112,7 @@
 .param coarse_62=0.000211091351
 .param coarse_63=0.000215403202
 .param tail_m40=1.08456929
-.param tail_125=0.8402425676465326
+.param tail_125=0.839288019360796
 .param tail_0=7.51676385e-06
 .param tail_1=7.69544805e-06
 .param tail_2=7.87262576e-06
