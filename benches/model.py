@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from lecuro import fit, measure  # noqa: E402
+from lecuro import fit, jitter, measure  # noqa: E402
 
 REF_PERIOD = 4e-9
 # The reference has tanh edges like the model's fb. A pulse source stalled the ramp at 50 us
@@ -139,7 +139,85 @@ def main():
     for name in corner.fallbacks:
         print(f"ran again: {name}")
     cpu = run_model(folder, fits_file, fits.params, corner.vdd, corner.temperature)
+    before = corner.cpu
+    # A failed estimate leaves jitter_ps unprinted, so its rows fail, and the rows above still stand.
+    try:
+        jitter_estimate(corner, fits)
+    except ValueError as error:
+        print(f"jitter estimate failed: {error}")
+    print(f"jitter_cpu_s = {corner.cpu - before:.1f}")
     print(f"cpu_s = {corner.cpu + cpu:.1f}")
+
+
+def ring_exponent(params, code, share, temperature, step=1e-3):
+    """kappa = d ln f / d ln I of the model ring at a code, share and temperature."""
+    def log_frequency(scale):
+        scaled = dict(params)
+        scaled[f"coarse_{code}"] = params[f"coarse_{code}"] * scale
+        scaled[f"tail_{code}"] = params[f"tail_{code}"] * scale
+        return math.log(fit.model_frequency(scaled, code, share, temperature))
+    return (log_frequency(1 + step) - log_frequency(1 - step)) / (2 * step)
+
+
+def ring_current(params, code, share, temperature):
+    """Input current of the model ring at a code, share and die temperature, with the bias settled."""
+    coarse = params[f"coarse_{code}"] * fit.lagrange((params["coarse_m40"], 1.0, params["coarse_125"]), temperature)
+    tail = params[f"tail_{code}"] * fit.lagrange((params["tail_m40"], 1.0, params["tail_125"]), temperature)
+    return coarse + share * tail
+
+
+def jitter_estimate(corner, fits):
+    """Jitter at the 8 GHz code from 10 kHz to 125 MHz, an estimate from simulated sensitivities and
+    device noise through the fitted loop. jitter_ps is printed only once every source is built."""
+    from lecuro import current_noise, ring_noise
+
+    folder = corner.folder
+    label = fit.LABELS[fit.corner_key(corner)]
+    code = int(fits.figures["band_code_32"])
+    f0 = fit.model_frequency(fits.params, code, 0.5, corner.temperature)
+    kappa = ring_exponent(fits.params, code, 0.5, corner.temperature)
+    f_c = fits.figures[f"bandwidth_mhz_mid_{label}"] * 1e6
+    poles = (fits.figures[f"filter_pole_mhz_{label}_x050"] * 1e6, fits.params["fine_pole"])
+    print(f"jitter_f0_ghz = {f0 / 1e9:.5g}")
+    print(f"jitter_kappa = {kappa:.4g}")
+    print(f"jitter_fc_mhz = {f_c / 1e6:.4g}")
+    print(f"jitter_flat_gain_rad = {f0 * kappa / f_c:.4g}")
+    sources = {}
+
+    # current noise into the ring, by where it arises
+    vrep = fits.figures[f"vrep_mv_{label}"] / 1e3
+    found = current_noise.measure(corner, code, vrep)
+    current_noise.write_table(folder / "current_noise.txt", found.frequency, found.groups)
+    frequencies, groups = jitter.read_table(folder / "current_noise.txt")
+    total = np.zeros_like(frequencies)
+    for name in current_noise.CURRENT_GROUPS:
+        phase = jitter.current_noise_phase(frequencies, groups[name], f0, kappa, f_c, poles)
+        print(f"jitter_current_{name}_ps = {jitter.to_ps(jitter.integrate(frequencies, phase), f0):.4g}")
+        total = total + groups[name]
+    sources["current"] = (frequencies, jitter.current_noise_phase(frequencies, total, f0, kappa, f_c, poles))
+
+    # the ring's own devices, from kicks and .noise at the cycle's bias points
+    current = ring_current(fits.params, code, 0.5, corner.temperature)
+    sensitivity, waves = ring_noise.kicks(corner, code, current, 1 / f0)
+    spectra = ring_noise.stage_noise(corner, code, current, waves)
+    frequencies, free = ring_noise.free_running(sensitivity, spectra)
+    ring_noise.write_ring_table(folder / "ring_noise.txt", frequencies, free,
+                                f"ring free-running phase noise, code {code}, {corner.temperature:g} C")
+    frequencies, free = jitter.read_table(folder / "ring_noise.txt")
+    sources["ring"] = (frequencies, jitter.ring_phase(frequencies, free["ring"], f_c, poles))
+    print(f"jitter_ring_f0_ghz = {1e-9 / sensitivity.period:.5g}")
+
+    missing = [name for name in jitter.SOURCES if name not in sources]
+    budget = jitter.budget(sources, f0, required=tuple(sources))
+    for name in sources:
+        print(f"jitter_{name}_ps = {budget[name]:.4g}")
+    jitter.write_sources(folder / "noise_by_source.txt", sources,
+                         title=f"phase noise by source at {f0 / 1e9:.4g} GHz, bench model in {folder}")
+    print(f"jitter_sources_built = {len(sources)}")
+    if missing:
+        print(f"jitter sources not built yet: {', '.join(missing)}; jitter_ps is not printed")
+    else:
+        print(f"jitter_ps = {budget[jitter.TOTAL]:.4g}")
 
 
 def run_model(folder, fits_file, params, vdd, temperature):

@@ -186,7 +186,9 @@ def noise_circuit(corner, code, current, temperature, netlist_text, stage1, stag
     # through stage3, which is held, but left free with M24 off it sits at vdd through a stack that
     # carries no current, and at one bias point (stage1 at 7.554 mV, typical) the operating point
     # then put the stack's internal nodes at hundreds of kilovolts and gave 54 nA/sqrt(Hz) flat.
-    return ring_circuit(corner, code, current, temperature, netlist_text, "{vdd}").replace(
+    # The taps' loads are left off: they add no noise into stage1, and with tspc2's dynamic nodes
+    # held at a frozen bias point ngspice found no operating point (typical, code 39, point 6).
+    return ring_circuit(corner, code, current, temperature, "", "{vdd}").replace(
         "vdd vdd 0 {vdd}\n", "vdd vdd 0 {vdd} ac 1\n", 1) + f"""vhold1 held1 0 {stage1:.9f}
 vsum xring.stage1 held1 0
 hsum nsum 0 vsum 1
