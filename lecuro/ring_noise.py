@@ -195,7 +195,10 @@ hsum nsum 0 vsum 1
 vhold2 xring.stage2 0 {stage2:.9f}
 vhold3 xring.stage3 0 {stage3:.9f}
 vholdp xring.vpl 0 {vpl:.9f}
-.options sparse
+* A 1 Tohm shunt on every node, because gmin stepping left a frozen point with the stacks'
+* inner nodes unset (branch currents of 1e19 A at ss, 125 C, code 52, point 10). Its noise is
+* eight orders below the stage's own.
+.options sparse rshunt=1e12
 """
 
 
