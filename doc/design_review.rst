@@ -53,7 +53,9 @@ is named as such, and the part stands on ``signoff/pending``.
      - serious
      - The bias cell filters its mirror gates with a large RC (pole near 100 kHz) that ``bias_fast``
        bypasses during start-up. The noise estimate must include bias, cdac and fineamp.
-     - Bias schematic (filter and bypass). Row ``jitter`` is not built yet.
+     - Bias schematic (filter and bypass). Bench ``model`` prints the current-noise source by device
+       group (``jitter_current_*_ps``), about 10 ps at every corner: see J1 to J5 below. Row ``jitter``
+       is not printed until every source is estimated.
    * - 5
      - Stepping the duty code only when both chop phases agree stops anywhere inside the comparator
        offset, a residual of 2.2 to 2.7 % against the 1.5 % row.
@@ -502,3 +504,59 @@ whole plan (cases R1 to R6).
      - They are booked with the common offset. In ``make offsets`` group ``fineamp_window`` moves both
        edges alike, by 2.6 mV σ as first drawn and 0.92 mV on the resized cell.
      - ``make offsets`` (``doc/runs/offsets.md``)
+
+Low-frequency noise of the ring current
+---------------------------------------
+
+An operating-point .noise run of bias, cdac and fineamp showed the bias filter's pole near 100 kHz
+too high to hold the current noise that a type-I loop passes as static phase. The cases below come
+from that estimate and from one reviewer's reading of the change it called for. The figures are from
+bench ``model`` in the CI run of 23a8cf2 (model fitted from schematic block runs, an estimate from
+simulated sensitivities and device noise at the 8 GHz code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - J1
+     - The pole near 100 kHz leaves the noise from 10 to 100 kHz in place, about 10 ps from 10 kHz to
+       125 MHz against the 1.5 ps budget.
+     - serious
+     - The estimate is built and split by group. It gives 9.97, 9.68 and 11.15 ps at tt, ss and ff.
+       The filter resistor's thermal noise leads (7.9, 7.0 and 9.6 ps), then the ring's own input
+       mirror (5.2, 5.7 and 4.8 ps), which the first estimate had left out. Not repaired yet
+       (``signoff/pending``).
+     - Bench ``model`` (``jitter_current_*_ps``)
+   * - J2
+     - Noise made after the filter stays whatever the pole.
+     - serious
+     - The cdac gives 2.2 to 2.5 ps and the fineamp 1.4 to 1.8 ps. The flicker sizing by gate area is
+       not done yet.
+     - Bench ``model``
+   * - J3
+     - A slow filter lags the die's heating and carries the bias's temperature coefficient.
+     - serious
+     - The pole is unchanged, so the bound (τ at most about 36 µs at the slow RC corner) holds. The
+       model now carries the lag (J4), and rows ``ramp_slips`` and ``ramp_step_period`` stay met.
+     - Bench ``model``
+   * - J4
+     - The model's oscillator applied the compensation at the present temperature, with no bias RC.
+     - serious
+     - The model's coarse and tail currents follow a first-order lag of the die temperature with τ
+       the fitted bias settling time at the top of the passive spread (``model/pll.sp``). With it
+       ``ramp_slips`` is 0 and ``ramp_step_period`` 2.19, 2.31 and 2.63 ps at tt, ss and ff. Logic
+       case ``drift_lol`` holds its hot end for over four lags.
+     - Bench ``model``, bench ``logic``
+   * - J5
+     - A larger filter capacitor can't charge within the 80-cycle bypass, and its resistor's thermal
+       noise can fill the row.
+     - serious
+     - The resistor's noise is counted (group ``bias_filter``) and leads the source. The larger
+       capacitor and its pre-charge branch are not built yet.
+     - Bench ``model``, row ``cold_start``
+

@@ -48,3 +48,7 @@ At ss, 125 °C the bias's off pull-up on vbp (M22, en high) reaches 1.1e-4 of δ
 ## Open
 
 Nothing was resized in this round. The flicker sizing of the devices after the filter, the filter resistor's share (a larger capacitor with a smaller resistor, J5) and the filter pole within the ramp's bound (J3) are not done. Whether the ring mirror's noise is counted with the current-noise row or with the ring's own row has to be settled, because it is the second largest term. The source resistance on vfilt was taken at tt, 25 °C for every corner, and the first estimate uses a fixed f_c of 9.5 MHz with g = 1.
+
+## In bench model
+
+Bench model now runs the same deck at its own fit (the 8 GHz code, vrep at the corner's temperature) and puts each group through the fitted loop: the flat gain f0·κ/f_c with κ from the fitted ring and f_c from the fitted α and g, and both fitted poles. In the CI run of 23a8cf2 the current noise is 9.97, 9.68 and 11.15 ps at tt, ss and ff (bias_filter 7.94, 6.98 and 9.63 ps, ring_mirror 5.22, 5.68 and 4.82 ps, cdac 2.37, 2.49 and 2.22 ps, fineamp 1.60, 1.81 and 1.39 ps, bias_core 0.97, 1.76 and 1.27 ps), with flat gains of 593, 656 and 598 rad. No repair has been tried yet, so no attempt is recorded.

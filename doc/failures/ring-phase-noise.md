@@ -1,0 +1,13 @@
+# The ring's own phase noise above its budget
+
+The ring's share of the jitter budget is 2.5 ps (architecture, Model). Bench model estimates it from 24 charge kicks into stage1 in one transient at the 8 GHz code (the ring fed from a current source at the fitted ring current, taps loaded by tspc2 and dcc) and from .noise of the current into stage1 at 12 frozen points of the cycle, with the other two stage nodes and vpl held (lecuro/ring_noise.py). The free-running phase noise is high-passed by the fitted loop and integrated from 10 kHz to 125 MHz.
+
+In the CI run of 23a8cf2 the ring gives 4.14, 8.85 and 3.38 ps at tt, ss and ff. Why ss is twice the others has not been looked into. The mirror that sets vpl is counted with the current noise, not here.
+
+## Faults met while building the estimate
+
+- With stage2 left free one frozen point (tt, stage1 at 7.554 mV) found an operating point with the stage2 stack's inner nodes near ±5e5 V and gave 200 ps. stage2 is held too.
+- With the taps' loads in the frozen decks, ngspice found no operating point at one point (tt, code 39, point 6), because tspc2's dynamic nodes have no DC path. The loads stay in the kick transient and are left out of the frozen decks, where they add no noise into stage1.
+- At ss, 125 °C, code 52, point 10 gmin stepping ended with branch currents of 1e19 A. Every node of the frozen decks now has a 1 TΩ shunt (ngspice's rshunt), whose noise is about nine orders below the stage's own.
+
+Nothing in the ring has been resized for noise yet.
