@@ -52,3 +52,18 @@ Nothing was resized in this round. The flicker sizing of the devices after the f
 ## In bench model
 
 Bench model now runs the same deck at its own fit (the 8 GHz code, vrep at the corner's temperature) and puts each group through the fitted loop: the flat gain f0·κ/f_c with κ from the fitted ring and f_c from the fitted α and g, and both fitted poles. In the CI run of 23a8cf2 the current noise is 9.97, 9.68 and 11.15 ps at tt, ss and ff (bias_filter 7.94, 6.98 and 9.63 ps, ring_mirror 5.22, 5.68 and 4.82 ps, cdac 2.37, 2.49 and 2.22 ps, fineamp 1.60, 1.81 and 1.39 ps, bias_core 0.97, 1.76 and 1.27 ps), with flat gains of 593, 656 and 598 rad. No repair has been tried yet, so no attempt is recorded.
+
+## First sizings tried (scratch, noise only)
+
+These runs change a copy of the cell netlist and rerun the current-noise deck at tt, 25 °C, code 39, with the loop figures of the bench model run at that corner (f0 7.976 GHz, κ 0.765, f_c 10.3 MHz; runs in /tmp/runs/me/rep). Start-up, ramp and band rows were not run on any of them, so none is in the tree.
+
+| Attempt | Change | bias_filter | ring_mirror | Current noise |
+|---|---|---|---|---|
+| as drawn | R3 and R4 320 kΩ, C1 and C2 5 pF (τ 1.6 µs) | 7.94 ps | 5.22 ps | 9.97 ps |
+| f1 | 100 kΩ, 100 pF (τ 10 µs) | 1.48 ps | 5.20 ps | 6.12 ps |
+| f4 | 320 kΩ, 50 pF (τ 16 µs) | 1.85 ps | 5.22 ps | 6.23 ps |
+| f3 | 130 kΩ, 200 pF (τ 26 µs, 34 µs at the top of the RC spread) | 0.77 ps | 5.21 ps | 5.98 ps |
+| r2 | f3, and the ring's NMOS mirror (M1, M2 and M4, M5) as four-stacks of twice the fins | 0.78 ps | 4.77 ps | 5.61 ps |
+| r4 | f3, and the same mirror as eight-stacks of four times the fins | 0.79 ps | 4.74 ps | 5.61 ps |
+
+A larger filter capacitor takes the resistor's share below 1 ps, within the ramp's bound on τ, but it needs the pre-charge branch before the cold start can hold. Gate area on the ring's NMOS mirror hardly moves its share, so that share is not the NMOS pair's flicker noise. The next step is the per-device split of the ring mirror with f3 in place. The cdac (2.3 ps) and fineamp (1.6 ps) shares stay as drawn.
