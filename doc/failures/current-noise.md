@@ -66,4 +66,4 @@ These runs change a copy of the cell netlist and rerun the current-noise deck at
 | r2 | f3, and the ring's NMOS mirror (M1, M2 and M4, M5) as four-stacks of twice the fins | 0.78 ps | 4.77 ps | 5.61 ps |
 | r4 | f3, and the same mirror as eight-stacks of four times the fins | 0.79 ps | 4.74 ps | 5.61 ps |
 
-A larger filter capacitor takes the resistor's share below 1 ps, within the ramp's bound on τ, but it needs the pre-charge branch before the cold start can hold. Gate area on the ring's NMOS mirror hardly moves its share, so that share is not the NMOS pair's flicker noise. The next step is the per-device split of the ring mirror with f3 in place. The cdac (2.3 ps) and fineamp (1.6 ps) shares stay as drawn.
+A larger filter capacitor takes the resistor's share below 1 ps, within the ramp's bound on τ, but it needs the pre-charge branch before the cold start can hold. Gate area on the ring's NMOS mirror hardly moves its share. As drawn M5 gives 38 % of the ring mirror's power from 10 kHz to 10 MHz, M4 16 % and M2 12 %, and M5's density is flat from 1 MHz to 100 MHz (2.5 and 2.4 pA/√Hz) and rises only to 9.5 pA/√Hz at 10 kHz, so most of it is channel noise, which follows gm/I and not gate area. In r4 the PMOS diode stack MD0 to MD2 leads. The mirror needs a lower gm/I (source degeneration or deeper inversion) rather than more area. The cdac (2.3 ps) and fineamp (1.6 ps) shares stay as drawn.
