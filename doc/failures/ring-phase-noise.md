@@ -6,7 +6,7 @@ In the CI run of 23a8cf2 the ring gives 4.14, 8.85 and 3.38 ps at tt, ss and ff.
 
 ## The kicks fall in five clusters of phase
 
-The kicks are 6.618 guessed periods apart, but the guess is the model's frequency, and the ring in the kick run is about 0.3 % slower (125.77 against 125.38 ps at tt, 125.17 against 124.74 ps at ss), so each kick moves on by about 0.60 of a cycle, close to 3/5. The 24 kicks then fall in five clusters (at tt near 0.1, 0.3, 0.5, 0.7 and 0.9 of the cycle, read from the kick runs of bench model before CI), and the sensitivity is interpolated across gaps of about 0.13 of a cycle. At ss the clusters sit 0.03 to 0.05 later, so the line from 0.16 to 0.32 crosses the steep edge of the sensitivity where the frozen points carry their largest noise (2e-11 to 4e-11 A/√Hz at 10 kHz). The mean sensitivity differs by only 16 % (-6.85e3 and -7.92e3 s/C) and the stage noise by less than 20 %, so most of the factor of two at ss is likely this sampling. The fix is to set the kick times from the period of a short run ahead of the kicks. It changes a bench that gates rows, so it waits for a run of bench model at every corner.
+The kicks are 6.618 guessed periods apart, but the guess is the model's frequency, and the ring in the kick run is about 0.3 % slower (125.77 against 125.38 ps at tt, 125.17 against 124.74 ps at ss), so each kick moves on by about 0.60 of a cycle, close to 3/5. The 24 kicks then fall in five clusters (at tt near 0.1, 0.3, 0.5, 0.7 and 0.9 of the cycle, read from the kick runs of bench model before CI), and the sensitivity is interpolated across gaps of about 0.13 of a cycle. At ss the clusters sit 0.03 to 0.05 later, so the line from 0.16 to 0.32 crosses the steep edge of the sensitivity where the frozen points carry their largest noise (2e-11 to 4e-11 A/√Hz at 10 kHz). The mean sensitivity differs by only 16 % (-6.85e3 and -7.92e3 s/C) and the stage noise by less than 20 %, so most of the factor of two at ss is likely this sampling. The fix is to set the kick times from the period of a short free run ahead of the kicks (16 cycles, about 15 CPU s). In scratch runs on the fits of bench model's runs before CI it gave 3.75 ps at tt and 5.41 ps at ss (4.14 and 8.85 ps with the clusters). It changes a bench that gates rows, so it is not in this tree until bench model has run with it at every corner.
 
 ## Faults met while building the estimate
 
