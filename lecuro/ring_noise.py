@@ -69,9 +69,11 @@ def has_subcircuits(text, names):
     return all(name in found for name in names)
 
 
-# Offset step between kicks, in cycles. An irrational step spreads the kicks over the cycle even
-# where the guessed period is off by several percent, which a step of 1/count does not.
+# Offset step between kicks, in cycles. The golden ratio spreads the kicks evenly over the cycle,
+# but only on the ring's own period: on the model's period, 0.3 % off, (gap + offset) fell near a
+# multiple of 3/5 and the kicks bunched in five phases, so the period comes from a free run first.
 KICK_OFFSET = (math.sqrt(5) - 1) / 2
+FREE_CYCLES = 16
 
 
 def kick_times(count, gap, period, settle=SETTLE):
@@ -87,6 +89,29 @@ def kick_source(times, amplitude, width=KICK_WIDTH, edge=KICK_EDGE):
     return "ikick 0 xring.stage1 pwl " + " ".join(points) + "\n"
 
 
+def free_period(corner, code, current, period_guess, temperature, netlist_text, cycles=FREE_CYCLES):
+    """Period of the unkicked ring over `cycles` cycles after SETTLE, at the kick run's own step."""
+    step = period_guess / STEPS_PER_PERIOD
+    stop = SETTLE + cycles * period_guess
+    name = f"free_{temperature:g}_{code}"
+    text = (ring_circuit(corner, code, current, temperature, netlist_text)
+            + ".options method=trap\n" + CONTROL_HEAD
+            + f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic\n"
+            + f"wrdata {name}.data v(out1)\n" + CONTROL_TAIL)
+    corner.run(name, text)
+    try:
+        time, columns = measure.read_wrdata(corner.folder / f"{name}.data", ["v(out1)"])
+    except measure.MeasureError as error:
+        raise RingNoiseError(str(error)) from None
+    edges = measure.edge_times(time, columns["v(out1)"], corner.vdd / 2, start=SETTLE / 2)
+    if edges.size < cycles // 2:
+        raise RingNoiseError(f"{name}: {edges.size} edges in {cycles} guessed cycles")
+    period = measure.period_stats(edges, start=SETTLE).mean
+    if abs(period - period_guess) > 0.3 * period_guess:
+        raise RingNoiseError(f"{name}: period {period:.4g} s is far from the guess {period_guess:.4g} s")
+    return period
+
+
 def kicks(corner, code, current, period_guess, count=KICK_COUNT, gap=KICK_GAP, share=KICK_SHARE,
           temperature=None):
     """Kicked transient of the ring fed with `current`. Returns the Sensitivity and the waveforms
@@ -95,6 +120,8 @@ def kicks(corner, code, current, period_guess, count=KICK_COUNT, gap=KICK_GAP, s
         raise RingNoiseError(f"{count} kicks, 20 to 50 are needed")
     temperature = corner.temperature if temperature is None else temperature
     netlist_text = Path(corner.netlist).read_text()
+
+    period_guess = free_period(corner, code, current, period_guess, temperature, netlist_text)
 
     # Charge of one kick against the node's swing charge
     swing = STAGE_SHARE * current * period_guess / 2
