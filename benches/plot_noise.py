@@ -33,7 +33,7 @@ def main(table, run, output):
             axis.semilogx(frequencies, level, linewidth=1.0, label=name)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"{run}: estimate from simulated sensitivities and device noise", fontsize=9)
+    axis.set_title(f"{run}\nestimate from simulated sensitivities and device noise", fontsize=9)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
