@@ -511,7 +511,7 @@ Low-frequency noise of the ring current
 An operating-point .noise run of bias, cdac and fineamp showed the bias filter's pole near 100 kHz
 too high to hold the current noise that a type-I loop passes as static phase. The cases below come
 from that estimate and from one reviewer's reading of the change it called for. The figures are from
-bench ``model`` in the CI run of 23a8cf2 (model fitted from schematic block runs, an estimate from
+bench ``model`` in the CI run of 2b1cc6c (model fitted from schematic block runs, an estimate from
 simulated sensitivities and device noise at the 8 GHz code).
 
 .. list-table::

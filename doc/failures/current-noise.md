@@ -51,7 +51,7 @@ Nothing was resized in this round. The flicker sizing of the devices after the f
 
 ## In bench model
 
-Bench model now runs the same deck at its own fit (the 8 GHz code, vrep at the corner's temperature) and puts each group through the fitted loop: the flat gain f0·κ/f_c with κ from the fitted ring and f_c from the fitted α and g, and both fitted poles. In the CI run of 23a8cf2 the current noise is 9.97, 9.68 and 11.15 ps at tt, ss and ff (bias_filter 7.94, 6.98 and 9.63 ps, ring_mirror 5.22, 5.68 and 4.82 ps, cdac 2.37, 2.49 and 2.22 ps, fineamp 1.60, 1.81 and 1.39 ps, bias_core 0.97, 1.76 and 1.27 ps), with flat gains of 593, 656 and 598 rad. No repair has been tried yet, so no attempt is recorded.
+Bench model now runs the same deck at its own fit (the 8 GHz code, vrep at the corner's temperature) and puts each group through the fitted loop: the flat gain f0·κ/f_c with κ from the fitted ring and f_c from the fitted α and g, and both fitted poles. In the CI run of 2b1cc6c the current noise is 9.97, 9.68 and 11.15 ps at tt, ss and ff (bias_filter 7.94, 6.98 and 9.63 ps, ring_mirror 5.22, 5.68 and 4.82 ps, cdac 2.37, 2.49 and 2.22 ps, fineamp 1.60, 1.81 and 1.39 ps, bias_core 0.97, 1.76 and 1.27 ps), with flat gains of 593, 656 and 598 rad. No repair has been tried yet, so no attempt is recorded.
 
 ## First sizings tried (scratch, noise only)
 
