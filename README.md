@@ -53,7 +53,7 @@ Every row of the specification and the project's own rows. Unless a row names an
 | duty, duty_stretch, duty_uncorrected | 50 ± 1.5 %, ± 0.75 %, reported | 0.802 %, 0.802 % (stretch missed), 5.01 % | 2.071 % (unmet), 2.071 %, 8.42 % | 1.993 % (unmet), 1.993 %, 6.60 % | bench duty, schematic, 12 mismatch seeds at the band codes nearest 6 and 8 GHz, every live code after the first pass; misses come from the dcc's step at ss and its reach at ff, 6 GHz (`signoff/pending`); port duty before and after correction in `doc/plots/port_duty.png` from the same run |
 | jitter, jitter_stretch | at most 5 ps, 3.5 ps, estimate | not printed: 2 of 5 sources built; current noise 9.97 ps, ring 3.75 ps | current noise 9.68 ps, ring 5.41 ps | current noise 11.15 ps, ring 3.16 ps | bench model, an estimate from simulated sensitivities and device noise at the 8 GHz code through the fitted loop: .noise of bias, cdac, fineamp and the ring's input mirror for the current noise, 24 charge kicks and .noise at 12 frozen points of the cycle for the ring. In band, edge and outside sources are not built (`signoff/pending`); phase noise by source in `doc/plots/phase_noise_tt.png` from the same run |
 | cold_start | under 5 µs | 2.964 µs | 2.68 µs | 2.68 µs | bench model, model fitted from schematic block runs at the corner |
-| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.30 ps | 0, 2.22 ps | 0, 2.48 ps | bench model, as above |
+| ramp_slips, ramp_step_period | 0, at most 7 ps | 0, 2.19 ps | 0, 2.31 ps | 0, 2.63 ps | bench model, as above, with the model's bias lag |
 | logic_bench | 0 failures | 0 | | | bench logic, RTL through d_cosim around the model at the typical fits in `tests/cases` |
 | logic_reset | 0 unknowns | 0 | | | bench logic, Icarus reset test |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | | bench flow |
