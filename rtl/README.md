@@ -26,7 +26,7 @@ The duty loop runs in passes while the band control is tracking, and the dcc cod
 
 For each chop phase, phase 0 first, the loop reads duty_hi after 32 settling cycles and then moves the dcc code one step at a time, 32 cycles apart, in the direction that brings duty_hi back (a higher code gives a longer high time at the port). The flip position is the sum of the two codes either side of the flip, and phase 1 starts where phase 0 ended. After both phases the code walks one step at a time to the rounded midpoint, (sum0 + sum1 + 2) >> 2, which cancels what the trim left, and the loop waits 4096 cycles before the next pass.
 
-The detector averages the port through two RC sections of 25 kΩ and 150 fF. Their slower time constant is 9.8 ns, so after the 32 settling cycles (128 ns) the previous code's share of the average is below 1e-5. Each visited code is live on the port. The first pass starts from DCC_SET and acquires the code. From then on every flip lies within the offset the trim leaves, less than one trim step, of 50 %, so the port stays within one dcc step and one trim step of 50 % (about 0.4 % with the 0.33 % step and the 0.056 % trim step of the typical corner) for any comparator offset inside the trim's range (-12.3 to +12.2 mV from code 32 at the typical corner, about ±1.8 % of port duty).
+The detector averages the port through two RC sections of 25 kΩ and 150 fF. Their slower time constant is 9.8 ns, so after the 32 settling cycles (128 ns) the previous code's share of the average is below 1e-5. Each visited code is live on the port. The first pass starts from DCC_SET and acquires the code. From then on every flip lies within the offset the trim leaves, less than one trim step, of 50 %, so the port stays within one dcc step and one trim step of 50 % (about 0.4 % with the 0.33 % step and the 0.056 % trim step of the typical corner) for any comparator offset inside the trim's range (-12.3 to +12.2 mV from code 32 at the typical corner, about ±1.8 % of port duty). The trim's step and range are from the schematic, the step from bench dutydet at tt_0p70v_25c and the range from its DC reading without mismatch, both in the failure note "Comparator offset trimmed in zero mode".
 
 While the loop is held (manual_dcc set or en low) the dcc code follows DCC_SET, det_zero is low and det_trim keeps the result of the last complete trim, 32 after reset. A trim cut short by a new search also returns det_trim to that result.
 
